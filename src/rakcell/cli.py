@@ -1,0 +1,79 @@
+# ==============================================================================
+# cli.py : the rakcell command
+# ==============================================================================
+
+import argparse
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from rakcell import cells, kit
+from rakcell.units import RangeError
+from rakcell.views import spice
+
+
+
+def _gds(name, top, out):
+    """Draw one cell in klayout -zz -r; any failure stops the build."""
+    script = top / "src" / "rakcell" / "views" / "gds.py"
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    command = ["klayout", "-zz", "-r", str(script),
+               "-rd", f"cell={name}", "-rd", f"root={top}", "-rd", f"out={out}"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    if result.returncode != 0 or not out.is_file():
+        raise RuntimeError(f"klayout failed on {name} (exit {result.returncode}):\n{result.stdout}{result.stderr}")
+
+
+def build(names, top, folder):
+    """Every view of NAMES into FOLDER; checks every input before writing."""
+    from rakcell.views import lef
+
+    kit.kit_root()
+    primitives = {name: cells.load(name, top) for name in names}
+    if shutil.which("klayout") is None:
+        raise RuntimeError("klayout is not on PATH")
+
+    for name, primitive in primitives.items():
+        spice.write(name, primitive, folder / "spice")
+        gds = folder / "gds" / f"{name}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        _gds(name, top, gds)
+        out = folder / "lef" / f"{name}.lef"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        lef.write(gds, name, primitive.ports, out)
+        print(f"built {name}: {gds}, spice, lef")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rakcell", description="typed layout primitives for IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("list", help="the listed cells")
+    make = commands.add_parser("build", help="SPICE, GDS and LEF views of cells")
+    make.add_argument("cells", nargs="*", help="listed cells (default: all)")
+    make.add_argument("--out", default="build", help="build folder (default: build)")
+    ring = commands.add_parser("check", help="the project's own layout checks")
+    ring.add_argument("name", choices=["ring"])
+    ring.add_argument("gds")
+    ring.add_argument("cell", nargs="?")
+    arguments = parser.parse_args(argv)
+
+    top = cells.root()
+    try:
+        if arguments.command == "list":
+            print("\n".join(cells.listed(top)))
+        elif arguments.command == "build":
+            names = arguments.cells or cells.listed(top)
+            build(names, top, top / arguments.out)
+        elif arguments.command == "check":
+            from rakcell.checks import ring as ring_check
+            return ring_check.main([arguments.gds] + ([arguments.cell] if arguments.cell else []))
+    except (cells.DesignError, kit.KitMissing, RangeError, RuntimeError, ValueError) as error:
+        print(f"rakcell: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+# ==============================================================================
+# canvas.py : shapes, contacts, vias and pins in um
+# ==============================================================================
+
+import math
+
+import klayout.db as db
+
+from rakcell import kit
+
+
+class Canvas:
+    """One cell of a layout, drawn in um with an offset applied to all."""
+
+    def __init__(self, layout, cell, dx=0.0, dy=0.0):
+        self.layout = layout
+        self.cell   = cell
+        self.dx     = dx
+        self.dy     = dy
+
+    def index(self, name, purpose=kit.DRAWING):
+        number, datatype = kit.layer(name, purpose)
+        return self.layout.layer(number, datatype)
+
+    def _dbu(self, value):
+        return int(round(value / self.layout.dbu))
+
+    def _box(self, x0, y0, x1, y1):
+        left, right = sorted((x0 + self.dx, x1 + self.dx))
+        bottom, top = sorted((y0 + self.dy, y1 + self.dy))
+        return db.Box(self._dbu(left), self._dbu(bottom), self._dbu(right), self._dbu(top))
+
+    # --------------------------------------------------------------------------
+    # Shapes
+    # --------------------------------------------------------------------------
+
+    def rect(self, name, x0, y0, x1, y1, purpose=kit.DRAWING):
+        self.cell.shapes(self.index(name, purpose)).insert(self._box(x0, y0, x1, y1))
+
+    def ring(self, name, x0, y0, x1, y1, width):
+        """A closed band of WIDTH whose inner edge is the box given."""
+        self.rect(name, x0 - width, y0 - width, x1 + width, y0)
+        self.rect(name, x0 - width, y1, x1 + width, y1 + width)
+        self.rect(name, x0 - width, y0, x0, y1)
+        self.rect(name, x1, y0, x1 + width, y1)
+
+    def pin(self, metal, text, x0, y0, x1, y1):
+        """Pin shape and label of a port, in the top cell."""
+        self.rect(metal, x0, y0, x1, y1, kit.PIN)
+        x = self._dbu((x0 + x1) / 2 + self.dx)
+        y = self._dbu((y0 + y1) / 2 + self.dy)
+        self.cell.shapes(self.index(metal, kit.TEXT)).insert(db.Text(text, db.Trans(x, y)))
+
+    # --------------------------------------------------------------------------
+    # Cuts
+    # --------------------------------------------------------------------------
+
+    def cut_column(self, name, size, space, x, y0, y1):
+        """Square cuts centred on X, spread evenly over Y0 to Y1."""
+        count = int(math.floor((y1 - y0 + space) / (size + space) + 1e-9))
+        if count < 1:
+            raise ValueError(f"no room for a {name} cut between y {y0:.3f} and {y1:.3f}")
+        used  = count * size + (count - 1) * space
+        start = kit.snap(y0 + (y1 - y0 - used) / 2)
+        for k in range(count):
+            y = start + k * (size + space)
+            self.rect(name, x - size / 2, y, x + size / 2, y + size)
+        return count
+
+    def cut_row(self, name, size, space, y, x0, x1):
+        """Square cuts centred on Y, spread evenly over X0 to X1."""
+        count = int(math.floor((x1 - x0 + space) / (size + space) + 1e-9))
+        if count < 1:
+            raise ValueError(f"no room for a {name} cut between x {x0:.3f} and {x1:.3f}")
+        used  = count * size + (count - 1) * space
+        start = kit.snap(x0 + (x1 - x0 - used) / 2)
+        for k in range(count):
+            x = start + k * (size + space)
+            self.rect(name, x, y - size / 2, x + size, y + size / 2)
+        return count
+
+    # --------------------------------------------------------------------------
+    # Kit devices
+    # --------------------------------------------------------------------------
+
+    def pcell(self, name, parameters, x, y):
+        """Place a PCell of the kit's SG13_dev library with its origin at X, Y."""
+        variant = self.layout.create_cell(name, "SG13_dev", parameters)
+        if variant is None:
+            raise RuntimeError(f"the kit's PCell {name} did not load; is KLAYOUT_PATH set to the kit's klayout folder?")
+        trans = db.Trans(self._dbu(x + self.dx), self._dbu(y + self.dy))
+        self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
+        return variant

@@ -1,0 +1,110 @@
+# ==============================================================================
+# kit.py : SG13G2 layers, drawing rules and kit location
+# ==============================================================================
+# Rules are cited to the SG13G2 Layout Rules (Rev. 0.4) by section and name.
+# Lengths are in um.
+
+import os
+import pathlib
+
+KIT_NAME = "ihp-sg13g2"
+
+
+class KitMissing(RuntimeError):
+    """The process kit is not where PDK_ROOT says."""
+
+
+def kit_root():
+    """The kit folder under $PDK_ROOT, or KitMissing naming the cause."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitMissing("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = pathlib.Path(root) / KIT_NAME
+    if not (path / "libs.tech" / "klayout").is_dir():
+        raise KitMissing(f"no {KIT_NAME} kit under PDK_ROOT={root} (looked for {path}/libs.tech/klayout)")
+    return path
+
+
+def klayout_path():
+    return kit_root() / "libs.tech" / "klayout"
+
+
+# ------------------------------------------------------------------------------
+# GDS layers (Layout Rules, section 2)
+# ------------------------------------------------------------------------------
+
+DRAWING = 0
+PIN     = 2
+TEXT    = 25
+
+LAYERS = {
+    "Activ":     1,
+    "GatPoly":   5,
+    "Cont":      6,
+    "nSD":       7,
+    "Metal1":    8,
+    "Metal2":   10,
+    "pSD":      14,
+    "Via1":     19,
+    "Via2":     29,
+    "Metal3":   30,
+    "NWell":    31,
+    "Via3":     49,
+    "Metal4":   50,
+    "Via4":     66,
+    "Metal5":   67,
+    "TopVia1": 125,
+    "TopMetal1": 126,
+    "TopVia2": 133,
+    "TopMetal2": 134,
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def layer(name, purpose=DRAWING):
+    return (LAYERS[name], purpose)
+
+
+# ------------------------------------------------------------------------------
+# Rules the drawing code relies on
+# ------------------------------------------------------------------------------
+
+GRID = 0.005                       # 3.1 grid
+
+ACTIV_SPACE            = 0.21      # 5.5 Act.b
+POLY_SPACE             = 0.18      # 5.8 Gat.b
+POLY_ENDCAP            = 0.18      # 5.8 Gat.c
+POLY_TO_ACTIV          = 0.07      # 5.8 Gat.d
+PSD_ENCLOSE_PACTIV_NW  = 0.18      # 5.10 pSD.c
+PSD_ENCLOSE_PACTIV     = 0.03      # 5.10 pSD.c1
+PSD_TO_NACTIV          = 0.18      # 5.10 pSD.d
+PSD_ENCLOSE_PGATE      = 0.30      # 5.10 pSD.i
+PSD_TO_NGATE           = 0.30      # 5.10 pSD.j
+CONT_SIZE              = 0.16      # 5.14 Cnt.a
+CONT_SPACE             = 0.18      # 5.14 Cnt.b
+CONT_ACTIV_ENCLOSE     = 0.07      # 5.14 Cnt.c
+CONT_POLY_ENCLOSE      = 0.07      # 5.14 Cnt.d
+CONT_POLY_TO_ACTIV     = 0.14      # 5.14 Cnt.e
+CONT_ACTIV_TO_POLY     = 0.11      # 5.14 Cnt.f
+METAL1_SPACE           = 0.18      # 5.16 M1.b
+METAL1_ENDCAP_CONT     = 0.05      # 5.16 M1.c1
+METAL1_WIDE_SPACE      = 0.22      # 5.16 M1.e, a line wider than 0.3
+METAL_SPACE            = 0.21      # 5.17 Mn.b
+METAL_WIDE_SPACE       = 0.24      # 5.17 Mn.e, a line wider than 0.39
+VIA_SIZE               = 0.19      # 5.19 V1.a, 5.20 Vn.a
+VIA_SPACE              = 0.22      # 5.19 V1.b
+VIA_ARRAY_SPACE        = 0.29      # 5.19 V1.b1, arrays over 3 by 3
+VIA_ENCLOSE            = 0.01      # 5.19 V1.c
+VIA_ENDCAP             = 0.05      # 5.19 V1.c1, 5.17 Mn.c1
+NWELL_ENCLOSE_PACTIV   = 0.31      # 5.1 NW.c
+NWELL_ENCLOSE_TIE      = 0.24      # 5.1 NW.e
+NWELL_TO_NACTIV        = 0.31      # 5.1 NW.d
+NWELL_TO_SUBSTRATE_TIE = 0.24      # 5.1 NW.f
+NBULAY_WIDTH           = 1.00      # 5.3 NBL.a; NWell bands are kept at least this wide
+LATCHUP_TIE_DISTANCE   = 20.0      # 7.2.2 LU.a, LU.b
+
+
+def snap(value):
+    """Round VALUE in um to the drawing grid."""
+    return round(round(value / GRID) * GRID, 6)

@@ -1,0 +1,35 @@
+# rakcell
+
+rakcell is a Python library of typed layout primitives for the IHP SG13G2 1.2 V CMOS process, and the analog blocks built from them. Its first block is a 2.4 GHz complementary LC VCO with a beta-multiplier bias. Each primitive writes three views of one cell: a SPICE subcircuit, a GDS layout drawn with the kit's PCells in KLayout, and a LEF abstract.
+
+## 1 Commands
+
+Two commands serve the project.
+
+    make          # sets up .venv, builds every view of every listed cell, runs sign-off
+    make test     # the same with pytest and the project's own layout checks; CI runs this
+
+`make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
+
+## 2 Tools
+
+The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `netgen`, `ngspice` and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 with `venv` is needed for the environment, which installs `klayout` and `pytest` from PyPI.
+
+## 3 Sign-off
+
+The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off.
+
+## 4 Cells
+
+The listed cells and their parameters are in `designs/`, one TOML file each. Table 4.1 gives them.
+
+Table 4.1 Listed cells
+
+| Cell | Primitive | Ports |
+|---|---|---|
+| pair_nmos | CrossCoupledPair, 80 um a side | OUTP OUTN VSS |
+| pair_pmos | CrossCoupledPair, 160 um a side | OUTP OUTN TAIL |
+| ring_substrate | GuardRing, ptap | VSS |
+| ring_nwell | GuardRing, ntap in NWell | VDD |
+
+The documents are in `doc/`: the review table `doc/design_review.rst` and, later, the datasheet.
