@@ -1,0 +1,302 @@
+.. ==============================================================================
+.. design_review.rst : review findings and the tests that close them
+.. ==============================================================================
+
+########################
+rakcell VCO review table
+########################
+
+==============
+1 Introduction
+==============
+
+1. This table holds every finding of the design reviews of the VCO and its
+   bias block. Each row gives the failing case, the fix in the plan, the test
+   or run that must show the fix, and the row's state.
+2. A row stays open until the test or run named in it exists and has passed.
+   A passing run that names no test does not close a row.
+3. Section 2 holds the ten findings of the first review, Design review of the
+   plan, in that review's order. Section 3 holds the cases of a second review
+   of the plan that hold by hand calculation.
+4. No simulation was run for Section 3, because none of its parts is built.
+   Its numbers are hand arithmetic on the values of the plan, rakcell
+   architecture, and on the SG13G2 Process Specification Rev. 1.2.
+
+================
+2 First review
+================
+
+Table 2.1 lists the ten findings of the first review. None of their tests
+exists yet, so every row is open.
+
+.. list-table:: Table 2.1 First review
+   :header-rows: 1
+   :widths: 4 12 6 28 24 20 6
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - Headroom. A cascoded tail does not fit above the complementary pair.
+     - high
+     - At 1.2 mA a side Vgs_n + Vsg_p is 1.00 V at tt 27 C, 1.06 V at ss
+       85 C and 1.19 V at ss -40 C for 160/320 um, and 1.32 V at ss 85 C for
+       30/75 um, above the 1.14 V supply. A wide-swing cascode tail then gives
+       the core 0.5 to 1.2 mA of 2.04 mA, and tail_current, swing and alpha_g
+       fail together at slow.
+     - The tail is one wide PMOS, and the cascode stays in the bias mirror.
+       Headroom is the first step of the sizing at slow and at ss -40 C.
+       Where a directly coupled PMOS pair still starves the tail, its gates
+       are coupled through MIM and biased through rppd.
+     - The op bench prints the tail headroom at every corner. The schematic
+       op bench runs at slow and at ss -40 C. bias_op.tail_ma is taken at the
+       tail-node voltage that the core sets.
+     - open
+   * - R2
+     - The kit's deck extracts the spiral as ``inductor`` with three
+       terminals, not ``inductor2``.
+     - high
+     - The kit's inductor2 PCell at w 12 um, s 5 um, d 170 um and 3 turns
+       extracts as ``inductor w=12u s=4.996u d=203.112u nr_r=3`` on LA, LB
+       and substrate. A schematic naming ``inductor2`` fails LVS, and
+       d = 170u fails the deck's 5% tolerance.
+     - The schematic and the model use ``inductor`` with pins LA, LB and SUB,
+       SUB on VSS. The generator writes d by the deck's definition and draws
+       the crossings so that the TopMetal2 piece count equals the turns.
+     - A spiral-only cell through ``signoff run --only lvs``. A unit test of
+       the generator's w, s, d and nr_r against the deck's at two sizes.
+     - open
+   * - R3
+     - The varactor tunes only between VTUNE 0 and about 0.5 V.
+     - high
+     - With its gate at the output common mode (0.45 to 0.58 V), a
+       10/0.5 um varactor at ss 85 C gives 43.1 fF at VTUNE 0 and 13.5 fF at
+       1.2 V. VTUNE 0.6 to 1.2 V gives 2.4% of the change, and the curve moves
+       with amplitude.
+     - The varactor gates are coupled to the outputs through MIM and biased
+       through rppd near 0.9 V. The varactor is sized from its C-V at the
+       simulated common mode and swing.
+     - A varactor bench at the core's common mode and the slow swing, in
+       which VTUNE 0.6 to 1.2 V gives at least a third of the change. The
+       seven-point tuning run.
+     - open
+   * - R4
+     - The frequency plan cannot both cover the corners and let
+       msb_cap_removed fail at slow.
+     - high
+     - With 3 nH and a one-third overlap over 2.30 to 2.75 GHz, code 01 at
+       VTUNE 0 reaches 2.47 GHz at tt, so any slow shift above 1.3% leaves
+       coverage at 100% without the MSB. With 10% more capacitance at slow,
+       codes 00 and 01 alone still reach 2.356 GHz.
+     - The sizing solves the four constraints of the frequency plan from
+       measured corner shifts, counts the core's own capacitance and fails
+       when they do not close. Where the last constraint cannot be met, the
+       fault's miss at slow is listed, and signoff still catches it at fast.
+     - A sizing unit test with a case just past each constraint. The fault
+       run shows coverage below 100% at slow, and the clean run 100% at every
+       corner.
+     - open
+   * - R5
+     - nmos_quartered is caught only below an alpha_g of about 2.44, not 2.7.
+     - medium
+     - With the tail current held, quartering W_n scales gm_n + gm_p by 0.76,
+       0.80 and 0.82 for 40/80, 80/160 and 160/320 um at ss 85 C, since the
+       devices are in moderate inversion. A design at alpha_g 2.5 passes the
+       fault.
+     - The sizing predicts and prints the quartered alpha_g, and the fault
+       run is compared with it. A second entry holds the same patch against
+       gm_ratio, which moves to about 1.47. An uncaught alpha_g entry is
+       listed as a miss, and the design is not trimmed.
+     - Predicted against simulated quartered alpha_g. Both fault entries in
+       signoff.
+     - open
+   * - R6
+     - The start-up row would not repeat.
+     - medium
+     - A trnoise source does not repeat between runs. Growth from about
+       43 uV (kT/C on 2.7 pF) over 9.4 time constants of 0.8 ns moves the
+       figure by about 1 ns a run, so a met row depends on the run.
+     - A stated deterministic differential charge of sqrt(kT C) at the EN
+       edge.
+     - Two signoff runs give the same startup.startup_ns, and the datasheet's
+       re-simulation equals it.
+     - open
+   * - R7
+     - Off bank plates float and conduct.
+     - medium
+     - An off bit's plates have no DC path. At tt about 0.63 V of swing
+       reaches the plate, forward-biasing the n+ junction at each negative
+       peak and giving the off switch a Vgs of 0.63 V against a Vth near
+       0.45 V. The off capacitor is then partly in, lossy and drifting.
+     - Off-bit plates get a DC path through rppd. The plan pulls them to VDD,
+       and S2 moves that level.
+     - Tuning bench at tt and fast, code 00, VTUNE 0, printing the lowest
+       plate voltage (above 0 V) and the frequency change between two windows
+       (below 0.05%).
+     - open
+   * - R8
+     - The spec step exceeds its CI budget on an extracted netlist.
+     - medium
+     - A schematic VCO ran 150 ns of .tran in 4.7 s, and one instance a
+       finger (432) ran 33 times slower. About 2,800 ns of simulated time is
+       33 to 47 CPU minutes, 16 to 23 minutes on 2 cores, against 15 minutes.
+     - The extraction merges fingers that share all nodes. The ISF uses 16
+       points. One extracted tuning transient is timed before the budget is
+       fixed, and CI prints each step's time.
+     - Step timings in the CI log. A unit test bounding the device-instance
+       count of the extracted VCO.
+     - open
+   * - R9
+     - The Verilog-A 2% check cannot fail at the table points and cannot
+       resolve Kvco at the flat end.
+     - medium
+     - At the table points the model is the table. Above VTUNE 0.8 V Kvco is
+       1 to 3% of its peak, so 2% of it is 4 to 20 kHz over a 0.2 V step (2
+       to 8 ppm), below the 0.2% to which the two frequency methods agree.
+     - Compare at the midpoints against a fresh extracted run, take the Kvco
+       error relative to the code's peak Kvco, and add table points below
+       0.6 V.
+     - pytest of the model against extracted midpoints, with a case just past
+       2%.
+     - open
+   * - R10
+     - The supply row has no budget for the bias reference.
+     - medium
+     - core_current measures the whole VDD current. A 2.4 mA tail leaves
+       0.6 mA at tt and 0.24 mA at the tail row's top of 2.76 mA, while a 1 to
+       10 mirror with two beta-multiplier branches and a cascode-bias branch
+       draws 0.72 mA, giving 3.12 mA at tt.
+     - The reference with its replicas draws at most 0.2 mA, a mirror ratio of
+       1 to 35 or more.
+     - tune.supply_max_ma at the three corners and at the crossings on the
+       schematic.
+     - open
+
+=================
+3 Second review
+=================
+
+Table 3.1 lists the cases of the second review that hold for the plan as
+written. Each failing case carries the hand arithmetic that decided it, and
+each rule is the design choice that the part must follow when it is built.
+
+.. list-table:: Table 3.1 Second review
+   :header-rows: 1
+   :widths: 4 10 32 28 20 6
+
+   * - ID
+     - Title
+     - Failing case and hand calculation
+     - Rule for the part
+     - Test
+     - State
+   * - S1
+     - The tank outputs carry no stated load.
+     - OUTP and OUTN are the bare tank, and no port table or bench states a
+       load, so coverage is signed off unloaded. A 3 nH tank needs 1.35 pF
+       differential at 2.5 GHz and 1.26 pF at 2.59 GHz. A buffer with wiring
+       of 100 fF a side adds 50 fF differential, 4.0% at the band top, which
+       lowers f by 1.9%. A design that just meets f00,high (1 - s) = 2.59 GHz
+       at slow then tops out at 2.54 GHz, and coverage falls to about 67%.
+     - The port table states the capacitance each output may carry, 0 to
+       100 fF a side. The frequency plan meets the band top at slow and the
+       MSB constraint with the largest load, and the band bottom at fast with
+       no load. Every VCO bench loads each output with a stated capacitance,
+       and the tuning bench reports the smaller coverage of the two loads.
+     - Tuning runs at both loads at every corner, each at 100% coverage. A
+       sizing unit test with a load just past the stated maximum fails the
+       band-top constraint.
+     - open, part not built
+   * - S2
+     - Off-bit plates at VDD overstress the bank switches.
+     - An off switch has its gate at 0 V and its plates at VDD, and the
+       plates follow the outputs through the MIM capacitors. At fast a 1.1 V
+       peak differential swing takes a plate to 1.26 + 0.55 = 1.81 V, and at
+       tt the 0.63 V of R7 takes it to 1.83 V. Both exceed the 1.65 V gate
+       limit of the low-voltage MOS (SG13G2 Process Specification, section
+       2.1), which the gate-to-drain voltage of an off switch meets in full.
+       At the 0.6 V minimum swing the plate peaks at 1.56 V, inside the limit,
+       so the overstress starts above 0.78 V of differential swing at 1.26 V.
+       No row, bench or check looks at device voltages.
+     - Off-bit plates sit inside a window set by the largest single-ended
+       plate amplitude A of any corner. The lowest plate voltage stays at or
+       above 0.1 V, and the highest at or below 1.55 V, 0.1 V inside the
+       rating. With A = 0.63 V the window is 0.73 to 0.92 V, and the design
+       takes two thirds of VDD from an rppd divider (0.76 to 0.84 V). The
+       varactor gates near 0.9 V are held to the same rating.
+     - The tuning bench prints the largest gate-to-drain, gate-to-source and
+       drain-to-source voltage of every device at every corner, code and
+       VTUNE end. A project test holds each at or below 1.65 V, with a case
+       just past it.
+     - open, part not built
+   * - S3
+     - The extracted tank leaves out the inductance of the spiral's leads.
+     - The project's extraction removes the shapes inside the inductor marker
+       and gives the leads outside it R and C but no inductance. Leads 100 um
+       long, 10 um wide and 3 um thick, 50 um apart centre to centre, have a
+       loop inductance 2 (Ls - M) of 97.5 pH by Grover's partial self
+       inductance of a rectangular bar (65.2 pH) and mutual inductance of
+       two parallel filaments (16.5 pH). That is 3.3% of 3 nH and lowers f by
+       1.6%, 40 MHz at 2.5 GHz. The two-wire line formula (mu0 l / pi)
+       ln(d / r) with r = 0.2235 (w + t) gives 0.114 nH, near the 0.12 nH put
+       in the case, but ignores the ends of leads only twice as long as their
+       spacing.
+     - The leads are short and counted. The tank capacitors and varactors sit
+       at the marker edge, so that each lead outside the marker is at most
+       30 um long (22 pH by the same expression, 0.7% of L). The sizing adds
+       the drawn leads' loop inductance to the model's L, and the frequency
+       plan keeps a 2% tolerance on L for the leads and the model.
+     - A unit test computes the leads' loop inductance from the built GDS,
+       checks the expression against the 100 um case above, and fails a
+       layout whose leads exceed the tolerance. The sizing unit test solves
+       the frequency plan at L and at L plus the tolerance.
+     - open, part not built
+   * - S4
+     - The bias rows do not measure the tail that the VCO uses.
+     - The plan puts the mirror's last device, the tail PMOS, in the VCO
+       layout, so the bias cell's extraction holds neither the tail nor its
+       VDD wiring. A wiring resistance of 3 ohm drops 3 x 2.4 mA = 7.2 mV.
+       The drop acts as source degeneration, so with gm = 36 mS the current
+       falls by the factor 1 + gm R = 1.11, from 2.4 to 2.17 mA. A bias row
+       of 2.2 mA then leaves the VCO 1.99 mA, below the row's 2.04 mA minimum.
+     - The tail PMOS and its EN switch sit in the bias cell beside the mirror
+       device they copy, with one VDD connection shared by both, and the VCO
+       instantiates that cell. Every resistance that sets the tail's source
+       voltage then lies in the cell that the tail_current row measures, and
+       wiring outside the cell is common to reference and tail.
+     - The VCO op bench on the extracted block prints the tail current. A
+       test holds it within 2% of bias_op.tail_ma at the same corner and
+       tail-node voltage.
+     - open, part not built
+   * - S5
+     - The phase-noise figure omits bias noise that modulates the frequency.
+     - The figure takes only the tank's noise current at the carrier. A
+       10 kohm rppd at each varactor gate has sqrt(4 k T R) = 12.9 nV/rtHz at
+       300 K, and with about 1.5 pF on the gate node its pole lies near
+       10 MHz, so the full density acts at 1 MHz. The two gates are
+       independent and each moves half of Kvco, so together they act as
+       12.9 / sqrt(2) = 9.1 nV/rtHz on VTUNE. At a peak Kvco of 300 MHz/V
+       this is 2.73 Hz/rtHz of frequency noise, and S_f / (2 f_m^2) gives
+       -114.3 dBc/Hz at 1 MHz. Added to about -125 dBc/Hz from the tank alone
+       the sum is -113.9 dBc/Hz, so the planned figure is about 11 dB
+       optimistic.
+     - The figure adds the FM sideband of every node whose low-frequency noise
+       moves the frequency, which is each varactor gate bias, the off-plate
+       bias and the tail current. Each sensitivity comes from two tuning runs
+       with a small DC step on the node, each density from .noise at 1 MHz,
+       and the sidebands add in power to the tank term. The sizing chooses the
+       varactor bias resistance for this sideband and its tank loading
+       together.
+     - The pn bench prints each sideband and their sum. A unit test checks
+       the combination against the hand case above.
+     - open, part not built
+
+No case was found wrong, so every case of the second review has a row. Three
+numbers differ from those the cases were put with. In S2 the minimum swing
+stays inside the rating, and the overstress comes from the larger swings at tt
+and fast. In S3 the finite leads give 0.10 nH rather than 0.12 nH. In S4 the
+degenerated tail gives 1.99 mA rather than 1.95 mA.
