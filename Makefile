@@ -29,7 +29,7 @@ $(BIN)/rakcell: pyproject.toml
 # ------------------------------------------------------------------------------
 
 views: env
-	$(BIN)/rakcell build
+	PYTHONPATH=src $(BIN)/python -m rakcell.cli build
 
 # copies the built SPICE and LEF views over the committed ones
 commit-views: views
@@ -44,7 +44,7 @@ pytest: env
 	$(BIN)/python -m pytest -q
 
 checks: views
-	@for cell in $(CELLS); do $(BIN)/rakcell check ring build/gds/$$cell.gds $$cell || exit 1; done
+	@for cell in $(CELLS); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -1,7 +1,8 @@
 # ==============================================================================
 # ring.py : closed guard ring around every gate
 # ==============================================================================
-# The architecture, section 8.3, gives what fails. The cell is read flat, in um.
+# What fails is set by the rakcell architecture, section 8.3. The cell is read
+# flat, in um.
 #
 # Contact reach is measured per axis. Each contact is grown by CONTACT_REACH as
 # a square, so a point diagonal to a contact may lie up to 1.41 times the reach
@@ -148,7 +149,7 @@ def _ring_failures(label, band, holes, metal1, cont, dbu):
     failures = []
 
     if len(holes) != 1:
-        failures.append(f"{label} has {len(holes)} holes; a closed band has exactly one")
+        failures.append(f"{label}: band has {len(holes)} holes where a closed band has one")
 
     # metal over the whole band
     bare = band - metal1
@@ -232,7 +233,7 @@ def check_ring(gds_path, cell_name=None):
     for box in outside[:GATES_LISTED]:
         report.failures.append(f"gate at {_where(box, dbu)} lies inside no ring")
     if len(outside) > GATES_LISTED:
-        report.failures.append(f"{len(outside) - GATES_LISTED} more gates lie inside no ring")
+        report.failures.append(f"gates inside no ring: {len(outside)} in all, the first {GATES_LISTED} listed")
 
     return report
 

@@ -1,0 +1,363 @@
+# ==============================================================================
+# test_check_ring.py : the guard-ring check (rakcell.checks.ring)
+# ==============================================================================
+# Every layout is drawn here in klayout.db, in um, and written to tmp_path.
+# A test ring has its inner edge on the box 0, 0 to 10, 6 and a 0.6 um band,
+# so its outer box runs from -0.6, -0.6 to 10.6, 6.6.
+
+import pathlib
+import random
+import sys
+
+import pytest
+
+try:
+    import rakcell  # noqa: F401
+except ImportError:
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "src"))
+
+import klayout.db as db
+
+from rakcell import kit
+from rakcell.checks import ring
+from rakcell.checks.ring import RingCheckError, check_ring
+
+DBU       = 0.001
+WIDTH     = 0.6
+CONTACT   = 0.16
+PITCH     = 0.34
+ENCLOSE   = 0.07
+INNER     = (0.0, 0.0, 10.0, 6.0)
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def region(x0, y0, x1, y1):
+    return db.Region(db.DBox(x0, y0, x1, y1).to_itype(DBU))
+
+
+def band(x0, y0, x1, y1, width):
+    return region(x0 - width, y0 - width, x1 + width, y1 + width) - region(x0, y0, x1, y1)
+
+
+def put(cell, name, shapes):
+    index = cell.layout().layer(kit.LAYERS[name], kit.DRAWING)
+    cell.shapes(index).insert(shapes)
+
+
+def contact_row(cell, y, x0, x1, skip=None):
+    """Contacts centred on Y from X0 to X1; SKIP = (a, b) leaves exactly a to b bare."""
+    spans = [(x0, x1)] if skip is None else [(x0, skip[0]), (skip[1], x1)]
+    for number, (start, stop) in enumerate(spans):
+        # left span packs toward its right end, so the bare stretch is exact
+        toward_left = skip is not None and number == 0
+        x = stop - CONTACT if toward_left else start
+        while start - 1e-9 <= x and x + CONTACT <= stop + 1e-9:
+            put(cell, "Cont", region(x, y - CONTACT / 2, x + CONTACT, y + CONTACT / 2))
+            x += -PITCH if toward_left else PITCH
+
+
+def contact_column(cell, x, y0, y1):
+    y = y0
+    while y + CONTACT <= y1 + 1e-9:
+        put(cell, "Cont", region(x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT))
+        y += PITCH
+
+
+def draw_ring(cell, kind="substrate", at=(0.0, 0.0), activ_gap=None, metal_gaps=(), contact_skip=None):
+    """A tie ring with its inner corner at AT; gaps are boxes cut out in um."""
+    dx, dy = at
+    x0, y0, x1, y1 = INNER[0] + dx, INNER[1] + dy, INNER[2] + dx, INNER[3] + dy
+    w = WIDTH
+
+    activ = band(x0, y0, x1, y1, w)
+    if activ_gap:
+        activ -= region(*activ_gap)
+    metal = band(x0, y0, x1, y1, w)
+    for gap in metal_gaps:
+        metal -= region(*gap)
+    put(cell, "Activ", activ)
+    put(cell, "Metal1", metal)
+
+    if kind == "substrate":
+        put(cell, "pSD", band(x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03, w + 0.06))
+    else:
+        put(cell, "NWell", region(x0 - w - 0.24, y0 - w - 0.24, x1 + w + 0.24, y1 + w + 0.24))
+
+    # contacts on the centre line, corners held by the rows
+    left, right = x0 - w + ENCLOSE, x1 + w - ENCLOSE
+    contact_row(cell, y0 - w / 2, left, right, contact_skip)
+    contact_row(cell, y1 + w / 2, left, right)
+    contact_column(cell, x0 - w / 2, y0 + 0.18, y1 - 0.18)
+    contact_column(cell, x1 + w / 2, y0 + 0.18, y1 - 0.18)
+
+
+def draw_gate(cell, kind="substrate", x=4.0, y=2.0):
+    """Activ 2 x 2 um with its lower left at X, Y, crossed by a GatPoly strip."""
+    put(cell, "Activ", region(x, y, x + 2.0, y + 2.0))
+    put(cell, "GatPoly", region(x + 0.9, y - 0.3, x + 1.1, y + 2.3))
+    if kind == "nwell":
+        put(cell, "pSD", region(x - 0.3, y - 0.3, x + 2.3, y + 2.3))
+
+
+def write(tmp_path, cell_draws, name="top"):
+    """GDS of one top cell drawn by each function of CELL_DRAWS in turn."""
+    layout = new_layout()
+    cell   = layout.create_cell(name)
+    for draw in cell_draws:
+        draw(cell)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def good(kind):
+    return [lambda c: draw_ring(c, kind), lambda c: draw_gate(c, kind)]
+
+
+# ------------------------------------------------------------------------------
+# Good rings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["substrate", "nwell"])
+def test_good_ring_passes(tmp_path, kind):
+    report = check_ring(write(tmp_path, good(kind)))
+    assert report.failures == []
+    assert report.passed
+    assert report.rings == [ring.Ring(kind=kind, box=(-0.6, -0.6, 10.6, 6.6), width=0.6)]
+
+
+def test_ring_in_a_subcell_is_found(tmp_path):
+    layout = new_layout()
+    top    = layout.create_cell("top")
+    child  = layout.create_cell("child")
+    draw_ring(child)
+    draw_gate(child)
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(5000, 3000)))
+    path = tmp_path / "nested.gds"
+    layout.write(str(path))
+
+    report = check_ring(path)
+    assert report.passed
+    assert report.cell == "top"
+    assert report.rings[0].box == (4.4, 2.4, 15.6, 9.6)
+
+
+# ------------------------------------------------------------------------------
+# Broken rings
+# ------------------------------------------------------------------------------
+
+def test_gap_in_activ_leaves_no_ring(tmp_path):
+    draws  = [lambda c: draw_ring(c, activ_gap=(5.0, -0.7, 5.3, 0.1)), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    assert not report.passed
+    assert report.rings == []
+    assert "no guard ring" in report.failures
+    assert any("gate at (5.000, 3.000) um" in f for f in report.failures)
+
+
+def test_gap_in_metal1_only_fails_at_the_gap(tmp_path):
+    draws  = [lambda c: draw_ring(c, metal_gaps=[(5.0, -0.7, 5.3, 0.1)]), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    assert not report.passed
+    assert len(report.rings) == 1
+    assert report.failures == ["ring 1 (substrate, (5.000, 3.000) um): Metal1 leaves the band bare, "
+                               "largest piece 0.300 x 0.600 um at (5.150, -0.300) um"]
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_largest_metal1_gap_is_reported_in_both_orders(tmp_path, wide_first):
+    wide   = (2.0, -0.7, 2.5, 0.1)
+    narrow = (7.0, -0.7, 7.2, 0.1)
+    if not wide_first:
+        wide, narrow = (7.0, -0.7, 7.5, 0.1), (2.0, -0.7, 2.2, 0.1)
+    draws  = [lambda c: draw_ring(c, metal_gaps=[narrow, wide]), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    centre = (wide[0] + wide[2]) / 2
+    assert len(report.failures) == 1
+    assert f"0.500 x 0.600 um at ({centre:.3f}, -0.300) um" in report.failures[0]
+
+
+def test_metal1_plate_over_the_hole_is_not_closed(tmp_path):
+    draws  = [draw_ring, draw_gate, lambda c: put(c, "Metal1", region(-0.6, -0.6, 10.6, 6.6))]
+    report = check_ring(write(tmp_path, draws))
+    assert report.failures == ["ring 1 (substrate, (5.000, 3.000) um): "
+                               "Metal1 over the band is not closed around the ring's hole"]
+
+
+@pytest.mark.parametrize("bare, passes", [(2.01, False), (1.99, True)])
+def test_missing_contacts_just_past_and_within_the_limit(tmp_path, bare, passes):
+    # every point is within 1.0 um of a contact while the bare stretch is under 2.0 um
+    skip   = (4.0, 4.0 + bare)
+    draws  = [lambda c: draw_ring(c, contact_skip=skip), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    assert report.passed is passes
+    if not passes:
+        assert report.failures == ["ring 1 (substrate, (5.000, 3.000) um): band lies more than 1.0 um "
+                                   "from a contact, largest piece 0.010 x 0.600 um at (5.005, -0.300) um"]
+
+
+def test_contacts_off_the_band_do_not_count(tmp_path):
+    def extra(cell):
+        put(cell, "Cont", region(4.92, -0.9, 5.08, -0.74))
+    draws  = [lambda c: draw_ring(c, contact_skip=(4.0, 6.01)), draw_gate, extra]
+    report = check_ring(write(tmp_path, draws))
+    assert not report.passed
+
+
+def test_band_with_two_holes_fails(tmp_path):
+    def bar(cell):
+        put(cell, "Activ", region(7.0, 0.0, 7.6, 6.0))
+        put(cell, "Metal1", region(7.0, 0.0, 7.6, 6.0))
+        put(cell, "pSD", region(6.97, -0.03, 7.63, 6.03))
+        contact_column(cell, 7.3, 0.18, 5.82)
+    report = check_ring(write(tmp_path, [draw_ring, draw_gate, bar]))
+    assert report.rings[0].width is None
+    assert report.failures == ["ring 1 (substrate, (5.000, 3.000) um): band has 2 holes where a closed band has one"]
+
+
+# ------------------------------------------------------------------------------
+# Gates and missing rings
+# ------------------------------------------------------------------------------
+
+def test_gate_just_outside_the_ring_fails(tmp_path):
+    draws  = [draw_ring, draw_gate, lambda c: draw_gate(c, x=10.9, y=2.0)]
+    report = check_ring(write(tmp_path, draws))
+    assert report.failures == ["gate at (11.900, 3.000) um lies inside no ring"]
+
+
+def test_gates_past_the_listed_count_are_counted(tmp_path):
+    draws  = [draw_ring] + [lambda c, k=k: draw_gate(c, x=12.0 + 3.0 * k) for k in range(ring.GATES_LISTED + 1)]
+    report = check_ring(write(tmp_path, draws))
+    assert len(report.failures) == ring.GATES_LISTED + 1
+    assert report.failures[0] == "gate at (13.000, 3.000) um lies inside no ring"
+    assert report.failures[-1] == f"gates inside no ring: {ring.GATES_LISTED + 1} in all, the first {ring.GATES_LISTED} listed"
+
+
+def test_no_ring_at_all_fails(tmp_path):
+    report = check_ring(write(tmp_path, [draw_gate]))
+    assert not report.passed
+    assert report.rings == []
+    assert report.failures == ["no guard ring", "gate at (5.000, 3.000) um lies inside no ring"]
+
+
+def test_empty_cell_fails(tmp_path):
+    report = check_ring(write(tmp_path, []))
+    assert not report.passed
+    assert report.failures == ["no guard ring"]
+
+
+def test_activ_ring_without_implant_is_no_tie(tmp_path):
+    def bare_ring(cell):
+        put(cell, "Activ", band(*INNER, WIDTH))
+        put(cell, "Metal1", band(*INNER, WIDTH))
+    report = check_ring(write(tmp_path, [bare_ring, draw_gate]))
+    assert "no guard ring" in report.failures
+
+
+# ------------------------------------------------------------------------------
+# Two rings, one broken, in both orders of drawing
+# ------------------------------------------------------------------------------
+
+def broken_metal(cell):
+    draw_ring(cell, "nwell", at=(20.0, 0.0), metal_gaps=[(25.0, -0.7, 25.3, 0.1)])
+    draw_gate(cell, "nwell", x=24.0)
+
+
+def broken_activ(cell):
+    draw_ring(cell, "nwell", at=(20.0, 0.0), activ_gap=(25.0, -0.7, 25.3, 0.1))
+    draw_gate(cell, "nwell", x=24.0)
+
+
+def whole(cell):
+    draw_ring(cell)
+    draw_gate(cell)
+
+
+@pytest.mark.parametrize("order", ["whole first", "broken first"])
+def test_two_rings_one_without_metal1_fails(tmp_path, order):
+    draws  = [whole, broken_metal] if order == "whole first" else [broken_metal, whole]
+    report = check_ring(write(tmp_path, draws))
+    assert [r.kind for r in report.rings] == ["substrate", "nwell"]
+    assert report.failures == ["ring 2 (nwell, (25.000, 3.000) um): Metal1 leaves the band bare, "
+                               "largest piece 0.300 x 0.600 um at (25.150, -0.300) um"]
+
+
+@pytest.mark.parametrize("order", ["whole first", "broken first"])
+def test_two_rings_one_without_activ_fails(tmp_path, order):
+    draws  = [whole, broken_activ] if order == "whole first" else [broken_activ, whole]
+    report = check_ring(write(tmp_path, draws))
+    assert [r.kind for r in report.rings] == ["substrate"]
+    assert report.failures == ["gate at (25.000, 3.000) um lies inside no ring"]
+
+
+# ------------------------------------------------------------------------------
+# Inputs that can't be checked
+# ------------------------------------------------------------------------------
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(RingCheckError, match="does not exist"):
+        check_ring(tmp_path / "absent.gds")
+
+
+@pytest.mark.parametrize("content", ["random", "truncated"])
+def test_garbled_file_raises(tmp_path, content):
+    path = tmp_path / "garbled.gds"
+    if content == "random":
+        data = bytes(random.Random(13).randrange(256) for _ in range(4096))
+    else:
+        data = write(tmp_path, good("substrate")).read_bytes()
+        data = data[: len(data) // 2]
+    path.write_bytes(data)
+    with pytest.raises(RingCheckError, match="cannot read GDS file"):
+        check_ring(path)
+
+
+def test_wrong_cell_name_raises(tmp_path):
+    with pytest.raises(RingCheckError, match="has no cell 'absent'"):
+        check_ring(write(tmp_path, good("substrate")), "absent")
+
+
+def test_several_top_cells_need_a_name(tmp_path):
+    layout = new_layout()
+    whole(layout.create_cell("first"))
+    layout.create_cell("second")
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    with pytest.raises(RingCheckError, match="2 top cells"):
+        check_ring(path)
+    assert check_ring(path, "first").passed
+
+
+def test_ring_check_error_is_a_value_error():
+    assert issubclass(RingCheckError, ValueError)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_main_prints_pass_fail_and_error(tmp_path, capsys):
+    passing = write(tmp_path, good("substrate"), name="good")
+    failing = write(tmp_path, [draw_gate], name="bad")
+
+    assert ring.main([str(passing)]) == 0
+    assert capsys.readouterr().out == "ring: PASS good 1 rings\n"
+
+    assert ring.main([str(failing), "bad"]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        "ring: FAIL bad: no guard ring",
+        "ring: FAIL bad: gate at (5.000, 3.000) um lies inside no ring",
+    ]
+
+    assert ring.main([str(tmp_path / "absent.gds")]) == 2
+    assert capsys.readouterr().out.startswith("ring: FAIL ")
+    assert ring.main([]) == 2
