@@ -32,4 +32,6 @@ Table 4.1 Listed cells
 | ring_substrate | GuardRing, ptap | VSS |
 | ring_nwell | GuardRing, ntap in NWell | VDD |
 
+The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end.
+
 The documents are in `doc/`: the review table `doc/design_review.rst` and, later, the datasheet.
