@@ -11,6 +11,11 @@ export PDK       = ihp-sg13g2
 
 .PHONY: all env views commit-views pytest checks signoff pending test clean
 
+# one timed step of make test
+define step
+	@echo "=== step $(1)"; start=$$(date +%s); $(2) && echo "=== step $(1) took $$(( $$(date +%s) - start )) s"
+endef
+
 all: env views signoff
 
 # ------------------------------------------------------------------------------
@@ -43,21 +48,26 @@ commit-views: views
 pytest: env
 	$(BIN)/python -m pytest -q
 
-checks: views
+checks:
 	@for cell in $(CELLS); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
-signoff: views
+signoff:
 	signoff run signoff/vco.toml
 
 pending:
 	@echo "signoff/pending: rows not met yet"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-test: views pytest checks signoff pending
+test: env
+	$(call step,views,$(MAKE) --no-print-directory views)
+	$(call step,pytest,$(MAKE) --no-print-directory pytest)
+	$(call step,checks,$(MAKE) --no-print-directory checks)
+	$(call step,signoff,$(MAKE) --no-print-directory signoff)
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build
