@@ -14,7 +14,7 @@ import sys
 
 import klayout.db as db
 
-from rakcell import kit
+from rakcell import gdsfile, kit
 
 CONTACT_REACH = 1.0     # um, project limit (7.2.2 LU.d allows 6.0)
 GATES_LISTED  = 10      # gates named one by one before a count
@@ -49,18 +49,7 @@ class RingReport:
 # ------------------------------------------------------------------------------
 
 def _read(gds_path):
-    path = os.fspath(gds_path)
-    if not os.path.exists(path):
-        raise RingCheckError(f"GDS file {path} does not exist")
-    if not os.path.isfile(path):
-        raise RingCheckError(f"GDS path {path} is not a file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RingCheckError(f"cannot read GDS file {path}: {error}") from error
-    return layout
+    return gdsfile.read(gds_path, RingCheckError)
 
 
 def _cell(layout, gds_path, cell_name):

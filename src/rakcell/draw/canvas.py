@@ -57,27 +57,17 @@ class Canvas:
 
     def cut_column(self, name, size, space, x, y0, y1):
         """Square cuts centred on X, spread evenly over Y0 to Y1."""
-        count = int(math.floor((y1 - y0 + space) / (size + space) + 1e-9))
-        if count < 1:
-            raise ValueError(f"no room for a {name} cut between y {y0:.3f} and {y1:.3f}")
-        used  = count * size + (count - 1) * space
-        start = kit.snap(y0 + (y1 - y0 - used) / 2)
-        for k in range(count):
-            y = start + k * (size + space)
+        places = _spread(name, size, space, y0, y1)
+        for y in places:
             self.rect(name, x - size / 2, y, x + size / 2, y + size)
-        return count
+        return len(places)
 
     def cut_row(self, name, size, space, y, x0, x1):
         """Square cuts centred on Y, spread evenly over X0 to X1."""
-        count = int(math.floor((x1 - x0 + space) / (size + space) + 1e-9))
-        if count < 1:
-            raise ValueError(f"no room for a {name} cut between x {x0:.3f} and {x1:.3f}")
-        used  = count * size + (count - 1) * space
-        start = kit.snap(x0 + (x1 - x0 - used) / 2)
-        for k in range(count):
-            x = start + k * (size + space)
+        places = _spread(name, size, space, x0, x1)
+        for x in places:
             self.rect(name, x, y - size / 2, x + size, y + size / 2)
-        return count
+        return len(places)
 
     # --------------------------------------------------------------------------
     # Kit devices
@@ -91,3 +81,13 @@ class Canvas:
         trans = db.Trans(self._dbu(x + self.dx), self._dbu(y + self.dy))
         self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
         return variant
+
+
+def _spread(name, size, space, start, end):
+    """Lower edges of as many cuts as fit between START and END, centred."""
+    count = int(math.floor((end - start + space) / (size + space) + 1e-9))
+    if count < 1:
+        raise ValueError(f"no room for a {name} cut between {start:.3f} and {end:.3f}")
+    used  = count * size + (count - 1) * space
+    first = kit.snap(start + (end - start - used) / 2)
+    return [first + k * (size + space) for k in range(count)]

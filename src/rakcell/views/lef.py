@@ -9,7 +9,7 @@ import os
 
 import klayout.db as db
 
-from rakcell import kit
+from rakcell import gdsfile, kit
 
 LEF_VERSION = "5.8"
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
@@ -301,16 +301,7 @@ def write(gds_path, cell_name, ports, out_path):
     cause abstract() raises for.
     """
     gds_path = os.fspath(gds_path)
-    if not os.path.exists(gds_path):
-        raise LefError(f"GDS file {gds_path} does not exist")
-    if not os.path.isfile(gds_path):
-        raise LefError(f"GDS path {gds_path} is not a file")
-
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise LefError(f"cannot read GDS file {gds_path}: {error}") from error
+    layout   = gdsfile.read(gds_path, LefError)
 
     cell = layout.cell(cell_name) if isinstance(cell_name, str) else None
     if cell is None:
