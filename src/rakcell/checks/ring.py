@@ -69,15 +69,6 @@ def _cell(layout, gds_path, cell_name):
     return tops[0]
 
 
-def _drawing(cell, name):
-    """Merged drawing of layer NAME through all subcells."""
-    layout = cell.layout()
-    index  = layout.find_layer(kit.LAYERS[name], kit.DRAWING)
-    if index is None or index < 0:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 # ------------------------------------------------------------------------------
 # Geometry in um
 # ------------------------------------------------------------------------------
@@ -178,12 +169,12 @@ def check_ring(gds_path, cell_name=None):
     dbu    = layout.dbu
     report = RingReport(cell=cell.name)
 
-    activ   = _drawing(cell, "Activ")
-    gatpoly = _drawing(cell, "GatPoly")
-    cont    = _drawing(cell, "Cont")
-    metal1  = _drawing(cell, "Metal1")
-    psd     = _drawing(cell, "pSD")
-    nwell   = _drawing(cell, "NWell")
+    activ   = gdsfile.drawing(cell, "Activ")
+    gatpoly = gdsfile.drawing(cell, "GatPoly")
+    cont    = gdsfile.drawing(cell, "Cont")
+    metal1  = gdsfile.drawing(cell, "Metal1")
+    psd     = gdsfile.drawing(cell, "pSD")
+    nwell   = gdsfile.drawing(cell, "NWell")
 
     # tie rings, in a fixed order
     found = []

@@ -73,23 +73,6 @@ def _check_ports(ports):
     return checked
 
 
-def _layer_index(layout, metal, purpose):
-    """The layer index of METAL/PURPOSE in LAYOUT, or None if the layout has no such layer."""
-    index = layout.find_layer(kit.LAYERS[metal], purpose)
-    if index is None or index < 0:
-        return None
-    return index
-
-
-def _drawing(cell, index):
-    """The merged drawing on layer INDEX, gathered through all subcells of CELL."""
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index))
-    region.merged_semantics = True
-    return region.merged()
-
-
 def _pieces(region):
     """REGION cut into pieces: boxes where it is Manhattan, simple polygons otherwise.
 
@@ -138,8 +121,8 @@ def _pin_shapes(cell, metal, port_names):
     """
     layout = cell.layout()
     dbu = layout.dbu
-    pin_index = _layer_index(layout, metal, kit.PIN)
-    text_index = _layer_index(layout, metal, kit.TEXT)
+    pin_index = gdsfile.layer_index(layout, metal, kit.PIN)
+    text_index = gdsfile.layer_index(layout, metal, kit.TEXT)
 
     labels = []
     if text_index is not None:
@@ -220,7 +203,7 @@ def abstract(cell, ports):
     obstructions = []  # [(metal, Region)]
     for metal in kit.METALS:
         by_port, all_pins = _pin_shapes(cell, metal, port_names)
-        drawing = _drawing(cell, _layer_index(layout, metal, kit.DRAWING))
+        drawing = gdsfile.drawing(cell, metal)
 
         bare = all_pins - drawing
         if not bare.is_empty():
