@@ -6,10 +6,12 @@ PYTHON  ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 CELLS    = $(shell ls designs/*.toml | xargs -n1 basename | sed 's/\.toml$$//')
+VIEWS    = $(addprefix view-,$(CELLS))
+JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK       = ihp-sg13g2
 
-.PHONY: all env views commit-views pytest checks signoff pending test clean
+.PHONY: all env views $(VIEWS) commit-views pytest checks signoff pending test clean
 
 # one timed step of make test
 define step
@@ -33,8 +35,12 @@ $(BIN)/rakcell: pyproject.toml
 # Views
 # ------------------------------------------------------------------------------
 
+# one KLayout run a cell, each with its own temporary folder (starter.py)
 views: env
-	PYTHONPATH=src $(BIN)/python -m rakcell.cli build
+	@$(MAKE) --no-print-directory -j$(JOBS) $(VIEWS)
+
+$(VIEWS): view-%: env
+	PYTHONPATH=src $(BIN)/python -m rakcell.cli build $*
 
 # copies the built SPICE and LEF views over the committed ones
 commit-views: views

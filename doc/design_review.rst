@@ -17,7 +17,8 @@ rakcell VCO review table
    A passing run that names no test does not close a row.
 3. Section 2 holds the ten findings of the first review, Design review of the
    plan, in that review's order. Section 3 holds the cases of a second review
-   of the plan that hold by hand calculation.
+   of the plan that hold by hand calculation. Sections 4 and 5 hold the third
+   and fourth reviews.
 4. No simulation was run for Section 3, because none of its parts is built.
    Its numbers are hand arithmetic on the values of the plan, rakcell
    architecture, and on the SG13G2 Process Specification Rev. 1.2.
@@ -300,3 +301,158 @@ numbers differ from those the cases were put with. In S2 the minimum swing
 stays inside the rating, and the overstress comes from the larger swings at tt
 and fast. In S3 the finite leads give 0.10 nH rather than 0.12 nH. In S4 the
 degenerated tail gives 1.99 mA rather than 1.95 mA.
+
+================
+4 Third review
+================
+
+Table 4.1 lists the four findings of the third review of the plan, made after
+the second review's rules were written and after the PMOS gates were found to
+need AC coupling. The numbers are the reviewer's, from the kit's models and
+hand arithmetic. No part that they concern is built, so every row is open.
+
+.. list-table:: Table 4.1 Third review
+   :header-rows: 1
+   :widths: 4 10 6 26 24 20 6
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Test
+     - State
+   * - T1
+     - A bank bit never turns on.
+     - serious
+     - With one differential switch a bit and a divider that always holds
+       the plates at two thirds of VDD, an on switch has a Vgs of VDD/3 plus
+       body effect. A 20/0.13 um sg13_lv_nmos measures 134 kohm at slow with
+       its plates at 0.76 V, against 42 ohm with its plates at 0 V, so codes
+       01, 10 and 11 tune like 00.
+     - On-bit plates are pulled to VSS. The plate resistors return to a level
+       that the bit switches between about two thirds of VDD and 0 V.
+     - A bank bench at slow prints each on-bit plate voltage, below 50 mV,
+       and the on-resistance. The tuning bench shows the designed step
+       between codes.
+     - open, part not built
+   * - T2
+     - The op bench finds no AC-coupled PMOS and overstates gm_p.
+     - serious
+     - A finder that wants the gate on the opposite output finds no PMOS when
+       each gate sits behind a MIM on an internal node, so gm_ratio reads 0
+       and alpha_g half. Counted without the coupling ratio k (0.84 in the
+       case), raw gm_p overstates alpha_g by about 9%, 2.15 reported against
+       1.98.
+     - The PMOS is found by one channel terminal on an output and the other
+       on the tail, with its gate traced through the coupling capacitor. k is
+       measured by .ac at f0, and k gm_p counts in alpha_g. The effective and
+       device gm ratios are both held to 0.8 to 1.25.
+     - Two-pair netlists, directly and AC-coupled, with known gm and k. The
+       sizing's k against the measured one.
+     - open, part not built
+   * - T3
+     - The start-up kick decays before the core has gain.
+     - medium
+     - The tail needs 10 to 15 ns after EN to turn on and the tank decays in
+       about 0.8 ns. At slow, start-up read 35.0 ns with the kick and 37.0 ns
+       without it, so the figure is set by roundoff, not by the stated
+       charge.
+     - A differential noise current from a fixed-seed PWL file, with the
+       tank's .noise density, is injected from the EN edge on.
+     - Two runs give equal figures, and a run without the source differs.
+     - open, part not built
+   * - T4
+     - The L tolerance is applied only at the band top.
+     - medium
+     - Code 11 placed at exactly 2.44 GHz at fast, with the real L 2% below
+       the model, lands at 2.464 GHz. Coverage is then 84% in silicon while
+       100% is signed off.
+     - The band-bottom constraint uses L minus 2% plus the drawn leads.
+     - A sizing case just past the lower L.
+     - open, part not built
+
+================
+5 Fourth review
+================
+
+Table 5.1 lists the five findings of the fourth review, made on the work
+items for the tank parts, the sizing and the schematic benches. As in
+section 4 the numbers are the reviewer's, and every row is open.
+
+.. list-table:: Table 5.1 Fourth review
+   :header-rows: 1
+   :widths: 4 10 6 26 24 20 6
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Test
+     - State
+   * - U1
+     - Each band edge is held at one corner only.
+     - serious
+     - The band bottom was solved at fast and the band top at slow, which
+       assumes that fast raises the frequency and slow lowers it. In a
+       schematic of this topology the full fast corner put the band top
+       about 2% below tt. A plan that just closes code 00 at slow with
+       100 fF and L plus 2% then tops out near 2.56 GHz at fast, about 81%
+       coverage.
+     - Every edge is held at tt, slow, fast and the ss -40 C crossing, each
+       with that corner's own measured shift, whichever way it moves.
+     - A sizing case in which fast lowers the frequency.
+     - open, part not built
+   * - U2
+     - The spiral-loss margin is stated on the wrong quantity.
+     - medium
+     - Q 35% lower needs the series resistance raised 54%, but the public
+       field-solver study found a current-sheet model's Q 17 to 35% above
+       the field solution, which is the resistance raised 17 to 35%. On a
+       design at alpha_g 2.8 whose tank loss is nearly all the spiral, the
+       two wordings give 2.07 and 1.82.
+     - The margin is the spiral's series resistance raised 35%.
+     - The sizing prints alpha_g and the slow swing at that resistance.
+     - open, part not built
+   * - U3
+     - A device gm ratio aimed at 1 leaves the effective ratio near its floor
+       and the balance fault uncaught.
+     - serious
+     - With AC-coupled PMOS gates and k = 0.84, a device ratio of 1 gives
+       k gm_p/gm_n = 0.84, 5% above 0.8 at tt, and quartering the NMOS moves
+       it to about 1.23, inside 1.25.
+     - The widths put both ratios equally far inside 0.8 to 1.25, with the
+       device ratio near 1/sqrt(k).
+     - The sizing prints both ratios with the NMOS quartered, and the fault
+       run is compared with it.
+     - open, part not built
+   * - U4
+     - The device finder reads source and drain by position.
+     - serious
+     - Extraction writes source and drain either way round, so a finder that
+       wants the source on ground misses reversed fingers. Missing half of
+       them lowers alpha_g by about 27% and doubles gm_ratio. A test device
+       with drain and gate swapped is the partner device, which the finder
+       must count.
+     - Source and drain are taken as an unordered pair.
+     - A diode-connected device and a device whose gate is on neither output
+       are not counted. A cross-coupled device with source and drain
+       exchanged is counted.
+     - open, part not built
+   * - U5
+     - The frequency plan needs shifts before the schematic that measures
+       them exists.
+     - medium
+     - The sizing is written before the VCO schematic and its tuning bench.
+       0.5 pF or more of the tank is core and varactor capacitance that moves
+       with amplitude and temperature against the MIM, so a shift estimated
+       from the part benches can be 1% off, most of an edge margin, and
+       nothing sends the measured shifts back.
+     - First shifts come from the tank-part benches and the core's
+       capacitance. The tuning bench's measured shifts then go back into
+       ``rakcell size``, and the re-solved design is committed before the
+       coverage row is judged.
+     - The design's edge margins at each corner before and after the
+       feedback, from named runs.
+     - open, part not built

@@ -2,7 +2,6 @@
 # test_cli.py : bad input stops the command and writes nothing
 # ==============================================================================
 
-import shutil
 import subprocess
 import sys
 
@@ -86,7 +85,6 @@ def test_garbled_design_fails(tmp_path, text, cause):
         cells.load("bad", top)
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not on PATH")
 def test_build_one_cell(tmp_path):
     cli.build(["ring_substrate"], cells.root(), tmp_path)
     for view in ("spice/ring_substrate.spice", "gds/ring_substrate.gds", "lef/ring_substrate.lef"):

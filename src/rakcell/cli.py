@@ -3,25 +3,18 @@
 # ==============================================================================
 
 import argparse
-import os
-import pathlib
 import shutil
-import subprocess
 import sys
 
-from rakcell import cells, kit
+from rakcell import cells, kit, starter
 from rakcell.units import RangeError
 from rakcell.views import spice
 
 
-
-def _gds(name, top, out):
+def _gds(name, top, out, folder):
     """Draw one cell in klayout -zz -r; any failure stops the build."""
     script = top / "src" / "rakcell" / "views" / "gds.py"
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
-    command = ["klayout", "-zz", "-r", str(script),
-               "-rd", f"cell={name}", "-rd", f"root={top}", "-rd", f"out={out}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    result = starter.run_klayout(script, {"cell": name, "root": top, "out": out}, folder)
     if result.returncode != 0 or not out.is_file():
         raise RuntimeError(f"klayout failed on {name} (exit {result.returncode}):\n{result.stdout}{result.stderr}")
 
@@ -39,7 +32,7 @@ def build(names, top, folder):
         spice.write(name, primitive, folder / "spice")
         gds = folder / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
-        _gds(name, top, gds)
+        _gds(name, top, gds, folder)
         out = folder / "lef" / f"{name}.lef"
         out.parent.mkdir(parents=True, exist_ok=True)
         lef.write(gds, name, primitive.ports, out)
@@ -68,7 +61,8 @@ def main(argv=None):
             build(names, top, top / arguments.out)
         elif arguments.command == "check":
             from rakcell.checks import ring as ring_check
-            return ring_check.main([arguments.gds] + ([arguments.cell] if arguments.cell else []))
+            with starter.in_process(top / "build"):
+                return ring_check.main([arguments.gds] + ([arguments.cell] if arguments.cell else []))
     except (cells.DesignError, kit.KitMissing, RangeError, RuntimeError, ValueError) as error:
         print(f"rakcell: {error}", file=sys.stderr)
         return 2

@@ -9,7 +9,7 @@ Two commands serve the project.
     make          # sets up .venv, builds every view of every listed cell, runs sign-off
     make test     # the same with pytest and the project's own layout checks; CI runs this
 
-`make checks` and `make signoff` judge the views already built. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
+`make views` builds the cells in parallel, one KLayout run a cell. Each KLayout run gets a temporary folder of its own under `build/tmp`, removed when it ends, because the kit's PCell library writes and deletes fixed file names in the temporary folder. `make checks` and `make signoff` judge the views already built. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
 
 ## 2 Tools
 
