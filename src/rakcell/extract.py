@@ -1,0 +1,285 @@
+# ==============================================================================
+# extract.py : R and C by Magic, spiral model at its pins
+# ==============================================================================
+# Magic cannot extract an inductor, so the shapes inside each IND marker are
+# cut from a copy of the GDS, Magic extracts R and C of the rest with the kit's
+# tech file, and the spiral's model is placed at the pins. Every finger and
+# every resistor that Magic writes is kept (rakcell architecture, section 11).
+#
+# Magic's extresist builds a net's resistor network from the net's port label
+# to the device terminals on it, and names the node at the label after the
+# net. So each spiral pin must carry the cell's port label where the lead
+# leaves the marker, and the model attaches to that node. A net that reaches
+# no device gets no resistor at all, only its capacitance. A stand-in metal
+# resistor across the cut marker would give the pins nodes of their own, but
+# Magic 8.3.629's extresist crashes on any metal resistor device.
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import klayout.db as db
+
+from rakcell import gdsfile, kit
+
+MARKER     = (27, 0)       # IND drawing
+MARKER_PIN = (27, 2)       # IND pin
+MARKER_TXT = (27, 25)      # IND text
+PIN_METALS = ("TopMetal2", "TopMetal1")
+PIN_NAMES  = ("LA", "LB")
+SUBSTRATE  = "VSS"
+MODEL      = "inductor"
+REACH      = 0.01          # um, a label just past the pin box still counts
+
+MAGIC_SCRIPT = """\
+gds read {gds}
+load {cell}
+select top cell
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+class ExtractError(RuntimeError):
+    """The cell cannot be extracted; the message names the cause."""
+
+
+# ------------------------------------------------------------------------------
+# Spirals in the layout
+# ------------------------------------------------------------------------------
+
+def _lines(text):
+    """SPICE lines with '+' continuations joined; Magic wraps long ones."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def _texts(cell, layer):
+    """(string, point) of every text on LAYER in CELL, flat."""
+    layout = cell.layout()
+    index  = layout.find_layer(*layer)
+    found  = []
+    if index is None or index < 0:
+        return found
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            point = shapes.trans() * shape.text.trans.disp
+            found.append((shape.text.string, db.Point(point.x, point.y)))
+        shapes.next()
+    return found
+
+
+def _inside(region, point):
+    """True where POINT lies in REGION or on its edge."""
+    return any(polygon.inside(point) for polygon in region.each())
+
+
+def _region(cell, layer):
+    index = cell.layout().find_layer(*layer)
+    if index is None or index < 0:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def spirals(cell):
+    """Each IND marker with the port label net at its LA and LB pins."""
+    layout  = cell.layout()
+    markers = _region(cell, MARKER)
+    if markers.is_empty():
+        raise ExtractError(f"cell {cell.name} holds no spiral marker (IND layer {MARKER[0]}/{MARKER[1]})")
+
+    pins   = _region(cell, MARKER_PIN)
+    names  = _texts(cell, MARKER_TXT)
+    labels = [item for metal in PIN_METALS for item in _texts(cell, kit.layer(metal, kit.TEXT))]
+    reach  = int(round(REACH / layout.dbu))
+
+    found = []
+    for marker in markers.each():
+        edges  = db.Region(marker).edges()
+        inside = db.Region(marker)
+        nets   = {}
+        for pin in pins.interacting(edges).each():
+            box   = pin.bbox()
+            roles = {text for text, point in names if box.contains(point)}
+            if len(roles) != 1 or not roles <= set(PIN_NAMES):
+                continue
+            role = roles.pop()
+            grown = box.enlarged(reach, reach)
+            outside = [text for text, point in labels if grown.contains(point) and not _inside(inside, point)]
+            if len(set(outside)) != 1:
+                where = f"({box.center().x * layout.dbu:.3f}, {box.center().y * layout.dbu:.3f})"
+                raise ExtractError(f"spiral pin {role} at {where} carries {len(set(outside))} port labels "
+                                   "outside the marker; it needs exactly one, where the lead leaves the marker")
+            nets[role] = outside[0]
+        missing = [role for role in PIN_NAMES if role not in nets]
+        if missing:
+            box = marker.bbox()
+            raise ExtractError(f"spiral marker at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) "
+                               f"has no {' or '.join(missing)} pin on its edge")
+        found.append((marker, nets))
+    return found
+
+
+def cut(gds_in, gds_out, cell_name):
+    """Copy of the GDS with every shape inside the IND markers removed."""
+    layout = gdsfile.read(gds_in, ExtractError)
+    cell   = layout.cell(cell_name)
+    if cell is None:
+        raise ExtractError(f"GDS file {gds_in} has no cell {cell_name!r}")
+    found = spirals(cell)
+
+    cell.flatten(-1, True)
+    markers = db.Region()
+    for marker, _ in found:
+        markers.insert(marker)
+    for info in layout.layer_infos():
+        shapes = cell.shapes(layout.layer(info))
+        kept   = db.Region(shapes) - markers
+        texts  = [shape.text for shape in shapes.each()
+                  if shape.is_text() and not _inside(markers, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y))]
+        shapes.clear()
+        shapes.insert(kept)
+        for text in texts:
+            shapes.insert(text)
+    layout.write(os.fspath(gds_out))
+    return [nets for _, nets in found]
+
+
+# ------------------------------------------------------------------------------
+# The schematic's spirals and ports
+# ------------------------------------------------------------------------------
+
+def schematic(path, cell_name):
+    """Ports of CELL_NAME and its inductor instances as (nodes, parameters)."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ExtractError(f"cannot read schematic {path}: {error}") from error
+
+    ports, instances, inside = None, [], False
+    for line in _lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell_name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and MODEL in words:
+            at = words.index(MODEL)
+            parameters = " ".join(words[at + 1:])
+            if at != 4 or not re.fullmatch(r"(\S+=\S+\s*)+", parameters):
+                raise ExtractError(f"{path}: cannot read inductor instance {line.strip()!r}")
+            instances.append((words[1:4], parameters))
+    if ports is None:
+        raise ExtractError(f"{path} holds no subcircuit {cell_name}")
+    if not instances:
+        raise ExtractError(f"{path}: subcircuit {cell_name} holds no {MODEL} instance")
+    return ports, instances
+
+
+# ------------------------------------------------------------------------------
+# Magic
+# ------------------------------------------------------------------------------
+
+def magic(gds, cell_name, folder):
+    """Magic's R and C extraction of CELL_NAME in FOLDER; returns the netlist text."""
+    if shutil.which("magic") is None:
+        raise ExtractError("magic is not on PATH")
+    rc = kit.kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rc.is_file():
+        raise ExtractError(f"the kit has no Magic start-up file {rc}")
+
+    folder = pathlib.Path(folder)
+    out = folder / f"{cell_name}.magic.spice"
+    out.unlink(missing_ok=True)
+    script = folder / "extract.tcl"
+    script.write_text(MAGIC_SCRIPT.format(gds=pathlib.Path(gds).resolve(), cell=cell_name, out=out.name))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "magic.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ExtractError(f"magic exited {result.returncode} on {cell_name}; see {folder / 'magic.out'}")
+    if not out.is_file():
+        raise ExtractError(f"magic wrote no netlist for {cell_name}; see {folder / 'magic.out'}")
+    return out.read_text()
+
+
+def assemble(netlist, cell_name, ports, instances, nets):
+    """Magic's netlist in the schematic's port order, with the spiral models."""
+    lines  = _lines(netlist)
+    header = [k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {cell_name.lower()} ")
+              or line.lower() == f".subckt {cell_name.lower()}"]
+    if len(header) != 1:
+        raise ExtractError(f"Magic's netlist holds {len(header)} subcircuits named {cell_name}")
+    start = header[0]
+    end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise ExtractError(f"Magic's netlist of {cell_name} has no .ends")
+
+    magic_ports = lines[start].split()[2:]
+    absent = [port for port in ports if port not in magic_ports]
+    if absent:
+        raise ExtractError(f"Magic's netlist of {cell_name} lacks the ports {' '.join(absent)}")
+    if SUBSTRATE not in ports:
+        raise ExtractError(f"cell {cell_name} has no {SUBSTRATE} port for the spiral's substrate")
+
+    placed = []
+    for number, pins in enumerate(nets):
+        match = [item for item in instances if item[0][:2] == [pins["LA"], pins["LB"]]]
+        if len(match) != 1:
+            raise ExtractError(f"the spiral with LA on {pins['LA']} and LB on {pins['LB']} matches "
+                               f"{len(match)} inductor instances of the schematic")
+        nodes, parameters = match[0]
+        if nodes[2] != SUBSTRATE:
+            raise ExtractError(f"the spiral's substrate is on {nodes[2]}; the plan puts it on the {SUBSTRATE} port")
+        placed.append(f"XSPIRAL{number} {pins['LA']} {pins['LB']} {SUBSTRATE} {MODEL} {parameters}")
+    if len(placed) != len(instances):
+        raise ExtractError(f"the layout holds {len(placed)} spirals and the schematic {len(instances)}")
+
+    body = lines[start + 1:end]
+    return "\n".join([f".subckt {cell_name} {' '.join(ports)}"] + placed + body + [f".ends {cell_name}"]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def extract(cell_name, build):
+    """build/extracted/CELL.spice from build/gds/CELL.gds and build/spice/CELL.spice."""
+    build  = pathlib.Path(build)
+    gds    = build / "gds" / f"{cell_name}.gds"
+    spice  = build / "spice" / f"{cell_name}.spice"
+    folder = build / "extract" / cell_name
+    out    = build / "extracted" / f"{cell_name}.spice"
+
+    out.unlink(missing_ok=True)
+    ports, instances = schematic(spice, cell_name)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    nets = cut(gds, folder / f"{cell_name}.cut.gds", cell_name)
+    netlist = magic(folder / f"{cell_name}.cut.gds", cell_name, folder)
+    text = assemble(netlist, cell_name, ports, instances, nets)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* {cell_name} extracted : generated by 'rakcell extract {cell_name}'\n"
+                   f"* Magic R and C outside the IND markers, spiral model at the marker pins\n" + text)
+    return out
