@@ -7,6 +7,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 CELLS    = $(shell ls designs/*.toml | xargs -n1 basename | sed 's/\.toml$$//')
 VIEWS    = $(addprefix view-,$(CELLS))
+EXTRACTED = $(shell PYTHONPATH=src $(BIN)/python -m rakcell.cli list --extracted)
 JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK       = ihp-sg13g2
@@ -39,8 +40,10 @@ $(BIN)/rakcell: pyproject.toml
 views: env
 	@$(MAKE) --no-print-directory -j$(JOBS) $(VIEWS)
 
+# cells that hold a spiral also get the own extraction (architecture 8.2)
 $(VIEWS): view-%: env
 	PYTHONPATH=src $(BIN)/python -m rakcell.cli build $*
+	$(if $(filter $*,$(EXTRACTED)),PYTHONPATH=src $(BIN)/python -m rakcell.cli extract $*)
 
 # copies the built SPICE and LEF views over the committed ones
 commit-views: views
@@ -54,8 +57,10 @@ commit-views: views
 pytest: env
 	$(BIN)/python -m pytest -q
 
+# capacitance stands in for signoff's pex on cells that hold a spiral
 checks:
 	@for cell in $(CELLS); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
+	@for cell in $(EXTRACTED); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check capacitance $$cell || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Sign-off

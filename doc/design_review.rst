@@ -27,8 +27,8 @@ rakcell VCO review table
 2 First review
 ================
 
-Table 2.1 lists the ten findings of the first review. None of their tests
-exists yet, so every row is open.
+Table 2.1 lists the ten findings of the first review. A row is closed once
+its test exists and passes.
 
 .. list-table:: Table 2.1 First review
    :header-rows: 1
@@ -70,7 +70,11 @@ exists yet, so every row is open.
        the crossings so that the TopMetal2 piece count equals the turns.
      - A spiral-only cell through ``signoff run --only lvs``. A unit test of
        the generator's w, s, d and nr_r against the deck's at two sizes.
-     - open
+       Both exist: cells spiral_vco and spiral_two_turn pass signoff's lvs,
+       and ``test_kit_deck_extracts_generator_values`` in
+       ``tests/test_spiral.py`` finds the deck's values equal to the
+       generator's at both sizes.
+     - closed
    * - R3
      - The varactor tunes only between VTUNE 0 and about 0.5 V.
      - high

@@ -7,15 +7,22 @@ import tomllib
 
 from rakcell.primitives.pair import CrossCoupledPair
 from rakcell.primitives.ring import GuardRing
+from rakcell.primitives.spiral import OctagonalSpiral
 
 PRIMITIVES = {
     "CrossCoupledPair": CrossCoupledPair,
     "GuardRing":        GuardRing,
+    "OctagonalSpiral":  OctagonalSpiral,
 }
 
 
 class DesignError(ValueError):
     """A design file that is missing, unreadable or names no primitive."""
+
+
+def holds_spiral(primitive):
+    """True for a primitive whose cell needs the own extraction (section 8.2)."""
+    return getattr(primitive, "holds_spiral", False)
 
 
 def root():

@@ -42,27 +42,41 @@ def build(names, top, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rakcell", description="typed layout primitives for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("list", help="the listed cells")
+    listing = commands.add_parser("list", help="the listed cells")
+    listing.add_argument("--extracted", action="store_true", help="only the cells that hold a spiral")
     make = commands.add_parser("build", help="SPICE, GDS and LEF views of cells")
     make.add_argument("cells", nargs="*", help="listed cells (default: all)")
     make.add_argument("--out", default="build", help="build folder (default: build)")
-    ring = commands.add_parser("check", help="the project's own layout checks")
-    ring.add_argument("name", choices=["ring"])
-    ring.add_argument("gds")
-    ring.add_argument("cell", nargs="?")
+    extract = commands.add_parser("extract", help="R and C by Magic with the spiral model at its pins")
+    extract.add_argument("cells", nargs="+", help="built cells that hold a spiral")
+    extract.add_argument("--out", default="build", help="build folder (default: build)")
+    own = commands.add_parser("check", help="the project's own checks")
+    own.add_argument("name", choices=["ring", "capacitance"])
+    own.add_argument("arguments", nargs="+", help="ring: GDS [CELL]; capacitance: CELL")
     arguments = parser.parse_args(argv)
 
     top = cells.root()
     try:
         if arguments.command == "list":
-            print("\n".join(cells.listed(top)))
+            names = cells.listed(top)
+            if arguments.extracted:
+                names = [name for name in names if cells.holds_spiral(cells.load(name, top))]
+            print("\n".join(names))
         elif arguments.command == "build":
             names = arguments.cells or cells.listed(top)
             build(names, top, top / arguments.out)
-        elif arguments.command == "check":
+        elif arguments.command == "extract":
+            from rakcell import extract as extraction
+            for name in arguments.cells:
+                cells.load(name, top)
+                print(f"extracted {name}: {extraction.extract(name, top / arguments.out)}")
+        elif arguments.command == "check" and arguments.name == "ring":
             from rakcell.checks import ring as ring_check
             with starter.in_process(top / "build"):
-                return ring_check.main([arguments.gds] + ([arguments.cell] if arguments.cell else []))
+                return ring_check.main(arguments.arguments)
+        elif arguments.command == "check":
+            from rakcell.checks import capacitance
+            return capacitance.main(arguments.arguments, top / "build")
     except (cells.DesignError, kit.KitMissing, RangeError, RuntimeError, ValueError) as error:
         print(f"rakcell: {error}", file=sys.stderr)
         return 2

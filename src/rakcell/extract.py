@@ -199,8 +199,20 @@ def schematic(path, cell_name):
 # Magic
 # ------------------------------------------------------------------------------
 
-def magic(gds, cell_name, folder):
-    """Magic's R and C extraction of CELL_NAME in FOLDER; returns the netlist text."""
+CAPACITANCE_SCRIPT = """\
+gds read {gds}
+load {cell}
+select top cell
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def magic(gds, cell_name, folder, script_text=MAGIC_SCRIPT):
+    """Magic's extraction of CELL_NAME in FOLDER; returns the netlist text."""
     if shutil.which("magic") is None:
         raise ExtractError("magic is not on PATH")
     rc = kit.kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -211,7 +223,7 @@ def magic(gds, cell_name, folder):
     out = folder / f"{cell_name}.magic.spice"
     out.unlink(missing_ok=True)
     script = folder / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=pathlib.Path(gds).resolve(), cell=cell_name, out=out.name))
+    script.write_text(script_text.format(gds=pathlib.Path(gds).resolve(), cell=cell_name, out=out.name))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
                             cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "magic.out").write_text(result.stdout + result.stderr)

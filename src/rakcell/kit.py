@@ -46,18 +46,25 @@ LAYERS = {
     "Metal2":   10,
     "pSD":      14,
     "Via1":     19,
+    "IND":      27,
     "Via2":     29,
     "Metal3":   30,
     "NWell":    31,
+    "PWell":    46,
     "Via3":     49,
     "Metal4":   50,
+    "TEXT":     63,
     "Via4":     66,
     "Metal5":   67,
     "TopVia1": 125,
     "TopMetal1": 126,
     "TopVia2": 133,
     "TopMetal2": 134,
+    "NoRCX":   148,
 }
+
+BLOCK   = 21        # PWell:block
+NOFILL  = 23        # filler exclusion of a layer
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -103,6 +110,18 @@ NWELL_TO_NACTIV        = 0.31      # 5.1 NW.d
 NWELL_TO_SUBSTRATE_TIE = 0.24      # 5.1 NW.f
 NBULAY_WIDTH           = 1.00      # 5.3 NBL.a; NWell bands are kept at least this wide
 LATCHUP_TIE_DISTANCE   = 20.0      # 7.2.2 LU.a, LU.b
+PWELL_BLOCK_TO_PACTIV  = 0.24      # 5.2 PWB.f
+GATPOLY_NOFILL_AREA    = 160000.0  # 5.9 GFil.i, 400 x 400 um2
+TOPMETAL1_WIDTH        = 1.64      # 5.22 TM1.a
+TOPMETAL1_SPACE        = 1.64      # 5.22 TM1.b
+TOPVIA2_SIZE           = 0.90      # 5.24 TV2.a
+TOPVIA2_SPACE          = 1.06      # 5.24 TV2.b
+TOPVIA2_ENCLOSE        = 0.50      # 5.24 TV2.c, TV2.d
+TOPMETAL2_WIDTH        = 2.00      # 5.25 TM2.a
+TOPMETAL2_SPACE        = 2.00      # 5.25 TM2.b
+TOPMETAL2_WIDE         = 5.00      # 5.25 TM2.bR, a line wider than this
+TOPMETAL2_WIDE_SPACE   = 5.00      # 5.25 TM2.bR
+METAL_SLIT_FREE_WIDTH  = 30.0      # 7.3 Slt.c
 
 
 def snap(value):

@@ -37,6 +37,22 @@ class Canvas:
     def rect(self, name, x0, y0, x1, y1, purpose=kit.DRAWING):
         self.cell.shapes(self.index(name, purpose)).insert(self._box(x0, y0, x1, y1))
 
+    def shape(self, points):
+        """Polygon through POINTS, (x, y) pairs in um, in database units."""
+        return db.Polygon([db.Point(self._dbu(x + self.dx), self._dbu(y + self.dy)) for x, y in points])
+
+    def polygon(self, name, points, purpose=kit.DRAWING):
+        self.cell.shapes(self.index(name, purpose)).insert(self.shape(points))
+
+    def region(self, name, region, purpose=kit.DRAWING):
+        """Shapes of REGION, already in database units and offset."""
+        self.cell.shapes(self.index(name, purpose)).insert(region)
+
+    def label(self, name, text, x, y, purpose=kit.TEXT):
+        """A text alone on layer NAME, with no pin shape."""
+        trans = db.Trans(self._dbu(x + self.dx), self._dbu(y + self.dy))
+        self.cell.shapes(self.index(name, purpose)).insert(db.Text(text, trans))
+
     def ring(self, name, x0, y0, x1, y1, width):
         """A closed band of WIDTH whose inner edge is the box given."""
         self.rect(name, x0 - width, y0 - width, x1 + width, y0)

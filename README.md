@@ -13,7 +13,7 @@ Two commands serve the project.
 
 ## 2 Tools
 
-The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `netgen`, `ngspice` and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 with `venv` is needed for the environment, which installs `klayout` and `pytest` from PyPI.
+The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `netgen`, `ngspice` and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 with `venv` is needed for the environment, which installs `klayout`, `pytest`, `numpy` and `sympy` from PyPI. The plot `doc/spiral_lq.png` is made by `benches/spiral_lq.py` with `matplotlib` (the `plot` extra), outside CI.
 
 ## 3 Sign-off
 
@@ -31,7 +31,11 @@ Table 4.1 Listed cells
 | pair_pmos | CrossCoupledPair, 160 um a side | OUTP OUTN TAIL |
 | ring_substrate | GuardRing, ptap | VSS |
 | ring_nwell | GuardRing, ntap in NWell | VDD |
+| spiral_vco | OctagonalSpiral, 3 turns, w 12 um, s 5 um, d 170 um | LA LB VSS |
+| spiral_two_turn | OctagonalSpiral, 2 turns, w 5 um, s 3 um, d 120 um | LA LB VSS |
 
 The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end.
+
+A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` compares the extraction's capacitance, the model's counted, with Magic's, in place of signoff's pex item on these cells.
 
 The documents are in `doc/`: the review table `doc/design_review.rst` and, later, the datasheet.
