@@ -10,7 +10,7 @@
 import pathlib
 import sys
 
-from rakcell import extract
+from rakcell import extract, netlist
 from rakcell.checks.deck import DeckError, spice_number
 from rakcell.spiral_model import Spiral
 
@@ -42,7 +42,7 @@ def _values(words, where):
 def capacitors(text, cell_name, where="netlist"):
     """Sum of the capacitors in subcircuit CELL_NAME (F) and its inductor instances."""
     total, spirals, inside, seen = 0.0, [], False, False
-    for line in extract._lines(text):
+    for line in netlist.lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

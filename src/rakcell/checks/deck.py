@@ -7,21 +7,15 @@
 import math
 import os
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
 
-from rakcell import kit, starter
+from rakcell import kit, netlist, starter
 
 DEVICE = "inductor"        # device name the kit's deck extracts
 
 DECK_LIMITS = {"w": 0.005, "s": 0.005, "d": 0.01}      # relative; nr_r must be equal
-
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
-
 
 class DeckError(ValueError):
     """The kit's deck did not run, or its netlist gives no single inductor."""
@@ -29,22 +23,13 @@ class DeckError(ValueError):
 
 def spice_number(text):
     """A SPICE number with an optional scale suffix, or DeckError."""
-    match = _NUMBER.match(text.strip())
-    if not match:
-        raise DeckError(f"{text!r} is not a SPICE number")
-    scale = _SCALE[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    return netlist.number(text, DeckError)
 
 
 def parse_extracted(text, source="netlist"):
     """The one `inductor` device of an extracted netlist: nets and w, s, d (um), nr_r."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = [line.strip() for line in netlist.lines(text)]
+    lines = [line for line in lines if line and not line.startswith("*")]
 
     found = []
     for line in lines:
@@ -116,8 +101,8 @@ def run_kit_extraction(gds, cell, folder):
     with starter.private_temp(folder) as temporary:
         env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=temporary)
         result = subprocess.run(command, env=env, capture_output=True, text=True)
-    netlist = folder / f"{cell}_extracted.cir"
-    if result.returncode != 0 or not netlist.is_file():
+    extracted = folder / f"{cell}_extracted.cir"
+    if result.returncode != 0 or not extracted.is_file():
         raise DeckError(f"the kit's LVS deck failed on {cell} (exit {result.returncode}):\n"
                         f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return netlist
+    return extracted
