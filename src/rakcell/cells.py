@@ -2,17 +2,17 @@
 # cells.py : listed cells and their design files
 # ==============================================================================
 
+import importlib
 import pathlib
 import tomllib
 
-from rakcell.primitives.pair import CrossCoupledPair
-from rakcell.primitives.ring import GuardRing
-from rakcell.primitives.spiral import OctagonalSpiral
-
+# primitive name and its module under rakcell.primitives, imported on use
 PRIMITIVES = {
-    "CrossCoupledPair": CrossCoupledPair,
-    "GuardRing":        GuardRing,
-    "OctagonalSpiral":  OctagonalSpiral,
+    "CrossCoupledPair": "pair",
+    "GuardRing":        "ring",
+    "OctagonalSpiral":  "spiral",
+    "MosVaractor":      "varactor",
+    "SwitchedCapBank":  "bank",
 }
 
 
@@ -50,7 +50,8 @@ def load(name, top=None):
     if kind not in PRIMITIVES:
         raise DesignError(f"{path}: primitive {kind!r} is not one of {', '.join(PRIMITIVES)}")
     parameters = data.get("parameters", {})
+    module = importlib.import_module(f"rakcell.primitives.{PRIMITIVES[kind]}")
     try:
-        return PRIMITIVES[kind](**parameters)
+        return getattr(module, kind)(**parameters)
     except TypeError as error:
         raise DesignError(f"{path}: {error}") from error
