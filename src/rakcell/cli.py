@@ -51,8 +51,9 @@ def main(argv=None):
     extract.add_argument("cells", nargs="+", help="built cells that hold a spiral")
     extract.add_argument("--out", default="build", help="build folder (default: build)")
     own = commands.add_parser("check", help="the project's own checks")
-    own.add_argument("name", choices=["ring", "capacitance"])
-    own.add_argument("arguments", nargs="+", help="ring: GDS [CELL]; capacitance: CELL")
+    own.add_argument("name", choices=["ring", "capacitance", "voltage"])
+    own.add_argument("arguments", nargs=argparse.REMAINDER,
+                     help="ring: GDS [CELL]; capacitance: CELL; voltage: DECK RAW [--limit V]")
     arguments = parser.parse_args(argv)
 
     top = cells.root()
@@ -74,6 +75,9 @@ def main(argv=None):
             from rakcell.checks import ring as ring_check
             with starter.in_process(top / "build"):
                 return ring_check.main(arguments.arguments)
+        elif arguments.command == "check" and arguments.name == "voltage":
+            from rakcell.checks import voltage
+            return voltage.main(arguments.arguments)
         elif arguments.command == "check":
             from rakcell.checks import capacitance
             return capacitance.main(arguments.arguments, top / "build")

@@ -127,3 +127,43 @@ METAL_SLIT_FREE_WIDTH  = 30.0      # 7.3 Slt.c
 def snap(value):
     """Round VALUE in um to the drawing grid."""
     return round(round(value / GRID) * GRID, 6)
+
+
+# ------------------------------------------------------------------------------
+# MIM, rppd and stacks up to TopMetal1
+# ------------------------------------------------------------------------------
+
+LAYERS.setdefault("MIM",   36)     # section 2, MIM capacitor area
+LAYERS.setdefault("Vmim", 129)     # section 2, cut inside a MIM
+
+# cut above each metal, bottom to top
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+GATE_LENGTH_MIN        = 0.13      # 5.8 Gat.a1
+METAL_LONG_SPACE       = 0.60      # 5.17 Mn.f, a line wider than 10 over a run above 10
+TOPVIA1_SIZE           = 0.42      # 5.21 TV1.a
+TOPVIA1_SPACE          = 0.42      # 5.21 TV1.b
+TOPVIA1_METAL5_ENCLOSE = 0.10      # 5.21 TV1.c
+TOPVIA1_ENCLOSE        = 0.42      # 5.21 TV1.d
+EXTBLOCK_TO_PSD        = 0.31      # 5.12 EXTB.c
+RPPD_WIDTH             = 0.50      # 6.3 Rppd.a
+RPPD_LENGTH            = 0.50      # 6.3 Rppd.e, SalBlock length
+MIM_METAL5_ENCLOSE     = 0.60      # 6.11 MIM.c
+MIM_TOPVIA1_ENCLOSE    = 0.36      # 6.11 MIM.d
+MIM_AREA_MAX           = 5625.0    # 6.11 MIM.g, um2
+METAL1_AREA            = 0.09      # 5.16 M1.d, um2
+
+# Limits the kit's SG13_dev PCells declare (nmos maxW, maxL, maxNG; cmim via
+# pitch), which the Layout Rules leave open.
+NMOS_FINGER_WIDTH_MAX  = 10.0
+NMOS_LENGTH_MAX        = 10.0
+NMOS_FINGERS_MAX       = 100
+CMIM_VIA_SPACE         = 0.84
+
+
+# ------------------------------------------------------------------------------
+# Switched MIM bank
+# ------------------------------------------------------------------------------
+
+MIM_SPACE              = 0.60      # 6.11 MIM.b
+PSD_AREA               = 0.25      # 5.10 pSD.k, um2

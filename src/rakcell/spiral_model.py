@@ -13,14 +13,11 @@
 
 import dataclasses
 import math
-import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
 
 from rakcell import kit
+from rakcell.bench import SimulationError, run_deck
 from rakcell.units import RangeError, check, count, quantity
 
 # ------------------------------------------------------------------------------
@@ -563,39 +560,6 @@ def write_library(path=LIBRARY):
 # ------------------------------------------------------------------------------
 # ngspice two-port
 # ------------------------------------------------------------------------------
-
-class SimulationError(RuntimeError):
-    """An ngspice run that did not finish cleanly or wrote no result."""
-
-
-TROUBLE = re.compile(r"error|singular|fatal|could not|cannot|undefined|unknown", re.IGNORECASE)
-
-
-def run_deck(deck, folder, result):
-    """Run DECK in FOLDER with the kit's .spiceinit; returns RESULT's lines."""
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    root = kit.kit_root()
-    shutil.copyfile(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.cir").write_text(deck)
-    output = folder / result
-    output.unlink(missing_ok=True)
-
-    env = dict(os.environ, PDK=kit.KIT_NAME, PDK_ROOT=str(root.parent))
-    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "ngspice.out").write_text(log)
-    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
-    if run.returncode != 0 or trouble:
-        shown = "\n".join(trouble or log.splitlines()[-20:])
-        raise SimulationError(f"ngspice failed in {folder} (exit {run.returncode}):\n{shown}")
-    if not output.is_file():
-        raise SimulationError(f"ngspice wrote no {result} in {folder}")
-    return output.read_text().splitlines()
-
 
 def two_port_deck(library, spiral, rsh_tm2, temperature, start, stop, points, result="z.txt"):
     """AC deck: 1 A across LA-LB, SUB grounded; RSH_TM2 None leaves it unset."""

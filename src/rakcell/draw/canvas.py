@@ -98,6 +98,57 @@ class Canvas:
         self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
         return variant
 
+    def variant(self, name, parameters):
+        """A variant of the kit's SG13_dev PCell NAME, made but not placed."""
+        variant = self.layout.create_cell(name, "SG13_dev", parameters)
+        if variant is None:
+            raise RuntimeError(f"the kit's PCell {name} did not load; is KLAYOUT_PATH set to the kit's klayout folder?")
+        return variant
+
+    def place(self, variant, x, y, mirror=False):
+        """VARIANT with its origin at X, Y, flipped about its y axis if MIRROR."""
+        code  = db.Trans.M90 if mirror else db.Trans.R0
+        trans = db.Trans(code, self._dbu(x + self.dx), self._dbu(y + self.dy))
+        self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
+
+    def place_turned(self, variant, x, y, quarter_turns):
+        """VARIANT turned counterclockwise by QUARTER_TURNS times 90 degrees, its origin at X, Y."""
+        trans = db.Trans(quarter_turns % 4, False, self._dbu(x + self.dx), self._dbu(y + self.dy))
+        self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
+
+    # --------------------------------------------------------------------------
+    # Via stacks
+    # --------------------------------------------------------------------------
+
+    def cut_array(self, name, size, space, x0, y0, x1, y1):
+        """Square cuts in rows and columns, spread evenly over the box."""
+        rows = _spread(name, size, space, y0, y1)
+        for y in rows:
+            self.cut_row(name, size, space, y + size / 2, x0, x1)
+        return len(rows)
+
+    def via_stack(self, bottom, top, x0, y0, x1, y1):
+        """Pads of every metal from BOTTOM to TOP over one box, joined by cuts.
+
+        Via1 to Via4 keep 0.05 from every pad edge (V1.c1, Vn.c1) at the array
+        spacing (V1.b1, Vn.b1). TopMetal1 is grown to hold TV1.d and TM1.a.
+        """
+        metals = kit.METALS[kit.METALS.index(bottom):kit.METALS.index(top) + 1]
+        for metal in metals:
+            if metal != "TopMetal1":
+                self.rect(metal, x0, y0, x1, y1)
+        for metal in metals[:-1]:
+            cut = kit.VIA_ABOVE[metal]
+            if cut == "TopVia1":
+                size, space, edge = kit.TOPVIA1_SIZE, kit.TOPVIA1_SPACE, kit.TOPVIA1_METAL5_ENCLOSE
+            else:
+                size, space, edge = kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, kit.VIA_ENDCAP
+            self.cut_array(cut, size, space, x0 + edge, y0 + edge, x1 - edge, y1 - edge)
+        if "TopMetal1" in metals:
+            short = min(abs(x1 - x0), abs(y1 - y0))
+            grow  = max(kit.TOPVIA1_ENCLOSE - kit.TOPVIA1_METAL5_ENCLOSE, (kit.TOPMETAL1_WIDTH - short) / 2)
+            self.rect("TopMetal1", min(x0, x1) - grow, min(y0, y1) - grow, max(x0, x1) + grow, max(y0, y1) + grow)
+
 
 def _spread(name, size, space, start, end):
     """Lower edges of as many cuts as fit between START and END, centred."""

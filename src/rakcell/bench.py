@@ -1,0 +1,159 @@
+# ==============================================================================
+# bench.py : ngspice runs, corners and printed figures
+# ==============================================================================
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+from rakcell import kit
+
+# ------------------------------------------------------------------------------
+# Corners, rakcell architecture Table 8.1 (the locked limits file's)
+# ------------------------------------------------------------------------------
+
+CORNERS = {
+    "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27.0,  "rsh_tm2": 0.011},
+    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": 85.0,  "rsh_tm2": 0.0145},
+    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26, "temp": -40.0, "rsh_tm2": 0.0075},
+}
+
+
+def corner_header(name):
+    """Model sections, temperature and sheet resistance of corner NAME."""
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(CORNERS)}")
+    corner = CORNERS[name]
+    return (f".lib cornerMOSlv.lib {corner['mos']}\n"
+            f".lib cornerRES.lib {corner['res']}\n"
+            f".lib cornerCAP.lib {corner['cap']}\n"
+            f".temp {corner['temp']!r}\n"
+            f".param rsh_tm2={corner['rsh_tm2']!r}\n")
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not finish cleanly or wrote no result."""
+
+
+TROUBLE = re.compile(r"error|singular|fatal|could not|cannot|undefined|unknown", re.IGNORECASE)
+
+
+def run_deck(deck, folder, result=None):
+    """Run DECK in FOLDER with the kit's .spiceinit; returns the printed log.
+
+    RESULT, where given, names a file the deck must write; its lines are
+    returned instead of the log.
+    """
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    root = kit.kit_root()
+    shutil.copyfile(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.cir").write_text(deck)
+    output = folder / result if result else None
+    if output is not None:
+        output.unlink(missing_ok=True)
+
+    env = dict(os.environ, PDK=kit.KIT_NAME, PDK_ROOT=str(root.parent))
+    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "ngspice.out").write_text(log)
+    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
+    if run.returncode != 0 or trouble:
+        shown = "\n".join(trouble or log.splitlines()[-20:])
+        raise SimulationError(f"ngspice failed in {folder} (exit {run.returncode}):\n{shown}")
+    if output is None:
+        return log.splitlines()
+    if not output.is_file():
+        raise SimulationError(f"ngspice wrote no {result} in {folder}")
+    return output.read_text().splitlines()
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def figures(lines, wanted, where="log"):
+    """{name: value} of each WANTED name printed as 'name = number'.
+
+    A wanted name that is missing, printed twice or not a finite number fails.
+    """
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise SimulationError(f"{where}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"{where}: {name} = {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: {name} = {text} is not finite")
+        found[name] = value
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SimulationError(f"{where}: no {', '.join(missing)}")
+    return found
+
+
+def table(lines, columns, where="table"):
+    """Rows of COLUMNS numbers each from wrdata output; a short or bad row fails."""
+    rows = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise SimulationError(f"{where}: {len(words)} columns where {columns} were written: {line!r}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SimulationError(f"{where}: unparsed row {line!r}") from None
+    if not rows:
+        raise SimulationError(f"{where}: no rows")
+    return rows
+
+
+def fundamental(times, values, frequency, periods):
+    """(in-phase, quadrature) amplitudes of VALUES at FREQUENCY over the last PERIODS.
+
+    The window must hold a whole count of periods; the integral is taken by
+    the trapezoid rule on the simulator's own time points.
+    """
+    if len(times) != len(values) or len(times) < 2:
+        raise SimulationError("fundamental: times and values differ in length or are too short")
+    span = periods / frequency
+    start = times[-1] - span
+    if start < times[0] - 1e-6 / frequency:
+        raise SimulationError(f"fundamental: the run holds {(times[-1] - times[0]) * frequency:.2f} periods, "
+                              f"fewer than the {periods} asked for")
+    start = max(start, times[0])
+    omega = 2 * math.pi * frequency
+    sine = cosine = 0.0
+    for k in range(1, len(times)):
+        t0, t1 = times[k - 1], times[k]
+        if t1 <= start:
+            continue
+        v0, v1 = values[k - 1], values[k]
+        if t0 < start:
+            v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
+            t0 = start
+        step = t1 - t0
+        sine   += 0.5 * step * (v0 * math.sin(omega * t0) + v1 * math.sin(omega * t1))
+        cosine += 0.5 * step * (v0 * math.cos(omega * t0) + v1 * math.cos(omega * t1))
+    return 2 * sine / span, 2 * cosine / span

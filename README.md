@@ -33,6 +33,8 @@ Table 4.1 Listed cells
 | ring_nwell | GuardRing, ntap in NWell | VDD |
 | spiral_vco | OctagonalSpiral, 3 turns, w 12 um, s 5 um, d 170 um | LA LB VSS |
 | spiral_two_turn | OctagonalSpiral, 2 turns, w 5 um, s 3 um, d 120 um | LA LB VSS |
+| varactor | MosVaractor, a pair of 96/0.5 um nmos, 26 um coupling MIMs, 20 kohm rppd gate bias | OUTP OUTN VTUNE VBIAS VSS |
+| bank | SwitchedCapBank, 2 bits of 10.5 um MIM units, 30 and 60 um switches | OUTP OUTN B0 B1 VDD VSS |
 
 The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end.
 
