@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK       = ihp-sg13g2
 
-.PHONY: all env views $(VIEWS) commit-views pytest checks signoff pending test clean
+.PHONY: all env views $(VIEWS) commit-views pytest checks tank tank-doc signoff pending test clean
 
 # one timed step of make test
 define step
@@ -29,7 +29,7 @@ env: $(BIN)/rakcell
 
 $(BIN)/rakcell: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test,plot]'
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -62,6 +62,14 @@ checks:
 	@for cell in $(CELLS); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
 	@for cell in $(EXTRACTED); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check capacitance $$cell || exit 1; done
 
+# tank-part benches on the built schematic views; a missed finding fails
+tank: env
+	$(BIN)/python benches/tank_parts.py --jobs $(JOBS) --doc build/tank_parts.md --plot build/tank_cv.png
+
+# the same, rewriting the committed datasheet and plot
+tank-doc: env
+	$(BIN)/python benches/tank_parts.py --jobs $(JOBS)
+
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
@@ -77,6 +85,7 @@ test: env
 	$(call step,views,$(MAKE) --no-print-directory views)
 	$(call step,pytest,$(MAKE) --no-print-directory pytest)
 	$(call step,checks,$(MAKE) --no-print-directory checks)
+	$(call step,tank,$(MAKE) --no-print-directory tank)
 	$(call step,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending
 

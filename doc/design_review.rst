@@ -88,7 +88,11 @@ its test exists and passes.
      - A varactor bench at the core's common mode and the slow swing, in
        which VTUNE 0.6 to 1.2 V gives at least a third of the change. The
        seven-point tuning run.
-     - open
+     - open. The varactor bench exists: in run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b
+       (``doc/tank_parts.md``) VTUNE 0.6 to 1.2 V gives 60.4% of the
+       small-signal change and 54.1% at the slow swing, worst corner, and
+       ``make tank`` holds it in CI. The seven-point tuning run waits for the
+       VCO.
    * - R4
      - The frequency plan cannot both cover the corners and let
        msb_cap_removed fail at slow.
@@ -142,7 +146,9 @@ its test exists and passes.
      - Tuning bench at tt and fast, code 00, VTUNE 0, printing the lowest
        plate voltage (above 0 V) and the frequency change between two windows
        (below 0.05%).
-     - open
+     - open. The bank's own transient stands in until the tuning bench
+       exists: in run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b the lowest off-bit plate is 261 mV and the
+       capacitance drift between windows at most 0.0123%.
    * - R8
      - The spec step exceeds its CI budget on an extracted netlist.
      - medium
@@ -237,7 +243,10 @@ each rule is the design choice that the part must follow when it is built.
        drain-to-source voltage of every device at every corner, code and
        VTUNE end. A project test holds each at or below 1.65 V, with a case
        just past it.
-     - open, part not built
+     - open. The voltage check exists, ``rakcell.checks.voltage``, with
+       its cases just past 1.65 V. In run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b the
+       largest terminal pair of the varactor and bank is 1.378 V (varactor
+       gate to drain, tt, VTUNE 0 V); the tuning bench waits for the VCO.
    * - S3
      - The extracted tank leaves out the inductance of the spiral's leads.
      - The project's extraction removes the shapes inside the inductor marker
@@ -339,7 +348,10 @@ hand arithmetic. No part that they concern is built, so every row is open.
      - A bank bench at slow prints each on-bit plate voltage, below 50 mV,
        and the on-resistance. The tuning bench shows the designed step
        between codes.
-     - open, part not built
+     - open. In run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b each on-bit plate
+       sits at 6.1 mV or less at slow, and the on switches measure 27.4 ohm
+       (LSB) and 13.7 ohm (MSB) at slow by both 1/gds and AC. The step
+       between codes in the tuning bench waits for the VCO.
    * - T2
      - The op bench finds no AC-coupled PMOS and overstates gm_p.
      - serious

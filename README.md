@@ -9,11 +9,11 @@ Two commands serve the project.
     make          # sets up .venv, builds every view of every listed cell, runs sign-off
     make test     # the same with pytest and the project's own layout checks; CI runs this
 
-`make views` builds the cells in parallel, one KLayout run a cell. Each KLayout run gets a temporary folder of its own under `build/tmp`, removed when it ends, because the kit's PCell library writes and deletes fixed file names in the temporary folder. `make checks` and `make signoff` judge the views already built. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
+`make views` builds the cells in parallel, one KLayout run a cell. Each KLayout run gets a temporary folder of its own under `build/tmp`, removed when it ends, because the kit's PCell library writes and deletes fixed file names in the temporary folder. `make checks` and `make signoff` judge the views already built. `make tank` runs the varactor and bank benches of `benches/tank` at the three corners on the built schematic views and fails when a review finding's limit is missed; `make tank-doc` does the same and rewrites `doc/tank_parts.md` and `doc/tank_cv.png`. `rakcell check voltage DECK RAW` gives every device's largest terminal-pair voltage in a transient against 1.65 V. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
 
 ## 2 Tools
 
-The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `netgen`, `ngspice` and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 with `venv` is needed for the environment, which installs `klayout`, `pytest`, `numpy` and `sympy` from PyPI. The plot `doc/spiral_lq.png` is made by `benches/spiral_lq.py` with `matplotlib` (the `plot` extra), outside CI.
+The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `netgen`, `ngspice` and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 with `venv` is needed for the environment, which installs `klayout`, `pytest`, `numpy`, `sympy` and `matplotlib` from PyPI. The plot `doc/spiral_lq.png` is made by `benches/spiral_lq.py` outside CI.
 
 ## 3 Sign-off
 
@@ -40,4 +40,4 @@ The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees n
 
 A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` compares the extraction's capacitance, the model's counted, with Magic's, in place of signoff's pex item on these cells.
 
-The documents are in `doc/`: the review table `doc/design_review.rst` and, later, the datasheet.
+The documents are in `doc/`: the review table `doc/design_review.rst`, the tank parts' datasheet `doc/tank_parts.md` and, later, the VCO's datasheet.
