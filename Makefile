@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
-CELLS    = $(shell ls designs/*.toml | xargs -n1 basename | sed 's/\.toml$$//')
+CELLS    = $(shell grep -l '^primitive' designs/*.toml | xargs -n1 basename | sed 's/\.toml$$//')
 VIEWS    = $(addprefix view-,$(CELLS))
 EXTRACTED = $(shell PYTHONPATH=src $(BIN)/python -m rakcell.cli list --extracted)
 JOBS    ?= $(shell nproc)

@@ -36,7 +36,7 @@ def jobs(netlists):
     varactor = netlists / "varactor.spice"
     bank     = netlists / "bank.spice"
     listed   = []
-    for corner in bench.CORNERS:
+    for corner in tank.SWINGS:
         folder = RUNS / corner
         swing  = tank.SWINGS[corner]
         listed.append((("varactor_ac", corner), ("varactor_ac", corner, varactor, {
@@ -80,7 +80,7 @@ def collect(listed, outputs):
     results = dict(zip((key for key, _ in listed), outputs))
     folders = {key: job[4] for key, job in listed}
     table = {}
-    for corner in bench.CORNERS:
+    for corner in tank.SWINGS:
         swing = tank.SWINGS[corner]
         entry = table.setdefault(corner, {})
 
@@ -183,7 +183,7 @@ def document(table, run_name):
         "| Corner | MOS | rppd, MIM | VDD (V) | Temperature (C) | Peak differential swing (V) |",
         "|---|---|---|---|---|---|",
     ]
-    for corner, setting in bench.CORNERS.items():
+    for corner, setting in ((name, bench.CORNERS[name]) for name in tank.SWINGS):
         lines.append(f"| {corner} | {setting['mos']} | {setting['res']}, {setting['cap']} | {setting['vdd']:.2f} "
                      f"| {setting['temp']:.0f} | {tank.SWINGS[corner]:.1f} |")
     lines += ["", f"The varactor gates are biased at {tank.VBIAS:.2f} V, and the tank nodes sit at a common mode "
@@ -294,6 +294,9 @@ def main(argv=None):
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                      text=True).stdout.strip():
+        commit += " with uncommitted changes"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     netlists = pathlib.Path(arguments.netlists)
     run_name = f"tank_parts {stamp} at commit {commit} on the netlists of {netlists.relative_to(ROOT) if netlists.is_relative_to(ROOT) else netlists}"

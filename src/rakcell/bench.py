@@ -19,6 +19,8 @@ CORNERS = {
     "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27.0,  "rsh_tm2": 0.011},
     "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": 85.0,  "rsh_tm2": 0.0145},
     "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26, "temp": -40.0, "rsh_tm2": 0.0075},
+    # ss at -40 C, the crossing of architecture section 8.5
+    "ss_cold": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": -40.0, "rsh_tm2": 0.0145},
 }
 
 
@@ -32,6 +34,36 @@ def corner_header(name):
             f".lib cornerCAP.lib {corner['cap']}\n"
             f".temp {corner['temp']!r}\n"
             f".param rsh_tm2={corner['rsh_tm2']!r}\n")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+FIELD = re.compile(r"@([A-Z0-9_]+)@")
+
+
+class DeckError(RuntimeError):
+    """A deck template that cannot be read or filled."""
+
+
+def filled(template, corner, fields, includes=()):
+    """TEMPLATE with each @FIELD@ filled, under the corner and the INCLUDES."""
+    path = pathlib.Path(template)
+    try:
+        body = path.read_text()
+    except OSError as error:
+        raise DeckError(f"cannot read deck {path}: {error}") from error
+
+    def fill(match):
+        key = match.group(1)
+        if key not in fields:
+            raise DeckError(f"deck {path.stem} wants @{key}@, which the run does not give")
+        return str(fields[key])
+
+    text = FIELD.sub(fill, body)
+    lines = "".join(f".include {pathlib.Path(include).resolve()}\n" for include in includes)
+    return f"* {path.stem} at {corner}\n" + corner_header(corner) + lines + text
 
 
 # ------------------------------------------------------------------------------

@@ -31,8 +31,18 @@ def root():
 
 
 def listed(top=None):
+    """Design files that name a primitive; a block's sizing file names none until its cell exists."""
     folder = pathlib.Path(top or root()) / "designs"
-    return sorted(path.stem for path in folder.glob("*.toml"))
+    names = []
+    for path in sorted(folder.glob("*.toml")):
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError):
+            names.append(path.stem)          # load() names the fault
+            continue
+        if "primitive" in data:
+            names.append(path.stem)
+    return names
 
 
 def load(name, top=None):

@@ -50,6 +50,7 @@ def main(argv=None):
     extract = commands.add_parser("extract", help="R and C by Magic with the spiral model at its pins")
     extract.add_argument("cells", nargs="+", help="built cells that hold a spiral")
     extract.add_argument("--out", default="build", help="build folder (default: build)")
+    commands.add_parser("size", help="hand sizing of the VCO core; writes designs/vco.toml")
     own = commands.add_parser("check", help="the project's own checks")
     own.add_argument("name", choices=["ring", "capacitance", "voltage"])
     own.add_argument("arguments", nargs=argparse.REMAINDER,
@@ -66,6 +67,9 @@ def main(argv=None):
         elif arguments.command == "build":
             names = arguments.cells or cells.listed(top)
             build(names, top, top / arguments.out)
+        elif arguments.command == "size":
+            from rakcell import sizing
+            return sizing.main(top)
         elif arguments.command == "extract":
             from rakcell import extract as extraction
             for name in arguments.cells:

@@ -434,13 +434,18 @@ class Spiral:
         return (1j * omega * e["l_main"] + self.ladder_impedance(frequency, rsh_tm2, temperature)
                 + _crossings(e))
 
-    def impedance(self, frequency, rsh_tm2, temperature):
-        """Differential Z across LA-LB with SUB grounded, ohm."""
+    def impedance(self, frequency, rsh_tm2, temperature, resistance_scale=1.0):
+        """Differential Z across LA-LB with SUB grounded, ohm.
+
+        RESISTANCE_SCALE multiplies the series branch's resistance, for the
+        margin against field solutions that read Q lower (fourth review, U2).
+        """
         e = self.elements(rsh_tm2, temperature)
         omega = 2 * math.pi * frequency
         shunt = 1 / (1j * omega * e["c_oxide"]) + e["r_substrate"] / (1 + 1j * omega * e["r_substrate"] * e["c_substrate"])
-        admittance = (1 / self.series_impedance(frequency, rsh_tm2, temperature)
-                      + 1j * omega * e["c_coupling"] + 1 / (2 * shunt))
+        series = self.series_impedance(frequency, rsh_tm2, temperature)
+        series = complex(series.real * resistance_scale, series.imag)
+        admittance = 1 / series + 1j * omega * e["c_coupling"] + 1 / (2 * shunt)
         return 1 / admittance
 
     def inductance(self, frequency, rsh_tm2, temperature):
@@ -451,9 +456,9 @@ class Spiral:
         z = self.impedance(frequency, rsh_tm2, temperature)
         return z.imag / z.real
 
-    def tank_conductance(self, frequency, rsh_tm2, temperature):
+    def tank_conductance(self, frequency, rsh_tm2, temperature, resistance_scale=1.0):
         """Parallel conductance that the core must cancel, S."""
-        return (1 / self.impedance(frequency, rsh_tm2, temperature)).real
+        return (1 / self.impedance(frequency, rsh_tm2, temperature, resistance_scale)).real
 
     def ladder_check(self, rsh_tm2, temperature, frequencies, limit=0.05):
         """Worst deviation of the ladder's series R from the skin expression."""

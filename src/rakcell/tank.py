@@ -9,7 +9,6 @@ import concurrent.futures
 import dataclasses
 import math
 import pathlib
-import re
 
 from rakcell import bench
 from rakcell.bench import SimulationError
@@ -53,29 +52,15 @@ class TankError(RuntimeError):
 # Decks
 # ------------------------------------------------------------------------------
 
-FIELD = re.compile(r"@([A-Z0-9_]+)@")
-
-
 def deck(name, corner, netlist, fields):
-    """Deck NAME of benches/tank with the corner above it and FIELDS filled."""
-    path = DECKS / f"{name}.sp"
-    try:
-        body = path.read_text()
-    except OSError as error:
-        raise TankError(f"cannot read deck {path}: {error}") from error
+    """Deck NAME of benches/tank with the corner and the cell netlist above it."""
     netlist = pathlib.Path(netlist)
     if not netlist.is_file():
         raise TankError(f"cell netlist {netlist} does not exist")
-
-    def fill(match):
-        key = match.group(1)
-        if key not in fields:
-            raise TankError(f"deck {name} wants @{key}@, which the run does not give")
-        return str(fields[key])
-
-    text = FIELD.sub(fill, body)
-    return (f"* {name} at {corner}\n" + bench.corner_header(corner)
-            + f".include {netlist.resolve()}\n" + text)
+    try:
+        return bench.filled(DECKS / f"{name}.sp", corner, fields, [netlist])
+    except bench.DeckError as error:
+        raise TankError(str(error)) from error
 
 
 def _run(job):

@@ -1,0 +1,439 @@
+# ==============================================================================
+# sizing.py : hand sizing of the VCO core, headroom first
+# ==============================================================================
+# The order is the plan's (rakcell architecture, section 6.2): the tail and
+# its headroom, the spiral's loss, the widths for alpha_g and the gm balance,
+# then the bias budget. Every device figure comes from the committed gm/Id
+# tables; every spiral figure from the spiral model. Lengths in um, currents
+# in A, capacitances in F unless a name says otherwise.
+
+import dataclasses
+import math
+import pathlib
+import tomllib
+
+from rakcell import bench, cells, gmid
+from rakcell.spiral_model import Spiral
+
+ROOT   = pathlib.Path(__file__).resolve().parents[2]
+DESIGN = ROOT / "designs" / "vco.toml"
+
+# ------------------------------------------------------------------------------
+# Specification and design choices
+# ------------------------------------------------------------------------------
+
+TAIL_CURRENT     = 2.4e-3        # A, bias row 2.4 mA +/- 15%
+TAIL_RANGE       = (2.04e-3, 2.76e-3)
+REFERENCE_BUDGET = 0.2e-3        # A, reference and replicas (finding 10)
+ALPHA_FLOOR      = 2.0
+ALPHA_MARGIN     = 1.1           # over the floor, with the series R raised
+RESISTANCE_SCALE = 1.35          # fourth review, U2
+RATIO_RANGE      = (0.8, 1.25)
+HEADROOM_FLOOR   = 0.05          # V over the tail's Vdsat (section 6.2)
+HEADROOM_TARGET  = 0.15          # V, the designed tail node leaves this at slow
+LOW_FREQUENCY    = 2.2e9         # Hz, the slow corner's lowest band frequency, an estimate
+TAIL_RIPPLE      = 0.05          # tail current change for 100 mV of its Vds
+PAIR_LENGTH      = 0.13
+NMOS_FINGER      = 5.0
+PMOS_FINGER      = 5.0
+TAIL_FINGER      = 10.0
+TAIL_GM_ID       = 10.0          # 1/V, moderate inversion for a low Vdsat
+TAIL_LENGTHS     = (0.25, 0.5, 1.0)
+COUPLING_SIDE    = 36.0          # um, square MIM from PMOS gate to output
+GATE_RESISTOR    = (0.5, 38.5)   # um, rppd width and length, about 20 kohm
+MIM_AREA         = 1.5e-15       # F/um2, CMIMA, Process Specification 2.12
+MIM_PERIMETER    = 0.04e-15      # F/um, CMIMP
+ITERATIONS       = 20            # coupling ratio against gate capacitance
+
+# Loss of the tank parts besides the spiral, differential: the varactor pair
+# and the bank at code 11, from run tank_parts at commit 94e6d1b
+# (doc/tank_parts.md, Tables 2.1 and 3.1), about 0.02 and 0.17 mS.
+PARTS_CONDUCTANCE = 0.19e-3
+
+CORNERS = ("tt", "slow", "fast", "ss_cold")
+
+
+class SizingError(RuntimeError):
+    """A constraint the sizing cannot meet; the message names it and its value."""
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def _table(device, length, corner):
+    try:
+        return gmid.load(device, length, corner, gmid.MODELS)
+    except gmid.GmIdError as error:
+        raise SizingError(f"gm/Id table: {error}") from error
+
+
+def at_current(table, id_per_um, vds):
+    """The table point where the current density is ID_PER_UM, by bisection on Vgs."""
+    curve = table.curve(vds)
+    low, high = curve.points[0].vgs, curve.points[-1].vgs
+    if not curve.at_vgs(low).id_per_um < id_per_um < curve.at_vgs(high).id_per_um:
+        raise SizingError(f"{table.where}: {id_per_um:.4g} A/um lies outside the table at Vds {vds} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if curve.at_vgs(middle).id_per_um < id_per_um:
+            low = middle
+        else:
+            high = middle
+    return curve.at_vgs((low + high) / 2)
+
+
+def spiral_of(top=None):
+    """The spiral model of the VCO's spiral cell."""
+    design = cells.load("spiral_vco", top)
+    return Spiral(turns=design.turns, width=design.width, spacing=design.spacing,
+                  inner_diameter=design.inner_diameter)
+
+
+def mim(side):
+    """Capacitance of a square cap_cmim of SIDE um, by area and perimeter."""
+    return side * side * MIM_AREA + 4 * side * MIM_PERIMETER
+
+
+def conductance(spiral, corner, scale=1.0, frequency=LOW_FREQUENCY):
+    setting = bench.CORNERS[corner]
+    return spiral.tank_conductance(frequency, setting["rsh_tm2"], setting["temp"], scale)
+
+
+# ------------------------------------------------------------------------------
+# The design
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Core:
+    nmos_fingers:   int
+    pmos_fingers:   int
+    tail_fingers:   int
+    tail_length:    float
+    coupling_side:  float
+    gate_bias:      float          # V, PMOS gates through rppd
+    nmos_finger:    float = NMOS_FINGER
+    pmos_finger:    float = PMOS_FINGER
+    tail_finger:    float = TAIL_FINGER
+
+    @property
+    def nmos_width(self):
+        return self.nmos_fingers * self.nmos_finger
+
+    @property
+    def pmos_width(self):
+        return self.pmos_fingers * self.pmos_finger
+
+    @property
+    def tail_width(self):
+        return self.tail_fingers * self.tail_finger
+
+    @property
+    def reference_current(self):
+        return TAIL_CURRENT / self.tail_fingers
+
+
+def gate_capacitance(point, width):
+    """PMOS gate node: intrinsic Cgg and the overlaps, the drain's doubled.
+
+    The drain moves against the gate, so its overlap counts twice (Miller):
+    Cgs,ol + 2 Cgd,ol = 1.5 of both overlaps.
+    """
+    return width * (point.cgg_per_um + 1.5 * point.cov_per_um)
+
+
+def coupling_ratio(coupling, gate):
+    return coupling / (coupling + gate)
+
+
+def _fingers(width, finger, multiple):
+    return max(multiple, multiple * math.ceil(width / finger / multiple - 1e-9))
+
+
+def size(top=None):
+    """The core, sized at the slow corner; SizingError where a constraint cannot close."""
+    spiral = spiral_of(top)
+    slow   = bench.CORNERS["slow"]
+
+    # 1 tail: length for its output resistance, width for a low Vdsat
+    tail_length = None
+    for length in TAIL_LENGTHS:
+        ripples = [_table("sg13_lv_pmos", length, corner).at_gm_id(TAIL_GM_ID, 0.3).gds_per_id * 0.1
+                   for corner in ("slow", "ss_cold")]
+        if max(ripples) <= TAIL_RIPPLE:
+            tail_length = length
+            break
+    if tail_length is None:
+        raise SizingError(f"no tail length of {TAIL_LENGTHS} um holds its current within "
+                          f"{100 * TAIL_RIPPLE:g}% for 100 mV of Vds")
+    tail_point = _table("sg13_lv_pmos", tail_length, "slow").at_gm_id(TAIL_GM_ID, 0.3)
+    tail_fingers = _fingers(TAIL_CURRENT / tail_point.id_per_um, TAIL_FINGER, 2)
+    tail_vdsat = at_current(_table("sg13_lv_pmos", tail_length, "slow"),
+                            TAIL_CURRENT / (tail_fingers * TAIL_FINGER), 0.3).vdsat
+    tail_node = slow["vdd"] - tail_vdsat - HEADROOM_TARGET
+
+    # 2 the spiral's loss with the series resistance raised
+    needed = ALPHA_FLOOR * ALPHA_MARGIN * conductance(spiral, "slow", RESISTANCE_SCALE)
+
+    # 3 widths, the PMOS gain counted through its coupling ratio
+    side = TAIL_RANGE[0] / 2
+    nmos = _table("sg13_lv_nmos", PAIR_LENGTH, "slow")
+    pmos = _table("sg13_lv_pmos", PAIR_LENGTH, "slow")
+    coupling = mim(COUPLING_SIDE)
+    k = 0.9
+    for _ in range(ITERATIONS):
+        gm_n = 2 * needed / (1 + math.sqrt(k))
+        gm_p = gm_n / math.sqrt(k)
+        point_n = nmos.at_gm_id(gm_n / side, 0.6)
+        point_p = pmos.at_gm_id(gm_p / side, 0.2)
+        width_p = side / point_p.id_per_um
+        k = coupling_ratio(coupling, gate_capacitance(point_p, width_p))
+    nmos_fingers = _fingers(side / point_n.id_per_um, NMOS_FINGER, 4)
+
+    # PMOS against the NMOS as drawn, for the device ratio 1/sqrt(k)
+    gm_n = at_current(nmos, side / (nmos_fingers * NMOS_FINGER), 0.6).gm_per_id * side
+    for _ in range(ITERATIONS):
+        point_p = pmos.at_gm_id(gm_n / math.sqrt(k) / side, 0.2)
+        width_p = side / point_p.id_per_um
+        k = coupling_ratio(coupling, gate_capacitance(point_p, width_p))
+    pmos_fingers = max(4, 4 * round(width_p / PMOS_FINGER / 4))
+
+    # PMOS gates set the tail node: V_T = V_GP + Vsg_p at slow
+    vsg = at_current(pmos, side / (pmos_fingers * PMOS_FINGER), 0.2).vgs
+    gate_bias = round(tail_node - vsg, 2)
+    return Core(nmos_fingers, pmos_fingers, tail_fingers, tail_length, COUPLING_SIDE, gate_bias)
+
+
+# ------------------------------------------------------------------------------
+# Predictions
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Prediction:
+    corner:       str
+    option:       str            # "direct" or "coupled"
+    tail_current: float
+    tail_node:    float          # V
+    headroom:     float          # V over the tail's Vdsat
+    gm_n:         float
+    gm_p:         float
+    k:            float
+    alpha:        float
+    ratio:        float          # k gm_p / gm_n
+    device_ratio: float          # gm_p / gm_n
+    capacitance:  float          # F, gate part of the core's differential capacitance
+
+
+def predict(core, corner, option="coupled", tail_current=TAIL_CURRENT, nmos_scale=1.0, resistance_scale=1.0,
+            top=None):
+    """The core's figures at CORNER from the tables, at TAIL_CURRENT."""
+    setting = bench.CORNERS[corner]
+    side  = tail_current / 2
+    nmos  = _table("sg13_lv_nmos", PAIR_LENGTH, corner)
+    pmos  = _table("sg13_lv_pmos", PAIR_LENGTH, corner)
+    width_n = core.nmos_width * nmos_scale
+    point_n = at_current(nmos, side / width_n, 0.6)
+    point_p = at_current(pmos, side / core.pmos_width, 0.2)
+    tail    = at_current(_table("sg13_lv_pmos", core.tail_length, corner), tail_current / core.tail_width, 0.3)
+
+    if option == "direct":
+        k = 1.0
+        node = point_n.vgs + point_p.vgs
+    elif option == "coupled":
+        k = coupling_ratio(mim(core.coupling_side), gate_capacitance(point_p, core.pmos_width))
+        node = core.gate_bias + point_p.vgs
+    else:
+        raise SizingError(f"unknown core option {option!r}")
+
+    gm_n = point_n.gm_per_id * side
+    gm_p = point_p.gm_per_id * side
+    g_tank = conductance(spiral_of(top), corner, resistance_scale)
+    capacitance = (width_n * (point_n.cgg_per_um + 2 * point_n.cov_per_um)
+                   + k * k * gate_capacitance(point_p, core.pmos_width)) / 2
+    return Prediction(corner, option, tail_current, node, setting["vdd"] - node - tail.vdsat, gm_n, gm_p, k,
+                      (gm_n + k * gm_p) / 2 / g_tank, k * gm_p / gm_n, gm_p / gm_n, capacitance)
+
+
+def slow_swing(core, resistance_scale=1.0, tail_current=TAIL_RANGE[0], top=None):
+    """Peak differential swing at slow, current-limited: (4/pi) I R_p."""
+    g = conductance(spiral_of(top), "slow", resistance_scale) + PARTS_CONDUCTANCE
+    return 4 / math.pi * tail_current / g
+
+
+def check(prediction):
+    """Each constraint the prediction misses, as text; empty when all hold."""
+    misses = []
+    if prediction.headroom < HEADROOM_FLOOR:
+        misses.append(f"headroom {prediction.headroom * 1e3:.0f} mV under {HEADROOM_FLOOR * 1e3:.0f} mV")
+    if not TAIL_RANGE[0] <= prediction.tail_current <= TAIL_RANGE[1]:
+        misses.append(f"tail current {prediction.tail_current * 1e3:.3f} mA outside 2.04 to 2.76 mA")
+    if prediction.alpha < ALPHA_FLOOR:
+        misses.append(f"alpha_g {prediction.alpha:.3f} under {ALPHA_FLOOR}")
+    for name, value in (("gm_ratio", prediction.ratio), ("device ratio", prediction.device_ratio)):
+        if not RATIO_RANGE[0] <= value <= RATIO_RANGE[1]:
+            misses.append(f"{name} {value:.3f} outside 0.8 to 1.25")
+    return misses
+
+
+def worst(predictions, key):
+    """The prediction with the least KEY; the first of equal ones."""
+    return min(predictions, key=lambda prediction: getattr(prediction, key))
+
+
+# ------------------------------------------------------------------------------
+# Design file
+# ------------------------------------------------------------------------------
+
+def design_text(core):
+    lines = [
+        "# " + "=" * 78,
+        "# vco.toml : sized VCO core, written by 'rakcell size'",
+        "# " + "=" * 78,
+        "# Generated by rakcell size (src/rakcell/sizing.py); do not edit. The tank's",
+        "# capacitances are added by the frequency plan.",
+        "",
+        "[core]",
+        f"nmos_finger_width  = {core.nmos_finger}",
+        f"nmos_fingers       = {core.nmos_fingers}",
+        f"pmos_finger_width  = {core.pmos_finger}",
+        f"pmos_fingers       = {core.pmos_fingers}",
+        f"pair_length        = {PAIR_LENGTH}",
+        f"coupling_side      = {core.coupling_side}",
+        f"gate_bias_v        = {core.gate_bias}",
+        f"gate_resistor      = [{GATE_RESISTOR[0]}, {GATE_RESISTOR[1]}]",
+        "",
+        "[tail]",
+        f"current_ma         = {TAIL_CURRENT * 1e3}",
+        f"finger_width       = {core.tail_finger}",
+        f"fingers            = {core.tail_fingers}",
+        f"length             = {core.tail_length}",
+        f"reference_fingers  = 1",
+        "",
+        "[spiral]",
+        'cell               = "spiral_vco"',
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_design(path=DESIGN):
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+        c, t = data["core"], data["tail"]
+        return Core(c["nmos_fingers"], c["pmos_fingers"], t["fingers"], t["length"], c["coupling_side"],
+                    c["gate_bias_v"], c["nmos_finger_width"], c["pmos_finger_width"], t["finger_width"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"cannot read design {path}: {error}") from error
+
+
+# ------------------------------------------------------------------------------
+# Schematic operating point, the second simulation of the predictions
+# ------------------------------------------------------------------------------
+
+STUDY_DECK = ROOT / "benches" / "core" / "core_op.sp"
+FIGURES = ["op.v_tail", "op.v_out", "op.i_tail", "op.vdsat_tail", "op.gm_n", "op.gm_p", "op.vdsat_p",
+           "op.i_supply", "ac.g_core", "ac.b_core", "ac.k"]
+
+
+def study_fields(core, corner, option, nmos_scale=1.0):
+    fields = {
+        "VDD":          bench.CORNERS[corner]["vdd"],
+        "IREF":         f"{core.reference_current:.6g}",
+        "TAIL_UNIT":    core.tail_finger,
+        "TAIL_WIDTH":   core.tail_width,
+        "TAIL_FINGERS": core.tail_fingers,
+        "TAIL_LENGTH":  core.tail_length,
+        "NMOS_WIDTH":   round(core.nmos_width * nmos_scale, 4),
+        "NMOS_FINGERS": core.nmos_fingers,
+        "NMOS_LENGTH":  PAIR_LENGTH,
+        "PMOS_WIDTH":   core.pmos_width,
+        "PMOS_FINGERS": core.pmos_fingers,
+        "PMOS_LENGTH":  PAIR_LENGTH,
+    }
+    if option == "direct":
+        fields.update(GATE_P="outn", GATE_N="outp", COUPLING="* PMOS gates on the outputs")
+    elif option == "coupled":
+        side = core.coupling_side
+        width, length = GATE_RESISTOR
+        fields.update(GATE_P="gp", GATE_N="gn", COUPLING="\n".join([
+            f"XCP   gp outn cap_cmim w={side}u l={side}u",
+            f"XCN   gn outp cap_cmim w={side}u l={side}u",
+            f"XRP   gp vgp 0 rppd w={width}u l={length}u",
+            f"XRN   gn vgp 0 rppd w={width}u l={length}u",
+            f"VGP   vgp 0 dc {core.gate_bias}"]))
+    else:
+        raise SizingError(f"unknown core option {option!r}")
+    return fields
+
+
+def study_deck(core, corner, option, nmos_scale=1.0):
+    try:
+        return bench.filled(STUDY_DECK, corner, study_fields(core, corner, option, nmos_scale))
+    except bench.DeckError as error:
+        raise SizingError(str(error)) from error
+
+
+def simulated(lines, corner, option, top=None):
+    """A Prediction of the same fields from a study run's printed figures."""
+    f = bench.figures(lines, FIGURES, f"core {option} at {corner}")
+    setting = bench.CORNERS[corner]
+    k = f["ac.k"] if option == "coupled" else 1.0
+    g_tank = conductance(spiral_of(top), corner)
+    capacitance = f["ac.b_core"] / (2 * math.pi * 2.5e9)
+    return Prediction(corner, option, f["op.i_tail"], f["op.v_tail"],
+                      setting["vdd"] - f["op.v_tail"] - f["op.vdsat_tail"], f["op.gm_n"], f["op.gm_p"], k,
+                      (f["op.gm_n"] + k * f["op.gm_p"]) / 2 / g_tank, k * f["op.gm_p"] / f["op.gm_n"],
+                      f["op.gm_p"] / f["op.gm_n"], capacitance), f
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def _line(prediction):
+    return (f"{prediction.corner:8s} {prediction.option:8s} tail {prediction.tail_current * 1e3:6.3f} mA  "
+            f"node {prediction.tail_node:5.3f} V  headroom {prediction.headroom * 1e3:5.0f} mV  "
+            f"gm_n {prediction.gm_n * 1e3:5.2f} mS  gm_p {prediction.gm_p * 1e3:5.2f} mS  k {prediction.k:5.3f}  "
+            f"alpha_g {prediction.alpha:5.2f}  gm_ratio {prediction.ratio:5.3f}  "
+            f"device_ratio {prediction.device_ratio:5.3f}  C_core {prediction.capacitance * 1e15:5.0f} fF")
+
+
+def report(core, top=None):
+    """(lines, misses) of the printed predictions; misses of the chosen option fail."""
+    lines = [f"nmos {core.nmos_fingers} x {core.nmos_finger} um, pmos {core.pmos_fingers} x {core.pmos_finger} um, "
+             f"L {PAIR_LENGTH} um; tail {core.tail_fingers} x {core.tail_finger} um, L {core.tail_length} um; "
+             f"coupling MIM {core.coupling_side} um square ({mim(core.coupling_side) * 1e12:.3f} pF); "
+             f"PMOS gate bias {core.gate_bias} V",
+             f"reference {core.reference_current * 1e6:.2f} uA into one tail finger, budget for reference "
+             f"and replicas {REFERENCE_BUDGET * 1e3:.1f} mA"]
+    misses = []
+    for option in ("coupled", "direct"):
+        for corner in CORNERS:
+            prediction = predict(core, corner, option, top=top)
+            lines.append(_line(prediction))
+            for miss in check(prediction):
+                lines.append(f"  {option} at {corner}: {miss}")
+                if option == "coupled":
+                    misses.append(f"{corner}: {miss}")
+
+    quartered = predict(core, "slow", nmos_scale=0.25, top=top)
+    lines.append(f"nmos quartered at slow: alpha_g {quartered.alpha:.2f}, gm_ratio {quartered.ratio:.3f}, "
+                 f"device_ratio {quartered.device_ratio:.3f} (0.8 to 1.25)")
+    raised = predict(core, "slow", resistance_scale=RESISTANCE_SCALE, top=top)
+    least  = predict(core, "slow", tail_current=TAIL_RANGE[0], resistance_scale=RESISTANCE_SCALE, top=top)
+    swing  = slow_swing(core, RESISTANCE_SCALE, top=top)
+    lines.append(f"series R x {RESISTANCE_SCALE} at slow: alpha_g {raised.alpha:.2f} at 2.4 mA, "
+                 f"{least.alpha:.2f} at 2.04 mA; slow swing {swing:.3f} V at 2.04 mA "
+                 f"({slow_swing(core, top=top):.3f} V with the model's R)")
+    if swing < 0.6:
+        lines.append(f"  shortfall: the slow swing with the series R raised is {swing:.3f} V, under the 0.6 V row")
+    return lines, misses
+
+
+def main(top=None, out=DESIGN):
+    core = size(top)
+    pathlib.Path(out).write_text(design_text(core))
+    lines, misses = report(core, top)
+    print("\n".join(lines))
+    print(f"wrote {out}")
+    return 1 if misses else 0
