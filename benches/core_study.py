@@ -46,12 +46,25 @@ def runs(core, workers):
 def _row(p):
     return (f"| {p.corner} | {p.tail_current * 1e3:.3f} | {p.tail_node:.3f} | {p.headroom * 1e3:.0f} "
             f"| {p.gm_n * 1e3:.2f} | {p.gm_p * 1e3:.2f} | {p.k:.3f} | {p.alpha:.2f} | {p.ratio:.3f} "
-            f"| {p.device_ratio:.3f} | {p.capacitance * 1e15:.0f} |")
+            f"| {p.device_ratio:.3f} | {(p.pmos_vds - p.pmos_vdsat) * 1e3:.0f} | {p.capacitance * 1e15:.0f} |")
 
 
 HEADER = ["| Corner | Tail (mA) | Tail node (V) | Headroom (mV) | gm_n (mS) | gm_p (mS) | k | alpha_g "
-          "| gm_ratio | Device ratio | C_core (fF) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
+          "| gm_ratio | Device ratio | PMOS Vsd over Vdsat (mV) | C_core (fF) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+
+def _quartered_text(p):
+    """What the simulated quartered NMOS at slow means for the two faults."""
+    alpha_fails = p.alpha < sizing.ALPHA_FLOOR
+    ratio_fails = not sizing.RATIO_RANGE[0] <= p.ratio <= sizing.RATIO_RANGE[1]
+    return (f"With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS "
+            f"pair {(p.pmos_vds - p.pmos_vdsat) * 1e3:.0f} mV from its Vdsat at slow, so the tables' prediction "
+            f"does not hold and the simulation decides. alpha_g falls to {p.alpha:.2f} at slow, "
+            f"{'under' if alpha_fails else 'over'} 2, so nmos_quartered "
+            f"{'can fail' if alpha_fails else 'cannot fail'} the alpha_g row there; gm_ratio reads {p.ratio:.3f}, "
+            f"{'outside' if ratio_fails else 'inside'} 0.8 to 1.25, so nmos_quartered_balance "
+            f"{'can fail' if ratio_fails else 'cannot fail'} gm_ratio at slow.")
 
 
 def document(core, results, run_name):
@@ -168,11 +181,10 @@ def document(core, results, run_name):
     swing = sizing.slow_swing(core, sizing.RESISTANCE_SCALE)
     lines += [
         "",
-        f"With the NMOS quartered, alpha_g stays above 2 at slow, so the fault nmos_quartered cannot fail the "
-        f"alpha_g row on this design; the device ratio leaves 0.8 to 1.25, so nmos_quartered_balance fails "
-        f"gm_ratio. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is "
-        f"{sizing.slow_swing(core):.3f} V peak differential with the model's resistance and {swing:.3f} V with it "
-        f"raised by 35%{', under the 0.6 V row' if swing < 0.6 else ''}.",
+        _quartered_text(results[("coupled", "slow", 0.25)]) + f" The current-limited slow swing, (4/pi) I R_p "
+        f"with a 2.04 mA tail and the tank parts' loss, is {sizing.slow_swing(core):.3f} V peak differential with "
+        f"the model's resistance and {swing:.3f} V with it raised by 35%"
+        f"{', under the 0.6 V row: a shortfall the tuning bench must measure' if swing < 0.6 else ''}.",
         "",
         "## 6 Bias budget",
         "",

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 GOOD = Prediction(corner="slow", option="coupled", tail_current=2.4e-3, tail_node=0.8, headroom=0.1,
                   gm_n=11e-3, gm_p=12e-3, k=0.85, alpha=3.0, ratio=0.93, device_ratio=1.09,
-                  capacitance=200e-15)
+                  capacitance=200e-15, pmos_vds=0.3, pmos_vdsat=0.2)
 
 
 @pytest.fixture(scope="module")
@@ -155,9 +155,19 @@ def test_raised_series_resistance_lowers_alpha_and_swing(core):
     assert any(line.startswith("series R x 1.35 at slow") for line in lines)
 
 
-def test_quartered_nmos_moves_the_device_ratio_out(core):
+def test_quartered_nmos_prediction_flags_the_pmos_near_triode(core):
+    # a quartered NMOS needs a larger Vgs, which lifts the outputs to the
+    # designed tail node; the tables hold no PMOS below 0.2 V, so the
+    # prediction says so and the study's simulation decides
     quartered = sizing.predict(core, "slow", nmos_scale=0.25)
-    assert quartered.device_ratio > sizing.RATIO_RANGE[1]
-    assert quartered.ratio > sizing.RATIO_RANGE[1]
+    assert quartered.pmos_vds < quartered.pmos_vdsat
+    assert any("out of saturation" in miss for miss in sizing.check(quartered))
     lines, _ = sizing.report(core)
     assert any(line.startswith("nmos quartered at slow") for line in lines)
+    assert any("out of saturation" in line for line in lines)
+
+
+@pytest.mark.parametrize("vds, flagged", [(0.1999, True), (0.2, False)])
+def test_pmos_saturation_just_past(vds, flagged):
+    misses = sizing.check(dataclasses.replace(GOOD, pmos_vds=vds))
+    assert any("out of saturation" in miss for miss in misses) is flagged

@@ -30,20 +30,20 @@ ALPHA_MARGIN     = 1.1           # over the floor, with the series R raised
 RESISTANCE_SCALE = 1.35          # fourth review, U2
 RATIO_RANGE      = (0.8, 1.25)
 HEADROOM_FLOOR   = 0.05          # V over the tail's Vdsat (section 6.2)
-HEADROOM_TARGET  = 0.15          # V, the designed tail node leaves this at slow
 LOW_FREQUENCY    = 2.2e9         # Hz, the slow corner's lowest band frequency, an estimate
 TAIL_RIPPLE      = 0.05          # tail current change for 100 mV of its Vds
 PAIR_LENGTH      = 0.13
 NMOS_FINGER      = 5.0
 PMOS_FINGER      = 5.0
 TAIL_FINGER      = 10.0
-TAIL_GM_ID       = 10.0          # 1/V, moderate inversion for a low Vdsat
+TAIL_GM_ID       = 12.0          # 1/V, moderate inversion for a low Vdsat
 TAIL_LENGTHS     = (0.25, 0.5, 1.0)
 COUPLING_SIDE    = 36.0          # um, square MIM from PMOS gate to output
 GATE_RESISTOR    = (0.5, 38.5)   # um, rppd width and length, about 20 kohm
 MIM_AREA         = 1.5e-15       # F/um2, CMIMA, Process Specification 2.12
 MIM_PERIMETER    = 0.04e-15      # F/um, CMIMP
 ITERATIONS       = 20            # coupling ratio against gate capacitance
+BIAS_STEPS       = 60            # PMOS gate bias from 0 to 0.6 V in 10 mV
 
 # Loss of the tank parts besides the spiral, differential: the varactor pair
 # and the bank at code 11, from run tank_parts at commit 94e6d1b
@@ -153,7 +153,6 @@ def _fingers(width, finger, multiple):
 def size(top=None):
     """The core, sized at the slow corner; SizingError where a constraint cannot close."""
     spiral = spiral_of(top)
-    slow   = bench.CORNERS["slow"]
 
     # 1 tail: length for its output resistance, width for a low Vdsat
     tail_length = None
@@ -168,9 +167,6 @@ def size(top=None):
                           f"{100 * TAIL_RIPPLE:g}% for 100 mV of Vds")
     tail_point = _table("sg13_lv_pmos", tail_length, "slow").at_gm_id(TAIL_GM_ID, 0.3)
     tail_fingers = _fingers(TAIL_CURRENT / tail_point.id_per_um, TAIL_FINGER, 2)
-    tail_vdsat = at_current(_table("sg13_lv_pmos", tail_length, "slow"),
-                            TAIL_CURRENT / (tail_fingers * TAIL_FINGER), 0.3).vdsat
-    tail_node = slow["vdd"] - tail_vdsat - HEADROOM_TARGET
 
     # 2 the spiral's loss with the series resistance raised
     needed = ALPHA_FLOOR * ALPHA_MARGIN * conductance(spiral, "slow", RESISTANCE_SCALE)
@@ -198,9 +194,21 @@ def size(top=None):
         k = coupling_ratio(coupling, gate_capacitance(point_p, width_p))
     pmos_fingers = max(4, 4 * round(width_p / PMOS_FINGER / 4))
 
-    # PMOS gates set the tail node: V_T = V_GP + Vsg_p at slow
-    vsg = at_current(pmos, side / (pmos_fingers * PMOS_FINGER), 0.2).vgs
-    gate_bias = round(tail_node - vsg, 2)
+    # The PMOS gate bias sets the tail node. It is stepped in 10 mV to give the
+    # most to the least of four margins: the tail's headroom over its Vdsat
+    # and the PMOS pair's Vsd over its own, at slow and at ss -40 C.
+    trial = Core(nmos_fingers, pmos_fingers, tail_fingers, tail_length, COUPLING_SIDE, 0.0)
+    best, gate_bias = None, None
+    for step in range(BIAS_STEPS + 1):
+        bias = round(step * 0.01, 2)
+        trial = dataclasses.replace(trial, gate_bias=bias)
+        least = min(margin for corner in ("slow", "ss_cold")
+                    for margin in margins(predict(trial, corner, top=top)))
+        if best is None or least > best:
+            best, gate_bias = least, bias
+    if best < HEADROOM_FLOOR:
+        raise SizingError(f"no PMOS gate bias leaves {HEADROOM_FLOOR * 1e3:.0f} mV to both the tail and the "
+                          f"PMOS pair at slow and ss -40 C; the best is {best * 1e3:.0f} mV")
     return Core(nmos_fingers, pmos_fingers, tail_fingers, tail_length, COUPLING_SIDE, gate_bias)
 
 
@@ -222,6 +230,8 @@ class Prediction:
     ratio:        float          # k gm_p / gm_n
     device_ratio: float          # gm_p / gm_n
     capacitance:  float          # F, gate part of the core's differential capacitance
+    pmos_vds:     float = 0.3    # V, PMOS pair source to drain
+    pmos_vdsat:   float = 0.0    # V
 
 
 def predict(core, corner, option="coupled", tail_current=TAIL_CURRENT, nmos_scale=1.0, resistance_scale=1.0,
@@ -232,18 +242,22 @@ def predict(core, corner, option="coupled", tail_current=TAIL_CURRENT, nmos_scal
     nmos  = _table("sg13_lv_nmos", PAIR_LENGTH, corner)
     pmos  = _table("sg13_lv_pmos", PAIR_LENGTH, corner)
     width_n = core.nmos_width * nmos_scale
-    point_n = at_current(nmos, side / width_n, 0.6)
-    point_p = at_current(pmos, side / core.pmos_width, 0.2)
     tail    = at_current(_table("sg13_lv_pmos", core.tail_length, corner), tail_current / core.tail_width, 0.3)
-
-    if option == "direct":
-        k = 1.0
-        node = point_n.vgs + point_p.vgs
-    elif option == "coupled":
-        k = coupling_ratio(mim(core.coupling_side), gate_capacitance(point_p, core.pmos_width))
-        node = core.gate_bias + point_p.vgs
-    else:
+    if option not in ("direct", "coupled"):
         raise SizingError(f"unknown core option {option!r}")
+
+    # outputs at the NMOS Vgs; the PMOS Vsd is what the tail node leaves above them
+    vds_n, vds_p = 0.6, 0.3
+    for _ in range(ITERATIONS):
+        point_n = at_current(nmos, side / width_n, _within(vds_n))
+        point_p = at_current(pmos, side / core.pmos_width, _within(vds_p))
+        if option == "direct":
+            k = 1.0
+            node = point_n.vgs + point_p.vgs
+        else:
+            k = coupling_ratio(mim(core.coupling_side), gate_capacitance(point_p, core.pmos_width))
+            node = core.gate_bias + point_p.vgs
+        vds_n, vds_p = point_n.vgs, node - point_n.vgs
 
     gm_n = point_n.gm_per_id * side
     gm_p = point_p.gm_per_id * side
@@ -251,7 +265,15 @@ def predict(core, corner, option="coupled", tail_current=TAIL_CURRENT, nmos_scal
     capacitance = (width_n * (point_n.cgg_per_um + 2 * point_n.cov_per_um)
                    + k * k * gate_capacitance(point_p, core.pmos_width)) / 2
     return Prediction(corner, option, tail_current, node, setting["vdd"] - node - tail.vdsat, gm_n, gm_p, k,
-                      (gm_n + k * gm_p) / 2 / g_tank, k * gm_p / gm_n, gm_p / gm_n, capacitance)
+                      (gm_n + k * gm_p) / 2 / g_tank, k * gm_p / gm_n, gm_p / gm_n, capacitance, vds_p,
+                      point_p.vdsat)
+
+
+TABLE_VDS = (0.2, 0.6)
+
+
+def _within(vds):
+    return min(max(vds, TABLE_VDS[0]), TABLE_VDS[1])
 
 
 def slow_swing(core, resistance_scale=1.0, tail_current=TAIL_RANGE[0], top=None):
@@ -260,9 +282,17 @@ def slow_swing(core, resistance_scale=1.0, tail_current=TAIL_RANGE[0], top=None)
     return 4 / math.pi * tail_current / g
 
 
+def margins(prediction):
+    """Tail headroom and PMOS pair Vsd over Vdsat, V."""
+    return prediction.headroom, prediction.pmos_vds - prediction.pmos_vdsat
+
+
 def check(prediction):
     """Each constraint the prediction misses, as text; empty when all hold."""
     misses = []
+    if prediction.pmos_vds < prediction.pmos_vdsat:
+        misses.append(f"PMOS pair Vsd {prediction.pmos_vds * 1e3:.0f} mV under its Vdsat "
+                      f"{prediction.pmos_vdsat * 1e3:.0f} mV: out of saturation")
     if prediction.headroom < HEADROOM_FLOOR:
         misses.append(f"headroom {prediction.headroom * 1e3:.0f} mV under {HEADROOM_FLOOR * 1e3:.0f} mV")
     if not TAIL_RANGE[0] <= prediction.tail_current <= TAIL_RANGE[1]:
@@ -383,7 +413,8 @@ def simulated(lines, corner, option, top=None):
     return Prediction(corner, option, f["op.i_tail"], f["op.v_tail"],
                       setting["vdd"] - f["op.v_tail"] - f["op.vdsat_tail"], f["op.gm_n"], f["op.gm_p"], k,
                       (f["op.gm_n"] + k * f["op.gm_p"]) / 2 / g_tank, k * f["op.gm_p"] / f["op.gm_n"],
-                      f["op.gm_p"] / f["op.gm_n"], capacitance), f
+                      f["op.gm_p"] / f["op.gm_n"], capacitance, f["op.v_tail"] - f["op.v_out"],
+                      f["op.vdsat_p"]), f
 
 
 # ------------------------------------------------------------------------------
@@ -395,7 +426,8 @@ def _line(prediction):
             f"node {prediction.tail_node:5.3f} V  headroom {prediction.headroom * 1e3:5.0f} mV  "
             f"gm_n {prediction.gm_n * 1e3:5.2f} mS  gm_p {prediction.gm_p * 1e3:5.2f} mS  k {prediction.k:5.3f}  "
             f"alpha_g {prediction.alpha:5.2f}  gm_ratio {prediction.ratio:5.3f}  "
-            f"device_ratio {prediction.device_ratio:5.3f}  C_core {prediction.capacitance * 1e15:5.0f} fF")
+            f"device_ratio {prediction.device_ratio:5.3f}  PMOS Vsd {prediction.pmos_vds:5.3f} V "
+            f"over Vdsat {prediction.pmos_vdsat:5.3f} V  C_core {prediction.capacitance * 1e15:5.0f} fF")
 
 
 def report(core, top=None):
@@ -418,7 +450,9 @@ def report(core, top=None):
 
     quartered = predict(core, "slow", nmos_scale=0.25, top=top)
     lines.append(f"nmos quartered at slow: alpha_g {quartered.alpha:.2f}, gm_ratio {quartered.ratio:.3f}, "
-                 f"device_ratio {quartered.device_ratio:.3f} (0.8 to 1.25)")
+                 f"device_ratio {quartered.device_ratio:.3f} (0.8 to 1.25), PMOS Vsd {quartered.pmos_vds:.3f} V")
+    lines += [f"  {miss}; the tables hold no triode, so the study's simulation decides"
+              for miss in check(quartered) if "PMOS pair" in miss]
     raised = predict(core, "slow", resistance_scale=RESISTANCE_SCALE, top=top)
     least  = predict(core, "slow", tail_current=TAIL_RANGE[0], resistance_scale=RESISTANCE_SCALE, top=top)
     swing  = slow_swing(core, RESISTANCE_SCALE, top=top)
