@@ -58,8 +58,10 @@ def _quartered_text(p):
     """What the simulated quartered NMOS at slow means for the two faults."""
     alpha_fails = p.alpha < sizing.ALPHA_FLOOR
     ratio_fails = not sizing.RATIO_RANGE[0] <= p.ratio <= sizing.RATIO_RANGE[1]
+    margin = p.pmos_vds - p.pmos_vdsat
     return (f"With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS "
-            f"pair {(p.pmos_vds - p.pmos_vdsat) * 1e3:.0f} mV from its Vdsat at slow, so the tables' prediction "
+            f"pair's Vsd {abs(margin) * 1e3:.0f} mV {'under' if margin < 0 else 'over'} its Vdsat at slow, so "
+            f"the tables' prediction "
             f"does not hold and the simulation decides. alpha_g falls to {p.alpha:.2f} at slow, "
             f"{'under' if alpha_fails else 'over'} 2, so nmos_quartered "
             f"{'can fail' if alpha_fails else 'cannot fail'} the alpha_g row there; gm_ratio reads {p.ratio:.3f}, "

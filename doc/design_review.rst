@@ -56,7 +56,14 @@ its test exists and passes.
      - The op bench prints the tail headroom at every corner. The schematic
        op bench runs at slow and at ss -40 C. bias_op.tail_ma is taken at the
        tail-node voltage that the core sets.
-     - open
+     - open. ``rakcell size`` puts headroom first and fails a design
+       under 50 mV (``test_each_constraint_just_past_fails`` and
+       ``test_the_direct_option_misses_headroom_at_slow`` in
+       ``tests/test_sizing.py``); the schematic study in
+       ``doc/vco_design.md`` (run core_study, named there) shows the
+       directly coupled pair starving the tail at slow and ss -40 C and
+       the AC-coupled core holding 84 and 72 mV. The op bench's headroom
+       figure at every corner waits for the VCO.
    * - R2
      - The kit's deck extracts the spiral as ``inductor`` with three
        terminals, not ``inductor2``.
@@ -122,7 +129,11 @@ its test exists and passes.
        listed as a miss, and the design is not trimmed.
      - Predicted against simulated quartered alpha_g. Both fault entries in
        signoff.
-     - open
+     - open. ``rakcell size`` prints the quartered figures, and the study
+       simulates them (``doc/vco_design.md``, Table 5.1): at slow alpha_g
+       falls to 2.31, over 2, so nmos_quartered cannot fail alpha_g on
+       this design, while gm_ratio reads 1.361. The fault entries wait for
+       the VCO's rows.
    * - R6
      - The start-up row would not repeat.
      - medium
@@ -185,7 +196,9 @@ its test exists and passes.
        1 to 35 or more.
      - tune.supply_max_ma at the three corners and at the crossings on the
        schematic.
-     - open
+     - open. ``rakcell size`` holds the 0.2 mA budget for the reference
+       and its replicas as a number and prints it; its test,
+       tune.supply_max_ma, waits for the tuning bench.
 
 =================
 3 Second review
@@ -366,7 +379,11 @@ hand arithmetic. No part that they concern is built, so every row is open.
        device gm ratios are both held to 0.8 to 1.25.
      - Two-pair netlists, directly and AC-coupled, with known gm and k. The
        sizing's k against the measured one.
-     - open, part not built
+     - open. The sizing counts k gm_p in alpha_g; its k agrees with the
+       .ac k of the schematic core within 10% at tt and slow
+       (``test_predictions_against_schematic_operating_point``) and with a
+       hand value within 8% (``test_coupling_ratio_by_hand``). The op
+       bench's finder and its two-pair netlists wait for the VCO.
    * - T3
      - The start-up kick decays before the core has gain.
      - medium
@@ -430,7 +447,10 @@ section 4 the numbers are the reviewer's, and every row is open.
        two wordings give 2.07 and 1.82.
      - The margin is the spiral's series resistance raised 35%.
      - The sizing prints alpha_g and the slow swing at that resistance.
-     - open, part not built
+     - closed. ``rakcell size`` prints alpha_g and the slow swing with the
+       series resistance raised 35%, and
+       ``test_raised_series_resistance_lowers_alpha_and_swing`` holds the
+       printed figures. The swing falls to 0.598 V, a shortfall printed.
    * - U3
      - A device gm ratio aimed at 1 leaves the effective ratio near its floor
        and the balance fault uncaught.
@@ -442,7 +462,11 @@ section 4 the numbers are the reviewer's, and every row is open.
        device ratio near 1/sqrt(k).
      - The sizing prints both ratios with the NMOS quartered, and the fault
        run is compared with it.
-     - open, part not built
+     - open. The widths put the device ratio near 1/sqrt(k), and
+       ``rakcell size`` prints both ratios with the NMOS quartered
+       (``test_quartered_nmos_prediction_flags_the_pmos_out_of_saturation``);
+       the prediction is out of its tables there and the study's
+       simulation stands in. The fault run waits for the VCO.
    * - U4
      - The device finder reads source and drain by position.
      - serious

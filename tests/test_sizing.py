@@ -155,7 +155,7 @@ def test_raised_series_resistance_lowers_alpha_and_swing(core):
     assert any(line.startswith("series R x 1.35 at slow") for line in lines)
 
 
-def test_quartered_nmos_prediction_flags_the_pmos_near_triode(core):
+def test_quartered_nmos_prediction_flags_the_pmos_out_of_saturation(core):
     # a quartered NMOS needs a larger Vgs, which lifts the outputs to the
     # designed tail node; the tables hold no PMOS below 0.2 V, so the
     # prediction says so and the study's simulation decides

@@ -2,11 +2,11 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 01:18 UTC at commit 600c767; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 01:24 UTC at commit d2a2ced; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
-The core uses AC-coupled PMOS gates. The directly coupled pair stacks Vgs_n and Vsg_p under the tail, and at the same widths it misses at tt (headroom -49 mV under 50 mV, tail current 2.009 mA outside 2.04 to 2.76 mA); slow (headroom -131 mV under 50 mV, tail current 1.361 mA outside 2.04 to 2.76 mA); ss_cold (headroom -125 mV under 50 mV, tail current 0.617 mA outside 2.04 to 2.76 mA, gm_ratio 1.299 outside 0.8 to 1.25, device ratio 1.299 outside 0.8 to 1.25). With the PMOS gates coupled through 36 um MIMs and biased at 0.22 V through rppd, the tail node is set by design and every constraint holds at tt, slow, fast, ss_cold.
+The core uses AC-coupled PMOS gates. The directly coupled pair stacks Vgs_n and Vsg_p under the tail, and at the same widths it misses at tt (headroom -34 mV under 50 mV); slow (headroom -116 mV under 50 mV, tail current 1.417 mA outside 2.04 to 2.76 mA); ss_cold (headroom -109 mV under 50 mV, tail current 0.634 mA outside 2.04 to 2.76 mA, gm_ratio 1.299 outside 0.8 to 1.25, device ratio 1.299 outside 0.8 to 1.25). With the PMOS gates coupled through 36 um MIMs and biased at 0.3 V through rppd, the tail node is set by design and every constraint holds at tt, slow, fast, ss_cold.
 
 Table 1.1 gives the headroom and tail current of both options at slow and at ss -40 C.
 
@@ -14,10 +14,10 @@ Table 1.1 Headroom at the two binding corners
 
 | Option | Corner | Tail (mA) | Tail node (V) | Headroom over Vdsat (mV) |
 |---|---|---|---|---|
-| AC-coupled PMOS gates | slow | 2.320 | 0.810 | 134 |
-| AC-coupled PMOS gates | ss_cold | 2.239 | 0.870 | 125 |
-| directly coupled PMOS pair | slow | 1.361 | 1.076 | -131 |
-| directly coupled PMOS pair | ss_cold | 0.617 | 1.120 | -125 |
+| AC-coupled PMOS gates | slow | 2.292 | 0.882 | 84 |
+| AC-coupled PMOS gates | ss_cold | 2.178 | 0.941 | 72 |
+| directly coupled PMOS pair | slow | 1.417 | 1.082 | -116 |
+| directly coupled PMOS pair | ss_cold | 0.634 | 1.122 | -109 |
 
 ## 2 Sizes
 
@@ -29,10 +29,10 @@ Table 2.1 Core sizes
 |---|---|
 | NMOS pair, each side | 12 fingers of 5 um, L 0.13 um |
 | PMOS pair, each side | 40 fingers of 5 um, L 0.13 um |
-| Tail PMOS | 124 fingers of 10 um, L 0.5 um |
+| Tail PMOS | 200 fingers of 10 um, L 0.5 um |
 | PMOS gate coupling | cap_cmim 36 um square, 1.950 pF |
-| PMOS gate bias | 0.22 V through rppd 0.5 by 38.5 um |
-| Mirror reference | one tail finger, 19.35 uA |
+| PMOS gate bias | 0.3 V through rppd 0.5 by 38.5 um |
+| Mirror reference | one tail finger, 12.00 uA |
 
 The spiral is `spiral_vco`; its model gives g_tank = 3.135 mS at slow and 2.2 GHz, and 4.151 mS with its series resistance raised by 1.35. The widths give alpha_g 2.2 or more at slow with the raised resistance and a 2.04 mA tail, and put the device ratio near 1/sqrt(k).
 
@@ -42,21 +42,21 @@ Tables 3.1 and 3.2 give the schematic operating point of each option. The mirror
 
 Table 3.1 AC-coupled PMOS gates
 
-| Corner | Tail (mA) | Tail node (V) | Headroom (mV) | gm_n (mS) | gm_p (mS) | k | alpha_g | gm_ratio | Device ratio | C_core (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.368 | 0.774 | 254 | 12.49 | 13.37 | 0.849 | 5.21 | 0.909 | 1.070 | 339 |
-| slow | 2.320 | 0.810 | 134 | 11.55 | 12.14 | 0.867 | 3.52 | 0.912 | 1.051 | 331 |
-| fast | 2.416 | 0.745 | 370 | 13.57 | 15.16 | 0.827 | 8.63 | 0.925 | 1.118 | 350 |
-| ss_cold | 2.239 | 0.870 | 125 | 13.05 | 14.67 | 0.864 | 5.73 | 0.972 | 1.124 | 337 |
+| Corner | Tail (mA) | Tail node (V) | Headroom (mV) | gm_n (mS) | gm_p (mS) | k | alpha_g | gm_ratio | Device ratio | PMOS Vsd over Vdsat (mV) | C_core (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.348 | 0.845 | 202 | 12.42 | 13.82 | 0.853 | 5.29 | 0.949 | 1.113 | 92 | 332 |
+| slow | 2.292 | 0.882 | 84 | 11.46 | 12.51 | 0.870 | 3.56 | 0.950 | 1.092 | 90 | 324 |
+| fast | 2.399 | 0.817 | 316 | 13.50 | 15.68 | 0.831 | 8.78 | 0.965 | 1.162 | 101 | 343 |
+| ss_cold | 2.178 | 0.941 | 72 | 12.81 | 14.87 | 0.866 | 5.73 | 1.006 | 1.161 | 143 | 332 |
 
 Table 3.2 directly coupled PMOS pair
 
-| Corner | Tail (mA) | Tail node (V) | Headroom (mV) | gm_n (mS) | gm_p (mS) | k | alpha_g | gm_ratio | Device ratio | C_core (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.009 | 1.077 | -49 | 11.17 | 13.09 | 1.000 | 5.30 | 1.172 | 1.172 | 342 |
-| slow | 1.361 | 1.076 | -131 | 8.07 | 9.28 | 1.000 | 2.77 | 1.151 | 1.151 | 325 |
-| fast | 2.223 | 1.045 | 70 | 12.82 | 15.64 | 1.000 | 9.41 | 1.219 | 1.219 | 359 |
-| ss_cold | 0.617 | 1.120 | -125 | 5.43 | 7.06 | 1.000 | 2.79 | 1.299 | 1.299 | 326 |
+| Corner | Tail (mA) | Tail node (V) | Headroom (mV) | gm_n (mS) | gm_p (mS) | k | alpha_g | gm_ratio | Device ratio | PMOS Vsd over Vdsat (mV) | C_core (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.064 | 1.081 | -34 | 11.38 | 13.32 | 1.000 | 5.40 | 1.171 | 1.171 | 348 | 342 |
+| slow | 1.417 | 1.082 | -116 | 8.29 | 9.54 | 1.000 | 2.84 | 1.150 | 1.150 | 353 | 326 |
+| fast | 2.236 | 1.046 | 87 | 12.88 | 15.70 | 1.000 | 9.45 | 1.219 | 1.219 | 343 | 359 |
+| ss_cold | 0.634 | 1.122 | -109 | 5.54 | 7.20 | 1.000 | 2.84 | 1.299 | 1.299 | 442 | 326 |
 
 ## 4 Predictions against the operating point
 
@@ -66,10 +66,10 @@ Table 4.1 Predicted against simulated, AC-coupled option
 
 | Corner | alpha_g | k | gm_ratio | Device ratio | C_core (fF) |
 |---|---|---|---|---|---|
-| tt | 5.18 / 5.21 | 0.853 / 0.849 | 0.941 / 0.909 | 1.104 / 1.070 | 188 / 339 |
-| slow | 3.46 / 3.52 | 0.858 / 0.867 | 0.920 / 0.912 | 1.072 / 1.051 | 182 / 331 |
-| fast | 8.68 / 8.63 | 0.847 / 0.827 | 0.983 / 0.925 | 1.161 / 1.118 | 196 / 350 |
-| ss_cold | 5.63 / 5.73 | 0.854 / 0.864 | 0.980 / 0.972 | 1.147 / 1.124 | 188 / 337 |
+| tt | 5.22 / 5.29 | 0.854 / 0.853 | 0.968 / 0.949 | 1.133 / 1.113 | 187 / 332 |
+| slow | 3.50 / 3.56 | 0.860 / 0.870 | 0.954 / 0.950 | 1.110 / 1.092 | 181 / 324 |
+| fast | 8.73 / 8.78 | 0.848 / 0.831 | 1.002 / 0.965 | 1.182 / 1.162 | 196 / 343 |
+| ss_cold | 5.62 / 5.73 | 0.856 / 0.866 | 1.015 / 1.006 | 1.186 / 1.161 | 186 / 332 |
 
 ## 5 Margins
 
@@ -79,12 +79,12 @@ Table 5.1 Quartered NMOS and raised series resistance
 
 | Case | alpha_g | gm_ratio | Device ratio |
 |---|---|---|---|
-| NMOS quartered at tt, predicted / simulated | 4.04 / 3.05 | 1.608 / 0.978 | 1.885 / 1.187 |
-| NMOS quartered at slow, predicted / simulated | 2.63 / 1.99 | 1.666 / 1.022 | 1.941 / 1.211 |
-| Series R x 1.35 at slow, 2.04 mA, predicted | 2.41 | 0.928 | 1.080 |
+| NMOS quartered at tt, predicted / simulated | 4.03 / 3.56 | 1.608 / 1.316 | 1.885 / 1.573 |
+| NMOS quartered at slow, predicted / simulated | 2.62 / 2.31 | 1.665 / 1.361 | 1.940 / 1.592 |
+| Series R x 1.35 at slow, 2.04 mA, predicted | 2.45 | 0.960 | 1.116 |
 
-With the NMOS quartered, alpha_g stays above 2 at slow, so the fault nmos_quartered cannot fail the alpha_g row on this design; the device ratio leaves 0.8 to 1.25, so nmos_quartered_balance fails gm_ratio. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.781 V peak differential with the model's resistance and 0.598 V with it raised by 35%, under the 0.6 V row.
+With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS pair -99 mV from its Vdsat at slow, so the tables' prediction does not hold and the simulation decides. alpha_g falls to 2.31 at slow, over 2, so nmos_quartered cannot fail the alpha_g row there; gm_ratio reads 1.361, outside 0.8 to 1.25, so nmos_quartered_balance can fail gm_ratio at slow. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.781 V peak differential with the model's resistance and 0.598 V with it raised by 35%, under the 0.6 V row: a shortfall the tuning bench must measure.
 
 ## 6 Bias budget
 
-The tail carries 2.4 mA. The reference and its replicas may draw 0.2 mA, which the bias block must keep; the mirror's reference finger alone carries 19.4 uA.
+The tail carries 2.4 mA. The reference and its replicas may draw 0.2 mA, which the bias block must keep; the mirror's reference finger alone carries 12.0 uA.
