@@ -95,7 +95,7 @@ its test exists and passes.
      - A varactor bench at the core's common mode and the slow swing, in
        which VTUNE 0.6 to 1.2 V gives at least a third of the change. The
        seven-point tuning run.
-     - open. The varactor bench exists: in run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b
+     - open. The varactor bench exists: in run tank_parts 2026-12-25 01:26 UTC at commit 48cf483
        (``doc/tank_parts.md``) VTUNE 0.6 to 1.2 V gives 60.4% of the
        small-signal change and 54.1% at the slow swing, worst corner, and
        ``make tank`` holds it in CI. The seven-point tuning run waits for the
@@ -158,7 +158,7 @@ its test exists and passes.
        plate voltage (above 0 V) and the frequency change between two windows
        (below 0.05%).
      - open. The bank's own transient stands in until the tuning bench
-       exists: in run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b the lowest off-bit plate is 261 mV and the
+       exists: in run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 the lowest off-bit plate is 261 mV and the
        capacitance drift between windows at most 0.0123%.
    * - R8
      - The spec step exceeds its CI budget on an extracted netlist.
@@ -257,7 +257,7 @@ each rule is the design choice that the part must follow when it is built.
        VTUNE end. A project test holds each at or below 1.65 V, with a case
        just past it.
      - open. The voltage check exists, ``rakcell.checks.voltage``, with
-       its cases just past 1.65 V. In run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b the
+       its cases just past 1.65 V. In run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 the
        largest terminal pair of the varactor and bank is 1.378 V (varactor
        gate to drain, tt, VTUNE 0 V); the tuning bench waits for the VCO.
    * - S3
@@ -361,7 +361,7 @@ hand arithmetic. No part that they concern is built, so every row is open.
      - A bank bench at slow prints each on-bit plate voltage, below 50 mV,
        and the on-resistance. The tuning bench shows the designed step
        between codes.
-     - open. In run tank_parts 2026-12-25 00:30 UTC at commit 94e6d1b each on-bit plate
+     - open. In run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 each on-bit plate
        sits at 6.1 mV or less at slow, and the on switches measure 27.4 ohm
        (LSB) and 13.7 ohm (MSB) at slow by both 1/gds and AC. The step
        between codes in the tuning bench waits for the VCO.

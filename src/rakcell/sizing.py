@@ -46,7 +46,7 @@ ITERATIONS       = 20            # coupling ratio against gate capacitance
 BIAS_STEPS       = 60            # PMOS gate bias from 0 to 0.6 V in 10 mV
 
 # Loss of the tank parts besides the spiral, differential: the varactor pair
-# and the bank at code 11, from run tank_parts at commit 94e6d1b
+# and the bank at code 11, from run tank_parts 2026-12-25 01:26 UTC at commit 48cf483
 # (doc/tank_parts.md, Tables 2.1 and 3.1), about 0.02 and 0.17 mS.
 PARTS_CONDUCTANCE = 0.19e-3
 

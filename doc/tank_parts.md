@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 01:24 UTC at commit d2a2ced with uncommitted changes on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 with uncommitted changes on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 
