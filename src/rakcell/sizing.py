@@ -12,8 +12,9 @@ import math
 import pathlib
 import tomllib
 
-from rakcell import bench, cells, gmid
+from rakcell import bench, cells, gmid, plan
 from rakcell.spiral_model import Spiral
+from rakcell.tank import VBIAS as VARACTOR_BIAS
 
 ROOT   = pathlib.Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "designs" / "vco.toml"
@@ -464,10 +465,119 @@ def report(core, top=None):
     return lines, misses
 
 
+# ------------------------------------------------------------------------------
+# Frequency plan
+# ------------------------------------------------------------------------------
+
+PART_TITLES = {"varactor": "MOS varactor pair of the VCO tank", "bank": "two-bit switched MIM bank of the VCO tank"}
+
+
+@dataclasses.dataclass
+class Tank:
+    design:    plan.Design       # as drawn
+    margins:   list
+    raised:    list              # with the spiral's series R raised
+    leads:     float             # H
+    gain:      float             # Hz/V
+    resistor:  float             # ohm, each varactor gate
+    sideband:  float             # dBc/Hz at 1 MHz
+    loading:   float             # S
+    varactor:  dict              # new fields
+    bank:      dict
+
+
+def tank_plan(top=None, shifts=plan.SHIFTS):
+    """The frequency plan on the committed tank capacitances; PlanError where it cannot close."""
+    inputs = plan.read_inputs(shifts)
+    spiral = spiral_of(top)
+    drawn  = cells.load("spiral_vco", top)
+    leads  = plan.lead_loop(plan.LEAD_LENGTH, drawn.width, plan.TOPMETAL2, drawn.spacing + drawn.width)
+    tank   = plan.Tank(inputs, spiral, leads)
+    solved, _ = plan.solve(tank)
+
+    # the scales the drawn parts give, with the fixed MIM balanced again for them
+    varactor = cells.load("varactor", top)
+    varactor_fields, bank_fields, built = plan.part_sizes(solved, inputs.parts)
+    fixed = plan.fixed_for(tank, built.varactor, built.bank)
+    if fixed is None:
+        raise plan.PlanError("the band edges do not close at the part sizes as drawn")
+    built = plan.Design(fixed, built.varactor, built.bank)
+    found = plan.margins(tank, built)
+    raised = plan.margins(plan.Tank(inputs, spiral, leads, RESISTANCE_SCALE), built)
+
+    # gate node: the coupling MIM and the varactor's inversion capacitance
+    coupling = plan.mim(varactor_fields["coupling_width"])
+    cox = 3.9 * 8.854e-12 / 2.65e-9 * 1e-12                            # F/um2, TGOXPW
+    channel = cox * varactor.finger_width * varactor.finger_length * varactor_fields["fingers"]
+    gain = plan.tuning_gain(tank, built)
+    resistor, band, load = plan.gate_resistor(gain, coupling + channel, coupling / (coupling + channel),
+                                              spiral.tank_conductance(2.5e9, 0.011, 27.0))
+    varactor_fields["bias_length"] = round(resistor / plan.RPPD_SHEET * varactor.bias_width, 2)
+    return Tank(built, found, raised, leads, gain, resistor, band, load, varactor_fields, bank_fields)
+
+
+def tank_text(result, fixed_side):
+    return "\n".join([
+        "",
+        "[tank]",
+        f"fixed_mim_side     = {fixed_side}",
+        f"varactor_scale     = {result.design.varactor:.4f}",
+        f"bank_scale         = {result.design.bank:.4f}",
+        f"varactor_bias_v    = {VARACTOR_BIAS}",
+        f"gate_resistor_ohm  = {result.resistor:g}",
+        f"lead_length        = {plan.LEAD_LENGTH}",
+        f"lead_inductance_ph = {result.leads * 1e12:.2f}",
+        "",
+    ])
+
+
+def tank_report(result):
+    lines = [f"leads: two of {plan.LEAD_LENGTH:g} um, loop inductance {result.leads * 1e12:.2f} pH",
+             f"fixed MIM {result.design.fixed * 1e15:.1f} fF on each output, varactor scale "
+             f"{result.design.varactor:.3f}, bank scale {result.design.bank:.3f}"]
+    for margin in sorted(result.margins, key=lambda m: (m.name, m.corner, m.load)):
+        lines.append(f"  {margin.name:14s} {margin.corner:8s} code {margin.code:5s} load "
+                     f"{margin.load * 1e15:3.0f} fF  margin {100 * margin.value:6.2f}%")
+    worst = plan.least(plan.binding(result.margins))
+    lines.append(f"least binding margin {100 * worst.value:.2f}%: {worst.name} at {worst.corner}, "
+                 f"code {worst.code}, load {worst.load * 1e15:.0f} fF")
+    msb = next(m for m in result.margins if m.name == "no MSB")
+    if msb.value <= 0:
+        lines.append(f"  miss: without the MSB, code 01 at slow with 100 fF reaches {100 * -msb.value:.2f}% "
+                     "below 2.44 GHz, so msb_cap_removed cannot fail coverage at slow")
+    raised = plan.least(plan.binding(result.raised))
+    lines.append(f"series R x {RESISTANCE_SCALE}: least binding margin {100 * raised.value:.2f}% "
+                 f"({raised.name} at {raised.corner})")
+    lines.append(f"Kvco {result.gain / 1e6:.0f} MHz/V at tt; varactor gate resistor {result.resistor:g} ohm: "
+                 f"FM sideband {result.sideband:.1f} dBc/Hz at 1 MHz, loading {result.loading * 1e6:.1f} uS")
+    return lines
+
+
+def write_part(name, fields, top=None):
+    """Rewrite designs/NAME.toml with FIELDS from the plan, other fields kept."""
+    path = pathlib.Path(top or ROOT) / "designs" / f"{name}.toml"
+    data = tomllib.loads(path.read_text())
+    parameters = dict(data["parameters"], **fields)
+    width = max(len(key) for key in parameters)
+    lines = ["# " + "=" * 78, f"# {name}.toml : {PART_TITLES[name]}", "# " + "=" * 78,
+             "# Sizes written by rakcell size from the frequency plan (src/rakcell/plan.py)",
+             "# on the tank capacitances of models/tank_shifts.toml; do not edit.", "",
+             f'primitive = "{data["primitive"]}"', "", "[parameters]"]
+    for key, value in parameters.items():
+        lines.append(f"{key.ljust(width)} = {value}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main(top=None, out=DESIGN):
     core = size(top)
     pathlib.Path(out).write_text(design_text(core))
     lines, misses = report(core, top)
+    result = tank_plan(top)
+    fixed_side = plan.mim_side(result.design.fixed)
+    pathlib.Path(out).write_text(design_text(core) + tank_text(result, fixed_side))
+    for name, fields in (("varactor", result.varactor), ("bank", result.bank)):
+        write_part(name, fields, top)
+    lines += tank_report(result) + [f"fixed MIM side {fixed_side} um on each output"]
     print("\n".join(lines))
-    print(f"wrote {out}")
+    print(f"wrote {out}, designs/varactor.toml, designs/bank.toml")
     return 1 if misses else 0

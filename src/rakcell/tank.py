@@ -26,13 +26,14 @@ VTUNES      = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 FINE_VTUNES = tuple(round(0.05 * k, 2) for k in range(25))
 VCMS        = (0.45, 0.6)          # common mode a complementary core sets
 VCM_LARGE   = 0.5                  # common mode of the large-signal runs
-VBIAS       = 1.0                  # varactor gate bias, V
+VBIAS       = 1.05                 # varactor gate bias, V
 SLOW_SWING  = 0.6                  # peak differential, the swing row's floor
 
 # Peak differential swing of each corner's transient: the swing row's floor at
-# slow, the second review's S2 case at fast, and the plan's voltage-limited
-# estimate at tt (Table 6.2).
-SWINGS = {"tt": 1.2, "slow": 0.6, "fast": 1.1}
+# slow and at the ss -40 C crossing, the second review's S2 case at fast, and
+# the plan's voltage-limited estimate at tt (Table 6.2).
+SWINGS = {"tt": 1.2, "slow": 0.6, "fast": 1.1, "ss_cold": 0.6}
+MIM_SIDE = 20.0                    # um, the lone MIM of the corner scale
 
 CODES = ("00", "01", "10", "11")   # B1 B0
 

@@ -6,14 +6,14 @@ MACRO varactor
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN varactor 0 0 ;
-  SIZE 62.460 BY 47.280 ;
+  SIZE 65.600 BY 40.850 ;
   SYMMETRY X Y ;
   PIN OUTP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 3.030 35.850 30.230 36.850 ;
+        RECT 3.030 37.420 31.800 38.420 ;
     END
   END OUTP
   PIN OUTN
@@ -21,7 +21,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 32.230 35.850 59.430 36.850 ;
+        RECT 33.800 37.420 62.570 38.420 ;
     END
   END OUTN
   PIN VTUNE
@@ -29,7 +29,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.230 1.810 32.230 5.810 ;
+        RECT 31.800 1.810 33.800 5.810 ;
     END
   END VTUNE
   PIN VBIAS
@@ -37,7 +37,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 30.230 45.170 32.230 45.470 ;
+        RECT 31.800 38.920 33.800 39.220 ;
     END
   END VBIAS
   PIN VSS
@@ -45,91 +45,99 @@ MACRO varactor
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 0.030 62.430 0.630 ;
+        RECT 0.030 0.030 65.570 0.630 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.030 0.630 0.630 46.650 ;
-      RECT 61.830 0.630 62.430 47.250 ;
-      RECT 5.965 1.810 6.175 5.810 ;
-      RECT 6.845 1.810 7.055 5.810 ;
-      RECT 7.725 1.810 7.935 5.810 ;
-      RECT 8.605 1.810 8.815 5.810 ;
-      RECT 9.485 1.810 9.695 5.810 ;
-      RECT 10.365 1.810 10.575 5.810 ;
-      RECT 11.245 1.810 11.455 5.810 ;
-      RECT 12.125 1.810 12.335 5.810 ;
-      RECT 13.005 1.810 13.215 5.810 ;
-      RECT 13.885 1.810 14.095 5.810 ;
-      RECT 14.765 1.810 14.975 5.810 ;
-      RECT 15.645 1.810 15.855 5.810 ;
-      RECT 16.525 1.810 16.735 5.810 ;
-      RECT 17.405 1.810 17.615 5.810 ;
-      RECT 18.285 1.810 18.495 5.810 ;
-      RECT 19.165 1.810 19.375 5.810 ;
-      RECT 20.045 1.810 20.255 5.810 ;
-      RECT 20.925 1.810 21.135 5.810 ;
-      RECT 21.805 1.810 22.015 5.810 ;
-      RECT 22.685 1.810 22.895 5.810 ;
-      RECT 23.565 1.810 23.775 5.810 ;
-      RECT 24.445 1.810 24.655 5.810 ;
-      RECT 25.325 1.810 25.535 5.810 ;
-      RECT 26.205 1.810 26.415 5.810 ;
-      RECT 27.085 1.810 27.295 5.810 ;
-      RECT 35.165 1.810 35.375 5.810 ;
-      RECT 36.045 1.810 36.255 5.810 ;
-      RECT 36.925 1.810 37.135 5.810 ;
-      RECT 37.805 1.810 38.015 5.810 ;
-      RECT 38.685 1.810 38.895 5.810 ;
-      RECT 39.565 1.810 39.775 5.810 ;
-      RECT 40.445 1.810 40.655 5.810 ;
-      RECT 41.325 1.810 41.535 5.810 ;
-      RECT 42.205 1.810 42.415 5.810 ;
-      RECT 43.085 1.810 43.295 5.810 ;
-      RECT 43.965 1.810 44.175 5.810 ;
-      RECT 44.845 1.810 45.055 5.810 ;
-      RECT 45.725 1.810 45.935 5.810 ;
-      RECT 46.605 1.810 46.815 5.810 ;
-      RECT 47.485 1.810 47.695 5.810 ;
-      RECT 48.365 1.810 48.575 5.810 ;
-      RECT 49.245 1.810 49.455 5.810 ;
-      RECT 50.125 1.810 50.335 5.810 ;
-      RECT 51.005 1.810 51.215 5.810 ;
-      RECT 51.885 1.810 52.095 5.810 ;
-      RECT 52.765 1.810 52.975 5.810 ;
-      RECT 53.645 1.810 53.855 5.810 ;
-      RECT 54.525 1.810 54.735 5.810 ;
-      RECT 55.405 1.810 55.615 5.810 ;
-      RECT 56.285 1.810 56.495 5.810 ;
-      RECT 1.850 6.110 27.000 6.410 ;
-      RECT 35.460 6.110 60.610 6.410 ;
-      RECT 15.810 6.410 17.450 8.050 ;
-      RECT 45.010 6.410 46.650 8.050 ;
-      RECT 1.850 45.170 30.230 45.470 ;
-      RECT 32.230 45.170 60.610 45.470 ;
-      RECT 0.030 46.650 61.830 47.250 ;
+      RECT 0.030 0.630 0.630 40.220 ;
+      RECT 64.970 0.630 65.570 40.820 ;
+      RECT 5.430 1.810 5.640 5.810 ;
+      RECT 6.310 1.810 6.520 5.810 ;
+      RECT 7.190 1.810 7.400 5.810 ;
+      RECT 8.070 1.810 8.280 5.810 ;
+      RECT 8.950 1.810 9.160 5.810 ;
+      RECT 9.830 1.810 10.040 5.810 ;
+      RECT 10.710 1.810 10.920 5.810 ;
+      RECT 11.590 1.810 11.800 5.810 ;
+      RECT 12.470 1.810 12.680 5.810 ;
+      RECT 13.350 1.810 13.560 5.810 ;
+      RECT 14.230 1.810 14.440 5.810 ;
+      RECT 15.110 1.810 15.320 5.810 ;
+      RECT 15.990 1.810 16.200 5.810 ;
+      RECT 16.870 1.810 17.080 5.810 ;
+      RECT 17.750 1.810 17.960 5.810 ;
+      RECT 18.630 1.810 18.840 5.810 ;
+      RECT 19.510 1.810 19.720 5.810 ;
+      RECT 20.390 1.810 20.600 5.810 ;
+      RECT 21.270 1.810 21.480 5.810 ;
+      RECT 22.150 1.810 22.360 5.810 ;
+      RECT 23.030 1.810 23.240 5.810 ;
+      RECT 23.910 1.810 24.120 5.810 ;
+      RECT 24.790 1.810 25.000 5.810 ;
+      RECT 25.670 1.810 25.880 5.810 ;
+      RECT 26.550 1.810 26.760 5.810 ;
+      RECT 27.430 1.810 27.640 5.810 ;
+      RECT 28.310 1.810 28.520 5.810 ;
+      RECT 29.190 1.810 29.400 5.810 ;
+      RECT 36.200 1.810 36.410 5.810 ;
+      RECT 37.080 1.810 37.290 5.810 ;
+      RECT 37.960 1.810 38.170 5.810 ;
+      RECT 38.840 1.810 39.050 5.810 ;
+      RECT 39.720 1.810 39.930 5.810 ;
+      RECT 40.600 1.810 40.810 5.810 ;
+      RECT 41.480 1.810 41.690 5.810 ;
+      RECT 42.360 1.810 42.570 5.810 ;
+      RECT 43.240 1.810 43.450 5.810 ;
+      RECT 44.120 1.810 44.330 5.810 ;
+      RECT 45.000 1.810 45.210 5.810 ;
+      RECT 45.880 1.810 46.090 5.810 ;
+      RECT 46.760 1.810 46.970 5.810 ;
+      RECT 47.640 1.810 47.850 5.810 ;
+      RECT 48.520 1.810 48.730 5.810 ;
+      RECT 49.400 1.810 49.610 5.810 ;
+      RECT 50.280 1.810 50.490 5.810 ;
+      RECT 51.160 1.810 51.370 5.810 ;
+      RECT 52.040 1.810 52.250 5.810 ;
+      RECT 52.920 1.810 53.130 5.810 ;
+      RECT 53.800 1.810 54.010 5.810 ;
+      RECT 54.680 1.810 54.890 5.810 ;
+      RECT 55.560 1.810 55.770 5.810 ;
+      RECT 56.440 1.810 56.650 5.810 ;
+      RECT 57.320 1.810 57.530 5.810 ;
+      RECT 58.200 1.810 58.410 5.810 ;
+      RECT 59.080 1.810 59.290 5.810 ;
+      RECT 59.960 1.810 60.170 5.810 ;
+      RECT 1.850 6.110 29.105 6.410 ;
+      RECT 36.495 6.110 63.750 6.410 ;
+      RECT 16.595 6.410 18.235 8.050 ;
+      RECT 47.365 6.410 49.005 8.050 ;
+      RECT 1.850 16.290 2.310 38.920 ;
+      RECT 63.290 16.290 63.750 38.920 ;
+      RECT 1.850 38.920 31.800 39.220 ;
+      RECT 33.800 38.920 63.750 39.220 ;
+      RECT 0.030 40.220 64.970 40.820 ;
     LAYER Metal2 ;
-      RECT 5.920 1.810 30.230 5.810 ;
-      RECT 32.230 1.810 56.540 5.810 ;
-      RECT 15.810 6.410 17.450 8.050 ;
-      RECT 45.010 6.410 46.650 8.050 ;
+      RECT 5.385 1.810 31.800 5.810 ;
+      RECT 33.800 1.810 60.215 5.810 ;
+      RECT 16.595 6.410 18.235 8.050 ;
+      RECT 47.365 6.410 49.005 8.050 ;
     LAYER Metal3 ;
-      RECT 15.810 6.410 17.450 8.050 ;
-      RECT 45.010 6.410 46.650 8.050 ;
+      RECT 16.595 6.410 18.235 8.050 ;
+      RECT 47.365 6.410 49.005 8.050 ;
     LAYER Metal4 ;
-      RECT 15.810 6.410 17.450 8.050 ;
-      RECT 45.010 6.410 46.650 8.050 ;
+      RECT 16.595 6.410 18.235 8.050 ;
+      RECT 47.365 6.410 49.005 8.050 ;
     LAYER Metal5 ;
-      RECT 15.810 6.410 17.450 8.050 ;
-      RECT 45.010 6.410 46.650 8.050 ;
-      RECT 3.030 8.650 30.230 35.850 ;
-      RECT 32.230 8.650 59.430 35.850 ;
+      RECT 16.595 6.410 18.235 8.050 ;
+      RECT 47.365 6.410 49.005 8.050 ;
+      RECT 3.030 8.650 31.800 37.420 ;
+      RECT 33.800 8.650 62.570 37.420 ;
     LAYER TopMetal1 ;
-      RECT 15.490 6.090 17.770 9.650 ;
-      RECT 44.690 6.090 46.970 9.650 ;
-      RECT 4.030 9.650 29.230 34.850 ;
-      RECT 33.230 9.650 58.430 34.850 ;
+      RECT 16.275 6.090 18.555 9.805 ;
+      RECT 47.045 6.090 49.325 9.805 ;
+      RECT 4.185 9.805 30.645 36.265 ;
+      RECT 34.955 9.805 61.415 36.265 ;
   END
 END varactor
 

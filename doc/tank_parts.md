@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 with uncommitted changes on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 01:50 UTC at commit dcfb49f with uncommitted changes on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 
@@ -15,8 +15,9 @@ Table 1.1 Corners
 | tt | mos_tt | res_typ, cap_typ | 1.20 | 27 | 1.2 |
 | slow | mos_ss | res_wcs, cap_wcs | 1.14 | 85 | 0.6 |
 | fast | mos_ff | res_bcs, cap_bcs | 1.26 | -40 | 1.1 |
+| ss_cold | mos_ss | res_wcs, cap_wcs | 1.14 | -40 | 0.6 |
 
-The varactor gates are biased at 1.00 V, and the tank nodes sit at a common mode of 0.5 V in the transients. Frequency is 2.5 GHz throughout.
+The varactor gates are biased at 1.05 V, and the tank nodes sit at a common mode of 0.5 V in the transients. Frequency is 2.5 GHz throughout.
 
 ## 2 Varactor pair
 
@@ -26,12 +27,14 @@ Table 2.1 Small-signal differential capacitance (fF)
 
 | Corner | VCM (V) | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.45 | 187.9 | 184.6 | 177.4 | 143.3 | 58.1 | 56.5 | 55.6 | 66.3% |
-| tt | 0.60 | 187.9 | 184.6 | 177.4 | 143.3 | 58.1 | 56.5 | 55.6 | 66.3% |
-| slow | 0.45 | 188.3 | 184.3 | 175.5 | 135.4 | 57.6 | 55.6 | 54.8 | 60.4% |
-| slow | 0.60 | 188.3 | 184.3 | 175.5 | 135.4 | 57.6 | 55.6 | 54.8 | 60.4% |
-| fast | 0.45 | 186.2 | 183.7 | 178.4 | 151.6 | 58.7 | 57.5 | 56.4 | 73.3% |
-| fast | 0.60 | 186.2 | 183.7 | 178.4 | 151.6 | 58.7 | 57.5 | 56.4 | 73.3% |
+| tt | 0.45 | 211.6 | 208.4 | 201.9 | 178.0 | 68.1 | 62.9 | 61.9 | 77.6% |
+| tt | 0.60 | 211.6 | 208.4 | 201.9 | 178.0 | 68.1 | 62.9 | 61.9 | 77.6% |
+| slow | 0.45 | 212.2 | 208.3 | 200.3 | 171.1 | 67.9 | 61.8 | 60.9 | 72.8% |
+| slow | 0.60 | 212.2 | 208.3 | 200.3 | 171.1 | 67.9 | 61.8 | 60.9 | 72.8% |
+| fast | 0.45 | 209.6 | 207.2 | 202.3 | 184.4 | 67.7 | 64.1 | 62.9 | 82.8% |
+| fast | 0.60 | 209.6 | 207.2 | 202.3 | 184.4 | 67.7 | 64.1 | 62.9 | 82.8% |
+| ss_cold | 0.45 | 215.4 | 212.0 | 203.9 | 146.4 | 63.2 | 62.3 | 61.3 | 55.2% |
+| ss_cold | 0.60 | 215.4 | 212.0 | 203.9 | 146.4 | 63.2 | 62.3 | 61.3 | 55.2% |
 
 Table 2.2 gives the effective differential capacitance under the slow swing of 0.6 V peak differential, from the fundamental of the current, and the least small-signal Q of the pair over all points.
 
@@ -39,9 +42,10 @@ Table 2.2 Large-signal differential capacitance (fF) and least Q
 
 | Corner | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V | Least Q |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 187.7 | 184.3 | 175.5 | 132.0 | 73.5 | 56.6 | 55.6 | 57.8% | 42 |
-| slow | 188.2 | 183.9 | 172.9 | 127.0 | 71.6 | 55.8 | 54.8 | 54.1% | 45 |
-| fast | 186.1 | 183.5 | 177.2 | 137.3 | 75.2 | 57.5 | 56.4 | 62.4% | 40 |
+| tt | 211.5 | 208.1 | 200.6 | 164.4 | 94.0 | 63.5 | 61.9 | 68.5% | 12 |
+| slow | 212.0 | 207.9 | 198.5 | 158.2 | 90.9 | 62.6 | 60.9 | 64.4% | 13 |
+| fast | 209.5 | 207.0 | 201.5 | 170.7 | 97.0 | 64.4 | 62.9 | 73.6% | 11 |
+| ss_cold | 215.2 | 211.6 | 200.6 | 139.2 | 74.4 | 62.3 | 61.3 | 50.6% | 13 |
 
 Figure `doc/tank_cv.png` shows the small-signal curves in 0.05 V steps and the large-signal points.
 
@@ -53,18 +57,22 @@ Table 3.1 Bank at 2.5 GHz
 
 | Corner | Code | C (fF) | Q | Bias current (uA) | Switch on (ohm), op | Switch on (ohm), AC |
 |---|---|---|---|---|---|---|
-| tt | 00 | 26.4 | 25.5 | 5.31 | off | off |
-| tt | 01 | 100.3 | 34.6 | 10.60 | 21.57 | 21.57 |
-| tt | 10 | 176.4 | 33.6 | 10.60 | 10.79 | 10.78 |
-| tt | 11 | 250.3 | 35.2 | 15.88 | 21.57 | 21.57 |
-| slow | 00 | 27.0 | 28.6 | 4.54 | off | off |
-| slow | 01 | 108.9 | 26.5 | 9.05 | 27.40 | 27.39 |
-| slow | 10 | 193.1 | 25.0 | 9.05 | 13.70 | 13.70 |
-| slow | 11 | 275.0 | 25.2 | 13.55 | 27.40 | 27.39 |
-| fast | 00 | 25.7 | 22.6 | 6.26 | off | off |
-| fast | 01 | 91.6 | 41.6 | 12.48 | 18.15 | 18.15 |
-| fast | 10 | 159.7 | 42.0 | 12.48 | 9.08 | 9.08 |
-| fast | 11 | 225.6 | 46.3 | 18.71 | 18.15 | 18.15 |
+| tt | 00 | 35.1 | 33.5 | 5.31 | off | off |
+| tt | 01 | 139.2 | 36.2 | 10.60 | 15.41 | 15.40 |
+| tt | 10 | 245.6 | 34.4 | 10.60 | 7.70 | 7.70 |
+| tt | 11 | 349.7 | 35.2 | 15.88 | 15.41 | 15.40 |
+| slow | 00 | 36.0 | 37.6 | 4.54 | off | off |
+| slow | 01 | 151.2 | 27.2 | 9.05 | 19.57 | 19.56 |
+| slow | 10 | 268.9 | 25.3 | 9.05 | 9.78 | 9.78 |
+| slow | 11 | 384.2 | 25.2 | 13.55 | 19.57 | 19.56 |
+| fast | 00 | 34.1 | 29.6 | 6.26 | off | off |
+| fast | 01 | 127.0 | 44.6 | 12.48 | 12.97 | 12.96 |
+| fast | 10 | 222.2 | 43.5 | 12.48 | 6.48 | 6.48 |
+| fast | 11 | 315.1 | 46.3 | 18.71 | 12.97 | 12.96 |
+| ss_cold | 00 | 35.8 | 36.5 | 4.63 | off | off |
+| ss_cold | 01 | 151.2 | 32.3 | 9.24 | 16.13 | 16.12 |
+| ss_cold | 10 | 268.9 | 30.3 | 9.24 | 8.06 | 8.06 |
+| ss_cold | 11 | 384.2 | 30.6 | 13.85 | 16.13 | 16.12 |
 
 Table 3.2 gives the transient figures of each code under the corner's swing: the lowest plate voltage of an off bit, the mean and largest plate voltage of each on bit, and the change of the bank's capacitance between periods 20 to 40 and the last 20 of 400.
 
@@ -72,18 +80,22 @@ Table 3.2 Bank transients
 
 | Corner | Code | Lowest off plate (mV) | On plates, mean (mV) | On plates, largest (mV) | Drift |
 |---|---|---|---|---|---|
-| tt | 00 | 261 | none on | none on | 0.0123% |
-| tt | 01 | 261 | B0 5.6 | B0 22.7 | 0.0022% |
-| tt | 10 | 267 | B1 5.6 | B1 22.7 | 0.0006% |
-| tt | 11 | none off | B0 5.6, B1 5.6 | B0 22.7, B1 22.7 | 0.0000% |
-| slow | 00 | 488 | none on | none on | 0.0028% |
-| slow | 01 | 488 | B0 6.1 | B0 18.0 | 0.0004% |
-| slow | 10 | 491 | B1 6.1 | B1 18.0 | 0.0001% |
+| tt | 00 | 259 | none on | none on | 0.0123% |
+| tt | 01 | 259 | B0 5.6 | B0 22.6 | 0.0020% |
+| tt | 10 | 264 | B1 5.6 | B1 22.7 | 0.0006% |
+| tt | 11 | none off | B0 5.6, B1 5.6 | B0 22.6, B1 22.7 | 0.0000% |
+| slow | 00 | 487 | none on | none on | 0.0027% |
+| slow | 01 | 487 | B0 6.1 | B0 18.0 | 0.0004% |
+| slow | 10 | 489 | B1 6.1 | B1 18.0 | 0.0001% |
 | slow | 11 | none off | B0 6.1, B1 6.1 | B0 18.0, B1 18.0 | 0.0000% |
-| fast | 00 | 350 | none on | none on | 0.0120% |
-| fast | 01 | 350 | B0 5.5 | B0 17.4 | 0.0023% |
-| fast | 10 | 356 | B1 5.6 | B1 17.4 | 0.0006% |
-| fast | 11 | none off | B0 5.5, B1 5.6 | B0 17.4, B1 17.4 | 0.0000% |
+| fast | 00 | 348 | none on | none on | 0.0125% |
+| fast | 01 | 348 | B0 5.5 | B0 17.4 | 0.0022% |
+| fast | 10 | 353 | B1 5.7 | B1 17.5 | 0.0007% |
+| fast | 11 | none off | B0 5.5, B1 5.7 | B0 17.4, B1 17.5 | 0.0000% |
+| ss_cold | 00 | 487 | none on | none on | 0.0027% |
+| ss_cold | 01 | 487 | B0 5.2 | B0 15.0 | 0.0004% |
+| ss_cold | 10 | 489 | B1 5.2 | B1 15.0 | 0.0001% |
+| ss_cold | 11 | none off | B0 5.2, B1 5.2 | B0 15.0, B1 15.0 | 0.0000% |
 
 ## 4 Device voltages
 
@@ -93,24 +105,30 @@ Table 4.1 Largest terminal-pair voltage
 
 | Corner | Cell | Case | Device | Pair | Voltage (V) |
 |---|---|---|---|---|---|
-| tt | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.378 |
-| tt | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.734 |
-| tt | bank | code 00 | xdut.xs1 | v_gd | 1.342 |
-| tt | bank | code 01 | xdut.xs1 | v_gd | 1.342 |
-| tt | bank | code 10 | xdut.xs0 | v_gd | 1.334 |
+| tt | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.427 |
+| tt | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.685 |
+| tt | bank | code 00 | xdut.xs1 | v_gd | 1.344 |
+| tt | bank | code 01 | xdut.xs1 | v_gd | 1.344 |
+| tt | bank | code 10 | xdut.xs0 | v_gd | 1.338 |
 | tt | bank | code 11 | xdut.xs0 | v_gd | 1.211 |
-| slow | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.199 |
-| slow | varactor | VTUNE 1.2 V | xdut.xccn | v_pm | 0.529 |
-| slow | bank | code 00 | xdut.xs1 | v_gd | 1.033 |
+| slow | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.249 |
+| slow | varactor | VTUNE 1.2 V | xdut.xccn | v_pm | 0.579 |
+| slow | bank | code 00 | xdut.xs1 | v_gd | 1.034 |
 | slow | bank | code 01 | xdut.xs0 | v_gd | 1.146 |
 | slow | bank | code 10 | xdut.xs1 | v_gd | 1.146 |
 | slow | bank | code 11 | xdut.xs0 | v_gd | 1.146 |
-| fast | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.326 |
-| fast | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.682 |
-| fast | bank | code 00 | xdut.xs1 | v_gd | 1.332 |
-| fast | bank | code 01 | xdut.xs1 | v_gd | 1.332 |
-| fast | bank | code 10 | xdut.xs0 | v_gd | 1.324 |
+| fast | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.376 |
+| fast | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.633 |
+| fast | bank | code 00 | xdut.xs1 | v_gd | 1.334 |
+| fast | bank | code 01 | xdut.xs1 | v_gd | 1.334 |
+| fast | bank | code 10 | xdut.xs0 | v_gd | 1.328 |
 | fast | bank | code 11 | xdut.xs0 | v_gd | 1.266 |
+| ss_cold | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.247 |
+| ss_cold | varactor | VTUNE 1.2 V | xdut.xccn | v_pm | 0.579 |
+| ss_cold | bank | code 00 | xdut.xs1 | v_gd | 1.034 |
+| ss_cold | bank | code 01 | xdut.xs0 | v_gd | 1.145 |
+| ss_cold | bank | code 10 | xdut.xs1 | v_gd | 1.145 |
+| ss_cold | bank | code 11 | xdut.xs0 | v_gd | 1.145 |
 
 ## 5 Findings
 
@@ -120,8 +138,8 @@ Table 5.1 Findings
 
 | Finding | Met |
 |---|---|
-| VTUNE 0.6 to 1.2 V gives 60.4% of the small-signal change and 54.1% of the large-signal change, at least 33.3% wanted (finding 3) | yes |
-| lowest off-bit plate voltage 261 mV, above 0 V wanted (finding 7) | yes |
-| largest capacitance drift between windows 0.0123%, under 0.05% wanted (finding 7) | yes |
+| VTUNE 0.6 to 1.2 V gives 55.2% of the small-signal change and 50.6% of the large-signal change, at least 33.3% wanted (finding 3) | yes |
+| lowest off-bit plate voltage 259 mV, above 0 V wanted (finding 7) | yes |
+| largest capacitance drift between windows 0.0125%, under 0.05% wanted (finding 7) | yes |
 | largest on-bit plate voltage at slow 6.1 mV, under 50 mV wanted (T1) | yes |
-| largest terminal-pair voltage 1.378 V on xdut.xvarn (v_gd) of the varactor at tt, VTUNE 0.0 V, at most 1.65 V wanted (S2) | yes |
+| largest terminal-pair voltage 1.427 V on xdut.xvarn (v_gd) of the varactor at tt, VTUNE 0.0 V, at most 1.65 V wanted (S2) | yes |
