@@ -17,7 +17,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from rakcell import bench, sizing                  # noqa: E402
+from rakcell import bench, cells, plan, sizing      # noqa: E402
+import tomllib                                     # noqa: E402
 
 RUNS    = ROOT / "build" / "benches" / "core"
 OPTIONS = ("coupled", "direct")
@@ -25,9 +26,24 @@ NAMES   = {"coupled": "AC-coupled PMOS gates", "direct": "directly coupled PMOS 
 
 
 def _run(job):
+    if job[0] == "tank":
+        return _tank(*job[1:])
     core, corner, option, scale, folder = job
     lines = bench.run_deck(sizing.study_deck(core, corner, option, scale), folder)
     return sizing.simulated(lines, corner, option)[0]
+
+
+def _tank(core, vtune, folder):
+    """The .ac resonance of the whole tank at tt, code 01, no load."""
+    side = tomllib.loads(sizing.DESIGN.read_text())["tank"]["fixed_mim_side"]
+    drawn = cells.load("spiral_vco")
+    fields = dict(sizing.study_fields(core, "tt", "coupled"), SPIRAL_W=drawn.width, SPIRAL_S=drawn.spacing,
+                  SPIRAL_D=drawn.inner_diameter, SPIRAL_N=drawn.turns, FIXED=side, VTUNE=vtune,
+                  VBIAS=sizing.VARACTOR_BIAS, B0=1.2, B1=0)
+    includes = [ROOT / "models" / "inductor.lib", ROOT / "build" / "spice" / "varactor.spice",
+                ROOT / "build" / "spice" / "bank.spice"]
+    rows = bench.table(bench.run_deck(bench.filled(plan.TANK_DECK, "tt", fields, includes), folder, "tank_z.txt"), 3)
+    return plan.resonance(rows)
 
 
 def runs(core, workers):
@@ -35,6 +51,8 @@ def runs(core, workers):
     keys = [(option, corner, 1.0) for option in OPTIONS for corner in sizing.CORNERS]
     keys += [("coupled", corner, 0.25) for corner in ("tt", "slow")]
     jobs = [(core, corner, option, scale, RUNS / f"{option}_{corner}_{scale:g}") for option, corner, scale in keys]
+    keys += [("tank", 0.0), ("tank", 1.2)]
+    jobs += [("tank", core, 0.0, RUNS / "tank_0"), ("tank", core, 1.2, RUNS / "tank_1.2")]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         return dict(zip(keys, pool.map(_run, jobs)))
 
@@ -195,7 +213,80 @@ def document(core, results, run_name):
         f"alone carries {core.reference_current * 1e6:.1f} uA.",
         "",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines + frequency_plan(results))
+
+
+def frequency_plan(results):
+    result = sizing.tank_plan()
+    side = plan.mim_side(result.design.fixed)
+    worst = plan.least(plan.binding(result.margins))
+    raised = plan.least(plan.binding(result.raised))
+    msb = next(m for m in result.margins if m.name == "no MSB")
+    tank = plan.Tank(plan.read_inputs(), sizing.spiral_of(), 0.0)
+    lines = [
+        "## 7 Frequency plan",
+        "",
+        "`rakcell size` solves the tank on the capacitances of `models/tank_shifts.toml`, written by "
+        "`benches/tank_parts.py` from the part benches and the core's .ac at each corner. Code 11 must reach "
+        "2.44 GHz at every corner with no load and L 2% low; code 00 must reach 2.59 GHz at every corner with "
+        "100 fF on each output and L 2% high; adjacent codes must overlap at every corner and load. L is the "
+        f"spiral model's plus two {plan.LEAD_LENGTH:g} um leads of {result.leads * 1e12:.2f} pH loop "
+        "inductance. Each binding margin must reach "
+        f"{100 * plan.MARGIN_TARGET:g}% over those allowances, and the plan takes the least varactor that holds "
+        "it, then the least bank, to keep Kvco low and the MSB step large.",
+        "",
+        "Table 7.1 gives the tank the plan writes.",
+        "",
+        "Table 7.1 Tank",
+        "",
+        "| Part | Size |",
+        "|---|---|",
+        f"| Fixed MIM, each output to ground | {side:g} um square, {result.design.fixed * 1e15:.0f} fF |",
+        f"| Varactor pair | {result.varactor['fingers']} fingers a side, coupling MIM "
+        f"{result.varactor['coupling_width']:g} um square |",
+        f"| Varactor gate bias | {sizing.VARACTOR_BIAS} V through {result.resistor:g} ohm rppd |",
+        f"| Bank | unit MIM {result.bank['unit_width']:g} um square, LSB switch {result.bank['switch_fingers']} "
+        "fingers |",
+        "",
+        "Table 7.2 gives each constraint's least margin over corners and loads, as a fraction of its edge "
+        "frequency.",
+        "",
+        "Table 7.2 Least margin of each constraint",
+        "",
+        "| Constraint | Corner | Code | Load (fF) | Margin |",
+        "|---|---|---|---|---|",
+    ]
+    for name in sorted({m.name for m in result.margins}):
+        m = plan.least([m for m in result.margins if m.name == name])
+        lines.append(f"| {name} | {m.corner} | {m.code} | {m.load * 1e15:.0f} | {100 * m.value:.2f}% |")
+    lines += [
+        "",
+        f"The least binding margin is {100 * worst.value:.2f}%, {worst.name} at {worst.corner}, and "
+        f"{100 * raised.value:.2f}% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at "
+        f"slow with 100 fF sits {100 * -msb.value:.2f}% {'below' if msb.value < 0 else 'above'} 2.44 GHz, so "
+        f"msb_cap_removed {'cannot' if msb.value < 0 else 'can'} fail coverage at slow: "
+        f"{'a listed miss, since a larger MSB would need a varactor range the overlaps cannot give' if msb.value < 0 else 'the constraint holds'}.",
+        "",
+        f"Kvco peaks at {result.gain / 1e6:.0f} MHz/V at tt on the large-signal C-V points. The varactor gate "
+        f"resistor is the one of least FM sideband whose loading stays within {100 * plan.LOADING:g}% of the "
+        f"spiral's g_tank: {result.resistor:g} ohm, {result.sideband:.1f} dBc/Hz at 1 MHz, "
+        f"{result.loading * 1e6:.1f} uS.",
+        "",
+        "Table 7.3 sets the plan's sub-band edges of code 01 at tt against the .ac resonance of the whole tank "
+        "schematic, core at its operating point included, with no load and no leads.",
+        "",
+        "Table 7.3 Code 01 at tt, plan against .ac",
+        "",
+        "| VTUNE (V) | Plan (GHz) | .ac (GHz) | Difference |",
+        "|---|---|---|---|",
+    ]
+    for index, vtune in ((0, 0.0), (6, 1.2)):
+        predicted = tank.frequency(plan.Design(plan.mim(side), 1.0, 1.0), "tt", "01", index, 0.0, 0.0)
+        measured = results[("tank", vtune)]
+        lines.append(f"| {vtune:.1f} | {predicted / 1e9:.4f} | {measured / 1e9:.4f} | "
+                     f"{100 * (predicted / measured - 1):+.2f}% |")
+    lines += ["", "The plan reads these edges a little high, which the tuning bench's measured shifts replace.", ""]
+    return lines
 
 
 def main(argv=None):

@@ -334,3 +334,19 @@ def part_sizes(design, parts):
     return ({"fingers": fingers, "coupling_width": coupling, "coupling_length": coupling},
             {"unit_width": unit, "unit_length": unit, "switch_fingers": switch},
             Design(design.fixed, varactor_scale, bank_scale))
+
+
+# ------------------------------------------------------------------------------
+# Resonance by .ac, the second simulation of the plan
+# ------------------------------------------------------------------------------
+
+TANK_DECK = ROOT / "benches" / "core" / "tank_ac.sp"
+
+
+def resonance(rows):
+    """Frequency where the tank's reactance falls through zero, from (f, R, X) rows."""
+    crossings = [(a, b) for a, b in zip(rows, rows[1:]) if a[2] > 0 >= b[2]]
+    if len(crossings) != 1:
+        raise PlanError(f"the tank's reactance falls through zero {len(crossings)} times in the sweep")
+    (f0, _, x0), (f1, _, x1) = crossings[0]
+    return f0 + (f1 - f0) * x0 / (x0 - x1)

@@ -1,0 +1,226 @@
+# ==============================================================================
+# test_plan.py : the frequency plan, its constraints and a second simulation
+# ==============================================================================
+
+import dataclasses
+import math
+import tomllib
+
+import pytest
+
+from rakcell import bench, cells, plan, sizing
+from rakcell.plan import Design, Margin, PlanError
+
+VTUNES = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
+
+
+@pytest.fixture(scope="module")
+def spiral():
+    return sizing.spiral_of()
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return plan.read_inputs()
+
+
+def _corner(fixed_scale=1.0, core=330e-15, varactor=(190, 185, 175, 130, 75, 57, 56), bank=(26, 100, 176, 250)):
+    return plan.Corner(plan.mim(20.0) * fixed_scale, core, tuple(v * 1e-15 for v in varactor),
+                       {code: c * 1e-15 for code, c in zip(plan.CODES, bank)})
+
+
+def _inputs(**corners):
+    table = {name: corners.get(name, _corner()) for name in plan.CORNERS}
+    return plan.Inputs(VTUNES, 20.0, table, {"varactor_fingers": 24, "varactor_coupling_side": 26.0,
+                                             "bank_unit_side": 10.5, "bank_switch_fingers": 10})
+
+
+# ------------------------------------------------------------------------------
+# Leads, against the second review's hand case
+# ------------------------------------------------------------------------------
+
+def test_lead_loop_by_hand():
+    # S3: 100 um leads, 10 um wide, 3 um thick, 50 um apart: Grover's bar gives
+    # 65.2 pH, the filaments' mutual 16.5 pH, the loop 2 (65.2 - 16.5) = 97.4 pH
+    assert plan.bar_inductance(100, 10, 3) == pytest.approx(65.2e-12, rel=0.005)
+    assert plan.mutual_inductance(100, 50) == pytest.approx(16.5e-12, rel=0.005)
+    assert plan.lead_loop(100, 10, 3, 50) == pytest.approx(97.4e-12, rel=0.005)
+
+
+def test_vco_leads_by_hand():
+    # 30 um leads of 12 um by 3 um, 17 um apart: bar 0.002 * 0.003 cm *
+    # (ln(0.006/0.0015) + 0.5 + 0.2235 * 0.5) uH = 11.99 pH; mutual
+    # 0.002 * 0.003 * (ln(1.765 + 2.029) - 1.149 + 0.567) uH = 4.50 pH; loop 14.97 pH
+    assert plan.lead_loop(30, 12, 3, 17) == pytest.approx(14.97e-12, rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_shift_file_fails(tmp_path):
+    with pytest.raises(PlanError, match="cannot read the shift file"):
+        plan.read_inputs(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("change, cause", [
+    (lambda s: s.replace("[corner.ss_cold]", "[corner.cold]"), "ss_cold"),
+    (lambda s: s.replace('"11" =', '"12" ='), "11"),
+    (lambda s: s.replace("varactor_ff = [", "varactor_ff = [1.0, ", 1), "varactor points"),
+    (lambda s: s.replace("mim_ff      =", "mim_ff      = \"x\" #", 1), "garbled"),
+    (lambda s: s.replace("[parts]", "[part]"), "parts"),
+    (lambda s: s + "\n[[", "cannot read"),
+])
+def test_garbled_shift_file_fails(tmp_path, change, cause):
+    path = tmp_path / "shifts.toml"
+    path.write_text(change(plan.SHIFTS.read_text()))
+    with pytest.raises(PlanError, match=cause):
+        plan.read_inputs(path)
+
+
+# ------------------------------------------------------------------------------
+# Constraints, a step past each
+# ------------------------------------------------------------------------------
+
+def _fixed_for_edge(tank, corner, code, vtune, load, tolerance, frequency):
+    """The fixed MIM that puts this edge exactly at FREQUENCY."""
+    probe = Design(0.0, 1.0, 1.0)
+    needed = tank.needed(corner, frequency, tolerance) - tank.capacitance(probe, corner, code, vtune, load)
+    return needed / (tank.inputs.corners[corner].mim / plan.mim(tank.inputs.mim_side) / 2)
+
+
+def _margin(found, name, corner):
+    return next(m.value for m in found if m.name == name and m.corner == corner)
+
+
+def test_band_bottom_closes_at_nominal_l_and_fails_at_l_minus_two_percent(spiral):
+    tank = plan.Tank(_inputs(), spiral, 0.0)
+    # fixed so that code 11 at fast sits at 2.44 GHz with the nominal L, a hair above
+    fixed = _fixed_for_edge(tank, "fast", "11", 0, 0.0, 0.0, plan.BAND[0]) * 1.001
+    design = Design(fixed, 1.0, 1.0)
+    assert tank.frequency(design, "fast", "11", 0, 0.0, 0.0) < plan.BAND[0]
+    assert _margin(plan.margins(tank, design), "band bottom", "fast") < 0
+
+
+@pytest.mark.parametrize("step, sign", [(0.999, -1), (1.001, 1)])
+def test_band_top_just_past(spiral, step, sign):
+    tank = plan.Tank(_inputs(), spiral, 0.0)
+    fixed = _fixed_for_edge(tank, "slow", "00", 6, plan.LOAD, plan.L_TOLERANCE, plan.BAND[1])
+    margin = _margin(plan.margins(tank, Design(fixed * step, 1.0, 1.0)), "band top", "slow")
+    assert math.copysign(1, margin) == -sign
+
+
+def test_overlap_just_past(spiral):
+    # overlap needs the varactor's swing to cover the bank's step between codes
+    tank = plan.Tank(_inputs(), spiral, 0.0)
+    design = Design(plan.mim(28.0), 1.0, 1.0)
+    found = plan.margins(tank, design)
+    assert _margin(found, "overlap 10/11", "tt") > 0
+    starved = Design(plan.mim(28.0), 0.5, 1.0)
+    assert _margin(plan.margins(tank, starved), "overlap 10/11", "tt") < 0
+
+
+def test_msb_constraint_is_reported_not_binding(spiral):
+    tank = plan.Tank(_inputs(), spiral, 0.0)
+    found = plan.margins(tank, Design(plan.mim(28.0), 1.0, 1.0))
+    assert found[-1].name == "no MSB"
+    assert all(m.name != "no MSB" for m in plan.binding(found))
+
+
+@pytest.mark.parametrize("core_fast, binds", [(380e-15, "fast"), (290e-15, "fast")])
+def test_fast_lowering_or_raising_the_frequency(spiral, core_fast, binds):
+    # fast with more core capacitance than tt lowers its frequency; with less it
+    # raises it; each edge is held at every corner whichever way fast moves
+    inputs = _inputs(fast=_corner(fixed_scale=0.9, core=core_fast))
+    tank = plan.Tank(inputs, spiral, 0.0)
+    fixed = plan.fixed_for(tank, 1.2, 1.2)
+    assert fixed is not None
+    found = plan.margins(tank, Design(fixed, 1.2, 1.2))
+    for name in ("band bottom", "band top"):
+        assert min(m.value for m in found if m.name == name) >= -1e-9
+    lowest = min((tank.frequency(Design(fixed, 1.2, 1.2), c, "11", 0, 0.0, 0.0), c) for c in plan.CORNERS)
+    highest = max((tank.frequency(Design(fixed, 1.2, 1.2), c, "00", 6, 0.0, 0.0), c) for c in plan.CORNERS)
+    assert lowest[1] != highest[1]
+
+
+@pytest.mark.parametrize("values", [(0.02, 0.01), (0.01, 0.02)])
+def test_least_margin_in_both_orders(values):
+    found = [Margin("band top", "tt", "00", 0.0, values[0]), Margin("band top", "slow", "00", 0.0, values[1])]
+    assert plan.least(found).value == 0.01
+
+
+def test_plan_that_cannot_close_fails(spiral):
+    inputs = _inputs(slow=_corner(fixed_scale=1.5, core=900e-15))
+    with pytest.raises(PlanError, match="does not close"):
+        plan.solve(plan.Tank(inputs, spiral, 0.0))
+
+
+# ------------------------------------------------------------------------------
+# Gate resistor, S5
+# ------------------------------------------------------------------------------
+
+def test_sideband_by_hand():
+    # S5: 10 kohm at 300 K gives 12.9 nV/rtHz; both gates at 300 MHz/V act as
+    # 9.1 nV/rtHz on VTUNE, -114.3 dBc/Hz at 1 MHz, with the pole far above
+    assert plan.sideband(10e3, 300e6, 1e-18, temperature=300.0) == pytest.approx(-114.3, abs=0.1)
+
+
+@pytest.mark.parametrize("g_tank, chosen", [(2e-3, 5e3), (1.2e-3, 10e3)])
+def test_gate_resistor_within_loading(g_tank, chosen):
+    # loading k^2/(2R) at k = 0.8: 2 kohm gives 160 uS, 5 kohm 64 uS and
+    # 10 kohm 32 uS, against 5% of 2 mS (100 uS) and of 1.2 mS (60 uS)
+    resistor, _, load = plan.gate_resistor(450e6, 1.5e-12, 0.8, g_tank)
+    assert load <= plan.LOADING * g_tank
+    assert resistor == chosen
+
+
+def test_gate_resistor_with_no_room_fails():
+    with pytest.raises(PlanError, match="loads the tank"):
+        plan.gate_resistor(450e6, 1.5e-12, 0.8, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# The committed plan
+# ------------------------------------------------------------------------------
+
+def test_committed_design_holds_the_plan(committed):
+    result = sizing.tank_plan()
+    assert plan.least(plan.binding(result.margins)).value >= plan.MARGIN_TARGET * 0.9
+    assert result.design.varactor == pytest.approx(1.0, abs=0.05)
+    assert result.design.bank == pytest.approx(1.0, abs=0.05)
+    data = tomllib.loads(sizing.DESIGN.read_text())
+    assert data["tank"]["fixed_mim_side"] == plan.mim_side(result.design.fixed)
+    assert data["tank"]["gate_resistor_ohm"] == result.resistor
+
+
+def test_resonance_reader():
+    rows = [(2.0e9, 1, 5.0), (2.1e9, 1, 1.0), (2.2e9, 1, -3.0), (2.3e9, 1, -6.0)]
+    assert plan.resonance(rows) == pytest.approx(2.125e9)
+    with pytest.raises(PlanError, match="0 times"):
+        plan.resonance(rows[:2])
+
+
+@pytest.mark.parametrize("vtune_index", [0, 6])
+def test_sub_band_edges_against_ac_resonance(committed, spiral, tmp_path, vtune_index):
+    # code 01 at VTUNE 0 and 1.2 V, where the varactor's C-V is flat so its
+    # large-signal figure equals the small-signal one; tt, no load, no leads.
+    # 0.8% holds a factor of 2 in the core, varactor, bank or fixed MIM
+    core = sizing.read_design()
+    side = tomllib.loads(sizing.DESIGN.read_text())["tank"]["fixed_mim_side"]
+    drawn = cells.load("spiral_vco")
+    netlists = []
+    for name in ("varactor", "bank"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text(cells.load(name).spice(name))
+        netlists.append(path)
+    fields = dict(sizing.study_fields(core, "tt", "coupled"), SPIRAL_W=drawn.width, SPIRAL_S=drawn.spacing,
+                  SPIRAL_D=drawn.inner_diameter, SPIRAL_N=drawn.turns, FIXED=side,
+                  VTUNE=VTUNES[vtune_index], VBIAS=sizing.VARACTOR_BIAS, B0=1.2, B1=0)
+    deck = bench.filled(plan.TANK_DECK, "tt", fields, [plan.ROOT / "models" / "inductor.lib"] + netlists)
+    rows = bench.table(bench.run_deck(deck, tmp_path / "run", "tank_z.txt"), 3)
+    measured = plan.resonance(rows)
+
+    tank = plan.Tank(committed, spiral, 0.0)
+    predicted = tank.frequency(Design(plan.mim(side), 1.0, 1.0), "tt", "01", vtune_index, 0.0, 0.0)
+    print(f"predicted {predicted / 1e9:.4f} GHz, .ac {measured / 1e9:.4f} GHz")
+    assert predicted == pytest.approx(measured, rel=0.008)
