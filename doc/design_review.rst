@@ -115,7 +115,11 @@ its test exists and passes.
      - A sizing unit test with a case just past each constraint. The fault
        run shows coverage below 100% at slow, and the clean run 100% at every
        corner.
-     - open
+     - open. ``rakcell size`` solves the plan and fails when it cannot
+       close (``tests/test_plan.py``: a case just past each edge and
+       overlap, ``test_plan_that_cannot_close_fails``). The MSB constraint
+       misses by 2.64% at slow (``doc/vco_design.md``, section 7); the
+       fault runs wait for the VCO.
    * - R5
      - nmos_quartered is caught only below an alpha_g of about 2.44, not 2.7.
      - medium
@@ -234,7 +238,9 @@ each rule is the design choice that the part must follow when it is built.
      - Tuning runs at both loads at every corner, each at 100% coverage. A
        sizing unit test with a load just past the stated maximum fails the
        band-top constraint.
-     - open, part not built
+     - open. The plan holds the band top with 100 fF a side, and
+       ``test_load_just_past_the_stated_maximum_fails_the_band_top``
+       fails it at 101 fF. The tuning runs at both loads wait for the VCO.
    * - S2
      - Off-bit plates at VDD overstress the bank switches.
      - An off switch has its gate at 0 V and its plates at VDD, and the
@@ -281,7 +287,10 @@ each rule is the design choice that the part must follow when it is built.
        checks the expression against the 100 um case above, and fails a
        layout whose leads exceed the tolerance. The sizing unit test solves
        the frequency plan at L and at L plus the tolerance.
-     - open, part not built
+     - open. ``plan.lead_loop`` gives 97.4 pH for the 100 um case
+       (``test_lead_loop_by_hand``), and the plan adds two 30 um leads,
+       14.97 pH, with L held at plus and minus 2%. The check of the drawn
+       leads waits for the VCO layout.
    * - S4
      - The bias rows do not measure the tail that the VCO uses.
      - The plan puts the mirror's last device, the tail PMOS, in the VCO
@@ -320,7 +329,9 @@ each rule is the design choice that the part must follow when it is built.
        together.
      - The pn bench prints each sideband and their sum. A unit test checks
        the combination against the hand case above.
-     - open, part not built
+     - open. ``plan.sideband`` gives -114.3 dBc/Hz for the hand case
+       (``test_sideband_by_hand``); the plan's gate resistor is 5 kohm at
+       -114.0 dBc/Hz with Kvco 437 MHz/V. The pn bench waits for the VCO.
 
 No case was found wrong, so every case of the second review has a row. Three
 numbers differ from those the cases were put with. In S2 the minimum swing
@@ -403,7 +414,8 @@ hand arithmetic. No part that they concern is built, so every row is open.
        100% is signed off.
      - The band-bottom constraint uses L minus 2% plus the drawn leads.
      - A sizing case just past the lower L.
-     - open, part not built
+     - closed. ``test_band_bottom_closes_at_nominal_l_and_fails_at_l_minus_two_percent``
+       in ``tests/test_plan.py``.
 
 ================
 5 Fourth review
@@ -436,7 +448,9 @@ section 4 the numbers are the reviewer's, and every row is open.
      - Every edge is held at tt, slow, fast and the ss -40 C crossing, each
        with that corner's own measured shift, whichever way it moves.
      - A sizing case in which fast lowers the frequency.
-     - open, part not built
+     - closed. ``test_fast_lowering_or_raising_the_frequency`` holds both
+       edges at every corner with fast lowering and with fast raising the
+       frequency.
    * - U2
      - The spiral-loss margin is stated on the wrong quantity.
      - medium

@@ -127,20 +127,30 @@ def test_msb_constraint_is_reported_not_binding(spiral):
     assert all(m.name != "no MSB" for m in plan.binding(found))
 
 
-@pytest.mark.parametrize("core_fast, binds", [(380e-15, "fast"), (290e-15, "fast")])
-def test_fast_lowering_or_raising_the_frequency(spiral, core_fast, binds):
-    # fast with more core capacitance than tt lowers its frequency; with less it
+@pytest.mark.parametrize("fixed_scale, core_fast, lowers", [(1.0, 450e-15, True), (0.9, 330e-15, False)])
+def test_fast_lowering_or_raising_the_frequency(spiral, fixed_scale, core_fast, lowers):
+    # fast with more capacitance than tt lowers its frequency (U1), with less it
     # raises it; each edge is held at every corner whichever way fast moves
-    inputs = _inputs(fast=_corner(fixed_scale=0.9, core=core_fast))
+    inputs = _inputs(fast=_corner(fixed_scale=fixed_scale, core=core_fast))
     tank = plan.Tank(inputs, spiral, 0.0)
     fixed = plan.fixed_for(tank, 1.2, 1.2)
     assert fixed is not None
-    found = plan.margins(tank, Design(fixed, 1.2, 1.2))
+    design = Design(fixed, 1.2, 1.2)
+    shift = tank.frequency(design, "fast", "11", 0, 0.0, 0.0) / tank.frequency(design, "tt", "11", 0, 0.0, 0.0)
+    assert (shift < 1) is lowers
+    found = plan.margins(tank, design)
     for name in ("band bottom", "band top"):
         assert min(m.value for m in found if m.name == name) >= -1e-9
-    lowest = min((tank.frequency(Design(fixed, 1.2, 1.2), c, "11", 0, 0.0, 0.0), c) for c in plan.CORNERS)
-    highest = max((tank.frequency(Design(fixed, 1.2, 1.2), c, "00", 6, 0.0, 0.0), c) for c in plan.CORNERS)
-    assert lowest[1] != highest[1]
+
+
+def test_load_just_past_the_stated_maximum_fails_the_band_top(spiral):
+    # S1: a design whose code 00 just reaches 2.59 GHz with 100 fF a side misses
+    # it with 101 fF a side
+    tank = plan.Tank(_inputs(), spiral, 0.0)
+    fixed = _fixed_for_edge(tank, "slow", "00", 6, plan.LOAD, plan.L_TOLERANCE, plan.BAND[1]) * 0.9999
+    design = Design(fixed, 1.0, 1.0)
+    assert tank.frequency(design, "slow", "00", 6, plan.LOAD, plan.L_TOLERANCE) >= plan.BAND[1]
+    assert tank.frequency(design, "slow", "00", 6, 1.01 * plan.LOAD, plan.L_TOLERANCE) < plan.BAND[1]
 
 
 @pytest.mark.parametrize("values", [(0.02, 0.01), (0.01, 0.02)])

@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 01:26 UTC at commit 48cf483; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 01:55 UTC at commit 8c6b884 with uncommitted changes; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -88,3 +88,46 @@ With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node a
 ## 6 Bias budget
 
 The tail carries 2.4 mA. The reference and its replicas may draw 0.2 mA, which the bias block must keep; the mirror's reference finger alone carries 12.0 uA.
+
+## 7 Frequency plan
+
+`rakcell size` solves the tank on the capacitances of `models/tank_shifts.toml`, written by `benches/tank_parts.py` from the part benches and the core's .ac at each corner. Code 11 must reach 2.44 GHz at every corner with no load and L 2% low; code 00 must reach 2.59 GHz at every corner with 100 fF on each output and L 2% high; adjacent codes must overlap at every corner and load. L is the spiral model's plus two 30 um leads of 14.97 pH loop inductance. Each binding margin must reach 1% over those allowances, and the plan takes the least varactor that holds it, then the least bank, to keep Kvco low and the MSB step large.
+
+Table 7.1 gives the tank the plan writes.
+
+Table 7.1 Tank
+
+| Part | Size |
+|---|---|
+| Fixed MIM, each output to ground | 28.21 um square, 1198 fF |
+| Varactor pair | 27 fingers a side, coupling MIM 27.57 um square |
+| Varactor gate bias | 1.05 V through 5000 ohm rppd |
+| Bank | unit MIM 12.42 um square, LSB switch 14 fingers |
+
+Table 7.2 gives each constraint's least margin over corners and loads, as a fraction of its edge frequency.
+
+Table 7.2 Least margin of each constraint
+
+| Constraint | Corner | Code | Load (fF) | Margin |
+|---|---|---|---|---|
+| band bottom | fast | 11 | 0 | 1.06% |
+| band top | ss_cold | 00 | 100 | 1.66% |
+| no MSB | slow | 01 | 100 | -2.64% |
+| overlap 00/01 | slow | 00/01 | 100 | 1.44% |
+| overlap 01/10 | slow | 01/10 | 100 | 1.23% |
+| overlap 10/11 | slow | 10/11 | 100 | 1.22% |
+
+The least binding margin is 1.06%, band bottom at fast, and 1.05% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 2.64% below 2.44 GHz, so msb_cap_removed cannot fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 8.1%, while code 11's lowest frequency moves 9.9% between slow with 100 fF and L 2% high and fast with no load and L 2% low; the constraint needs the first to exceed the second. A larger bank would widen the MSB step, but its LSB step then needs a wider varactor for the overlaps and a steeper Kvco, which the plan does not trade for a fault's catch.
+
+Kvco peaks at 437 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 5000 ohm, -114.0 dBc/Hz at 1 MHz, 38.4 uS.
+
+Table 7.3 sets the plan's sub-band edges of code 01 at tt against the .ac resonance of the whole tank schematic, core at its operating point included, with no load and no leads.
+
+Table 7.3 Code 01 at tt, plan against .ac
+
+| VTUNE (V) | Plan (GHz) | .ac (GHz) | Difference |
+|---|---|---|---|
+| 0.0 | 2.5105 | 2.4996 | +0.43% |
+| 1.2 | 2.6720 | 2.6614 | +0.40% |
+
+The plan reads these edges a little high, which the tuning bench's measured shifts replace.
