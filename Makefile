@@ -64,9 +64,9 @@ checks:
 
 # tank-part benches on the built schematic views; a missed finding fails
 tank: env
-	$(BIN)/python benches/tank_parts.py --jobs $(JOBS) --doc build/tank_parts.md --plot build/tank_cv.png
+	$(BIN)/python benches/tank_parts.py --jobs $(JOBS) --doc build/tank_parts.md --plot build/tank_cv.png --shifts build/tank_shifts.toml
 
-# the same, rewriting the committed datasheet and plot
+# the same, rewriting the committed datasheet, plot and tank shifts
 tank-doc: env
 	$(BIN)/python benches/tank_parts.py --jobs $(JOBS)
 
