@@ -95,9 +95,10 @@ its test exists and passes.
      - A varactor bench at the core's common mode and the slow swing, in
        which VTUNE 0.6 to 1.2 V gives at least a third of the change. The
        seven-point tuning run.
-     - open. The varactor bench exists: in run tank_parts 2026-12-25 01:26 UTC at commit 48cf483
-       (``doc/tank_parts.md``) VTUNE 0.6 to 1.2 V gives 60.4% of the
-       small-signal change and 54.1% at the slow swing, worst corner, and
+     - open. The varactor bench exists: in run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683
+       (``doc/tank_parts.md``) VTUNE 0.6 to 1.2 V gives 55.2% of the
+       small-signal change and 50.6% at the slow swing, worst corner with
+       the ss -40 C crossing, and
        ``make tank`` holds it in CI. The seven-point tuning run waits for the
        VCO.
    * - R4
@@ -162,8 +163,8 @@ its test exists and passes.
        plate voltage (above 0 V) and the frequency change between two windows
        (below 0.05%).
      - open. The bank's own transient stands in until the tuning bench
-       exists: in run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 the lowest off-bit plate is 261 mV and the
-       capacitance drift between windows at most 0.0123%.
+       exists: in run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 the lowest off-bit plate is 259 mV and the
+       capacitance drift between windows at most 0.0125%.
    * - R8
      - The spec step exceeds its CI budget on an extracted netlist.
      - medium
@@ -263,8 +264,8 @@ each rule is the design choice that the part must follow when it is built.
        VTUNE end. A project test holds each at or below 1.65 V, with a case
        just past it.
      - open. The voltage check exists, ``rakcell.checks.voltage``, with
-       its cases just past 1.65 V. In run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 the
-       largest terminal pair of the varactor and bank is 1.378 V (varactor
+       its cases just past 1.65 V. In run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 the
+       largest terminal pair of the varactor and bank is 1.427 V (varactor
        gate to drain, tt, VTUNE 0 V); the tuning bench waits for the VCO.
    * - S3
      - The extracted tank leaves out the inductance of the spiral's leads.
@@ -372,9 +373,9 @@ hand arithmetic. No part that they concern is built, so every row is open.
      - A bank bench at slow prints each on-bit plate voltage, below 50 mV,
        and the on-resistance. The tuning bench shows the designed step
        between codes.
-     - open. In run tank_parts 2026-12-25 01:26 UTC at commit 48cf483 each on-bit plate
-       sits at 6.1 mV or less at slow, and the on switches measure 27.4 ohm
-       (LSB) and 13.7 ohm (MSB) at slow by both 1/gds and AC. The step
+     - open. In run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 each on-bit plate
+       sits at 6.1 mV or less at slow, and the on switches measure 19.6 ohm
+       (LSB) and 9.8 ohm (MSB) at slow by both 1/gds and AC. The step
        between codes in the tuning bench waits for the VCO.
    * - T2
      - The op bench finds no AC-coupled PMOS and overstates gm_p.

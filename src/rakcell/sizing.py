@@ -46,10 +46,11 @@ MIM_PERIMETER    = 0.04e-15      # F/um, CMIMP
 ITERATIONS       = 20            # coupling ratio against gate capacitance
 BIAS_STEPS       = 60            # PMOS gate bias from 0 to 0.6 V in 10 mV
 
-# Loss of the tank parts besides the spiral, differential: the varactor pair
-# and the bank at code 11, from run tank_parts 2026-12-25 01:26 UTC at commit 48cf483
-# (doc/tank_parts.md, Tables 2.1 and 3.1), about 0.02 and 0.17 mS.
-PARTS_CONDUCTANCE = 0.19e-3
+# Loss of the tank parts besides the spiral at slow, differential: the bank at
+# code 11, omega C / Q = 0.24 mS from run tank_parts 2026-12-25 02:03 UTC at
+# commit 2ef6683 (doc/tank_parts.md, Table 3.1), and the two gate resistors at
+# most 1/(2 R) = 0.05 mS at 10 kohm.
+PARTS_CONDUCTANCE = 0.29e-3
 
 CORNERS = ("tt", "slow", "fast", "ss_cold")
 
@@ -509,8 +510,10 @@ def tank_plan(top=None, shifts=plan.SHIFTS):
     coupling = plan.mim(varactor_fields["coupling_width"])
     cox = 3.9 * 8.854e-12 / 2.65e-9 * 1e-12                            # F/um2, TGOXPW
     channel = cox * varactor.finger_width * varactor.finger_length * varactor_fields["fingers"]
+    # loading is worst where the varactor is depleted and the gate follows its
+    # output wholly, so the coupling ratio is taken as 1
     gain = plan.tuning_gain(tank, built)
-    resistor, band, load = plan.gate_resistor(gain, coupling + channel, coupling / (coupling + channel),
+    resistor, band, load = plan.gate_resistor(gain, coupling + channel, 1.0,
                                               spiral.tank_conductance(2.5e9, 0.011, 27.0))
     varactor_fields["bias_length"] = round(resistor / plan.RPPD_SHEET * varactor.bias_width, 2)
     return Tank(built, found, raised, leads, gain, resistor, band, load, varactor_fields, bank_fields)

@@ -112,10 +112,10 @@ MACRO varactor
       RECT 36.495 6.110 63.750 6.410 ;
       RECT 16.595 6.410 18.235 8.050 ;
       RECT 47.365 6.410 49.005 8.050 ;
-      RECT 1.850 16.290 2.310 38.920 ;
-      RECT 63.290 16.290 63.750 38.920 ;
-      RECT 1.850 38.920 31.800 39.220 ;
-      RECT 33.800 38.920 63.750 39.220 ;
+      RECT 1.850 25.900 2.310 39.220 ;
+      RECT 63.290 25.900 63.750 39.220 ;
+      RECT 2.310 38.920 31.800 39.220 ;
+      RECT 33.800 38.920 63.290 39.220 ;
       RECT 0.030 40.220 64.970 40.820 ;
     LAYER Metal2 ;
       RECT 5.385 1.810 31.800 5.810 ;

@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 01:53 UTC at commit 8c6b884 with uncommitted changes on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 
