@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 02:06 UTC at commit 7a93ae4 on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 
@@ -27,14 +27,14 @@ Table 2.1 Small-signal differential capacitance (fF)
 
 | Corner | VCM (V) | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.45 | 211.6 | 208.4 | 201.9 | 178.0 | 68.1 | 62.9 | 61.9 | 77.6% |
-| tt | 0.60 | 211.6 | 208.4 | 201.9 | 178.0 | 68.1 | 62.9 | 61.9 | 77.6% |
-| slow | 0.45 | 212.2 | 208.3 | 200.3 | 171.1 | 67.9 | 61.8 | 60.9 | 72.8% |
-| slow | 0.60 | 212.2 | 208.3 | 200.3 | 171.1 | 67.9 | 61.8 | 60.9 | 72.8% |
-| fast | 0.45 | 209.6 | 207.2 | 202.3 | 184.4 | 67.7 | 64.1 | 62.9 | 82.8% |
-| fast | 0.60 | 209.6 | 207.2 | 202.3 | 184.4 | 67.7 | 64.1 | 62.9 | 82.8% |
-| ss_cold | 0.45 | 215.4 | 212.0 | 203.9 | 146.4 | 63.2 | 62.3 | 61.3 | 55.2% |
-| ss_cold | 0.60 | 215.4 | 212.0 | 203.9 | 146.4 | 63.2 | 62.3 | 61.3 | 55.2% |
+| tt | 0.45 | 211.6 | 208.4 | 201.9 | 178.1 | 68.3 | 63.1 | 62.0 | 77.6% |
+| tt | 0.60 | 211.6 | 208.4 | 201.9 | 178.1 | 68.3 | 63.1 | 62.0 | 77.6% |
+| slow | 0.45 | 212.3 | 208.4 | 200.3 | 171.2 | 68.0 | 62.0 | 61.1 | 72.8% |
+| slow | 0.60 | 212.3 | 208.4 | 200.3 | 171.2 | 68.0 | 62.0 | 61.1 | 72.8% |
+| fast | 0.45 | 209.6 | 207.2 | 202.4 | 184.5 | 67.8 | 64.2 | 63.0 | 82.8% |
+| fast | 0.60 | 209.6 | 207.2 | 202.4 | 184.5 | 67.8 | 64.2 | 63.0 | 82.8% |
+| ss_cold | 0.45 | 215.5 | 212.1 | 204.0 | 146.5 | 63.4 | 62.5 | 61.5 | 55.2% |
+| ss_cold | 0.60 | 215.5 | 212.1 | 204.0 | 146.5 | 63.4 | 62.5 | 61.5 | 55.2% |
 
 Table 2.2 gives the effective differential capacitance under the slow swing of 0.6 V peak differential, from the fundamental of the current, and the least small-signal Q of the pair over all points.
 
@@ -42,10 +42,10 @@ Table 2.2 Large-signal differential capacitance (fF) and least Q
 
 | Corner | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V | Least Q |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 211.5 | 208.1 | 200.6 | 164.4 | 94.0 | 63.5 | 61.9 | 68.5% | 12 |
-| slow | 212.0 | 207.9 | 198.5 | 158.2 | 90.9 | 62.6 | 60.9 | 64.4% | 13 |
-| fast | 209.5 | 207.0 | 201.5 | 170.7 | 97.0 | 64.4 | 62.9 | 73.6% | 11 |
-| ss_cold | 215.2 | 211.6 | 200.6 | 139.2 | 74.4 | 62.3 | 61.3 | 50.6% | 13 |
+| tt | 211.5 | 208.2 | 200.7 | 164.5 | 94.1 | 63.6 | 62.0 | 68.5% | 24 |
+| slow | 212.1 | 208.0 | 198.6 | 158.4 | 91.1 | 62.7 | 61.1 | 64.4% | 25 |
+| fast | 209.6 | 207.1 | 201.6 | 170.8 | 97.1 | 64.5 | 63.0 | 73.6% | 22 |
+| ss_cold | 215.3 | 211.6 | 200.7 | 139.4 | 74.6 | 62.5 | 61.5 | 50.6% | 25 |
 
 Figure `doc/tank_cv.png` shows the small-signal curves in 0.05 V steps and the large-signal points.
 
@@ -106,7 +106,7 @@ Table 4.1 Largest terminal-pair voltage
 | Corner | Cell | Case | Device | Pair | Voltage (V) |
 |---|---|---|---|---|---|
 | tt | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.427 |
-| tt | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.685 |
+| tt | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.684 |
 | tt | bank | code 00 | xdut.xs1 | v_gd | 1.344 |
 | tt | bank | code 01 | xdut.xs1 | v_gd | 1.344 |
 | tt | bank | code 10 | xdut.xs0 | v_gd | 1.338 |
@@ -117,7 +117,7 @@ Table 4.1 Largest terminal-pair voltage
 | slow | bank | code 01 | xdut.xs0 | v_gd | 1.146 |
 | slow | bank | code 10 | xdut.xs1 | v_gd | 1.146 |
 | slow | bank | code 11 | xdut.xs0 | v_gd | 1.146 |
-| fast | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.376 |
+| fast | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.375 |
 | fast | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.633 |
 | fast | bank | code 00 | xdut.xs1 | v_gd | 1.334 |
 | fast | bank | code 01 | xdut.xs1 | v_gd | 1.334 |
