@@ -306,8 +306,10 @@ def main(argv=None):
     core = sizing.read_design()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                      text=True).stdout.strip():
+    # the generated outputs themselves do not count as changes
+    outputs = [":(exclude)doc", ":(exclude)models/tank_shifts.toml"]
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + outputs, cwd=ROOT,
+                      capture_output=True, text=True).stdout.strip():
         commit += " with uncommitted changes"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     results = runs(core, arguments.jobs)
