@@ -95,7 +95,7 @@ its test exists and passes.
      - A varactor bench at the core's common mode and the slow swing, in
        which VTUNE 0.6 to 1.2 V gives at least a third of the change. The
        seven-point tuning run.
-     - open. The varactor bench exists: in run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683
+     - open. The varactor bench exists: in run tank_parts 2026-12-25 02:10 UTC at commit aa95473
        (``doc/tank_parts.md``) VTUNE 0.6 to 1.2 V gives 55.2% of the
        small-signal change and 50.6% at the slow swing, worst corner with
        the ss -40 C crossing, and
@@ -163,7 +163,7 @@ its test exists and passes.
        plate voltage (above 0 V) and the frequency change between two windows
        (below 0.05%).
      - open. The bank's own transient stands in until the tuning bench
-       exists: in run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 the lowest off-bit plate is 259 mV and the
+       exists: in run tank_parts 2026-12-25 02:10 UTC at commit aa95473 the lowest off-bit plate is 259 mV and the
        capacitance drift between windows at most 0.0125%.
    * - R8
      - The spec step exceeds its CI budget on an extracted netlist.
@@ -264,7 +264,7 @@ each rule is the design choice that the part must follow when it is built.
        VTUNE end. A project test holds each at or below 1.65 V, with a case
        just past it.
      - open. The voltage check exists, ``rakcell.checks.voltage``, with
-       its cases just past 1.65 V. In run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 the
+       its cases just past 1.65 V. In run tank_parts 2026-12-25 02:10 UTC at commit aa95473 the
        largest terminal pair of the varactor and bank is 1.427 V (varactor
        gate to drain, tt, VTUNE 0 V); the tuning bench waits for the VCO.
    * - S3
@@ -331,8 +331,8 @@ each rule is the design choice that the part must follow when it is built.
      - The pn bench prints each sideband and their sum. A unit test checks
        the combination against the hand case above.
      - open. ``plan.sideband`` gives -114.3 dBc/Hz for the hand case
-       (``test_sideband_by_hand``); the plan's gate resistor is 5 kohm at
-       -114.0 dBc/Hz with Kvco 437 MHz/V. The pn bench waits for the VCO.
+       (``test_sideband_by_hand``); the plan's gate resistor is 10 kohm at
+       -111.1 dBc/Hz with Kvco 437 MHz/V. The pn bench waits for the VCO.
 
 No case was found wrong, so every case of the second review has a row. Three
 numbers differ from those the cases were put with. In S2 the minimum swing
@@ -373,7 +373,7 @@ hand arithmetic. No part that they concern is built, so every row is open.
      - A bank bench at slow prints each on-bit plate voltage, below 50 mV,
        and the on-resistance. The tuning bench shows the designed step
        between codes.
-     - open. In run tank_parts 2026-12-25 02:03 UTC at commit 2ef6683 each on-bit plate
+     - open. In run tank_parts 2026-12-25 02:10 UTC at commit aa95473 each on-bit plate
        sits at 6.1 mV or less at slow, and the on switches measure 19.6 ohm
        (LSB) and 9.8 ohm (MSB) at slow by both 1/gds and AC. The step
        between codes in the tuning bench waits for the VCO.

@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 02:06 UTC at commit 7a93ae4 on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 02:10 UTC at commit aa95473 on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 

@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 02:05 UTC at commit 2ef6683 with uncommitted changes; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 02:11 UTC at commit aa95473; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -83,7 +83,7 @@ Table 5.1 Quartered NMOS and raised series resistance
 | NMOS quartered at slow, predicted / simulated | 2.62 / 2.31 | 1.665 / 1.361 | 1.940 / 1.592 |
 | Series R x 1.35 at slow, 2.04 mA, predicted | 2.45 | 0.960 | 1.116 |
 
-With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS pair's Vsd 99 mV under its Vdsat at slow, so the tables' prediction does not hold and the simulation decides. alpha_g falls to 2.31 at slow, over 2, so nmos_quartered cannot fail the alpha_g row there; gm_ratio reads 1.361, outside 0.8 to 1.25, so nmos_quartered_balance can fail gm_ratio at slow. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.781 V peak differential with the model's resistance and 0.598 V with it raised by 35%, under the 0.6 V row: a shortfall the tuning bench must measure.
+With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS pair's Vsd 99 mV under its Vdsat at slow, so the tables' prediction does not hold and the simulation decides. alpha_g falls to 2.31 at slow, over 2, so nmos_quartered cannot fail the alpha_g row there; gm_ratio reads 1.361, outside 0.8 to 1.25, so nmos_quartered_balance can fail gm_ratio at slow. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.758 V peak differential with the model's resistance and 0.585 V with it raised by 35%, under the 0.6 V row: a shortfall the tuning bench must measure.
 
 ## 6 Bias budget
 
@@ -101,7 +101,7 @@ Table 7.1 Tank
 |---|---|
 | Fixed MIM, each output to ground | 28.21 um square, 1198 fF |
 | Varactor pair | 27 fingers a side, coupling MIM 27.57 um square |
-| Varactor gate bias | 1.05 V through 5000 ohm rppd |
+| Varactor gate bias | 1.05 V through 10000 ohm rppd |
 | Bank | unit MIM 12.42 um square, LSB switch 14 fingers |
 
 Table 7.2 gives each constraint's least margin over corners and loads, as a fraction of its edge frequency.
@@ -115,11 +115,11 @@ Table 7.2 Least margin of each constraint
 | no MSB | slow | 01 | 100 | -2.64% |
 | overlap 00/01 | slow | 00/01 | 100 | 1.44% |
 | overlap 01/10 | slow | 01/10 | 100 | 1.23% |
-| overlap 10/11 | slow | 10/11 | 100 | 1.22% |
+| overlap 10/11 | slow | 10/11 | 100 | 1.21% |
 
 The least binding margin is 1.06%, band bottom at fast, and 1.05% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 2.64% below 2.44 GHz, so msb_cap_removed cannot fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 8.1%, while code 11's lowest frequency moves 9.9% between slow with 100 fF and L 2% high and fast with no load and L 2% low; the constraint needs the first to exceed the second. A larger bank would widen the MSB step, but its LSB step then needs a wider varactor for the overlaps and a steeper Kvco, which the plan does not trade for a fault's catch.
 
-Kvco peaks at 437 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 5000 ohm, -114.0 dBc/Hz at 1 MHz, 38.4 uS.
+Kvco peaks at 437 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 10000 ohm, -111.1 dBc/Hz at 1 MHz, 50.0 uS.
 
 Table 7.3 sets the plan's sub-band edges of code 01 at tt against the .ac resonance of the whole tank schematic, core at its operating point included, with no load and no leads.
 
@@ -127,7 +127,7 @@ Table 7.3 Code 01 at tt, plan against .ac
 
 | VTUNE (V) | Plan (GHz) | .ac (GHz) | Difference |
 |---|---|---|---|
-| 0.0 | 2.5105 | 2.4996 | +0.43% |
-| 1.2 | 2.6720 | 2.6614 | +0.40% |
+| 0.0 | 2.5104 | 2.4996 | +0.43% |
+| 1.2 | 2.6719 | 2.6612 | +0.40% |
 
 The plan reads these edges a little high, which the tuning bench's measured shifts replace.
