@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
-CELLS    = $(shell grep -l '^primitive' designs/*.toml | xargs -n1 basename | sed 's/\.toml$$//')
+CELLS    = $(shell grep -l '^primitive\|^block' designs/*.toml | xargs -n1 basename | sed 's/\.toml$$//')
+DRAWN    = $(shell grep -l '^primitive' designs/*.toml | xargs -n1 basename | sed 's/\.toml$$//')
 VIEWS    = $(addprefix view-,$(CELLS))
 EXTRACTED = $(shell PYTHONPATH=src $(BIN)/python -m rakcell.cli list --extracted)
 JOBS    ?= $(shell nproc)
@@ -59,7 +60,7 @@ pytest: env
 
 # capacitance stands in for signoff's pex on cells that hold a spiral
 checks:
-	@for cell in $(CELLS); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
+	@for cell in $(DRAWN); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
 	@for cell in $(EXTRACTED); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check capacitance $$cell || exit 1; done
 
 # tank-part benches on the built schematic views; a missed finding fails

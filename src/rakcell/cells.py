@@ -16,6 +16,10 @@ PRIMITIVES = {
 }
 
 
+# blocks assembled from the primitives, by module under rakcell.blocks
+BLOCKS = ("vco", "bias")
+
+
 class DesignError(ValueError):
     """A design file that is missing, unreadable or names no primitive."""
 
@@ -31,7 +35,7 @@ def root():
 
 
 def listed(top=None):
-    """Design files that name a primitive; a block's sizing file names none until its cell exists."""
+    """Design files that name a primitive or a block."""
     folder = pathlib.Path(top or root()) / "designs"
     names = []
     for path in sorted(folder.glob("*.toml")):
@@ -40,7 +44,7 @@ def listed(top=None):
         except (OSError, tomllib.TOMLDecodeError):
             names.append(path.stem)          # load() names the fault
             continue
-        if "primitive" in data:
+        if "primitive" in data or "block" in data:
             names.append(path.stem)
     return names
 
@@ -55,6 +59,11 @@ def load(name, top=None):
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DesignError(f"{path}: {error}") from error
+
+    if "block" in data:
+        if data["block"] not in BLOCKS:
+            raise DesignError(f"{path}: block {data['block']!r} is not one of {', '.join(BLOCKS)}")
+        return importlib.import_module(f"rakcell.blocks.{data['block']}").load(top)
 
     kind = data.get("primitive")
     if kind not in PRIMITIVES:

@@ -30,6 +30,9 @@ def build(names, top, folder):
 
     for name, primitive in primitives.items():
         spice.write(name, primitive, folder / "spice")
+        if not hasattr(primitive, "draw"):
+            print(f"built {name}: spice; no layout yet")
+            continue
         gds = folder / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
         _gds(name, top, gds, folder)

@@ -86,6 +86,34 @@ def read_inputs(path=SHIFTS):
 
 
 # ------------------------------------------------------------------------------
+# Measured corrections, U5
+# ------------------------------------------------------------------------------
+
+CORRECTIONS = ROOT / "models" / "tune_shifts.toml"
+
+
+# The tuning bench reads each corner's frequencies lower than the plan by a
+# nearly constant capacitance, the core's and the parts' large-signal excess
+# over their small-signal figures; the plan adds it per corner.
+EXTRA_RANGE = (-0.5e-12, 0.5e-12)
+
+
+def read_corrections(path=CORRECTIONS):
+    """Each corner's extra differential capacitance (F) measured by the tuning bench."""
+    path = pathlib.Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+        found = {name: float(data["corner"][name]["extra_ff"]) * 1e-15 for name in CORNERS}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PlanError(f"cannot read the measured corrections {path}: {error}") from error
+    for name, extra in found.items():
+        if not EXTRA_RANGE[0] < extra < EXTRA_RANGE[1]:
+            raise PlanError(f"{path}: {name} extra capacitance {extra * 1e15:.0f} fF lies outside "
+                            f"{EXTRA_RANGE[0] * 1e15:.0f} to {EXTRA_RANGE[1] * 1e15:.0f} fF")
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Leads and the inductor
 # ------------------------------------------------------------------------------
 
@@ -130,11 +158,12 @@ class Tank:
     # and read linearly between them, which keeps the scale search quick.
     GRID = tuple(1.0e9 + 1e7 * k for k in range(401))
 
-    def __init__(self, inputs, spiral, leads, resistance_scale=1.0):
+    def __init__(self, inputs, spiral, leads, resistance_scale=1.0, correction=None):
         self.inputs = inputs
         self.spiral = spiral
         self.leads  = leads
         self.scale  = resistance_scale
+        self.correction = correction or {corner: 0.0 for corner in CORNERS}
         self.table  = {}
         for corner in CORNERS:
             setting = bench.CORNERS[corner]
@@ -155,7 +184,7 @@ class Tank:
         c = self.inputs.corners[corner]
         fixed = design.fixed * c.mim / mim(self.inputs.mim_side) / 2
         return (fixed + design.varactor * c.varactor[vtune_index] + design.bank * c.bank[code]
-                + c.core + load / 2)
+                + c.core + load / 2 + self.correction[corner])
 
     def needed(self, corner, frequency, tolerance):
         """Differential C that puts resonance at FREQUENCY."""

@@ -6,14 +6,14 @@ MACRO varactor
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN varactor 0 0 ;
-  SIZE 65.600 BY 40.850 ;
+  SIZE 60.240 BY 38.170 ;
   SYMMETRY X Y ;
   PIN OUTP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 3.030 37.420 31.800 38.420 ;
+        RECT 3.030 34.740 29.120 35.740 ;
     END
   END OUTP
   PIN OUTN
@@ -21,7 +21,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 33.800 37.420 62.570 38.420 ;
+        RECT 31.120 34.740 57.210 35.740 ;
     END
   END OUTN
   PIN VTUNE
@@ -29,7 +29,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 31.800 1.810 33.800 5.810 ;
+        RECT 29.120 1.810 31.120 5.810 ;
     END
   END VTUNE
   PIN VBIAS
@@ -37,7 +37,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 31.800 38.920 33.800 39.220 ;
+        RECT 29.120 36.240 31.120 36.540 ;
     END
   END VBIAS
   PIN VSS
@@ -45,99 +45,89 @@ MACRO varactor
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 0.030 65.570 0.630 ;
+        RECT 0.030 0.030 60.210 0.630 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.030 0.630 0.630 40.220 ;
-      RECT 64.970 0.630 65.570 40.820 ;
-      RECT 5.430 1.810 5.640 5.810 ;
-      RECT 6.310 1.810 6.520 5.810 ;
-      RECT 7.190 1.810 7.400 5.810 ;
-      RECT 8.070 1.810 8.280 5.810 ;
-      RECT 8.950 1.810 9.160 5.810 ;
-      RECT 9.830 1.810 10.040 5.810 ;
-      RECT 10.710 1.810 10.920 5.810 ;
-      RECT 11.590 1.810 11.800 5.810 ;
-      RECT 12.470 1.810 12.680 5.810 ;
-      RECT 13.350 1.810 13.560 5.810 ;
-      RECT 14.230 1.810 14.440 5.810 ;
-      RECT 15.110 1.810 15.320 5.810 ;
-      RECT 15.990 1.810 16.200 5.810 ;
-      RECT 16.870 1.810 17.080 5.810 ;
-      RECT 17.750 1.810 17.960 5.810 ;
-      RECT 18.630 1.810 18.840 5.810 ;
-      RECT 19.510 1.810 19.720 5.810 ;
-      RECT 20.390 1.810 20.600 5.810 ;
-      RECT 21.270 1.810 21.480 5.810 ;
-      RECT 22.150 1.810 22.360 5.810 ;
-      RECT 23.030 1.810 23.240 5.810 ;
-      RECT 23.910 1.810 24.120 5.810 ;
-      RECT 24.790 1.810 25.000 5.810 ;
-      RECT 25.670 1.810 25.880 5.810 ;
-      RECT 26.550 1.810 26.760 5.810 ;
-      RECT 27.430 1.810 27.640 5.810 ;
-      RECT 28.310 1.810 28.520 5.810 ;
-      RECT 29.190 1.810 29.400 5.810 ;
-      RECT 36.200 1.810 36.410 5.810 ;
-      RECT 37.080 1.810 37.290 5.810 ;
-      RECT 37.960 1.810 38.170 5.810 ;
-      RECT 38.840 1.810 39.050 5.810 ;
-      RECT 39.720 1.810 39.930 5.810 ;
-      RECT 40.600 1.810 40.810 5.810 ;
-      RECT 41.480 1.810 41.690 5.810 ;
-      RECT 42.360 1.810 42.570 5.810 ;
-      RECT 43.240 1.810 43.450 5.810 ;
-      RECT 44.120 1.810 44.330 5.810 ;
-      RECT 45.000 1.810 45.210 5.810 ;
-      RECT 45.880 1.810 46.090 5.810 ;
-      RECT 46.760 1.810 46.970 5.810 ;
-      RECT 47.640 1.810 47.850 5.810 ;
-      RECT 48.520 1.810 48.730 5.810 ;
-      RECT 49.400 1.810 49.610 5.810 ;
-      RECT 50.280 1.810 50.490 5.810 ;
-      RECT 51.160 1.810 51.370 5.810 ;
-      RECT 52.040 1.810 52.250 5.810 ;
-      RECT 52.920 1.810 53.130 5.810 ;
-      RECT 53.800 1.810 54.010 5.810 ;
-      RECT 54.680 1.810 54.890 5.810 ;
-      RECT 55.560 1.810 55.770 5.810 ;
-      RECT 56.440 1.810 56.650 5.810 ;
-      RECT 57.320 1.810 57.530 5.810 ;
-      RECT 58.200 1.810 58.410 5.810 ;
-      RECT 59.080 1.810 59.290 5.810 ;
-      RECT 59.960 1.810 60.170 5.810 ;
-      RECT 1.850 6.110 29.105 6.410 ;
-      RECT 36.495 6.110 63.750 6.410 ;
-      RECT 16.595 6.410 18.235 8.050 ;
-      RECT 47.365 6.410 49.005 8.050 ;
-      RECT 1.850 25.900 2.310 39.220 ;
-      RECT 63.290 25.900 63.750 39.220 ;
-      RECT 2.310 38.920 31.800 39.220 ;
-      RECT 33.800 38.920 63.290 39.220 ;
-      RECT 0.030 40.220 64.970 40.820 ;
+      RECT 0.030 0.630 0.630 37.540 ;
+      RECT 59.610 0.630 60.210 38.140 ;
+      RECT 6.290 1.810 6.500 5.810 ;
+      RECT 7.170 1.810 7.380 5.810 ;
+      RECT 8.050 1.810 8.260 5.810 ;
+      RECT 8.930 1.810 9.140 5.810 ;
+      RECT 9.810 1.810 10.020 5.810 ;
+      RECT 10.690 1.810 10.900 5.810 ;
+      RECT 11.570 1.810 11.780 5.810 ;
+      RECT 12.450 1.810 12.660 5.810 ;
+      RECT 13.330 1.810 13.540 5.810 ;
+      RECT 14.210 1.810 14.420 5.810 ;
+      RECT 15.090 1.810 15.300 5.810 ;
+      RECT 15.970 1.810 16.180 5.810 ;
+      RECT 16.850 1.810 17.060 5.810 ;
+      RECT 17.730 1.810 17.940 5.810 ;
+      RECT 18.610 1.810 18.820 5.810 ;
+      RECT 19.490 1.810 19.700 5.810 ;
+      RECT 20.370 1.810 20.580 5.810 ;
+      RECT 21.250 1.810 21.460 5.810 ;
+      RECT 22.130 1.810 22.340 5.810 ;
+      RECT 23.010 1.810 23.220 5.810 ;
+      RECT 23.890 1.810 24.100 5.810 ;
+      RECT 24.770 1.810 24.980 5.810 ;
+      RECT 25.650 1.810 25.860 5.810 ;
+      RECT 34.380 1.810 34.590 5.810 ;
+      RECT 35.260 1.810 35.470 5.810 ;
+      RECT 36.140 1.810 36.350 5.810 ;
+      RECT 37.020 1.810 37.230 5.810 ;
+      RECT 37.900 1.810 38.110 5.810 ;
+      RECT 38.780 1.810 38.990 5.810 ;
+      RECT 39.660 1.810 39.870 5.810 ;
+      RECT 40.540 1.810 40.750 5.810 ;
+      RECT 41.420 1.810 41.630 5.810 ;
+      RECT 42.300 1.810 42.510 5.810 ;
+      RECT 43.180 1.810 43.390 5.810 ;
+      RECT 44.060 1.810 44.270 5.810 ;
+      RECT 44.940 1.810 45.150 5.810 ;
+      RECT 45.820 1.810 46.030 5.810 ;
+      RECT 46.700 1.810 46.910 5.810 ;
+      RECT 47.580 1.810 47.790 5.810 ;
+      RECT 48.460 1.810 48.670 5.810 ;
+      RECT 49.340 1.810 49.550 5.810 ;
+      RECT 50.220 1.810 50.430 5.810 ;
+      RECT 51.100 1.810 51.310 5.810 ;
+      RECT 51.980 1.810 52.190 5.810 ;
+      RECT 52.860 1.810 53.070 5.810 ;
+      RECT 53.740 1.810 53.950 5.810 ;
+      RECT 1.850 6.110 25.565 6.410 ;
+      RECT 34.675 6.110 58.390 6.410 ;
+      RECT 15.255 6.410 16.895 8.050 ;
+      RECT 43.345 6.410 44.985 8.050 ;
+      RECT 1.850 25.900 2.310 36.540 ;
+      RECT 57.930 25.900 58.390 36.540 ;
+      RECT 2.310 36.240 29.120 36.540 ;
+      RECT 31.120 36.240 57.930 36.540 ;
+      RECT 0.030 37.540 59.610 38.140 ;
     LAYER Metal2 ;
-      RECT 5.385 1.810 31.800 5.810 ;
-      RECT 33.800 1.810 60.215 5.810 ;
-      RECT 16.595 6.410 18.235 8.050 ;
-      RECT 47.365 6.410 49.005 8.050 ;
+      RECT 6.245 1.810 29.120 5.810 ;
+      RECT 31.120 1.810 53.995 5.810 ;
+      RECT 15.255 6.410 16.895 8.050 ;
+      RECT 43.345 6.410 44.985 8.050 ;
     LAYER Metal3 ;
-      RECT 16.595 6.410 18.235 8.050 ;
-      RECT 47.365 6.410 49.005 8.050 ;
+      RECT 15.255 6.410 16.895 8.050 ;
+      RECT 43.345 6.410 44.985 8.050 ;
     LAYER Metal4 ;
-      RECT 16.595 6.410 18.235 8.050 ;
-      RECT 47.365 6.410 49.005 8.050 ;
+      RECT 15.255 6.410 16.895 8.050 ;
+      RECT 43.345 6.410 44.985 8.050 ;
     LAYER Metal5 ;
-      RECT 16.595 6.410 18.235 8.050 ;
-      RECT 47.365 6.410 49.005 8.050 ;
-      RECT 3.030 8.650 31.800 37.420 ;
-      RECT 33.800 8.650 62.570 37.420 ;
+      RECT 15.255 6.410 16.895 8.050 ;
+      RECT 43.345 6.410 44.985 8.050 ;
+      RECT 3.030 8.650 29.120 34.740 ;
+      RECT 31.120 8.650 57.210 34.740 ;
     LAYER TopMetal1 ;
-      RECT 16.275 6.090 18.555 9.805 ;
-      RECT 47.045 6.090 49.325 9.805 ;
-      RECT 4.185 9.805 30.645 36.265 ;
-      RECT 34.955 9.805 61.415 36.265 ;
+      RECT 14.935 6.090 17.215 9.725 ;
+      RECT 43.025 6.090 45.305 9.725 ;
+      RECT 4.105 9.725 28.045 33.665 ;
+      RECT 32.195 9.725 56.135 33.665 ;
   END
 END varactor
 

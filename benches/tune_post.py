@@ -1,0 +1,61 @@
+# ==============================================================================
+# tune_post.py : tuning bench figures from the runs in SIGNOFF_DIR
+# ==============================================================================
+# signoff runs this after benches/tune.sp. It prints covered_pct,
+# supply_max_ma, swing_min_v and max_pair_v as 'NAME = number', and a
+# line for each run; it exits non-zero when a run gives no figure.
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "src"))
+
+from rakcell import tune                                # noqa: E402
+from rakcell.checks import voltage                      # noqa: E402
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    files = sorted(folder.glob("tune_*.txt"))
+    if not files:
+        print(f"tune: no runs in {folder}", file=sys.stderr)
+        return 2
+    try:
+        runs = [tune.read_run(path) for path in files]
+        values, setters = tune.figures(runs)
+    except tune.TuneError as error:
+        print(f"tune: {error}", file=sys.stderr)
+        return 2
+    for run in runs:
+        print(f"tune: load {run.load} code {run.code} VTUNE {run.vtune:g} V: {run.frequency / 1e9:.4f} GHz, "
+              f"swing {run.swing:.3f} V, supply {run.supply * 1e3:.3f} mA")
+
+    # device voltages over every kept window
+    deck = folder / "run.sp"
+    worst = None
+    for path in sorted(folder.glob("tune_*.raw")):
+        try:
+            report = voltage.check(deck, path)
+        except voltage.VoltageError as error:
+            print(f"tune: voltage check of {path.name}: {error}", file=sys.stderr)
+            return 2
+        if worst is None or report.worst_value > worst[0]:
+            worst = (report.worst_value, report.worst_device, report.worst_pair, path.stem)
+    if worst is None:
+        print("tune: no waveform for the voltage check", file=sys.stderr)
+        return 2
+    print(f"tune: largest terminal pair {worst[0]:.3f} V on {worst[1]} {worst[2]} in {worst[3]}")
+    supply, swing = setters["supply_max_ma"], setters["swing_min_v"]
+    print(f"tune: coverage least at load {setters['covered_pct']}; most supply at load {supply.load} code "
+          f"{supply.code} VTUNE {supply.vtune:g} V; least swing at load {swing.load} code {swing.code} "
+          f"VTUNE {swing.vtune:g} V")
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"max_pair_v = {worst[0]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

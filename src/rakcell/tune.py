@@ -1,0 +1,118 @@
+# ==============================================================================
+# tune.py : figures of the tuning bench from its runs
+# ==============================================================================
+# benches/tune.sp writes, for each load, code and VTUNE, the window it keeps
+# as tune_LOAD_CODE_VTUNE.txt (time, v(outp), v(outn), i(vdd)) and .raw.
+
+import dataclasses
+import math
+import pathlib
+import re
+
+from rakcell import bench
+
+BAND          = (2.44e9, 2.59e9)
+LEAST_CYCLES  = 10             # rising crossings a run must hold to count as oscillating
+LOADS         = ("0", "100f")
+RUN           = re.compile(r"^tune_(0|100f)_([01]{2})_([0-9.]+)\.txt$")
+
+
+class TuneError(RuntimeError):
+    """A run that cannot give its figures; the message names it."""
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+
+def crossings(times, values):
+    """Times where VALUES rise through zero, by linear interpolation."""
+    found = []
+    for k in range(1, len(values)):
+        if values[k - 1] < 0 <= values[k]:
+            t0, t1 = times[k - 1], times[k]
+            found.append(t0 + (t1 - t0) * -values[k - 1] / (values[k] - values[k - 1]))
+    return found
+
+
+def frequency(times, values, where="run"):
+    """Frequency from the rising zero crossings of VALUES; too few crossings fail."""
+    found = crossings(times, values)
+    if len(found) < LEAST_CYCLES + 1:
+        raise TuneError(f"{where}: {len(found)} rising crossings, under the {LEAST_CYCLES + 1} "
+                        "of an oscillating run")
+    return (len(found) - 1) / (found[-1] - found[0])
+
+
+def average(times, values):
+    """Mean of VALUES over the run by the trapezoid rule."""
+    if len(times) < 2 or times[-1] <= times[0]:
+        raise TuneError("a run of under two time points has no mean")
+    area = sum(0.5 * (times[k] - times[k - 1]) * (values[k] + values[k - 1]) for k in range(1, len(times)))
+    return area / (times[-1] - times[0])
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    load:      str             # "0" or "100f"
+    code:      str             # B1 B0
+    vtune:     float
+    frequency: float           # Hz
+    swing:     float           # V, peak differential
+    supply:    float           # A, mean VDD current
+
+
+def read_run(path):
+    path = pathlib.Path(path)
+    match = RUN.match(path.name)
+    if not match:
+        raise TuneError(f"{path.name} is not a tuning run's file")
+    try:
+        rows = bench.table(path.read_text().splitlines(), 4, path.name)
+    except (OSError, bench.SimulationError) as error:
+        raise TuneError(f"cannot read {path}: {error}") from error
+    times = [row[0] for row in rows]
+    difference = [row[1] - row[2] for row in rows]
+    supply = average(times, [-row[3] for row in rows])
+    return Run(match.group(1), match.group(2), float(match.group(3)), frequency(times, difference, path.name),
+               (max(difference) - min(difference)) / 2, supply)
+
+
+# ------------------------------------------------------------------------------
+# Coverage
+# ------------------------------------------------------------------------------
+
+def coverage(bands, band=BAND):
+    """Share in percent of BAND that the union of the (low, high) sub-bands covers."""
+    pieces = sorted((max(min(low, high), band[0]), min(max(low, high), band[1])) for low, high in bands)
+    covered, reach = 0.0, band[0]
+    for low, high in pieces:
+        if high <= max(low, reach):
+            continue
+        covered += high - max(low, reach)
+        reach = high
+    return 100 * covered / (band[1] - band[0])
+
+
+def sub_bands(runs, load):
+    """(low, high) of each code at LOAD from its runs at the VTUNE ends."""
+    bands = []
+    for code in sorted({run.code for run in runs if run.load == load}):
+        frequencies = [run.frequency for run in runs if run.load == load and run.code == code]
+        if len(frequencies) < 2:
+            raise TuneError(f"code {code} at load {load} has {len(frequencies)} runs, not both VTUNE ends")
+        bands.append((min(frequencies), max(frequencies)))
+    return bands
+
+
+def figures(runs):
+    """covered_pct, supply_max_ma and swing_min_v, and the runs that set each."""
+    loads = sorted({run.load for run in runs})
+    if loads != sorted(LOADS):
+        raise TuneError(f"the runs hold loads {loads}, not both of {list(LOADS)}")
+    covered = {load: coverage(sub_bands(runs, load)) for load in loads}
+    worst_load = min(covered, key=lambda load: (covered[load], load))
+    supply = max(runs, key=lambda run: run.supply)
+    swing = min(runs, key=lambda run: run.swing)
+    return {"covered_pct": covered[worst_load], "supply_max_ma": supply.supply * 1e3,
+            "swing_min_v": swing.swing}, {"covered_pct": worst_load, "supply_max_ma": supply, "swing_min_v": swing}

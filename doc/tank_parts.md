@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 02:10 UTC at commit aa95473 on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 02:44 UTC at commit 52bcc15 with uncommitted changes on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 
@@ -27,14 +27,14 @@ Table 2.1 Small-signal differential capacitance (fF)
 
 | Corner | VCM (V) | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.45 | 211.6 | 208.4 | 201.9 | 178.1 | 68.3 | 63.1 | 62.0 | 77.6% |
-| tt | 0.60 | 211.6 | 208.4 | 201.9 | 178.1 | 68.3 | 63.1 | 62.0 | 77.6% |
-| slow | 0.45 | 212.3 | 208.4 | 200.3 | 171.2 | 68.0 | 62.0 | 61.1 | 72.8% |
-| slow | 0.60 | 212.3 | 208.4 | 200.3 | 171.2 | 68.0 | 62.0 | 61.1 | 72.8% |
-| fast | 0.45 | 209.6 | 207.2 | 202.4 | 184.5 | 67.8 | 64.2 | 63.0 | 82.8% |
-| fast | 0.60 | 209.6 | 207.2 | 202.4 | 184.5 | 67.8 | 64.2 | 63.0 | 82.8% |
-| ss_cold | 0.45 | 215.5 | 212.1 | 204.0 | 146.5 | 63.4 | 62.5 | 61.5 | 55.2% |
-| ss_cold | 0.60 | 215.5 | 212.1 | 204.0 | 146.5 | 63.4 | 62.5 | 61.5 | 55.2% |
+| tt | 0.45 | 172.6 | 170.0 | 164.7 | 145.2 | 55.8 | 51.6 | 50.7 | 77.6% |
+| tt | 0.60 | 172.6 | 170.0 | 164.7 | 145.2 | 55.8 | 51.6 | 50.7 | 77.6% |
+| slow | 0.45 | 173.1 | 169.9 | 163.4 | 139.7 | 55.6 | 50.7 | 49.9 | 72.8% |
+| slow | 0.60 | 173.1 | 169.9 | 163.4 | 139.7 | 55.6 | 50.7 | 49.9 | 72.8% |
+| fast | 0.45 | 171.0 | 169.0 | 165.0 | 150.4 | 55.4 | 52.5 | 51.5 | 82.8% |
+| fast | 0.60 | 171.0 | 169.0 | 165.0 | 150.4 | 55.4 | 52.5 | 51.5 | 82.8% |
+| ss_cold | 0.45 | 175.7 | 172.9 | 166.3 | 119.6 | 51.8 | 51.1 | 50.3 | 55.2% |
+| ss_cold | 0.60 | 175.7 | 172.9 | 166.3 | 119.6 | 51.8 | 51.1 | 50.3 | 55.2% |
 
 Table 2.2 gives the effective differential capacitance under the slow swing of 0.6 V peak differential, from the fundamental of the current, and the least small-signal Q of the pair over all points.
 
@@ -42,10 +42,10 @@ Table 2.2 Large-signal differential capacitance (fF) and least Q
 
 | Corner | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V | Least Q |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 211.5 | 208.2 | 200.7 | 164.5 | 94.1 | 63.6 | 62.0 | 68.5% | 24 |
-| slow | 212.1 | 208.0 | 198.6 | 158.4 | 91.1 | 62.7 | 61.1 | 64.4% | 25 |
-| fast | 209.6 | 207.1 | 201.6 | 170.8 | 97.1 | 64.5 | 63.0 | 73.6% | 22 |
-| ss_cold | 215.3 | 211.6 | 200.7 | 139.4 | 74.6 | 62.5 | 61.5 | 50.6% | 25 |
+| tt | 172.5 | 169.8 | 163.7 | 134.2 | 76.9 | 52.1 | 50.7 | 68.5% | 20 |
+| slow | 173.0 | 169.6 | 162.0 | 129.2 | 74.4 | 51.3 | 50.0 | 64.4% | 21 |
+| fast | 170.9 | 168.9 | 164.4 | 139.3 | 79.3 | 52.8 | 51.5 | 73.6% | 18 |
+| ss_cold | 175.6 | 172.6 | 163.7 | 113.7 | 61.0 | 51.1 | 50.3 | 50.6% | 21 |
 
 Figure `doc/tank_cv.png` shows the small-signal curves in 0.05 V steps and the large-signal points.
 
@@ -57,22 +57,22 @@ Table 3.1 Bank at 2.5 GHz
 
 | Corner | Code | C (fF) | Q | Bias current (uA) | Switch on (ohm), op | Switch on (ohm), AC |
 |---|---|---|---|---|---|---|
-| tt | 00 | 35.1 | 33.5 | 5.31 | off | off |
-| tt | 01 | 139.2 | 36.2 | 10.60 | 15.41 | 15.40 |
-| tt | 10 | 245.6 | 34.4 | 10.60 | 7.70 | 7.70 |
-| tt | 11 | 349.7 | 35.2 | 15.88 | 15.41 | 15.40 |
-| slow | 00 | 36.0 | 37.6 | 4.54 | off | off |
-| slow | 01 | 151.2 | 27.2 | 9.05 | 19.57 | 19.56 |
-| slow | 10 | 268.9 | 25.3 | 9.05 | 9.78 | 9.78 |
-| slow | 11 | 384.2 | 25.2 | 13.55 | 19.57 | 19.56 |
-| fast | 00 | 34.1 | 29.6 | 6.26 | off | off |
-| fast | 01 | 127.0 | 44.6 | 12.48 | 12.97 | 12.96 |
-| fast | 10 | 222.2 | 43.5 | 12.48 | 6.48 | 6.48 |
-| fast | 11 | 315.1 | 46.3 | 18.71 | 12.97 | 12.96 |
-| ss_cold | 00 | 35.8 | 36.5 | 4.63 | off | off |
-| ss_cold | 01 | 151.2 | 32.3 | 9.24 | 16.13 | 16.12 |
-| ss_cold | 10 | 268.9 | 30.3 | 9.24 | 8.06 | 8.06 |
-| ss_cold | 11 | 384.2 | 30.6 | 13.85 | 16.13 | 16.12 |
+| tt | 00 | 30.4 | 29.7 | 5.31 | off | off |
+| tt | 01 | 111.6 | 38.1 | 10.60 | 17.98 | 17.97 |
+| tt | 10 | 195.0 | 36.6 | 10.60 | 8.99 | 8.99 |
+| tt | 11 | 276.2 | 38.2 | 15.88 | 17.98 | 17.97 |
+| slow | 00 | 31.2 | 33.3 | 4.54 | off | off |
+| slow | 01 | 121.2 | 29.1 | 9.05 | 22.83 | 22.82 |
+| slow | 10 | 213.4 | 27.2 | 9.05 | 11.41 | 11.41 |
+| slow | 11 | 303.4 | 27.4 | 13.55 | 22.83 | 22.82 |
+| fast | 00 | 29.6 | 26.4 | 6.26 | off | off |
+| fast | 01 | 102.0 | 46.0 | 12.48 | 15.13 | 15.12 |
+| fast | 10 | 176.5 | 45.9 | 12.48 | 7.56 | 7.56 |
+| fast | 11 | 248.8 | 50.4 | 18.71 | 15.13 | 15.12 |
+| ss_cold | 00 | 31.1 | 32.5 | 4.63 | off | off |
+| ss_cold | 01 | 121.1 | 34.3 | 9.24 | 18.81 | 18.81 |
+| ss_cold | 10 | 213.4 | 32.5 | 9.24 | 9.41 | 9.41 |
+| ss_cold | 11 | 303.4 | 33.2 | 13.85 | 18.81 | 18.81 |
 
 Table 3.2 gives the transient figures of each code under the corner's swing: the lowest plate voltage of an off bit, the mean and largest plate voltage of each on bit, and the change of the bank's capacitance between periods 20 to 40 and the last 20 of 400.
 
@@ -80,22 +80,22 @@ Table 3.2 Bank transients
 
 | Corner | Code | Lowest off plate (mV) | On plates, mean (mV) | On plates, largest (mV) | Drift |
 |---|---|---|---|---|---|
-| tt | 00 | 259 | none on | none on | 0.0123% |
-| tt | 01 | 259 | B0 5.6 | B0 22.6 | 0.0020% |
-| tt | 10 | 264 | B1 5.6 | B1 22.7 | 0.0006% |
-| tt | 11 | none off | B0 5.6, B1 5.6 | B0 22.6, B1 22.7 | 0.0000% |
-| slow | 00 | 487 | none on | none on | 0.0027% |
-| slow | 01 | 487 | B0 6.1 | B0 18.0 | 0.0004% |
-| slow | 10 | 489 | B1 6.1 | B1 18.0 | 0.0001% |
-| slow | 11 | none off | B0 6.1, B1 6.1 | B0 18.0, B1 18.0 | 0.0000% |
-| fast | 00 | 348 | none on | none on | 0.0125% |
-| fast | 01 | 348 | B0 5.5 | B0 17.4 | 0.0022% |
-| fast | 10 | 353 | B1 5.7 | B1 17.5 | 0.0007% |
-| fast | 11 | none off | B0 5.5, B1 5.7 | B0 17.4, B1 17.5 | 0.0000% |
-| ss_cold | 00 | 487 | none on | none on | 0.0027% |
-| ss_cold | 01 | 487 | B0 5.2 | B0 15.0 | 0.0004% |
-| ss_cold | 10 | 489 | B1 5.2 | B1 15.0 | 0.0001% |
-| ss_cold | 11 | none off | B0 5.2, B1 5.2 | B0 15.0, B1 15.0 | 0.0000% |
+| tt | 00 | 265 | none on | none on | 0.0131% |
+| tt | 01 | 265 | B0 5.6 | B0 21.3 | 0.0024% |
+| tt | 10 | 270 | B1 5.6 | B1 21.3 | 0.0007% |
+| tt | 11 | none off | B0 5.6, B1 5.6 | B0 21.3, B1 21.3 | 0.0000% |
+| slow | 00 | 490 | none on | none on | 0.0029% |
+| slow | 01 | 490 | B0 6.1 | B0 17.1 | 0.0005% |
+| slow | 10 | 492 | B1 6.1 | B1 17.1 | 0.0002% |
+| slow | 11 | none off | B0 6.1, B1 6.1 | B0 17.1, B1 17.1 | 0.0000% |
+| fast | 00 | 354 | none on | none on | 0.0130% |
+| fast | 01 | 354 | B0 5.5 | B0 16.4 | 0.0026% |
+| fast | 10 | 359 | B1 5.6 | B1 16.5 | 0.0007% |
+| fast | 11 | none off | B0 5.5, B1 5.6 | B0 16.4, B1 16.5 | 0.0000% |
+| ss_cold | 00 | 489 | none on | none on | 0.0030% |
+| ss_cold | 01 | 489 | B0 5.2 | B0 14.2 | 0.0005% |
+| ss_cold | 10 | 492 | B1 5.2 | B1 14.2 | 0.0002% |
+| ss_cold | 11 | none off | B0 5.2, B1 5.2 | B0 14.2, B1 14.2 | 0.0000% |
 
 ## 4 Device voltages
 
@@ -107,28 +107,28 @@ Table 4.1 Largest terminal-pair voltage
 |---|---|---|---|---|---|
 | tt | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.427 |
 | tt | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.684 |
-| tt | bank | code 00 | xdut.xs1 | v_gd | 1.344 |
-| tt | bank | code 01 | xdut.xs1 | v_gd | 1.344 |
-| tt | bank | code 10 | xdut.xs0 | v_gd | 1.338 |
-| tt | bank | code 11 | xdut.xs0 | v_gd | 1.211 |
+| tt | bank | code 00 | xdut.xs1 | v_gd | 1.339 |
+| tt | bank | code 01 | xdut.xs1 | v_gd | 1.339 |
+| tt | bank | code 10 | xdut.xs0 | v_gd | 1.331 |
+| tt | bank | code 11 | xdut.xs0 | v_gd | 1.210 |
 | slow | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.249 |
 | slow | varactor | VTUNE 1.2 V | xdut.xccn | v_pm | 0.579 |
-| slow | bank | code 00 | xdut.xs1 | v_gd | 1.034 |
-| slow | bank | code 01 | xdut.xs0 | v_gd | 1.146 |
-| slow | bank | code 10 | xdut.xs1 | v_gd | 1.146 |
-| slow | bank | code 11 | xdut.xs0 | v_gd | 1.146 |
+| slow | bank | code 00 | xdut.xs1 | v_gd | 1.031 |
+| slow | bank | code 01 | xdut.xs0 | v_gd | 1.145 |
+| slow | bank | code 10 | xdut.xs1 | v_gd | 1.145 |
+| slow | bank | code 11 | xdut.xs0 | v_gd | 1.145 |
 | fast | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.375 |
 | fast | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.633 |
-| fast | bank | code 00 | xdut.xs1 | v_gd | 1.334 |
-| fast | bank | code 01 | xdut.xs1 | v_gd | 1.334 |
-| fast | bank | code 10 | xdut.xs0 | v_gd | 1.328 |
-| fast | bank | code 11 | xdut.xs0 | v_gd | 1.266 |
+| fast | bank | code 00 | xdut.xs1 | v_gd | 1.329 |
+| fast | bank | code 01 | xdut.xs1 | v_gd | 1.329 |
+| fast | bank | code 10 | xdut.xs0 | v_gd | 1.322 |
+| fast | bank | code 11 | xdut.xs0 | v_gd | 1.265 |
 | ss_cold | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.247 |
 | ss_cold | varactor | VTUNE 1.2 V | xdut.xccn | v_pm | 0.579 |
-| ss_cold | bank | code 00 | xdut.xs1 | v_gd | 1.034 |
-| ss_cold | bank | code 01 | xdut.xs0 | v_gd | 1.145 |
-| ss_cold | bank | code 10 | xdut.xs1 | v_gd | 1.145 |
-| ss_cold | bank | code 11 | xdut.xs0 | v_gd | 1.145 |
+| ss_cold | bank | code 00 | xdut.xs1 | v_gd | 1.031 |
+| ss_cold | bank | code 01 | xdut.xs0 | v_gd | 1.144 |
+| ss_cold | bank | code 10 | xdut.xs1 | v_gd | 1.144 |
+| ss_cold | bank | code 11 | xdut.xs0 | v_gd | 1.144 |
 
 ## 5 Findings
 
@@ -139,7 +139,7 @@ Table 5.1 Findings
 | Finding | Met |
 |---|---|
 | VTUNE 0.6 to 1.2 V gives 55.2% of the small-signal change and 50.6% of the large-signal change, at least 33.3% wanted (finding 3) | yes |
-| lowest off-bit plate voltage 259 mV, above 0 V wanted (finding 7) | yes |
-| largest capacitance drift between windows 0.0125%, under 0.05% wanted (finding 7) | yes |
+| lowest off-bit plate voltage 265 mV, above 0 V wanted (finding 7) | yes |
+| largest capacitance drift between windows 0.0131%, under 0.05% wanted (finding 7) | yes |
 | largest on-bit plate voltage at slow 6.1 mV, under 50 mV wanted (T1) | yes |
 | largest terminal-pair voltage 1.427 V on xdut.xvarn (v_gd) of the varactor at tt, VTUNE 0.0 V, at most 1.65 V wanted (S2) | yes |
