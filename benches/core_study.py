@@ -313,7 +313,14 @@ def main(argv=None):
         commit += " with uncommitted changes"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     results = runs(core, arguments.jobs)
-    pathlib.Path(arguments.doc).write_text(document(core, results, f"core_study {stamp} at commit {commit}"))
+    text = document(core, results, f"core_study {stamp} at commit {commit}")
+    path = pathlib.Path(arguments.doc)
+    kept = path.read_text() if path.is_file() else ""
+    begin, end = "<!-- tuning: begin -->", "<!-- tuning: end -->"
+    if begin in kept and end in kept:
+        # the tuning section is benches/tune_curves.py's, kept as it stands
+        text = text.rstrip("\n") + "\n\n" + kept[kept.index(begin):kept.index(end) + len(end)] + "\n"
+    path.write_text(text)
     print(f"wrote {arguments.doc}")
     misses = [f"{corner}: {miss}" for corner in sizing.CORNERS for miss in sizing.check(results[("coupled", corner, 1.0)])]
     for miss in misses:
