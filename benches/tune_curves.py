@@ -108,15 +108,19 @@ def section(results, spent, run_name):
     lines += ["", "Table 8.2 gives each corner's shift against tt as the plan first predicted it and as the "
               "bench measured it, and the extra differential capacitance the bench shows beyond the plan's "
               "parts and core. `rakcell size` adds that capacitance at each corner (fourth review, U5); "
-              "`models/tune_shifts.toml` holds it with the run that measured it.", "",
+              "`models/tune_shifts.toml` holds it with the run that measured it. The last two columns give the "
+              "committed design's least band-edge margin at each corner as the plan sees it without the "
+              "measured capacitance and with it, L 2% off and the leads counted.", "",
               "Table 8.2 Shifts and the measured extra capacitance", "",
-              "| Corner | Shift, plan | Shift, measured | Extra C (fF) | Spread over runs (fF) |",
-              "|---|---|---|---|---|"]
+              "| Corner | Shift, plan | Shift, measured | Extra C (fF) | Spread over runs (fF) "
+              "| Least edge margin, plan before | after |",
+              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         entry = shifts["corner"][corner]
         lines.append(f"| {corner} | {100 * (entry['shift_predicted'] - 1):+.2f}% | "
                      f"{100 * (entry['shift_measured'] - 1):+.2f}% | {entry['extra_ff']:.1f} | "
-                     f"{entry['least_ff']:.1f} to {entry['most_ff']:.1f} |")
+                     f"{entry['least_ff']:.1f} to {entry['most_ff']:.1f} | {100 * entry['edge_before']:.2f}% "
+                     f"| {100 * entry['edge_after']:.2f}% |")
     lines += ["", "Table 8.3 gives the measured edge margins of the committed design: code 11's lowest "
               "frequency below 2.44 GHz with no load, and code 00's highest above 2.59 GHz with 100 fF, "
               "as fractions of the edge. The schematic has no leads and the model's own L, so these "

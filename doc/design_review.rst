@@ -119,7 +119,7 @@ its test exists and passes.
      - open. ``rakcell size`` solves the plan and fails when it cannot
        close (``tests/test_plan.py``: a case just past each edge and
        overlap, ``test_plan_that_cannot_close_fails``). The MSB constraint
-       misses by 2.64% at slow (``doc/vco_design.md``, section 7); the
+       holds by 0.08% at slow (``doc/vco_design.md``, section 7); the
        fault runs wait for the VCO.
    * - R5
      - nmos_quartered is caught only below an alpha_g of about 2.44, not 2.7.
@@ -176,7 +176,12 @@ its test exists and passes.
        fixed, and CI prints each step's time.
      - Step timings in the CI log. A unit test bounding the device-instance
        count of the extracted VCO.
-     - open
+     - open. Measured on the schematic: one 50 ns tuning transient takes
+       3.8 to 4.5 s of one thread (run tune_curves in ``doc/vco_design.md``,
+       section 8), so the CI form's 48 transients at three corners are
+       about 3.4 CPU minutes, and signoff's spec step took 84 s on this
+       8-core machine. The extracted VCO does not exist, so its transient
+       is not timed and the device-count test waits for it.
    * - R9
      - The Verilog-A 2% check cannot fail at the table points and cannot
        resolve Kvco at the flat end.
@@ -239,9 +244,12 @@ each rule is the design choice that the part must follow when it is built.
      - Tuning runs at both loads at every corner, each at 100% coverage. A
        sizing unit test with a load just past the stated maximum fails the
        band-top constraint.
-     - open. The plan holds the band top with 100 fF a side, and
-       ``test_load_just_past_the_stated_maximum_fails_the_band_top``
-       fails it at 101 fF. The tuning runs at both loads wait for the VCO.
+     - closed on the schematic. The tuning bench runs both loads at tt,
+       slow, fast and the ss -40 C crossing and covers 100% at each (run
+       tune_curves, ``doc/vco_design.md`` Table 8.1); signoff's
+       coverage/schematic item holds it at the three corners, and
+       ``test_load_just_past_the_stated_maximum_fails_the_band_top`` holds
+       the plan's load.
    * - S2
      - Off-bit plates at VDD overstress the bank switches.
      - An off switch has its gate at 0 V and its plates at VDD, and the
@@ -263,10 +271,10 @@ each rule is the design choice that the part must follow when it is built.
        drain-to-source voltage of every device at every corner, code and
        VTUNE end. A project test holds each at or below 1.65 V, with a case
        just past it.
-     - open. The voltage check exists, ``rakcell.checks.voltage``, with
-       its cases just past 1.65 V. In run tank_parts 2026-12-25 02:10 UTC at commit aa95473 the
-       largest terminal pair of the varactor and bank is 1.427 V (varactor
-       gate to drain, tt, VTUNE 0 V); the tuning bench waits for the VCO.
+     - closed on the schematic. The tuning bench prints max_pair_v, held
+       at 1.65 V by the project's device_voltage row: 1.372 V at fast on the
+       varactor's gate to drain; ``tests/test_voltage.py`` holds a case just
+       past 1.65 V.
    * - S3
      - The extracted tank leaves out the inductance of the spiral's leads.
      - The project's extraction removes the shapes inside the inductor marker
@@ -510,4 +518,8 @@ section 4 the numbers are the reviewer's, and every row is open.
        coverage row is judged.
      - The design's edge margins at each corner before and after the
        feedback, from named runs.
-     - open, part not built
+     - closed. ``benches/tune_shifts.py`` turns the tuning runs into each
+       corner's extra capacitance, which ``rakcell size`` adds; the
+       committed design's least edge margins before and after the feedback
+       are in ``doc/vco_design.md`` Table 8.2 (run tune_curves), with the
+       shifts the plan first predicted and the measured ones.

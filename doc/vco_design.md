@@ -131,3 +131,50 @@ Table 7.3 Code 01 at tt, plan against .ac
 | 1.2 | 2.6719 | 2.6612 | +0.40% |
 
 The plan reads these edges a little high, which the tuning bench's measured shifts replace.
+
+<!-- tuning: begin -->
+
+## 8 Tuning
+
+The tuning bench, `benches/tune.sp`, runs on the VCO's schematic. Every figure of this section comes from run tune_curves 2026-12-25 02:54 UTC at commit d2e4416, the datasheet form with VTUNE at 0, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V; the CI form keeps only 0 and 1.2 V and is the one signoff judges. Figure `doc/tune_curves.png` draws the curves.
+
+Table 8.1 gives each corner's sub-bands and coverage at both loads.
+
+Table 8.1 Sub-bands (GHz) and coverage
+
+| Corner | Load | 00 | 01 | 10 | 11 | Coverage | Least swing (V) | Most supply (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | none | 2.619 to 2.763 | 2.536 to 2.667 | 2.459 to 2.578 | 2.390 to 2.499 | 100.0% | 0.994 | 2.252 |
+| tt | 100 fF | 2.566 to 2.701 | 2.488 to 2.611 | 2.415 to 2.528 | 2.350 to 2.453 | 100.0% | 0.988 | 2.268 |
+| slow | none | 2.611 to 2.757 | 2.520 to 2.651 | 2.436 to 2.554 | 2.361 to 2.468 | 100.0% | 0.893 | 2.307 |
+| slow | 100 fF | 2.558 to 2.695 | 2.472 to 2.596 | 2.392 to 2.504 | 2.321 to 2.423 | 100.0% | 0.884 | 2.317 |
+| fast | none | 2.605 to 2.745 | 2.531 to 2.659 | 2.462 to 2.579 | 2.399 to 2.508 | 100.0% | 1.070 | 2.189 |
+| fast | 100 fF | 2.552 to 2.684 | 2.483 to 2.604 | 2.418 to 2.529 | 2.358 to 2.461 | 100.0% | 1.068 | 2.214 |
+| ss_cold | none | 2.576 to 2.717 | 2.489 to 2.617 | 2.409 to 2.524 | 2.337 to 2.442 | 100.0% | 1.032 | 2.156 |
+| ss_cold | 100 fF | 2.525 to 2.658 | 2.443 to 2.564 | 2.367 to 2.476 | 2.299 to 2.399 | 100.0% | 1.027 | 2.164 |
+
+Table 8.2 gives each corner's shift against tt as the plan first predicted it and as the bench measured it, and the extra differential capacitance the bench shows beyond the plan's parts and core. `rakcell size` adds that capacitance at each corner (fourth review, U5); `models/tune_shifts.toml` holds it with the run that measured it.
+
+Table 8.2 Shifts and the measured extra capacitance
+
+| Corner | Shift, plan | Shift, measured | Extra C (fF) | Spread over runs (fF) |
+|---|---|---|---|---|
+| tt | +0.00% | +0.00% | 118.6 | 111.8 to 126.0 |
+| slow | -2.41% | -0.77% | 81.6 | 76.5 to 88.0 |
+| fast | +2.49% | -0.11% | 175.8 | 171.4 to 180.2 |
+| ss_cold | -2.81% | -1.93% | 101.9 | 94.5 to 109.8 |
+
+Table 8.3 gives the measured edge margins of the committed design: code 11's lowest frequency below 2.44 GHz with no load, and code 00's highest above 2.59 GHz with 100 fF, as fractions of the edge. The schematic has no leads and the model's own L, so these margins lack the plan's 2% on L and the leads' 15 pH.
+
+Table 8.3 Measured edge margins
+
+| Corner | Band bottom | Band top |
+|---|---|---|
+| tt | 2.08% | 4.29% |
+| slow | 3.36% | 4.04% |
+| fast | 1.70% | 3.62% |
+| ss_cold | 4.40% | 2.63% |
+
+One tuning transient of 50 ns on the schematic took 3.8 to 4.5 s of one thread in this run, 15.3 CPU minutes for all 224. The plan's Table 11.1 allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
+
+<!-- tuning: end -->
