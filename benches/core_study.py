@@ -223,7 +223,7 @@ def frequency_plan(results):
     raised = plan.least(plan.binding(result.raised))
     msb = next(m for m in result.margins if m.name == "no MSB")
     tank = plan.Tank(plan.read_inputs(), sizing.spiral_of(), 0.0)
-    leaded = plan.Tank(plan.read_inputs(), sizing.spiral_of(), result.leads)
+    leaded = plan.Tank(plan.read_inputs(), sizing.spiral_of(), result.leads, correction=plan.read_corrections())
     slow01 = leaded.frequency(result.design, "slow", "01", 0, plan.LOAD, plan.L_TOLERANCE)
     slow11 = leaded.frequency(result.design, "slow", "11", 0, plan.LOAD, plan.L_TOLERANCE)
     fast11 = leaded.frequency(result.design, "fast", "11", 0, 0.0, -plan.L_TOLERANCE)
@@ -267,13 +267,14 @@ def frequency_plan(results):
         "",
         f"The least binding margin is {100 * worst.value:.2f}%, {worst.name} at {worst.corner}, and "
         f"{100 * raised.value:.2f}% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at "
-        f"slow with 100 fF sits {100 * -msb.value:.2f}% {'below' if msb.value < 0 else 'above'} 2.44 GHz, so "
+        f"slow with 100 fF sits {100 * abs(msb.value):.2f}% {'below' if msb.value < 0 else 'above'} 2.44 GHz, so "
         f"msb_cap_removed {'cannot' if msb.value < 0 else 'can'} fail coverage at slow. The MSB raises code 11's "
-        f"lowest frequency at slow by {100 * (slow01 / slow11 - 1):.1f}%, while code 11's lowest frequency moves "
+        f"lowest frequency at slow by {100 * (slow01 / slow11 - 1):.1f}%, and code 11's lowest frequency moves "
         f"{100 * (fast11 / slow11 - 1):.1f}% between slow with 100 fF and L 2% high and fast with no load and L 2% "
-        "low; the constraint needs the first to exceed the second. A larger bank would widen the MSB step, but "
-        "its LSB step then needs a wider varactor for the overlaps and a steeper Kvco, which the plan does not "
-        "trade for a fault's catch.",
+        "low; with the bottom edge's margin, the first must exceed the second"
+        + (", which it does by a hair." if msb.value >= 0 else
+           ". A larger bank would widen the MSB step, but its LSB step then needs a wider varactor for the "
+           "overlaps and a steeper Kvco, which the plan does not trade for a fault's catch."),
         "",
         f"Kvco peaks at {result.gain / 1e6:.0f} MHz/V at tt on the large-signal C-V points. The varactor gate "
         f"resistor is the one of least FM sideband whose loading stays within {100 * plan.LOADING:g}% of the "

@@ -95,7 +95,7 @@ its test exists and passes.
      - A varactor bench at the core's common mode and the slow swing, in
        which VTUNE 0.6 to 1.2 V gives at least a third of the change. The
        seven-point tuning run.
-     - open. The varactor bench exists: in run tank_parts 2026-12-25 02:10 UTC at commit aa95473
+     - open. The varactor bench exists: in run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7
        (``doc/tank_parts.md``) VTUNE 0.6 to 1.2 V gives 55.2% of the
        small-signal change and 50.6% at the slow swing, worst corner with
        the ss -40 C crossing, and
@@ -163,8 +163,8 @@ its test exists and passes.
        plate voltage (above 0 V) and the frequency change between two windows
        (below 0.05%).
      - open. The bank's own transient stands in until the tuning bench
-       exists: in run tank_parts 2026-12-25 02:10 UTC at commit aa95473 the lowest off-bit plate is 259 mV and the
-       capacitance drift between windows at most 0.0125%.
+       exists: in run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7 the lowest off-bit plate is 265 mV and the
+       capacitance drift between windows at most 0.0131%.
    * - R8
      - The spec step exceeds its CI budget on an extracted netlist.
      - medium
@@ -177,7 +177,7 @@ its test exists and passes.
      - Step timings in the CI log. A unit test bounding the device-instance
        count of the extracted VCO.
      - open. Measured on the schematic: one 50 ns tuning transient takes
-       3.8 to 4.5 s of one thread (run tune_curves in ``doc/vco_design.md``,
+       4.1 to 5.4 s of one thread (run tune_curves in ``doc/vco_design.md``,
        section 8), so the CI form's 48 transients at three corners are
        about 3.4 CPU minutes, and signoff's spec step took 84 s on this
        8-core machine. The extracted VCO does not exist, so its transient
@@ -381,9 +381,9 @@ hand arithmetic. No part that they concern is built, so every row is open.
      - A bank bench at slow prints each on-bit plate voltage, below 50 mV,
        and the on-resistance. The tuning bench shows the designed step
        between codes.
-     - open. In run tank_parts 2026-12-25 02:10 UTC at commit aa95473 each on-bit plate
-       sits at 6.1 mV or less at slow, and the on switches measure 19.6 ohm
-       (LSB) and 9.8 ohm (MSB) at slow by both 1/gds and AC. The step
+     - open. In run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7 each on-bit plate
+       sits at 6.1 mV or less at slow, and the on switches measure 22.8 ohm
+       (LSB) and 11.4 ohm (MSB) at slow by both 1/gds and AC. The step
        between codes in the tuning bench waits for the VCO.
    * - T2
      - The op bench finds no AC-coupled PMOS and overstates gm_p.

@@ -47,10 +47,10 @@ ITERATIONS       = 20            # coupling ratio against gate capacitance
 BIAS_STEPS       = 60            # PMOS gate bias from 0 to 0.6 V in 10 mV
 
 # Loss of the tank parts besides the spiral at slow, differential: the bank at
-# code 11, omega C / Q = 0.24 mS from run tank_parts 2026-12-25 02:10 UTC at
-# commit aa95473 (doc/tank_parts.md, Table 3.1), and the two gate resistors at
+# code 11, omega C / Q = 0.17 mS from run tank_parts 2026-12-25 03:02 UTC at
+# commit 8b6c3a7 (doc/tank_parts.md, Table 3.1), and the two gate resistors at
 # most 1/(2 R) = 0.05 mS at 10 kohm.
-PARTS_CONDUCTANCE = 0.29e-3
+PARTS_CONDUCTANCE = 0.22e-3
 
 CORNERS = ("tt", "slow", "fast", "ss_cold")
 

@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 02:44 UTC at commit 52bcc15 with uncommitted changes on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7 on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 

@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 02:11 UTC at commit aa95473; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 03:06 UTC at commit 8b6c3a7 with uncommitted changes; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -99,10 +99,10 @@ Table 7.1 Tank
 
 | Part | Size |
 |---|---|
-| Fixed MIM, each output to ground | 28.21 um square, 1198 fF |
-| Varactor pair | 27 fingers a side, coupling MIM 27.57 um square |
+| Fixed MIM, each output to ground | 26.29 um square, 1041 fF |
+| Varactor pair | 22 fingers a side, coupling MIM 24.89 um square |
 | Varactor gate bias | 1.05 V through 10000 ohm rppd |
-| Bank | unit MIM 12.42 um square, LSB switch 14 fingers |
+| Bank | unit MIM 11.03 um square, LSB switch 12 fingers |
 
 Table 7.2 gives each constraint's least margin over corners and loads, as a fraction of its edge frequency.
 
@@ -111,15 +111,15 @@ Table 7.2 Least margin of each constraint
 | Constraint | Corner | Code | Load (fF) | Margin |
 |---|---|---|---|---|
 | band bottom | fast | 11 | 0 | 1.06% |
-| band top | ss_cold | 00 | 100 | 1.66% |
-| no MSB | slow | 01 | 100 | -2.64% |
-| overlap 00/01 | slow | 00/01 | 100 | 1.44% |
-| overlap 01/10 | slow | 01/10 | 100 | 1.23% |
-| overlap 10/11 | slow | 10/11 | 100 | 1.21% |
+| band top | ss_cold | 00 | 100 | 1.67% |
+| no MSB | slow | 01 | 100 | 0.08% |
+| overlap 00/01 | slow | 00/01 | 100 | 1.38% |
+| overlap 01/10 | slow | 01/10 | 100 | 1.19% |
+| overlap 10/11 | slow | 10/11 | 100 | 1.20% |
 
-The least binding margin is 1.06%, band bottom at fast, and 1.05% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 2.64% below 2.44 GHz, so msb_cap_removed cannot fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 8.1%, while code 11's lowest frequency moves 9.9% between slow with 100 fF and L 2% high and fast with no load and L 2% low; the constraint needs the first to exceed the second. A larger bank would widen the MSB step, but its LSB step then needs a wider varactor for the overlaps and a steeper Kvco, which the plan does not trade for a fault's catch.
+The least binding margin is 1.06%, band bottom at fast, and 1.06% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 0.08% above 2.44 GHz, so msb_cap_removed can fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 6.7%, and code 11's lowest frequency moves 5.5% between slow with 100 fF and L 2% high and fast with no load and L 2% low; with the bottom edge's margin, the first must exceed the second, which it does by a hair.
 
-Kvco peaks at 437 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 10000 ohm, -111.1 dBc/Hz at 1 MHz, 50.0 uS.
+Kvco peaks at 351 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 10000 ohm, -113.0 dBc/Hz at 1 MHz, 50.0 uS.
 
 Table 7.3 sets the plan's sub-band edges of code 01 at tt against the .ac resonance of the whole tank schematic, core at its operating point included, with no load and no leads.
 
@@ -127,8 +127,8 @@ Table 7.3 Code 01 at tt, plan against .ac
 
 | VTUNE (V) | Plan (GHz) | .ac (GHz) | Difference |
 |---|---|---|---|
-| 0.0 | 2.5104 | 2.4996 | +0.43% |
-| 1.2 | 2.6719 | 2.6612 | +0.40% |
+| 0.0 | 2.6668 | 2.6561 | +0.40% |
+| 1.2 | 2.8229 | 2.8124 | +0.38% |
 
 The plan reads these edges a little high, which the tuning bench's measured shifts replace.
 
@@ -136,7 +136,7 @@ The plan reads these edges a little high, which the tuning bench's measured shif
 
 ## 8 Tuning
 
-The tuning bench, `benches/tune.sp`, runs on the VCO's schematic. Every figure of this section comes from run tune_curves 2026-12-25 02:54 UTC at commit d2e4416, the datasheet form with VTUNE at 0, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V; the CI form keeps only 0 and 1.2 V and is the one signoff judges. Figure `doc/tune_curves.png` draws the curves.
+The tuning bench, `benches/tune.sp`, runs on the VCO's schematic. Every figure of this section comes from run tune_curves 2026-12-25 03:04 UTC at commit 8b6c3a7, the datasheet form with VTUNE at 0, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V; the CI form keeps only 0 and 1.2 V and is the one signoff judges. Figure `doc/tune_curves.png` draws the curves.
 
 Table 8.1 gives each corner's sub-bands and coverage at both loads.
 
@@ -153,16 +153,16 @@ Table 8.1 Sub-bands (GHz) and coverage
 | ss_cold | none | 2.576 to 2.717 | 2.489 to 2.617 | 2.409 to 2.524 | 2.337 to 2.442 | 100.0% | 1.032 | 2.156 |
 | ss_cold | 100 fF | 2.525 to 2.658 | 2.443 to 2.564 | 2.367 to 2.476 | 2.299 to 2.399 | 100.0% | 1.027 | 2.164 |
 
-Table 8.2 gives each corner's shift against tt as the plan first predicted it and as the bench measured it, and the extra differential capacitance the bench shows beyond the plan's parts and core. `rakcell size` adds that capacitance at each corner (fourth review, U5); `models/tune_shifts.toml` holds it with the run that measured it.
+Table 8.2 gives each corner's shift against tt as the plan first predicted it and as the bench measured it, and the extra differential capacitance the bench shows beyond the plan's parts and core. `rakcell size` adds that capacitance at each corner (fourth review, U5); `models/tune_shifts.toml` holds it with the run that measured it. The last two columns give the committed design's least band-edge margin at each corner as the plan sees it without the measured capacitance and with it, L 2% off and the leads counted.
 
 Table 8.2 Shifts and the measured extra capacitance
 
-| Corner | Shift, plan | Shift, measured | Extra C (fF) | Spread over runs (fF) |
-|---|---|---|---|---|
-| tt | +0.00% | +0.00% | 118.6 | 111.8 to 126.0 |
-| slow | -2.41% | -0.77% | 81.6 | 76.5 to 88.0 |
-| fast | +2.49% | -0.11% | 175.8 | 171.4 to 180.2 |
-| ss_cold | -2.81% | -1.93% | 101.9 | 94.5 to 109.8 |
+| Corner | Shift, plan | Shift, measured | Extra C (fF) | Spread over runs (fF) | Least edge margin, plan before | after |
+|---|---|---|---|---|---|---|
+| tt | +0.00% | +0.00% | 118.6 | 111.8 to 126.0 | -2.82% | 1.54% |
+| slow | -2.41% | -0.77% | 81.6 | 76.5 to 88.0 | -0.19% | 2.76% |
+| fast | +2.49% | -0.11% | 175.8 | 171.4 to 180.2 | -5.48% | 1.06% |
+| ss_cold | -2.81% | -1.93% | 101.9 | 94.5 to 109.8 | 0.20% | 1.67% |
 
 Table 8.3 gives the measured edge margins of the committed design: code 11's lowest frequency below 2.44 GHz with no load, and code 00's highest above 2.59 GHz with 100 fF, as fractions of the edge. The schematic has no leads and the model's own L, so these margins lack the plan's 2% on L and the leads' 15 pH.
 
@@ -175,6 +175,6 @@ Table 8.3 Measured edge margins
 | fast | 1.70% | 3.62% |
 | ss_cold | 4.40% | 2.63% |
 
-One tuning transient of 50 ns on the schematic took 3.8 to 4.5 s of one thread in this run, 15.3 CPU minutes for all 224. The plan's Table 11.1 allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
+One tuning transient of 50 ns on the schematic took 4.1 to 5.4 s of one thread in this run, 17.1 CPU minutes for all 224. The plan's Table 11.1 allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
 
 <!-- tuning: end -->
