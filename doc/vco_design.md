@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 03:06 UTC at commit 8b6c3a7 with uncommitted changes; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 03:07 UTC at commit 3a06ac3; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -83,7 +83,7 @@ Table 5.1 Quartered NMOS and raised series resistance
 | NMOS quartered at slow, predicted / simulated | 2.62 / 2.31 | 1.665 / 1.361 | 1.940 / 1.592 |
 | Series R x 1.35 at slow, 2.04 mA, predicted | 2.45 | 0.960 | 1.116 |
 
-With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS pair's Vsd 99 mV under its Vdsat at slow, so the tables' prediction does not hold and the simulation decides. alpha_g falls to 2.31 at slow, over 2, so nmos_quartered cannot fail the alpha_g row there; gm_ratio reads 1.361, outside 0.8 to 1.25, so nmos_quartered_balance can fail gm_ratio at slow. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.758 V peak differential with the model's resistance and 0.585 V with it raised by 35%, under the 0.6 V row: a shortfall the tuning bench must measure.
+With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS pair's Vsd 99 mV under its Vdsat at slow, so the tables' prediction does not hold and the simulation decides. alpha_g falls to 2.31 at slow, over 2, so nmos_quartered cannot fail the alpha_g row there; gm_ratio reads 1.361, outside 0.8 to 1.25, so nmos_quartered_balance can fail gm_ratio at slow. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.774 V peak differential with the model's resistance and 0.594 V with it raised by 35%, under the 0.6 V row: a shortfall the tuning bench must measure.
 
 ## 6 Bias budget
 
