@@ -9,9 +9,7 @@
 
 import argparse
 import concurrent.futures
-import datetime
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -305,16 +303,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     core = sizing.read_design()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    # the generated outputs themselves do not count as changes
-    outputs = [":(exclude)doc", ":(exclude)models/tank_shifts.toml"]
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + outputs, cwd=ROOT,
-                      capture_output=True, text=True).stdout.strip():
-        commit += " with uncommitted changes"
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    name = bench.run_name("core_study", ROOT)
     results = runs(core, arguments.jobs)
-    text = document(core, results, f"core_study {stamp} at commit {commit}")
+    text = document(core, results, name)
     path = pathlib.Path(arguments.doc)
     kept = path.read_text() if path.is_file() else ""
     begin, end = "<!-- tuning: begin -->", "<!-- tuning: end -->"

@@ -9,9 +9,7 @@
 
 import argparse
 import concurrent.futures
-import datetime
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -340,16 +338,9 @@ def main(argv=None):
     parser.add_argument("--shifts", default=str(ROOT / "models" / "tank_shifts.toml"))
     arguments = parser.parse_args(argv)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    # the generated outputs themselves do not count as changes
-    outputs = [":(exclude)doc", ":(exclude)models/tank_shifts.toml"]
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + outputs, cwd=ROOT,
-                      capture_output=True, text=True).stdout.strip():
-        commit += " with uncommitted changes"
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    name = bench.run_name("tank_parts", ROOT)
     netlists = pathlib.Path(arguments.netlists)
-    run_name = f"tank_parts {stamp} at commit {commit} on the netlists of {netlists.relative_to(ROOT) if netlists.is_relative_to(ROOT) else netlists}"
+    run_name = f"{name} on the netlists of {netlists.relative_to(ROOT) if netlists.is_relative_to(ROOT) else netlists}"
 
     listed = jobs(netlists)
     outputs = run_all([job for _, job in listed], arguments.jobs)

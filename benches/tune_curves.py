@@ -10,10 +10,8 @@
 
 import argparse
 import concurrent.futures
-import datetime
 import pathlib
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -143,10 +141,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet form of the tuning bench")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    run_name = f"tune_curves {stamp} at commit {commit}"
+    name = bench.run_name("tune_curves", ROOT)
+    run_name = name
 
     jobs = [(c, l, code) for c in CORNERS for l in LOADS for code in ("00", "01", "10", "11")]
     with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:

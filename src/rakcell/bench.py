@@ -189,3 +189,24 @@ def fundamental(times, values, frequency, periods):
         sine   += 0.5 * step * (v0 * math.sin(omega * t0) + v1 * math.sin(omega * t1))
         cosine += 0.5 * step * (v0 * math.cos(omega * t0) + v1 * math.cos(omega * t1))
     return 2 * sine / span, 2 * cosine / span
+
+
+# ------------------------------------------------------------------------------
+# Run names
+# ------------------------------------------------------------------------------
+
+# generated outputs of the benches, which do not make a run's tree dirty
+OUTPUTS = ("doc", "models/tank_shifts.toml", "models/tune_shifts.toml")
+
+
+def run_name(kind, root):
+    """'KIND <UTC time> at commit <hash>', marked where the tree has other changes."""
+    import datetime
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    excluded = [f":(exclude){path}" for path in OUTPUTS]
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + excluded, cwd=root,
+                      capture_output=True, text=True).stdout.strip():
+        commit += " with uncommitted changes"
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"{kind} {stamp} at commit {commit}"
