@@ -340,7 +340,7 @@ each rule is the design choice that the part must follow when it is built.
        the combination against the hand case above.
      - open. ``plan.sideband`` gives -114.3 dBc/Hz for the hand case
        (``test_sideband_by_hand``); the plan's gate resistor is 10 kohm at
-       -111.1 dBc/Hz with Kvco 437 MHz/V. The pn bench waits for the VCO.
+       -113.0 dBc/Hz with Kvco 351 MHz/V. The pn bench waits for the VCO.
 
 No case was found wrong, so every case of the second review has a row. Three
 numbers differ from those the cases were put with. In S2 the minimum swing
