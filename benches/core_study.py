@@ -132,7 +132,7 @@ def document(core, results, run_name):
         f"| NMOS pair, each side | {core.nmos_fingers} fingers of {core.nmos_finger:g} um, L {sizing.PAIR_LENGTH} um |",
         f"| PMOS pair, each side | {core.pmos_fingers} fingers of {core.pmos_finger:g} um, L {sizing.PAIR_LENGTH} um |",
         f"| Tail PMOS | {core.tail_fingers} fingers of {core.tail_finger:g} um, L {core.tail_length} um |",
-        f"| PMOS gate coupling | cap_cmim {core.coupling_side:g} um square, {sizing.mim(core.coupling_side) * 1e12:.3f} pF |",
+        f"| PMOS gate coupling | cap_cmim {core.coupling_side:g} um square, {plan.mim(core.coupling_side) * 1e12:.3f} pF |",
         f"| PMOS gate bias | {core.gate_bias} V through rppd {sizing.GATE_RESISTOR[0]} by {sizing.GATE_RESISTOR[1]} um |",
         f"| Mirror reference | one tail finger, {core.reference_current * 1e6:.2f} uA |",
         "",

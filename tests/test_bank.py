@@ -2,11 +2,11 @@
 # test_bank.py : ranges, divider limit, views and symmetry of the bank
 # ==============================================================================
 
-
 import pytest
 
 import klayout.db as db
 
+import bounds
 from rakcell import cells, cli, kit
 from rakcell.primitives import bank
 from rakcell.primitives.bank import SwitchedCapBank
@@ -40,22 +40,11 @@ FIELDS = [
 ]
 
 
-def _just_past(low, high, step):
-    if isinstance(step, int):
-        return low - 1, high + 1
-    return round(low - step, 6), round(high + step, 6)
-
-
 @pytest.mark.parametrize("field, low, high, step, others", FIELDS)
 def test_bounds(field, low, high, step, others):
     SwitchedCapBank(**others, **{field: low})
     SwitchedCapBank(**others, **{field: high})
-    for value in _just_past(low, high, step):
-        with pytest.raises(RangeError) as caught:
-            SwitchedCapBank(**others, **{field: value})
-        message = str(caught.value)
-        assert field in message and str(value) in message
-        assert str(low) in message and str(high) in message
+    bounds.check_past(SwitchedCapBank, field, low, high, step, others)
 
 
 def test_derived_bounds():

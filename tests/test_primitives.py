@@ -6,6 +6,7 @@ import dataclasses
 
 import pytest
 
+import bounds
 from rakcell.primitives.pair import CrossCoupledPair
 from rakcell.primitives.ring import GuardRing
 from rakcell.units import RangeError
@@ -32,31 +33,18 @@ RING_FIELDS = [
 ]
 
 
-def _just_past(low, high, step):
-    if isinstance(step, int):
-        return low - 1, high + 1
-    return round(low - step, 6), round(high + step, 6)
-
-
 @pytest.mark.parametrize("field, low, high, step", PAIR_FIELDS)
 def test_pair_bounds(field, low, high, step):
     CrossCoupledPair(**{field: low})
     CrossCoupledPair(**{field: high})
-    for value in _just_past(low, high, step):
-        with pytest.raises(RangeError) as caught:
-            CrossCoupledPair(**{field: value})
-        message = str(caught.value)
-        assert field in message and str(value) in message
-        assert str(low) in message and str(high) in message
+    bounds.check_past(CrossCoupledPair, field, low, high, step)
 
 
 @pytest.mark.parametrize("field, low, high, step", RING_FIELDS)
 def test_ring_bounds(field, low, high, step):
     GuardRing(**{field: low})
     GuardRing(**{field: high})
-    for value in _just_past(low, high, step):
-        with pytest.raises(RangeError, match=field):
-            GuardRing(**{field: value})
+    bounds.check_past(GuardRing, field, low, high, step)
 
 
 def test_range_error_names_unit():

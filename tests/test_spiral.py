@@ -7,6 +7,7 @@ import math
 import klayout.db as db
 import pytest
 
+import bounds
 from rakcell import cells, cli, extract, kit
 from rakcell.checks.deck import DeckError, deck_mismatches, parse_extracted, read_extracted, run_kit_extraction
 from rakcell.primitives.spiral import OctagonalSpiral, underpass_length, vias_per_side
@@ -29,22 +30,11 @@ FIELDS = [
 ]
 
 
-def _just_past(low, high, step):
-    if isinstance(step, int):
-        return low - 1, high + 1
-    return round(low - step, 6), round(high + step, 6)
-
-
 @pytest.mark.parametrize("field, low, high, step, others", FIELDS)
 def test_bounds(field, low, high, step, others):
     OctagonalSpiral(**others, **{field: low})
     OctagonalSpiral(**others, **{field: high})
-    for value in _just_past(low, high, step):
-        with pytest.raises(RangeError) as caught:
-            OctagonalSpiral(**others, **{field: value})
-        message = str(caught.value)
-        assert field in message and str(value) in message
-        assert str(low) in message and str(high) in message
+    bounds.check_past(OctagonalSpiral, field, low, high, step, others)
 
 
 @pytest.mark.parametrize("value", ["12u", None, True, float("nan"), float("inf")])

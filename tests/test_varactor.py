@@ -7,6 +7,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
+import bounds
 from rakcell import cells, cli, kit
 from rakcell.checks.ring import check_ring
 from rakcell.primitives.varactor import MosVaractor
@@ -30,32 +31,15 @@ FIELDS = [
 ]
 
 
-def _just_past(low, high, step):
-    if isinstance(step, int):
-        return low - 1, high + 1
-    return round(low - step, 6), round(high + step, 6)
-
-
-def _just_inside(low, high, step):
-    if isinstance(step, int):
-        return low + 1, high - 1
-    return round(low + step, 6), round(high - step, 6)
-
-
 @pytest.mark.parametrize("field, low, high, step, others", FIELDS)
 def test_bounds_just_inside(field, low, high, step, others):
-    for value in (low, high) + _just_inside(low, high, step):
+    for value in (low, high) + bounds.just_inside(low, high, step):
         assert getattr(MosVaractor(**others, **{field: value}), field) == value
 
 
 @pytest.mark.parametrize("field, low, high, step, others", FIELDS)
 def test_bounds_just_past(field, low, high, step, others):
-    for value in _just_past(low, high, step):
-        with pytest.raises(RangeError) as caught:
-            MosVaractor(**others, **{field: value})
-        message = str(caught.value)
-        assert field in message and str(value) in message
-        assert str(low) in message and str(high) in message
+    bounds.check_past(MosVaractor, field, low, high, step, others)
 
 
 def test_range_error_names_unit():

@@ -41,8 +41,6 @@ TAIL_GM_ID       = 12.0          # 1/V, moderate inversion for a low Vdsat
 TAIL_LENGTHS     = (0.25, 0.5, 1.0)
 COUPLING_SIDE    = 36.0          # um, square MIM from PMOS gate to output
 GATE_RESISTOR    = (0.5, 38.5)   # um, rppd width and length, about 20 kohm
-MIM_AREA         = 1.5e-15       # F/um2, CMIMA, Process Specification 2.12
-MIM_PERIMETER    = 0.04e-15      # F/um, CMIMP
 ITERATIONS       = 20            # coupling ratio against gate capacitance
 BIAS_STEPS       = 60            # PMOS gate bias from 0 to 0.6 V in 10 mV
 
@@ -90,11 +88,6 @@ def spiral_of(top=None):
     design = cells.load("spiral_vco", top)
     return Spiral(turns=design.turns, width=design.width, spacing=design.spacing,
                   inner_diameter=design.inner_diameter)
-
-
-def mim(side):
-    """Capacitance of a square cap_cmim of SIDE um, by area and perimeter."""
-    return side * side * MIM_AREA + 4 * side * MIM_PERIMETER
 
 
 def conductance(spiral, corner, scale=1.0, frequency=LOW_FREQUENCY):
@@ -177,7 +170,7 @@ def size(top=None):
     side = TAIL_RANGE[0] / 2
     nmos = _table("sg13_lv_nmos", PAIR_LENGTH, "slow")
     pmos = _table("sg13_lv_pmos", PAIR_LENGTH, "slow")
-    coupling = mim(COUPLING_SIDE)
+    coupling = plan.mim(COUPLING_SIDE)
     k = 0.9
     for _ in range(ITERATIONS):
         gm_n = 2 * needed / (1 + math.sqrt(k))
@@ -257,7 +250,7 @@ def predict(core, corner, option="coupled", tail_current=TAIL_CURRENT, nmos_scal
             k = 1.0
             node = point_n.vgs + point_p.vgs
         else:
-            k = coupling_ratio(mim(core.coupling_side), gate_capacitance(point_p, core.pmos_width))
+            k = coupling_ratio(plan.mim(core.coupling_side), gate_capacitance(point_p, core.pmos_width))
             node = core.gate_bias + point_p.vgs
         vds_n, vds_p = point_n.vgs, node - point_n.vgs
 
@@ -442,7 +435,7 @@ def report(core, top=None):
     """(lines, misses) of the printed predictions; misses of the chosen option fail."""
     lines = [f"nmos {core.nmos_fingers} x {core.nmos_finger} um, pmos {core.pmos_fingers} x {core.pmos_finger} um, "
              f"L {PAIR_LENGTH} um; tail {core.tail_fingers} x {core.tail_finger} um, L {core.tail_length} um; "
-             f"coupling MIM {core.coupling_side} um square ({mim(core.coupling_side) * 1e12:.3f} pF); "
+             f"coupling MIM {core.coupling_side} um square ({plan.mim(core.coupling_side) * 1e12:.3f} pF); "
              f"PMOS gate bias {core.gate_bias} V",
              f"reference {core.reference_current * 1e6:.2f} uA into one tail finger, budget for reference "
              f"and replicas {REFERENCE_BUDGET * 1e3:.1f} mA"]

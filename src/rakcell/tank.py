@@ -5,7 +5,6 @@
 # a folder of its own. benches/tank_parts.py is the command that runs them all
 # and writes doc/tank_parts.md.
 
-import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -67,12 +66,6 @@ def deck(name, corner, netlist, fields):
 def _run(job):
     name, corner, netlist, fields, folder, result = job
     return bench.run_deck(deck(name, corner, netlist, fields), folder, result)
-
-
-def run_all(jobs, workers):
-    """Each job's output lines, in order; any failed run fails the whole."""
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_run, jobs))
 
 
 # ------------------------------------------------------------------------------
