@@ -9,6 +9,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import pathlib
 import sys
 
@@ -99,7 +100,7 @@ def collect(listed, outputs):
         entry = table.setdefault(corner, {})
         entry["mim"] = bench.figures(results[("mim", corner)], ["mim.c"], f"{corner} mim")["mim.c"]
         core_figures = bench.figures(results[("core", corner)], sizing.FIGURES, f"{corner} core")
-        entry["core"] = core_figures["ac.b_core"] / (2 * 3.141592653589793 * 2.5e9)
+        entry["core"] = core_figures["ac.b_core"] / (2 * math.pi * sizing.STUDY_FREQUENCY)
 
         points = tank.ac_points(results[("varactor_ac", corner)], tank.VCMS, tank.VTUNES, f"{corner} varactor_ac")
         entry["ac"] = points

@@ -32,7 +32,7 @@ echo "op.vdsat_p = $&@n.xp1.nsg13_lv_pmos[vdss]"
 echo "op.i_supply = $&i(vdd)"
 
 * the core alone across the outputs, 1 A differential
-ac lin 1 2.5e9 2.5e9
+ac lin 1 @FREQUENCY@ @FREQUENCY@
 let z  = v(outp) - v(outn)
 let yr = real(1 / z)
 let yi = imag(1 / z)

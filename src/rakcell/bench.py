@@ -48,7 +48,10 @@ class DeckError(RuntimeError):
 
 
 def filled(template, corner, fields, includes=()):
-    """TEMPLATE with each @FIELD@ filled, under the corner and the INCLUDES."""
+    """TEMPLATE with each @FIELD@ filled, under the corner and the INCLUDES.
+
+    A CORNER of None leaves the models out, for a deck that includes its own.
+    """
     path = pathlib.Path(template)
     try:
         body = path.read_text()
@@ -63,6 +66,8 @@ def filled(template, corner, fields, includes=()):
 
     text = FIELD.sub(fill, body)
     lines = "".join(f".include {pathlib.Path(include).resolve()}\n" for include in includes)
+    if corner is None:
+        return f"* {path.stem}\n" + lines + text
     return f"* {path.stem} at {corner}\n" + corner_header(corner) + lines + text
 
 

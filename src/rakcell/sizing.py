@@ -230,8 +230,8 @@ class Prediction:
 
 
 def predict(core, corner, option="coupled", tail_current=TAIL_CURRENT, nmos_scale=1.0, resistance_scale=1.0,
-            top=None):
-    """The core's figures at CORNER from the tables, at TAIL_CURRENT."""
+            top=None, frequency=LOW_FREQUENCY):
+    """The core's figures at CORNER from the tables, at TAIL_CURRENT, g_tank at FREQUENCY."""
     setting = bench.CORNERS[corner]
     side  = tail_current / 2
     nmos  = _table("sg13_lv_nmos", PAIR_LENGTH, corner)
@@ -256,7 +256,7 @@ def predict(core, corner, option="coupled", tail_current=TAIL_CURRENT, nmos_scal
 
     gm_n = point_n.gm_per_id * side
     gm_p = point_p.gm_per_id * side
-    g_tank = conductance(spiral_of(top), corner, resistance_scale)
+    g_tank = conductance(spiral_of(top), corner, resistance_scale, frequency)
     capacitance = (width_n * (point_n.cgg_per_um + 2 * point_n.cov_per_um)
                    + k * k * gate_capacitance(point_p, core.pmos_width)) / 2
     return Prediction(corner, option, tail_current, node, setting["vdd"] - node - tail.vdsat, gm_n, gm_p, k,
@@ -366,8 +366,12 @@ FIGURES = ["op.v_tail", "op.v_out", "op.i_tail", "op.vdsat_tail", "op.gm_n", "op
            "op.i_supply", "ac.g_core", "ac.b_core", "ac.k"]
 
 
-def study_fields(core, corner, option, nmos_scale=1.0):
+STUDY_FREQUENCY = 2.5e9         # Hz, the study's admittance point
+
+
+def study_fields(core, corner, option, nmos_scale=1.0, frequency=STUDY_FREQUENCY):
     fields = {
+        "FREQUENCY":    f"{frequency:.6g}",
         "VDD":          bench.CORNERS[corner]["vdd"],
         "IREF":         f"{core.reference_current:.6g}",
         "TAIL_UNIT":    core.tail_finger,
@@ -397,9 +401,9 @@ def study_fields(core, corner, option, nmos_scale=1.0):
     return fields
 
 
-def study_deck(core, corner, option, nmos_scale=1.0):
+def study_deck(core, corner, option, nmos_scale=1.0, frequency=STUDY_FREQUENCY):
     try:
-        return bench.filled(STUDY_DECK, corner, study_fields(core, corner, option, nmos_scale))
+        return bench.filled(STUDY_DECK, corner, study_fields(core, corner, option, nmos_scale, frequency))
     except bench.DeckError as error:
         raise SizingError(str(error)) from error
 
@@ -410,7 +414,7 @@ def simulated(lines, corner, option, top=None):
     setting = bench.CORNERS[corner]
     k = f["ac.k"] if option == "coupled" else 1.0
     g_tank = conductance(spiral_of(top), corner)
-    capacitance = f["ac.b_core"] / (2 * math.pi * 2.5e9)
+    capacitance = f["ac.b_core"] / (2 * math.pi * STUDY_FREQUENCY)
     return Prediction(corner, option, f["op.i_tail"], f["op.v_tail"],
                       setting["vdd"] - f["op.v_tail"] - f["op.vdsat_tail"], f["op.gm_n"], f["op.gm_p"], k,
                       (f["op.gm_n"] + k * f["op.gm_p"]) / 2 / g_tank, k * f["op.gm_p"] / f["op.gm_n"],
