@@ -34,13 +34,10 @@ NETLISTS = ("vco", "bias", "varactor", "bank")
 
 def deck(corner, load, code):
     """The CI deck with one load and code, seven VTUNE points and no waveform files."""
-    text = DECK.read_text()
-    for old, new in (("foreach load 0 100f", f"foreach load {load}"),
-                     ("foreach code 00 01 10 11", f"foreach code {code}"),
-                     ("foreach vt 0 1.2", "foreach vt " + " ".join(f"{v:g}" for v in VTUNES))):
-        if old not in text:
-            raise SystemExit(f"tune_curves: benches/tune.sp has no line '{old}'")
-        text = text.replace(old, new)
+    try:
+        text = tune.narrowed(DECK.read_text(), load, code, VTUNES)
+    except tune.TuneError as error:
+        raise SystemExit(f"tune_curves: {error}") from None
     text = re.sub(r"^\s*write tune_.*$", "", text, flags=re.MULTILINE)
     includes = [ROOT / "models" / "inductor.lib"] + [ROOT / "build" / "spice" / f"{n}.spice" for n in NETLISTS]
     header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"

@@ -269,3 +269,36 @@ def test_bench_on_a_garbled_netlist_prints_no_figure(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "op.py")], env=env, capture_output=True,
                          text=True)
     assert run.returncode != 0 and "=" not in run.stdout
+
+
+# ------------------------------------------------------------------------------
+# The nmos_quartered patch at slow against the sizing's prediction
+# ------------------------------------------------------------------------------
+
+def test_quartered_nmos_against_the_prediction(tmp_path):
+    """The fault's figures at slow within 25% of the sizing's.
+
+    The prediction puts the PMOS pair out of saturation, where the tables
+    hold no point, so it is looser here than at the design point.
+    """
+    import shutil
+    from rakcell import cells as listed_cells
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "nmos_quartered.patch")], cwd=tmp_path,
+                   check=True, capture_output=True)
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* vco\n" + "".join((VIEWS / f"{name}.spice").read_text()
+                                           for name in ("bias", "varactor", "bank"))
+                       + listed_cells.load("vco", tmp_path).spice("vco"))
+    header = tmp_path / "header.spice"
+    header.write_text(bench.corner_header("slow") + ".param vdd=1.14\n"
+                      f".include {ROOT / 'models' / 'inductor.lib'}\n")
+    _, values = operating.measure(netlist, header, tmp_path / "run")
+
+    core = sizing.read_design(tmp_path / "designs" / "vco.toml")
+    assert core.nmos_width == pytest.approx(sizing.read_design().nmos_width / 4)
+    predicted = sizing.predict(core, "slow", frequency=values["f0_ghz"] * 1e9)
+    assert values["alpha_g"] == pytest.approx(predicted.alpha, rel=0.25)
+    assert values["gm_ratio"] == pytest.approx(predicted.ratio, rel=0.25)
+    assert values["device_ratio"] == pytest.approx(predicted.device_ratio, rel=0.25)

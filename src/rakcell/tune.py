@@ -62,11 +62,9 @@ class Run:
     supply:    float           # A, mean VDD current
 
 
-def read_run(path):
+def read_window(path):
+    """(frequency, swing, supply) of one kept window of time, v(outp), v(outn), i(vdd)."""
     path = pathlib.Path(path)
-    match = RUN.match(path.name)
-    if not match:
-        raise TuneError(f"{path.name} is not a tuning run's file")
     try:
         rows = bench.table(path.read_text().splitlines(), 4, path.name)
     except (OSError, bench.SimulationError) as error:
@@ -74,8 +72,26 @@ def read_run(path):
     times = [row[0] for row in rows]
     difference = [row[1] - row[2] for row in rows]
     supply = average(times, [-row[3] for row in rows])
-    return Run(match.group(1), match.group(2), float(match.group(3)), frequency(times, difference, path.name),
-               (max(difference) - min(difference)) / 2, supply)
+    return frequency(times, difference, path.name), (max(difference) - min(difference)) / 2, supply
+
+
+def read_run(path):
+    path = pathlib.Path(path)
+    match = RUN.match(path.name)
+    if not match:
+        raise TuneError(f"{path.name} is not a tuning run's file")
+    return Run(match.group(1), match.group(2), float(match.group(3)), *read_window(path))
+
+
+def narrowed(text, load, code, vtunes):
+    """Text of benches/tune.sp with its loops cut to LOAD, CODE and the VTUNES."""
+    for old, new in (("foreach load 0 100f", f"foreach load {load}"),
+                     ("foreach code 00 01 10 11", f"foreach code {code}"),
+                     ("foreach vt 0 1.2", "foreach vt " + " ".join(f"{vtune:g}" for vtune in vtunes))):
+        if text.count(old) != 1:
+            raise TuneError(f"the tuning deck holds '{old}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
 
 
 # ------------------------------------------------------------------------------
