@@ -308,10 +308,11 @@ def main(argv=None):
     text = document(core, results, name)
     path = pathlib.Path(arguments.doc)
     kept = path.read_text() if path.is_file() else ""
-    begin, end = "<!-- tuning: begin -->", "<!-- tuning: end -->"
-    if begin in kept and end in kept:
-        # the tuning section is benches/tune_curves.py's, kept as it stands
-        text = text.rstrip("\n") + "\n\n" + kept[kept.index(begin):kept.index(end) + len(end)] + "\n"
+    # sections 8 and 9 are benches/tune_curves.py's and op_doc.py's, kept as they stand
+    for block in ("tuning", "operating"):
+        begin, end = f"<!-- {block}: begin -->", f"<!-- {block}: end -->"
+        if begin in kept and end in kept:
+            text = text.rstrip("\n") + "\n\n" + kept[kept.index(begin):kept.index(end) + len(end)] + "\n"
     path.write_text(text)
     print(f"wrote {arguments.doc}")
     misses = [f"{corner}: {miss}" for corner in sizing.CORNERS for miss in sizing.check(results[("coupled", corner, 1.0)])]

@@ -14,7 +14,6 @@ from rakcell.spiral_model import Spiral
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "op"
-VIEWS = ROOT / "views" / "spice"
 
 
 def names(pairs):
@@ -204,21 +203,10 @@ def test_evaluate_with_a_short_row_fails():
 # Simulation at tt on the schematic
 # ------------------------------------------------------------------------------
 
-def schematic(folder):
-    """A cells netlist and a tt header as signoff would give them."""
-    cells = folder / "cells.spice"
-    cells.write_text("* vco\n" + "".join((VIEWS / f"{name}.spice").read_text()
-                                         for name in ("bias", "varactor", "bank", "vco")))
-    header = folder / "header.spice"
-    header.write_text(bench.corner_header("tt") + ".param vdd=1.2\n"
-                      f".include {ROOT / 'models' / 'inductor.lib'}\n")
-    return cells, header
-
-
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("op_tt")
-    cells, header = schematic(folder)
+    cells, header = operating.schematic(folder, "tt")
     return operating.measure(cells, header, folder)
 
 
@@ -254,7 +242,7 @@ def test_tail_current_near_the_mirror_ratio(tt_run):
 
 
 def test_bench_that_cannot_run_prints_no_figure(tmp_path):
-    cells, header = schematic(tmp_path)
+    cells, header = operating.schematic(tmp_path, "tt")
     header.write_text(header.read_text().replace("cornerMOSlv.lib", "nokit.lib"))
     env = dict(os.environ, SIGNOFF_NETLIST=str(cells), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path))
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "op.py")], env=env, capture_output=True,
@@ -282,18 +270,11 @@ def test_quartered_nmos_against_the_prediction(tmp_path):
     hold no point, so it is looser here than at the design point.
     """
     import shutil
-    from rakcell import cells as listed_cells
     shutil.copytree(ROOT / "designs", tmp_path / "designs")
     subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "nmos_quartered.patch")], cwd=tmp_path,
                    check=True, capture_output=True)
 
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* vco\n" + "".join((VIEWS / f"{name}.spice").read_text()
-                                           for name in ("bias", "varactor", "bank"))
-                       + listed_cells.load("vco", tmp_path).spice("vco"))
-    header = tmp_path / "header.spice"
-    header.write_text(bench.corner_header("slow") + ".param vdd=1.14\n"
-                      f".include {ROOT / 'models' / 'inductor.lib'}\n")
+    netlist, header = operating.schematic(tmp_path / "run", "slow", tmp_path)
     _, values = operating.measure(netlist, header, tmp_path / "run")
 
     core = sizing.read_design(tmp_path / "designs" / "vco.toml")

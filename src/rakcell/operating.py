@@ -443,6 +443,24 @@ def evaluate(core, printed, rows):
     }
 
 
+def schematic(folder, corner, top=None):
+    """(cells, header) files of the VCO's schematic at CORNER, as signoff gives them.
+
+    The parts come from the committed views; the VCO itself is built from
+    the designs under TOP, so that a patched copy can be measured.
+    """
+    from rakcell import bench, cells as listed
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parts = "".join((ROOT / "views" / "spice" / f"{name}.spice").read_text() for name in ("bias", "varactor", "bank"))
+    netlist_path = folder / "cells.spice"
+    netlist_path.write_text("* vco\n" + parts + listed.load("vco", top).spice("vco"))
+    header = folder / "header.spice"
+    header.write_text(bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
+                      f".include {ROOT / 'models' / 'inductor.lib'}\n")
+    return netlist_path, header
+
+
 def measure(cells, header, folder):
     """Figures of the VCO in the cells netlist CELLS under the corner HEADER."""
     from rakcell import bench
