@@ -86,8 +86,11 @@ def section(design, quartered, admittance, run_name):
               "tail_headroom row holds it to 50 mV.", "",
               f"As a second simulation, the core alone (`benches/core/core_op.sp`) has a differential "
               f"conductance of {admittance * 1e3:.2f} mS at tt and {tt['f0_ghz']:.3f} GHz, against "
-              f"(gm_n + k gm_p)/2 = {active:.2f} mS from the op bench's gm. The devices' output conductance "
-              "makes up most of the difference.", "",
+              f"(gm_n + k gm_p)/2 = {active:.2f} mS from the op bench's gm, "
+              f"{abs(active / (admittance * 1e3) + 1) * 100:.0f}% apart. "
+              "`test_alpha_against_the_core_admittance` holds the two within 15%.", "",
+              "Section 5 takes g_tank at the sizing's estimate of 2.2 GHz for the lowest band frequency, so its "
+              "alpha_g figures are lower than these, which take it at the measured f0.", "",
               "Table 9.2 gives the figures with the nmos_quartered patch applied, beside the sizing's "
               "prediction for the quartered design at the same f0. The sizing puts the PMOS pair out of "
               "saturation there, outside its tables.", "",
