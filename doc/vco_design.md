@@ -178,3 +178,41 @@ Table 8.3 Measured edge margins
 One tuning transient of 50 ns on the schematic took 4.1 to 5.4 s of one thread in this run, 17.1 CPU minutes for all 224. The plan's Table 11.1 allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
 
 <!-- tuning: end -->
+
+<!-- operating: begin -->
+
+## 9 Operating point
+
+The op bench, `benches/op.py`, finds the cross-coupled devices by their terminals and runs `benches/op.sp` at code 11, VTUNE 0 V and 100 fF on each output, the tank's lowest frequency. f0 is where the tank's susceptance crosses zero in `.ac`, k is each PMOS gate's voltage over the opposite output's there, and g_tank is the spiral model's conductance at f0. Every figure of this section comes from run op_doc 2026-12-25 04:03 UTC at commit 6dac92b on the committed schematic.
+
+Table 9.1 gives the operating point at each corner, with the sizing's alpha_g and gm ratio at the same f0 beside it.
+
+Table 9.1 Operating point
+
+| Corner | f0 (GHz) | gm_n (mS) | gm_p (mS) | k | g_tank (mS) | alpha_g | sizing | gm_ratio | sizing | device ratio | tail (mA) | headroom (mV) | tail margin (mV) | switch drop (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.434 | 12.40 | 13.80 | 0.853 | 1.945 | 6.21 | 6.23 | 0.950 | 0.966 | 1.113 | 2.341 | 202 | 190 | 12.1 |
+| slow | 2.362 | 11.43 | 12.48 | 0.870 | 2.791 | 3.99 | 4.05 | 0.950 | 0.952 | 1.092 | 2.283 | 84 | 71 | 13.0 |
+| fast | 2.506 | 13.48 | 15.66 | 0.831 | 1.235 | 10.73 | 10.69 | 0.966 | 1.002 | 1.162 | 2.393 | 316 | 305 | 10.6 |
+| ss_cold | 2.363 | 12.77 | 14.82 | 0.866 | 2.000 | 6.40 | 6.69 | 1.006 | 1.007 | 1.161 | 2.167 | 73 | 63 | 9.7 |
+
+Headroom is VDD less the tail node and the tail's Vdsat, as the plan defines it. The tail margin is the tail PMOS's own Vsd over its Vdsat, which also loses the EN switch's drop, and the tail_headroom row holds it to 50 mV.
+
+As a second simulation, the core alone (`benches/core/core_op.sp`) has a differential conductance of -11.13 mS at tt and 2.434 GHz, against (gm_n + k gm_p)/2 = 12.08 mS from the op bench's gm, 9% apart. `test_alpha_against_the_core_admittance` holds the two within 15%.
+
+Section 5 takes g_tank at the sizing's estimate of 2.2 GHz for the lowest band frequency, so its alpha_g figures are lower than these, which take it at the measured f0.
+
+Table 9.2 gives the figures with the nmos_quartered patch applied, beside the sizing's prediction for the quartered design at the same f0. The sizing puts the PMOS pair out of saturation there, outside its tables.
+
+Table 9.2 NMOS width quartered
+
+| Corner | alpha_g | sizing | gm_ratio | sizing | device ratio | sizing | tail margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.27 | 4.92 | 1.317 | 1.611 | 1.574 | 1.889 | 162 |
+| slow | 2.64 | 3.09 | 1.363 | 1.678 | 1.593 | 1.956 | 40 |
+| fast | 7.56 | 8.62 | 1.349 | 1.647 | 1.656 | 1.945 | 281 |
+| ss_cold | 4.61 | 5.24 | 1.565 | 1.736 | 1.825 | 2.034 | 44 |
+
+With the NMOS quartered, alpha_g stays at 2.64 or more at tt, slow and fast, over the row's 2, so the fault nmos_quartered is not caught by this design and stands as a listed miss. The gm ratio leaves 0.8 to 1.25 at every corner, which catches nmos_quartered_balance.
+
+<!-- operating: end -->
