@@ -61,9 +61,12 @@ its test exists and passes.
        ``test_the_direct_option_misses_headroom_at_slow`` in
        ``tests/test_sizing.py``); the schematic study in
        ``doc/vco_design.md`` (run core_study, named there) shows the
-       directly coupled pair starving the tail at slow and ss -40 C and
-       the AC-coupled core holding 84 and 72 mV. The op bench's headroom
-       figure at every corner waits for the VCO.
+       directly coupled pair starving the tail at slow and ss -40 C.
+       The op bench prints the headroom at every corner, and in
+       run op_doc 2026-12-25 04:03 UTC at commit 6dac92b (``doc/vco_design.md``, section 9) it is 84 mV at slow and 73 mV at
+       ss -40 C, 71 and 63 mV for the tail's own margin with the EN
+       switch's drop; the tail_headroom row holds that margin to 50 mV.
+       bias_op.tail_ma waits for the bias reference.
    * - R2
      - The kit's deck extracts the spiral as ``inductor`` with three
        terminals, not ``inductor2``.
@@ -134,11 +137,14 @@ its test exists and passes.
        listed as a miss, and the design is not trimmed.
      - Predicted against simulated quartered alpha_g. Both fault entries in
        signoff.
-     - open. ``rakcell size`` prints the quartered figures, and the study
-       simulates them (``doc/vco_design.md``, Table 5.1): at slow alpha_g
-       falls to 2.31, over 2, so nmos_quartered cannot fail alpha_g on
-       this design, while gm_ratio reads 1.361. The fault entries wait for
-       the VCO's rows.
+     - closed. Both entries are in ``signoff/vco.toml``, and
+       ``test_quartered_nmos_against_the_prediction`` holds the patched
+       schematic's figures at slow within 25% of the sizing's. In
+       run op_doc 2026-12-25 04:03 UTC at commit 6dac92b (``doc/vco_design.md``, section 9) the quartered alpha_g at
+       slow is 2.64 against the sizing's 3.09 at the same f0, over 2, so
+       nmos_quartered is a listed miss in ``signoff/pending``; the gm ratio
+       reads 1.317 to 1.363 at tt, slow and fast and signoff catches
+       nmos_quartered_balance.
    * - R6
      - The start-up row would not repeat.
      - medium
@@ -149,7 +155,11 @@ its test exists and passes.
        edge.
      - Two signoff runs give the same startup.startup_ns, and the datasheet's
        re-simulation equals it.
-     - open
+     - open. The plan now drives a fixed-seed noise current from a
+       committed PWL file (T3). two runs of ``signoff sim signoff/vco.toml startup --schematic`` at 04:04 UTC at commit aa8a717
+       gave the same figures, 6.08, 17.12 and 3.56 ns at tt, slow and
+       fast, and ``test_two_runs_print_the_same_figure`` holds two runs
+       equal. The datasheet's re-simulation does not exist yet.
    * - R7
      - Off bank plates float and conduct.
      - medium
@@ -399,11 +409,13 @@ hand arithmetic. No part that they concern is built, so every row is open.
        device gm ratios are both held to 0.8 to 1.25.
      - Two-pair netlists, directly and AC-coupled, with known gm and k. The
        sizing's k against the measured one.
-     - open. The sizing counts k gm_p in alpha_g; its k agrees with the
-       .ac k of the schematic core within 10% at tt and slow
-       (``test_predictions_against_schematic_operating_point``) and with a
-       hand value within 8% (``test_coupling_ratio_by_hand``). The op
-       bench's finder and its two-pair netlists wait for the VCO.
+     - closed. ``tests/test_operating.py`` finds and sums the directly and
+       AC-coupled two-pair netlists with known gm and k
+       (``test_direct_pairs_found``, ``test_coupled_pairs_found_with_exchanged_channel``,
+       ``test_coupled_sum_weights_k_by_gm``), and
+       ``test_predicted_coupling_ratio`` holds the op bench's k within 5%
+       of the sizing's at tt. In run op_doc 2026-12-25 04:03 UTC at commit 6dac92b (``doc/vco_design.md``, section 9)
+       k is 0.831 to 0.870 and both ratios hold at every corner.
    * - T3
      - The start-up kick decays before the core has gain.
      - medium
@@ -414,7 +426,9 @@ hand arithmetic. No part that they concern is built, so every row is open.
      - A differential noise current from a fixed-seed PWL file, with the
        tank's .noise density, is injected from the EN edge on.
      - Two runs give equal figures, and a run without the source differs.
-     - open, part not built
+     - closed. ``test_two_runs_print_the_same_figure`` and
+       ``test_a_run_without_noise_differs`` in ``tests/test_startup.py``;
+       at tt the bench reads 6.08 ns with the source and 8.96 ns without.
    * - T4
      - The L tolerance is applied only at the band top.
      - medium
@@ -485,11 +499,13 @@ section 4 the numbers are the reviewer's, and every row is open.
        device ratio near 1/sqrt(k).
      - The sizing prints both ratios with the NMOS quartered, and the fault
        run is compared with it.
-     - open. The widths put the device ratio near 1/sqrt(k), and
-       ``rakcell size`` prints both ratios with the NMOS quartered
-       (``test_quartered_nmos_prediction_flags_the_pmos_out_of_saturation``);
-       the prediction is out of its tables there and the study's
-       simulation stands in. The fault run waits for the VCO.
+     - closed. ``rakcell size`` prints both ratios with the NMOS quartered,
+       and run op_doc 2026-12-25 04:03 UTC at commit 6dac92b (``doc/vco_design.md``, section 9)
+       compares them with the patched schematic at every corner (Table
+       9.2): at slow the gm ratio is 1.363 against 1.678 predicted, the
+       device ratio 1.593 against 1.956, both outside 0.8 to 1.25.
+       ``test_quartered_nmos_against_the_prediction`` holds them within
+       25%.
    * - U4
      - The device finder reads source and drain by position.
      - serious
@@ -502,7 +518,11 @@ section 4 the numbers are the reviewer's, and every row is open.
      - A diode-connected device and a device whose gate is on neither output
        are not counted. A cross-coupled device with source and drain
        exchanged is counted.
-     - open, part not built
+     - closed. ``tests/test_operating.py``:
+       ``test_diode_and_stray_devices_not_counted``,
+       ``test_coupled_pairs_found_with_exchanged_channel`` and
+       ``test_pieces_joined_by_parasitic_resistors``, with a missing device
+       and a garbled line refused (``test_wrong_netlists_fail``).
    * - U5
      - The frequency plan needs shifts before the schematic that measures
        them exists.

@@ -9,7 +9,7 @@ Two commands serve the project.
     make          # sets up .venv, builds every view of every listed cell, runs sign-off
     make test     # the same with pytest and the project's own layout checks; CI runs this
 
-`make views` builds the cells in parallel, one KLayout run a cell. Each KLayout run gets a temporary folder of its own under `build/tmp`, removed when it ends, because the kit's PCell library writes and deletes fixed file names in the temporary folder. `make checks` and `make signoff` judge the views already built. `make tank` runs the varactor and bank benches of `benches/tank` at the three corners on the built schematic views and fails when a review finding's limit is missed; `make tank-doc` does the same and rewrites `doc/tank_parts.md` and `doc/tank_cv.png`. `rakcell check voltage DECK RAW` gives every device's largest terminal-pair voltage in a transient against 1.65 V. `rakcell size` sizes the VCO core from the gm/Id tables in `models/gmid` (written by `python -m rakcell.gmid`) and the spiral model, writes `designs/vco.toml` and prints its predictions; `python benches/core_study.py` simulates both core options at four corners and writes `doc/vco_design.md`. The tuning bench `benches/tune.sp` runs in signoff on the VCO's schematic; `benches/tune_shifts.py` turns its runs into the extra capacitance per corner that the plan adds (`models/tune_shifts.toml`), and `benches/tune_curves.py` runs its datasheet form and writes `doc/tune_curves.png` and section 8 of `doc/vco_design.md`. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
+`make views` builds the cells in parallel, one KLayout run a cell. Each KLayout run gets a temporary folder of its own under `build/tmp`, removed when it ends, because the kit's PCell library writes and deletes fixed file names in the temporary folder. `make checks` and `make signoff` judge the views already built. `make tank` runs the varactor and bank benches of `benches/tank` at the three corners on the built schematic views and fails when a review finding's limit is missed; `make tank-doc` does the same and rewrites `doc/tank_parts.md` and `doc/tank_cv.png`. `rakcell check voltage DECK RAW` gives every device's largest terminal-pair voltage in a transient against 1.65 V. `rakcell size` sizes the VCO core from the gm/Id tables in `models/gmid` (written by `python -m rakcell.gmid`) and the spiral model, writes `designs/vco.toml` and prints its predictions; `python benches/core_study.py` simulates both core options at four corners and writes `doc/vco_design.md`. The tuning bench `benches/tune.sp` runs in signoff on the VCO's schematic; `benches/tune_shifts.py` turns its runs into the extra capacitance per corner that the plan adds (`models/tune_shifts.toml`), and `benches/tune_curves.py` runs its datasheet form and writes `doc/tune_curves.png` and section 8 of `doc/vco_design.md`. Three more benches of the VCO run in signoff. `benches/op.py` is a command bench that finds the core's devices by their terminals in whatever netlist signoff gives it and prints alpha_g, both gm ratios, the tail current and the tail headroom; `python benches/op_doc.py` runs the same measurement with and without the nmos_quartered patch and writes section 9 of `doc/vco_design.md`. `benches/startup.sp` starts the VCO from EN low under a fixed-seed noise current from `benches/startup/noise.txt`, which `benches/startup_noise.py` writes from the tank's `.noise` density. `benches/osc.sp` runs one tuning point for the mismatch spread of the frequency. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
 
 ## 2 Tools
 
