@@ -133,12 +133,7 @@ def main(argv=None):
         return 2
 
     block = section(design, quartered, admittance, run_name)
-    text = DOC.read_text()
-    if BEGIN in text and END in text:
-        text = text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):]
-    else:
-        text = text.rstrip("\n") + "\n\n" + block + "\n"
-    DOC.write_text(text)
+    bench.write_section(DOC, block, BEGIN, END)
     print(block)
     return 0
 

@@ -151,13 +151,8 @@ def main(argv=None):
         spent.append(seconds)
 
     plot(results, run_name)
-    text = DOC.read_text()
     block = section(results, spent, run_name)
-    if BEGIN in text and END in text:
-        text = text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):]
-    else:
-        text = text.rstrip("\n") + "\n\n" + block + "\n"
-    DOC.write_text(text)
+    bench.write_section(DOC, block, BEGIN, END)
     print(block)
     return 0
 

@@ -215,3 +215,18 @@ def run_name(kind, root):
         commit += " with uncommitted changes"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return f"{kind} {stamp} at commit {commit}"
+
+
+# ------------------------------------------------------------------------------
+# Datasheet sections
+# ------------------------------------------------------------------------------
+
+def write_section(path, block, begin, end):
+    """BLOCK in place of the text from BEGIN to END in PATH, or at its end."""
+    path = pathlib.Path(path)
+    text = path.read_text()
+    if begin in text and end in text:
+        text = text[:text.index(begin)] + block + text[text.index(end) + len(end):]
+    else:
+        text = text.rstrip("\n") + "\n\n" + block + "\n"
+    path.write_text(text)
