@@ -308,8 +308,8 @@ def main(argv=None):
     text = document(core, results, name)
     path = pathlib.Path(arguments.doc)
     kept = path.read_text() if path.is_file() else ""
-    # sections 8 and 9 are benches/tune_curves.py's and op_doc.py's, kept as they stand
-    for block in ("tuning", "operating"):
+    # sections 8 to 10 are benches/tune_curves.py's, op_doc.py's and startup_doc.py's, kept as they stand
+    for block in ("tuning", "operating", "startup"):
         begin, end = f"<!-- {block}: begin -->", f"<!-- {block}: end -->"
         if begin in kept and end in kept:
             text = text.rstrip("\n") + "\n\n" + kept[kept.index(begin):kept.index(end) + len(end)] + "\n"
