@@ -77,19 +77,18 @@ def section(results, quiet, spent, run_name):
         lines.append(f"| {corner} | {found.nanoseconds:.2f} | {found.final:.3f} | {found.frequency / 1e9:.4f} "
                      f"| {peak.volts:.3f} | {device.name} {peak.pair} | {peak.time * 1e9:.2f} |")
         if peak.volts > LIMIT:
-            over.append(f"{corner} ({peak.volts:.3f} V)")
+            over.append(f"{corner} ({peak.volts:.3f} V, {(peak.time - found.edge) * 1e9:.1f} ns after the edge)")
     lines.append("")
     if over:
-        lines += [f"The largest pair voltage passes the 1.65 V rating at {', '.join(over)}, in the first "
-                  "nanoseconds after the edge, while steady oscillation stays under it. signoff/pending lists "
-                  "the row.", ""]
+        lines += [f"The largest pair voltage passes the 1.65 V rating at {', '.join(over)}. "
+                  "signoff/pending lists the row.", ""]
     tt = results["tt"][0].nanoseconds
     if quiet is None:
         lines.append(f"Without the noise source the run at tt gives no figure, against {tt:.2f} ns with it.")
     else:
         lines.append(f"Without the noise source the run at tt starts in {quiet.nanoseconds:.2f} ns, from the "
-                     f"simulator's own asymmetry at the edge, against {tt:.2f} ns with it, so the figure is the "
-                     "source's and not roundoff's.")
+                     f"simulator's own asymmetry at the edge, against {tt:.2f} ns with it, so the source and "
+                     "not that asymmetry sets the figure.")
     lines += ["", f"One start-up transient of 160 ns took {min(spent):.1f} to {max(spent):.1f} s of one thread "
               "in this run, with the voltage check.", "", END]
     return "\n".join(lines)
