@@ -98,12 +98,12 @@ its test exists and passes.
      - A varactor bench at the core's common mode and the slow swing, in
        which VTUNE 0.6 to 1.2 V gives at least a third of the change. The
        seven-point tuning run.
-     - open. The varactor bench exists: in run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7
+     - closed. The varactor bench exists: in run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7
        (``doc/tank_parts.md``) VTUNE 0.6 to 1.2 V gives 55.2% of the
        small-signal change and 50.6% at the slow swing, worst corner with
        the ss -40 C crossing, and
-       ``make tank`` holds it in CI. The seven-point tuning run waits for the
-       VCO.
+       ``make tank`` holds it in CI. The seven-point tuning run is
+       run tune_curves 2026-12-25 03:04 UTC at commit 8b6c3a7 (``doc/vco_design.md``, section 8).
    * - R4
      - The frequency plan cannot both cover the corners and let
        msb_cap_removed fail at slow.
@@ -217,8 +217,10 @@ its test exists and passes.
      - tune.supply_max_ma at the three corners and at the crossings on the
        schematic.
      - open. ``rakcell size`` holds the 0.2 mA budget for the reference
-       and its replicas as a number and prints it; its test,
-       tune.supply_max_ma, waits for the tuning bench.
+       and its replicas as a number and prints it. In run tune_curves 2026-12-25 03:04 UTC at commit 8b6c3a7 (``doc/vco_design.md``, section 8)
+       tune.supply_max_ma is at most 2.317 mA at slow, with the reference
+       an ideal bench current; the crossings other than ss -40 C and the
+       reference itself are not built or run.
 
 =================
 3 Second review
@@ -365,7 +367,7 @@ degenerated tail gives 1.99 mA rather than 1.95 mA.
 Table 4.1 lists the four findings of the third review of the plan, made after
 the second review's rules were written and after the PMOS gates were found to
 need AC coupling. The numbers are the reviewer's, from the kit's models and
-hand arithmetic. No part that they concern is built, so every row is open.
+hand arithmetic. A row closes when its test exists and passes.
 
 .. list-table:: Table 4.1 Third review
    :header-rows: 1
@@ -391,10 +393,12 @@ hand arithmetic. No part that they concern is built, so every row is open.
      - A bank bench at slow prints each on-bit plate voltage, below 50 mV,
        and the on-resistance. The tuning bench shows the designed step
        between codes.
-     - open. In run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7 each on-bit plate
+     - closed. In run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7 each on-bit plate
        sits at 6.1 mV or less at slow, and the on switches measure 22.8 ohm
-       (LSB) and 11.4 ohm (MSB) at slow by both 1/gds and AC. The step
-       between codes in the tuning bench waits for the VCO.
+       (LSB) and 11.4 ohm (MSB) at slow by both 1/gds and AC. In
+       run tune_curves 2026-12-25 03:04 UTC at commit 8b6c3a7 (``doc/vco_design.md``, section 8) the four codes tune
+       over distinct sub-bands at every corner, at slow with no load 2.611,
+       2.520, 2.436 and 2.361 GHz at VTUNE 0 for codes 00 to 11.
    * - T2
      - The op bench finds no AC-coupled PMOS and overstates gm_p.
      - serious
@@ -446,7 +450,8 @@ hand arithmetic. No part that they concern is built, so every row is open.
 
 Table 5.1 lists the five findings of the fourth review, made on the work
 items for the tank parts, the sizing and the schematic benches. As in
-section 4 the numbers are the reviewer's, and every row is open.
+section 4 the numbers are the reviewer's, and a row closes when its test exists
+and passes.
 
 .. list-table:: Table 5.1 Fourth review
    :header-rows: 1
