@@ -26,7 +26,7 @@ def names(pairs):
 
 def test_direct_pairs_found():
     core = operating.find(operating.read(CASES / "direct.spice"))
-    assert names(core.nmos) == ["xdut.xn1", "xdut.xn2"]
+    assert names(core.nmos) == ["xdut.xn1", "xdut.xn2", "xdut.xnd"]
     assert names(core.pmos) == ["xdut.xp1", "xdut.xp2"]
     assert core.tail == "xdut.tail"
     assert [device.name for device, _ in core.tails] == ["xdut.xt"]

@@ -150,6 +150,8 @@ def _flatten(name, subcircuits, mapping, prefix, within, circuit):
     ports, lines, _ = subcircuits[name]
 
     def net(word):
+        if word in ("0", "gnd"):
+            return GROUND
         return mapping.get(word, prefix + word)
 
     for words, where in lines:
@@ -273,7 +275,7 @@ def find(circuit):
     switched = {}
     for element in pmos_all:
         ends = set(_channel(element, root))
-        if tail in ends and len(ends) == 2 and SUPPLY not in ends:
+        if tail in ends and len(ends) == 2 and not ends & {SUPPLY, GROUND, *OUTPUTS}:
             switched[(ends - {tail}).pop()] = element
     feeding = []
     for element in pmos_all:
