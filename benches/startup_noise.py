@@ -22,7 +22,7 @@ import numpy                                        # noqa: E402
 
 from rakcell import bench, startup                  # noqa: E402
 
-SEED      = 16                 # the number
+SEED      = 16                 # fixed
 RUNS      = ROOT / "build" / "benches" / "startup_noise"
 CORNER    = "tt"
 SWEEP     = (1.5e9, 3.5e9)     # Hz
