@@ -58,8 +58,9 @@ def test_pieces_joined_by_parasitic_resistors():
     assert names(core.nmos) == ["xdut.xn1a", "xdut.xn1b", "xdut.xn2a", "xdut.xn2b"]
     assert names(core.pmos) == ["xdut.xp1a", "xdut.xp1b", "xdut.xp2a", "xdut.xp2b"]
     assert core.tail == "xdut.tail"
-    written = {pair.device.name: operating._written(pair) for pair in core.pmos}
-    assert written["xdut.xp1b"] == "xdut.tail__1"
+    written = {pair.device.name: pair.end for pair in core.pmos}
+    assert written == {"xdut.xp1a": "xdut.tail", "xdut.xp1b": "xdut.tail__1",
+                       "xdut.xp2a": "xdut.tail__1", "xdut.xp2b": "xdut.tail"}
 
 
 @pytest.mark.parametrize("case, words", [

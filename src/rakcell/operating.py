@@ -11,7 +11,8 @@ import dataclasses
 import math
 import pathlib
 
-from rakcell import netlist
+from rakcell import bench, netlist
+from rakcell import cells as listed
 from rakcell.checks import voltage
 
 NMOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos")
@@ -210,6 +211,7 @@ class Pair:
     output: str             # the output its source or drain is on
     other:  str             # the other end of its channel
     gate:   str             # its own gate net, as written
+    end:    str             # the channel end on OTHER, as written
 
 
 @dataclasses.dataclass(frozen=True)
@@ -255,11 +257,12 @@ def find(circuit):
             if output not in ends or len(ends) != 2:
                 continue
             other = (ends - {output}).pop()
+            end = element.nets[0] if root(element.nets[0]) == other else element.nets[2]
             if element.model in NMOS_MODELS and other == GROUND and gate == _opposite(output):
-                nmos.append(Pair(element, output, other, element.nets[1]))
+                nmos.append(Pair(element, output, other, element.nets[1], end))
             elif (element.model in PMOS_MODELS and other not in OUTPUTS + (GROUND, SUPPLY)
                     and gate not in (output, other) and _reaches(gate, _opposite(output), couplings, root)):
-                pmos.append(Pair(element, output, other, element.nets[1]))
+                pmos.append(Pair(element, output, other, element.nets[1], end))
 
     for kind, found in (("NMOS", nmos), ("PMOS", pmos)):
         for output in OUTPUTS:
@@ -379,7 +382,7 @@ def fields(core, circuit, header, cells):
     for index, pair in enumerate(core.pmos):
         lines += [f'echo "gm.p{index} = {_psp(pair.device, "gm")}"',
                   f'echo "ids.p{index} = {_psp(pair.device, "ids")}"',
-                  f'echo "source.p{index} = $&v({_written(pair)})"']
+                  f'echo "source.p{index} = $&v({pair.end})"']
     for index, (device, drain) in enumerate(core.tails):
         lines += [f'echo "vdsat.t{index} = {_psp(device, "vdss")}"',
                   f'echo "drain.t{index} = $&v({drain})"']
@@ -396,15 +399,8 @@ def fields(core, circuit, header, cells):
     }
 
 
-def _written(pair):
-    """The PMOS's channel end on the tail, as written."""
-    drain, _, source, _ = pair.device.nets
-    return source if drain == pair.output or drain in OUTPUTS else drain
-
-
 def evaluate(core, printed, rows):
     """{figure: value} from the op echoes and the .ac table's rows."""
-    from rakcell import bench
     wanted = (["vdd"] + [f"gm.n{i}" for i in range(len(core.nmos))]
               + [f"{what}.p{i}" for i in range(len(core.pmos)) for what in ("gm", "ids", "source")]
               + [f"{what}.t{i}" for i in range(len(core.tails)) for what in ("vdsat", "drain")])
@@ -451,7 +447,6 @@ def schematic(folder, corner, top=None):
     The parts come from the committed views; the VCO itself is built from
     the designs under TOP, so that a patched copy can be measured.
     """
-    from rakcell import bench, cells as listed
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parts = "".join((ROOT / "views" / "spice" / f"{name}.spice").read_text() for name in ("bias", "varactor", "bank"))
@@ -465,7 +460,6 @@ def schematic(folder, corner, top=None):
 
 def measure(cells, header, folder):
     """Figures of the VCO in the cells netlist CELLS under the corner HEADER."""
-    from rakcell import bench
     circuit = read(cells)
     core = find(circuit)
     try:
