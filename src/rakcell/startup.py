@@ -29,7 +29,7 @@ STOP       = 160e-9        # s
 STEP       = 10e-12        # s, largest transient step and noise-sequence step
 
 # ------------------------------------------------------------------------------
-# Figure
+# Figure settings
 # ------------------------------------------------------------------------------
 
 SHARE         = 0.9                 # of the final amplitude
