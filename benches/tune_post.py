@@ -12,7 +12,6 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "src"))
 
 from rakcell import tune                                # noqa: E402
-from rakcell.checks import voltage                      # noqa: E402
 
 
 def main():
@@ -32,20 +31,12 @@ def main():
               f"swing {run.swing:.3f} V, supply {run.supply * 1e3:.3f} mA")
 
     # device voltages over every kept window
-    deck = folder / "run.sp"
-    worst = None
-    for path in sorted(folder.glob("tune_*.raw")):
-        try:
-            report = voltage.check(deck, path)
-        except voltage.VoltageError as error:
-            print(f"tune: voltage check of {path.name}: {error}", file=sys.stderr)
-            return 2
-        if worst is None or report.worst_value > worst[0]:
-            worst = (report.worst_value, report.worst_device, report.worst_pair, path.stem)
-    if worst is None:
-        print("tune: no waveform for the voltage check", file=sys.stderr)
+    try:
+        worst = tune.largest_pair(folder / "run.sp", files)
+    except tune.TuneError as error:
+        print(f"tune: {error}", file=sys.stderr)
         return 2
-    print(f"tune: largest terminal pair {worst[0]:.3f} V on {worst[1]} {worst[2]} in {worst[3]}")
+    print(f"tune: largest terminal pair {worst.volts:.3f} V on {worst.device} {worst.pair} in {worst.run}")
     supply, swing = setters["supply_max_ma"], setters["swing_min_v"]
     print(f"tune: coverage least at load {setters['covered_pct']}; most supply at load {supply.load} code "
           f"{supply.code} VTUNE {supply.vtune:g} V; least swing at load {swing.load} code {swing.code} "
@@ -53,7 +44,7 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print(f"max_pair_v = {worst[0]:.6g}")
+    print(f"max_pair_v = {worst.volts:.6g}")
     return 0
 
 

@@ -86,7 +86,8 @@ def test_post_of_a_missing_window_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, cause", [("4e-8 0.6 0.6\n", "columns"), ("4e-8 0.6 0.6 x\n", "unparsed"),
-                                         ("", "no rows")])
+                                         ("", "no rows"), ("4e-8 0.6 nan -2e-3\n", "not finite"),
+                                         ("4e-8 0.6 0.6 inf\n", "not finite")])
 def test_post_of_a_garbled_window_fails(tmp_path, text, cause):
     (tmp_path / "osc.txt").write_text(text)
     status, printed, errors = _post(tmp_path)

@@ -149,7 +149,7 @@ def figures(lines, wanted, where="log"):
 
 
 def table(lines, columns, where="table"):
-    """Rows of COLUMNS numbers each from wrdata output; a short or bad row fails."""
+    """Rows of COLUMNS numbers each from wrdata output; a short, bad or non-finite row fails."""
     rows = []
     for line in lines:
         words = line.split()
@@ -158,9 +158,14 @@ def table(lines, columns, where="table"):
         if len(words) != columns:
             raise SimulationError(f"{where}: {len(words)} columns where {columns} were written: {line!r}")
         try:
-            rows.append([float(word) for word in words])
+            row = [float(word) for word in words]
         except ValueError:
             raise SimulationError(f"{where}: unparsed row {line!r}") from None
+
+        # float() reads nan and inf, which no settled run writes
+        if not all(map(math.isfinite, row)):
+            raise SimulationError(f"{where}: a value that is not finite in row {line!r}")
+        rows.append(row)
     if not rows:
         raise SimulationError(f"{where}: no rows")
     return rows

@@ -10,10 +10,13 @@ import pathlib
 import re
 
 from rakcell import bench
+from rakcell.checks import voltage
 
 BAND          = (2.44e9, 2.59e9)
 LEAST_CYCLES  = 10             # rising crossings a run must hold to count as oscillating
 LOADS         = ("0", "100f")
+CODES         = ("00", "01", "10", "11")
+ENDS          = (0.0, 1.2)     # V, the VTUNE ends every code runs at
 RUN           = re.compile(r"^tune_(0|100f)_([01]{2})_([0-9.]+)\.txt$")
 
 
@@ -121,14 +124,71 @@ def sub_bands(runs, load):
     return bands
 
 
-def figures(runs):
-    """covered_pct, supply_max_ma and swing_min_v, and the runs that set each."""
+def complete(runs):
+    """Fails unless every load, code and VTUNE end that the deck runs is there once."""
     loads = sorted({run.load for run in runs})
     if loads != sorted(LOADS):
         raise TuneError(f"the runs hold loads {loads}, not both of {list(LOADS)}")
+    seen = {}
+    for run in runs:
+        key = (run.load, run.code, run.vtune)
+        if key in seen:
+            raise TuneError(f"load {run.load} code {run.code} VTUNE {run.vtune:g} V is run twice")
+        seen[key] = run
+    missing = [f"load {load} code {code} VTUNE {end:g} V" for load in LOADS for code in CODES for end in ENDS
+               if (load, code, end) not in seen]
+    if missing:
+        shown = "; ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        raise TuneError(f"no run at {shown}")
+
+
+def figures(runs):
+    """covered_pct, supply_max_ma and swing_min_v, and the runs that set each."""
+    complete(runs)
+    loads = sorted({run.load for run in runs})
     covered = {load: coverage(sub_bands(runs, load)) for load in loads}
     worst_load = min(covered, key=lambda load: (covered[load], load))
     supply = max(runs, key=lambda run: run.supply)
     swing = min(runs, key=lambda run: run.swing)
     return {"covered_pct": covered[worst_load], "supply_max_ma": supply.supply * 1e3,
             "swing_min_v": swing.swing}, {"covered_pct": worst_load, "supply_max_ma": supply, "swing_min_v": swing}
+
+
+# ------------------------------------------------------------------------------
+# Device voltages
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Stress:
+    volts:  float
+    device: str
+    pair:   str
+    run:    str              # the run's file stem
+
+
+def largest_pair(deck, windows):
+    """Stress of the largest terminal pair over the waveform of each window.
+
+    Every window file needs its .raw beside it, and no .raw may lie there
+    without its window, so a run that lost its waveform cannot drop out.
+    """
+    windows = sorted(pathlib.Path(window) for window in windows)
+    if not windows:
+        raise TuneError("no runs for the voltage check")
+    folder = windows[0].parent
+    stray = sorted({raw.stem for raw in folder.glob("tune_*.raw")} - {window.stem for window in windows})
+    if stray:
+        raise TuneError(f"waveforms without a window: {', '.join(name + '.raw' for name in stray)}")
+
+    worst = None
+    for window in windows:
+        raw = window.with_suffix(".raw")
+        if not raw.is_file():
+            raise TuneError(f"no waveform {raw.name} for {window.name}")
+        try:
+            report = voltage.check(deck, raw)
+        except voltage.VoltageError as error:
+            raise TuneError(f"voltage check of {raw.name}: {error}") from error
+        if worst is None or report.worst_value > worst.volts:
+            worst = Stress(report.worst_value, report.worst_device, report.worst_pair, window.stem)
+    return worst
