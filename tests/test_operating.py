@@ -178,6 +178,44 @@ def test_evaluate_from_echoes_and_rows():
     assert values["switch_drop_v"] == pytest.approx(0.97 - 0.95)
 
 
+def test_two_tail_devices_found():
+    core = operating.find(operating.read(CASES / "two_tails.spice"))
+    assert [(device.name, drain) for device, drain in core.tails] == [("xdut.xbias.xmt1", "xdut.xbias.drain1"),
+                                                                      ("xdut.xbias.xmt2", "xdut.xbias.drain2")]
+
+
+@pytest.mark.parametrize("first, second", [((0.97, 0.12), (0.95, 0.16)), ((0.95, 0.16), (0.97, 0.12))])
+def test_least_tail_margin_over_two_tail_devices_in_both_orders(first, second):
+    # margins 1.2 - 0.97 - 0.12 = 0.11 V and 1.2 - 0.95 - 0.16 = 0.09 V
+    core = operating.find(operating.read(CASES / "two_tails.spice"))
+    change = {"drain.t0": first[0], "vdsat.t0": first[1], "drain.t1": second[0], "vdsat.t1": second[1]}
+    values = operating.evaluate(core, printed(core, change), rows([(0.8, 0.8), (0.9, 0.9)]))
+    assert values["tail_margin_v"] == pytest.approx(0.09)
+
+
+@pytest.mark.parametrize("drains, sources", [
+    ((0.97, 0.99), (0.90, 0.95)),
+    ((0.99, 0.97), (0.90, 0.95)),
+    ((0.97, 0.99), (0.95, 0.90)),
+    ((0.99, 0.97), (0.95, 0.90)),
+])
+def test_switch_drop_from_the_highest_drain_and_tail_node_in_every_order(drains, sources):
+    core = operating.find(operating.read(CASES / "two_tails.spice"))
+    change = {"drain.t0": drains[0], "drain.t1": drains[1], "source.p0": sources[0], "source.p1": sources[1]}
+    values = operating.evaluate(core, printed(core, change), rows([(0.8, 0.8), (0.9, 0.9)]))
+    assert values["switch_drop_v"] == pytest.approx(0.99 - 0.95)
+    assert values["headroom_v"] == pytest.approx(1.2 - 0.95 - 0.12)
+
+
+@pytest.mark.parametrize("column", [1, 2, 3, 4])
+def test_evaluate_with_a_value_that_is_not_finite_fails(column):
+    core = operating.find(operating.read(CASES / "coupled.spice"))
+    table = rows([(0.8, 0.8), (0.9, 0.9)])
+    table[0][column] = float("nan")
+    with pytest.raises(operating.FinderError, match="not finite"):
+        operating.evaluate(core, printed(core), table)
+
+
 @pytest.mark.parametrize("change", [{"gm.n1": "nan"}, {"vdsat.t0": "x"}])
 def test_evaluate_with_a_bad_echo_fails(change):
     core = operating.find(operating.read(CASES / "coupled.spice"))
@@ -218,6 +256,21 @@ def test_alpha_against_the_core_admittance(tt_run, tmp_path):
     core = bench.figures(bench.run_deck(deck, tmp_path), ["ac.g_core"], "core study")
     active = values["alpha_g"] * values["g_tank_ms"] * 1e-3
     assert -core["ac.g_core"] == pytest.approx(active, rel=0.15)
+
+
+def test_headroom_and_tail_margin_against_the_core_study(tt_run, tmp_path):
+    """The op bench's headroom against the core study's, a second simulation at tt.
+
+    The study's tail feeds the pair with no EN switch, so its headroom is the
+    op bench's headroom_v, and the tail's own margin lies under it by the
+    switch's drop, 12 mV at tt on the schematic.
+    """
+    _, values = tt_run
+    lines = bench.run_deck(sizing.study_deck(sizing.read_design(), "tt", "coupled"), tmp_path)
+    study, _ = sizing.simulated(lines, "tt", "coupled")
+    assert values["headroom_v"] == pytest.approx(study.headroom, abs=0.005)
+    assert 0.0 < study.headroom - values["tail_margin_v"] <= 0.03
+    assert values["tail_margin_v"] + values["switch_drop_v"] == pytest.approx(values["headroom_v"], abs=1e-9)
 
 
 def test_predicted_coupling_ratio(tt_run):

@@ -30,8 +30,6 @@ GROUND   = "0"
 SUPPLY   = "vdd"
 INSTANCE = "xdut"
 
-RATIO_RANGE = (0.8, 1.25)
-
 
 class FinderError(ValueError):
     """A netlist whose core devices cannot be found; the message names why."""
@@ -412,6 +410,8 @@ def evaluate(core, printed, rows):
     columns = 4 + len(core.pmos)
     if any(len(row) != columns for row in rows) or len(rows) < 2:
         raise FinderError(f"{RESULT}: rows of {columns} columns were expected")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise FinderError(f"{RESULT}: a value that is not finite")
     frequency = [row[0] for row in rows]
     f0 = resonance(frequency, [row[1] for row in rows])
     g_spiral = at(frequency, [row[3] for row in rows], f0)
