@@ -113,6 +113,20 @@ def test_settling_either_side_in_both_directions(ratio, settled):
             _measure(times, vectors)
 
 
+@pytest.mark.parametrize("span, measured", [(2 * startup.WINDOW + 2 * STEP, True),
+                                             (2 * startup.WINDOW - 2 * STEP, False)])
+def test_least_run_length_either_side(span, measured):
+    # a core that starts in 20 ps at 2.1 ns, settled through both windows when they fit
+    times = _times(stop=span)
+    vectors = _run(times, _growing(start=2.1 * NANO, constant=0.02 * NANO), start=2.1 * NANO)
+    if measured:
+        found = _measure(times, vectors)
+        assert found.final == pytest.approx(1.0, rel=1e-3) and found.nanoseconds < 1.0
+    else:
+        with pytest.raises(StartupError, match="under two 10 ns windows"):
+            _measure(times, vectors)
+
+
 def test_still_growing_at_the_end_fails():
     times = _times()
     with pytest.raises(StartupError, match="not settled"):
