@@ -4,12 +4,19 @@
 
 import dataclasses
 import math
+import pathlib
+import sys
 import tomllib
 
 import pytest
 
-from rakcell import bench, cells, plan, sizing
+from rakcell import bench, cells, plan, sizing, tune
 from rakcell.plan import Design, Margin, PlanError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import tune_curves                                  # noqa: E402
 
 VTUNES = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 
@@ -78,6 +85,27 @@ def test_garbled_shift_file_fails(tmp_path, change, cause):
         plan.read_inputs(path)
 
 
+def _corrections(tmp_path, extra_ff):
+    """A correction file with EXTRA_FF at fast and none elsewhere."""
+    path = tmp_path / "tune_shifts.toml"
+    path.write_text("".join(f"[corner.{name}]\nextra_ff = {extra_ff if name == 'fast' else 0.0}\n\n"
+                            for name in plan.CORNERS))
+    return path
+
+
+@pytest.mark.parametrize("extra_ff", [499.9, -499.9])
+def test_extra_capacitance_just_inside_its_range(tmp_path, extra_ff):
+    found = plan.read_corrections(_corrections(tmp_path, extra_ff))
+    assert found["fast"] == pytest.approx(extra_ff * 1e-15)
+    assert found["tt"] == 0.0
+
+
+@pytest.mark.parametrize("extra_ff", [500.1, -500.1])
+def test_extra_capacitance_just_past_its_range_fails(tmp_path, extra_ff):
+    with pytest.raises(PlanError, match="fast extra capacitance .* lies outside -500 to 500 fF"):
+        plan.read_corrections(_corrections(tmp_path, extra_ff))
+
+
 # ------------------------------------------------------------------------------
 # Constraints, a step past each
 # ------------------------------------------------------------------------------
@@ -100,6 +128,17 @@ def test_band_bottom_closes_at_nominal_l_and_fails_at_l_minus_two_percent(spiral
     design = Design(fixed, 1.0, 1.0)
     assert tank.frequency(design, "fast", "11", 0, 0.0, 0.0) < plan.BAND[0]
     assert _margin(plan.margins(tank, design), "band bottom", "fast") < 0
+
+
+@pytest.mark.parametrize("step, sign", [(0.999, -1), (1.001, 1)])
+def test_band_bottom_just_inside_and_just_past(spiral, step, sign):
+    # fixed so that code 11 at fast sits at 2.44 GHz with L 2% low: a hair
+    # more capacitance closes the edge, a hair less misses it
+    tank = plan.Tank(_inputs(), spiral, 0.0)
+    fixed = _fixed_for_edge(tank, "fast", "11", 0, 0.0, -plan.L_TOLERANCE, plan.BAND[0])
+    margin = _margin(plan.margins(tank, Design(fixed * step, 1.0, 1.0)), "band bottom", "fast")
+    assert math.copysign(1, margin) == sign
+    assert abs(margin) < 1e-3
 
 
 @pytest.mark.parametrize("step, sign", [(0.999, -1), (1.001, 1)])
@@ -159,10 +198,107 @@ def test_least_margin_in_both_orders(values):
     assert plan.least(found).value == 0.01
 
 
+def _best_least(tank):
+    """(least binding margin, varactor, bank) of the best design over every scale."""
+    best = None
+    for varactor in plan.SCALES:
+        for bank in plan.SCALES:
+            fixed = plan.fixed_for(tank, varactor, bank)
+            if fixed is None:
+                continue
+            value = plan.least(plan.binding(plan.margins(tank, Design(fixed, varactor, bank)))).value
+            if best is None or value > best[0]:
+                best = (value, varactor, bank)
+    return best
+
+
+def test_margin_target_just_inside_and_just_past_the_best(spiral):
+    # one part in a million of the edge frequency either side of the best
+    # least margin any scale reaches
+    tank = plan.Tank(_inputs(), spiral, 0.0)
+    value, varactor, bank = _best_least(tank)
+    design, found = plan.solve(tank, target=value - 1e-6)
+    assert (design.varactor, design.bank) == (varactor, bank)
+    assert plan.least(plan.binding(found)).value >= value - 1e-6
+    with pytest.raises(PlanError, match=f"the best least margin is {100 * value:.2f}%"):
+        plan.solve(tank, target=value + 1e-6)
+
+
 def test_plan_that_cannot_close_fails(spiral):
     inputs = _inputs(slow=_corner(fixed_scale=1.5, core=900e-15))
     with pytest.raises(PlanError, match="does not close"):
         plan.solve(plan.Tank(inputs, spiral, 0.0))
+
+
+# ------------------------------------------------------------------------------
+# Tuning gain
+# ------------------------------------------------------------------------------
+
+class _Curves:
+    """A tank whose frequencies are given per code, at tt, no load and nominal L only."""
+
+    def __init__(self, steps):
+        self.inputs = plan.Inputs(VTUNES, 20.0, {}, {})
+        self.curves = {}
+        for code, rises in steps.items():
+            frequencies = [2.5e9]
+            for rise in rises:
+                frequencies.append(frequencies[-1] + rise)
+            self.curves[code] = frequencies
+
+    def frequency(self, design, corner, code, vtune_index, load, tolerance):
+        assert (corner, load, tolerance) == ("tt", 0.0, 0.0)
+        return self.curves[code][vtune_index]
+
+
+@pytest.mark.parametrize("steep, gentle", [(("00", 1), ("11", 4)), (("11", 4), ("00", 1)),
+                                           (("01", 0), ("01", 5)), (("01", 5), ("01", 0))])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_tuning_gain_takes_the_steepest_step(steep, gentle, sense):
+    # 80 MHz over a 0.2 V step is 400 MHz/V, 60 MHz is 300 MHz/V, the rest 10 MHz/V
+    steps = {code: [2e6] * 6 for code in plan.CODES}
+    steps[gentle[0]][gentle[1]] = 60e6
+    steps[steep[0]][steep[1]] = sense * 80e6
+    assert plan.tuning_gain(_Curves(steps), None) == pytest.approx(400e6)
+
+
+def test_tuning_gain_divides_by_the_step():
+    # VTUNE steps of 0.1 and 0.3 V: 50 MHz over 0.1 V (500 MHz/V) is steeper
+    # than 90 MHz over 0.3 V (300 MHz/V)
+    curves = _Curves({code: [2e6] * 6 for code in plan.CODES})
+    curves.inputs = plan.Inputs((0.0, 0.1, 0.4, 0.6, 0.8, 1.0, 1.2), 20.0, {}, {})
+    curves.curves["10"] = [2.5e9, 2.55e9, 2.64e9, 2.641e9, 2.642e9, 2.643e9, 2.644e9]
+    assert plan.tuning_gain(curves, None) == pytest.approx(500e6)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the plan's varactor C-V is the large-signal one at the 0.6 V slow swing (models/tank_shifts.toml), while "
+    "tt oscillates at about 1.04 V, which flattens the steepest step: at code 00, 0.6 to 0.8 V, the plan reads "
+    "351 MHz/V and the bench 220 MHz/V"))
+def test_tuning_gain_against_the_tuning_bench(committed, spiral, tmp_path, monkeypatch):
+    # the plan's tank at tt with the leads and the measured corrections
+    result = sizing.tank_plan()
+    tank = plan.Tank(committed, spiral, result.leads, correction=plan.read_corrections())
+    volts = committed.vtunes
+    slopes = {}
+    for code in plan.CODES:
+        f = [tank.frequency(result.design, "tt", code, k, 0.0, 0.0) for k in range(len(volts))]
+        for k in range(len(volts) - 1):
+            slopes[code, k] = (f[k + 1] - f[k]) / (volts[k + 1] - volts[k])
+    (code, k), slope = max(slopes.items(), key=lambda item: abs(item[1]))
+    assert abs(slope) == pytest.approx(result.gain, rel=1e-9)
+
+    # the datasheet form of the tuning bench at that code and step, no load
+    monkeypatch.setattr(tune_curves, "VTUNES", (volts[k], volts[k + 1]))
+    bench.run_deck(tune_curves.deck("tt", "0", code), tmp_path)
+    runs = sorted((tune.read_run(path) for path in tmp_path.glob("tune_*.txt")), key=lambda run: run.vtune)
+    assert [(run.load, run.code, run.vtune) for run in runs] == [("0", code, volts[k]), ("0", code, volts[k + 1])]
+    measured = (runs[1].frequency - runs[0].frequency) / (runs[1].vtune - runs[0].vtune)
+    print(f"code {code}, VTUNE {volts[k]:g} to {volts[k + 1]:g} V: plan {slope / 1e6:.1f} MHz/V, "
+          f"bench {measured / 1e6:.1f} MHz/V ({runs[0].frequency / 1e9:.4f} to {runs[1].frequency / 1e9:.4f} GHz)")
+
+    # 25% catches a factor of 2 either way
+    assert slope == pytest.approx(measured, rel=0.25)
 
 
 # ------------------------------------------------------------------------------
@@ -187,6 +323,22 @@ def test_gate_resistor_within_loading(g_tank, chosen):
 def test_gate_resistor_with_no_room_fails():
     with pytest.raises(PlanError, match="loads the tank"):
         plan.gate_resistor(450e6, 1.5e-12, 0.8, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Part sizes
+# ------------------------------------------------------------------------------
+
+def test_largest_mim_by_hand():
+    # 75 um square: 5625 um2 * 1.5 fF + 300 um * 0.04 fF = 8449.5 fF
+    assert plan.mim(75.0) == pytest.approx(8449.5e-15, rel=1e-9)
+
+
+def test_mim_side_at_the_largest_and_just_past():
+    assert plan.mim_side(plan.mim(plan.MIM_SIDE_MAX)) == 75.0
+    assert plan.mim_side(plan.mim(74.99)) == 74.99
+    with pytest.raises(PlanError, match="over the largest, 75 um square"):
+        plan.mim_side(plan.mim(75.01))
 
 
 # ------------------------------------------------------------------------------

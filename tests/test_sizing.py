@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import math
 import pathlib
 import shutil
 
@@ -131,6 +132,21 @@ def test_predictions_against_schematic_operating_point(core, corner, tmp_path):
     for name in ("alpha", "k", "ratio", "device_ratio"):
         assert getattr(predicted, name) == pytest.approx(getattr(simulated, name), rel=0.1), name
     assert 2.04e-3 <= simulated.tail_current <= 2.76e-3
+
+    # headroom within 20 mV: halved or doubled at slow (about 84 mV) it moves
+    # by 42 mV or more, and with its sign turned by 168 mV
+    print(f"{corner}: headroom predicted {predicted.headroom * 1e3:.1f} mV, "
+          f"simulated {simulated.headroom * 1e3:.1f} mV")
+    assert abs(predicted.headroom - simulated.headroom) <= 20e-3
+
+
+@pytest.mark.parametrize("resistance_scale, g_tank", [(1.0, 3.135e-3), (1.35, 4.151e-3)])
+def test_slow_swing_by_hand(core, resistance_scale, g_tank):
+    # the spiral model's g_tank at slow and 2.2 GHz (VCO core design, section 2)
+    # and 0.22 mS of the other tank parts: (4/pi) 2.04 mA / 3.355 mS = 0.7742 V,
+    # and / 4.371 mS = 0.5942 V with the series R raised 1.35
+    hand = 4 / math.pi * 2.04e-3 / (g_tank + 0.22e-3)
+    assert sizing.slow_swing(core, resistance_scale) == pytest.approx(hand, rel=1e-3)
 
 
 def test_unknown_option_fails(core):
