@@ -24,6 +24,7 @@ from rakcell.checks.ring import RingCheckError, check_ring
 
 DBU       = 0.001
 WIDTH     = 0.6
+NARROW    = 0.45
 CONTACT   = 0.16
 PITCH     = 0.34
 ENCLOSE   = 0.07
@@ -45,7 +46,13 @@ def region(x0, y0, x1, y1):
 
 
 def band(x0, y0, x1, y1, width):
-    return region(x0 - width, y0 - width, x1 + width, y1 + width) - region(x0, y0, x1, y1)
+    return frame(x0, y0, x1, y1, (width,) * 4)
+
+
+def frame(x0, y0, x1, y1, widths):
+    """Band round the box X0, Y0 to X1, Y1, WIDTHS left, bottom, right, top."""
+    left, bottom, right, top = widths
+    return region(x0 - left, y0 - bottom, x1 + right, y1 + top) - region(x0, y0, x1, y1)
 
 
 def put(cell, name, shapes):
@@ -72,32 +79,42 @@ def contact_column(cell, x, y0, y1):
         y += PITCH
 
 
-def draw_ring(cell, kind="substrate", at=(0.0, 0.0), activ_gap=None, metal_gaps=(), contact_skip=None):
+def draw_ring(cell, kind="substrate", at=(0.0, 0.0), activ_gap=None, metal_gaps=(), contact_skip=None,
+              widths=(WIDTH,) * 4):
     """A tie ring with its inner corner at AT; gaps are boxes cut out in um."""
     dx, dy = at
     x0, y0, x1, y1 = INNER[0] + dx, INNER[1] + dy, INNER[2] + dx, INNER[3] + dy
-    w = WIDTH
+    wl, wb, wr, wt = widths
 
-    activ = band(x0, y0, x1, y1, w)
+    activ = frame(x0, y0, x1, y1, widths)
     if activ_gap:
         activ -= region(*activ_gap)
-    metal = band(x0, y0, x1, y1, w)
+    metal = frame(x0, y0, x1, y1, widths)
     for gap in metal_gaps:
         metal -= region(*gap)
     put(cell, "Activ", activ)
     put(cell, "Metal1", metal)
 
     if kind == "substrate":
-        put(cell, "pSD", band(x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03, w + 0.06))
+        put(cell, "pSD", frame(x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03, [w + 0.06 for w in widths]))
     else:
-        put(cell, "NWell", region(x0 - w - 0.24, y0 - w - 0.24, x1 + w + 0.24, y1 + w + 0.24))
+        put(cell, "NWell", region(x0 - wl - 0.24, y0 - wb - 0.24, x1 + wr + 0.24, y1 + wt + 0.24))
 
     # contacts on the centre line, corners held by the rows
-    left, right = x0 - w + ENCLOSE, x1 + w - ENCLOSE
-    contact_row(cell, y0 - w / 2, left, right, contact_skip)
-    contact_row(cell, y1 + w / 2, left, right)
-    contact_column(cell, x0 - w / 2, y0 + 0.18, y1 - 0.18)
-    contact_column(cell, x1 + w / 2, y0 + 0.18, y1 - 0.18)
+    left, right = x0 - wl + ENCLOSE, x1 + wr - ENCLOSE
+    contact_row(cell, y0 - wb / 2, left, right, contact_skip)
+    contact_row(cell, y1 + wt / 2, left, right)
+    contact_column(cell, x0 - wl / 2, y0 + 0.18, y1 - 0.18)
+    contact_column(cell, x1 + wr / 2, y0 + 0.18, y1 - 0.18)
+
+
+def cut(cell, box):
+    """Removes BOX from the diffusion, contacts, Metal1 and implants, as ring_gap.py does."""
+    for name in ("Activ", "Cont", "Metal1", "pSD", "NWell"):
+        index = cell.layout().layer(kit.LAYERS[name], kit.DRAWING)
+        kept  = db.Region(cell.shapes(index)) - region(*box)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
 
 
 def draw_gate(cell, kind="substrate", x=4.0, y=2.0):
@@ -106,6 +123,15 @@ def draw_gate(cell, kind="substrate", x=4.0, y=2.0):
     put(cell, "GatPoly", region(x + 0.9, y - 0.3, x + 1.1, y + 2.3))
     if kind == "nwell":
         put(cell, "pSD", region(x - 0.3, y - 0.3, x + 2.3, y + 2.3))
+
+
+def draw_side_gate(cell, x, side):
+    """Activ 2 x 2 um with its lower left at X, 2, a GatPoly strip flush with its SIDE edge."""
+    put(cell, "Activ", region(x, 2.0, x + 2.0, 4.0))
+    if side == "left":
+        put(cell, "GatPoly", region(x, 2.9, x + 2.3, 3.1))
+    else:
+        put(cell, "GatPoly", region(x - 0.3, 2.9, x + 2.0, 3.1))
 
 
 def write(tmp_path, cell_draws, name="top"):
@@ -135,6 +161,18 @@ def test_good_ring_passes(tmp_path, kind):
     assert report.rings == [ring.Ring(kind=kind, box=(-0.6, -0.6, 10.6, 6.6), width=0.6)]
 
 
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_narrowest_side_is_the_reported_width(tmp_path, side):
+    # one side narrow, the opposite side as wide as the rest
+    widths = [WIDTH] * 4
+    widths[["left", "bottom", "right", "top"].index(side)] = NARROW
+    draws  = [lambda c: draw_ring(c, widths=widths), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    left, bottom, right, top = widths
+    assert report.failures == []
+    assert report.rings == [ring.Ring(kind="substrate", box=(-left, -bottom, 10.0 + right, 6.0 + top), width=NARROW)]
+
+
 def test_ring_in_a_subcell_is_found(tmp_path):
     layout = new_layout()
     top    = layout.create_cell("top")
@@ -155,13 +193,65 @@ def test_ring_in_a_subcell_is_found(tmp_path):
 # Broken rings
 # ------------------------------------------------------------------------------
 
-def test_gap_in_activ_leaves_no_ring(tmp_path):
-    draws  = [lambda c: draw_ring(c, activ_gap=(5.0, -0.7, 5.3, 0.1)), draw_gate]
+@pytest.mark.parametrize("kind", ["substrate", "nwell"])
+def test_gap_in_activ_only_is_located(tmp_path, kind):
+    draws  = [lambda c: draw_ring(c, kind, activ_gap=(5.0, -0.7, 5.3, 0.1)), lambda c: draw_gate(c, kind)]
     report = check_ring(write(tmp_path, draws))
     assert not report.passed
     assert report.rings == []
-    assert "no guard ring" in report.failures
-    assert any("gate at (5.000, 3.000) um" in f for f in report.failures)
+    assert report.gaps == [ring.Gap(kind=kind, box=(5.0, -0.6, 5.3, 0.0))]
+    assert report.failures == [f"{kind} ring open in Activ at (5.150, -0.300) um, gap 0.300 x 0.600 um",
+                               "gate at (5.000, 3.000) um lies inside no ring"]
+
+
+def test_gap_on_the_right_side_is_located(tmp_path):
+    draws  = [lambda c: draw_ring(c, activ_gap=(9.9, 2.5, 10.7, 3.7)), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    assert report.gaps == [ring.Gap(kind="substrate", box=(10.0, 2.5, 10.6, 3.7))]
+    assert report.failures[0] == "substrate ring open in Activ at (10.300, 3.100) um, gap 0.600 x 1.200 um"
+
+
+def test_gap_through_every_layer_is_located(tmp_path):
+    # a 1 um slice from 0.5 um below the ring to its inner edge, as ring_gap.py cuts
+    draws  = [draw_ring, draw_gate, lambda c: cut(c, (4.5, -1.1, 5.5, 0.0))]
+    report = check_ring(write(tmp_path, draws))
+    assert report.gaps == [ring.Gap(kind="substrate", box=(4.5, -0.6, 5.5, 0.0))]
+    assert report.failures == ["substrate ring open in Activ at (5.000, -0.300) um, gap 1.000 x 0.600 um",
+                               "gate at (5.000, 3.000) um lies inside no ring"]
+
+
+@pytest.mark.parametrize("over, located", [(-0.001, True), (0.0, True), (0.001, False)])
+def test_gap_just_under_and_over_the_widest_located(tmp_path, over, located):
+    wide   = ring.GAP_LOCATED + over
+    draws  = [lambda c: draw_ring(c, activ_gap=(4.0, -0.7, 4.0 + wide, 0.1)), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    assert not report.passed
+    if located:
+        assert report.gaps == [ring.Gap(kind="substrate", box=(4.0, -0.6, round(4.0 + wide, 4), 0.0))]
+        assert report.failures[0].startswith("substrate ring open in Activ at ")
+        assert f"gap {wide:.3f} x 0.600 um" in report.failures[0]
+        assert "no guard ring" not in report.failures
+    else:
+        assert report.gaps == []
+        assert report.failures[0] == "no guard ring"
+
+
+def test_two_gaps_in_one_ring_are_both_located(tmp_path):
+    draws  = [lambda c: draw_ring(c, activ_gap=(2.0, -0.7, 2.5, 0.1)), draw_gate,
+              lambda c: cut(c, (7.0, 5.9, 7.2, 6.7))]
+    report = check_ring(write(tmp_path, draws))
+    assert report.gaps == [ring.Gap(kind="substrate", box=(2.0, -0.6, 2.5, 0.0)),
+                           ring.Gap(kind="substrate", box=(7.0, 6.0, 7.2, 6.6))]
+
+
+@pytest.mark.parametrize("notch, width", [((5.0, -0.7, 5.3, -0.3), 0.3), ((5.0, -0.2, 5.3, 0.1), 0.4)])
+def test_notch_in_a_closed_ring_is_no_gap_and_sets_the_width(tmp_path, notch, width):
+    # outer notch 0.3 deep leaves 0.6 - 0.3, inner notch 0.2 deep leaves 0.6 - 0.2
+    draws  = [lambda c: draw_ring(c, activ_gap=notch), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    assert report.gaps == []
+    assert report.failures == []
+    assert report.rings[0].width == width
 
 
 def test_gap_in_metal1_only_fails_at_the_gap(tmp_path):
@@ -234,6 +324,27 @@ def test_gate_just_outside_the_ring_fails(tmp_path):
     assert report.failures == ["gate at (11.900, 3.000) um lies inside no ring"]
 
 
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("clearance, passes", [(0.001, True), (0.0, False), (-0.1, False)])
+def test_gate_just_inside_the_hole_and_at_the_inner_edge(tmp_path, side, clearance, passes):
+    # The gate reaches its diffusion's edge on the ring's side. A diffusion
+    # touching the band merges with it, so the band is no longer all tie
+    # implant and no ring is found.
+    x      = INNER[0] + clearance if side == "left" else INNER[2] - clearance - 2.0
+    draws  = [draw_ring, lambda c: draw_side_gate(c, x, side)]
+    report = check_ring(write(tmp_path, draws))
+    assert report.passed is passes
+    if not passes:
+        assert report.failures == ["no guard ring", f"gate at ({x + 1.0:.3f}, 3.000) um lies inside no ring"]
+
+
+def test_gates_up_to_the_listed_count_are_all_named(tmp_path):
+    draws  = [draw_ring] + [lambda c, k=k: draw_gate(c, x=12.0 + 3.0 * k) for k in range(ring.GATES_LISTED)]
+    report = check_ring(write(tmp_path, draws))
+    assert report.failures == [f"gate at ({13.0 + 3.0 * k:.3f}, 3.000) um lies inside no ring"
+                               for k in range(ring.GATES_LISTED)]
+
+
 def test_gates_past_the_listed_count_are_counted(tmp_path):
     draws  = [draw_ring] + [lambda c, k=k: draw_gate(c, x=12.0 + 3.0 * k) for k in range(ring.GATES_LISTED + 1)]
     report = check_ring(write(tmp_path, draws))
@@ -292,11 +403,40 @@ def test_two_rings_one_without_metal1_fails(tmp_path, order):
 
 
 @pytest.mark.parametrize("order", ["whole first", "broken first"])
-def test_two_rings_one_without_activ_fails(tmp_path, order):
+def test_two_rings_one_open_in_activ_fails_at_the_gap(tmp_path, order):
     draws  = [whole, broken_activ] if order == "whole first" else [broken_activ, whole]
     report = check_ring(write(tmp_path, draws))
     assert [r.kind for r in report.rings] == ["substrate"]
-    assert report.failures == ["gate at (25.000, 3.000) um lies inside no ring"]
+    assert report.gaps == [ring.Gap(kind="nwell", box=(25.0, -0.6, 25.3, 0.0))]
+    assert report.failures == ["nwell ring open in Activ at (25.150, -0.300) um, gap 0.300 x 0.600 um",
+                               "gate at (25.000, 3.000) um lies inside no ring"]
+
+
+@pytest.mark.parametrize("order", ["left first", "right first"])
+def test_two_rings_both_open_are_located_left_to_right(tmp_path, order):
+    def left(cell):
+        draw_ring(cell, activ_gap=(5.0, 5.9, 5.4, 6.7))
+        draw_gate(cell)
+
+    draws  = [left, broken_activ] if order == "left first" else [broken_activ, left]
+    report = check_ring(write(tmp_path, draws))
+    assert report.gaps == [ring.Gap(kind="substrate", box=(5.0, 6.0, 5.4, 6.6)),
+                           ring.Gap(kind="nwell", box=(25.0, -0.6, 25.3, 0.0))]
+
+
+@pytest.mark.parametrize("order", ["closed first", "open first"])
+def test_open_ring_beside_a_closed_one_of_its_kind(tmp_path, order):
+    # outer edges 0.8 um apart, nearer than GAP_LOCATED
+    def beside(cell):
+        draw_ring(cell, at=(12.0, 0.0), activ_gap=(17.0, -0.7, 17.3, 0.1))
+        draw_gate(cell, x=16.0)
+
+    draws  = [whole, beside] if order == "closed first" else [beside, whole]
+    report = check_ring(write(tmp_path, draws))
+    assert report.rings == [ring.Ring(kind="substrate", box=(-0.6, -0.6, 10.6, 6.6), width=0.6)]
+    assert report.gaps == [ring.Gap(kind="substrate", box=(17.0, -0.6, 17.3, 0.0))]
+    assert report.failures == ["substrate ring open in Activ at (17.150, -0.300) um, gap 0.300 x 0.600 um",
+                               "gate at (17.000, 3.000) um lies inside no ring"]
 
 
 # ------------------------------------------------------------------------------
@@ -348,6 +488,7 @@ def test_ring_check_error_is_a_value_error():
 def test_main_prints_pass_fail_and_error(tmp_path, capsys):
     passing = write(tmp_path, good("substrate"), name="good")
     failing = write(tmp_path, [draw_gate], name="bad")
+    opened  = write(tmp_path, [lambda c: draw_ring(c, activ_gap=(5.0, -0.7, 5.3, 0.1))], name="open")
 
     assert ring.main([str(passing)]) == 0
     assert capsys.readouterr().out == "ring: PASS good 1 rings\n"
@@ -357,6 +498,10 @@ def test_main_prints_pass_fail_and_error(tmp_path, capsys):
         "ring: FAIL bad: no guard ring",
         "ring: FAIL bad: gate at (5.000, 3.000) um lies inside no ring",
     ]
+
+    assert ring.main([str(opened)]) == 1
+    assert capsys.readouterr().out == ("ring: FAIL open: substrate ring open in Activ at (5.150, -0.300) um, "
+                                       "gap 0.300 x 0.600 um\n")
 
     assert ring.main([str(tmp_path / "absent.gds")]) == 2
     assert capsys.readouterr().out.startswith("ring: FAIL ")

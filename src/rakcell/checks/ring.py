@@ -7,8 +7,19 @@
 # Contact reach is measured per axis. Each contact is grown by CONTACT_REACH as
 # a square, so a point diagonal to a contact may lie up to 1.41 times the reach
 # away. Only contacts on the band itself count.
+#
+# The band width is the least distance from its outer edge to its inner edge,
+# so a notch counts as well as a narrow side.
+#
+# A ring open in Activ is found by closing the open tie diffusion of each kind,
+# grown and then shrunk by half of GAP_LOCATED. Faces of a cut up to GAP_LOCATED
+# apart meet, so the closed diffusion gains a hole, and each added piece whose
+# removal opens that hole again is a gap. A wider cut is not bridged and the
+# cell reports no guard ring. Tie diffusion of one kind that encloses an area
+# through gaps this narrow is taken as an open ring even where no ring was meant.
 
 import dataclasses
+import math
 import os
 import sys
 
@@ -17,6 +28,7 @@ import klayout.db as db
 from rakcell import gdsfile, kit
 
 CONTACT_REACH = 1.0     # um, project limit (7.2.2 LU.d allows 6.0)
+GAP_LOCATED   = 2.0     # um, widest cut in Activ located, twice the closing
 GATES_LISTED  = 10      # gates named one by one before a count
 
 KINDS = ("substrate", "nwell")
@@ -30,13 +42,20 @@ class RingCheckError(ValueError):
 class Ring:
     kind:  str
     box:   tuple            # outer box x0, y0, x1, y1 in um
-    width: float | None     # narrowest side of the band in um, None without one hole
+    width: float | None     # narrowest point of the band in um, None without one hole
+
+
+@dataclasses.dataclass(frozen=True)
+class Gap:
+    kind: str
+    box:  tuple             # box of the missing Activ x0, y0, x1, y1 in um
 
 
 @dataclasses.dataclass
 class RingReport:
     cell:     str
     rings:    list = dataclasses.field(default_factory=list)
+    gaps:     list = dataclasses.field(default_factory=list)
     failures: list = dataclasses.field(default_factory=list)
 
     @property
@@ -103,14 +122,26 @@ def _holes(polygon):
     return [db.Region(db.Polygon(list(polygon.each_point_hole(k)))) for k in range(polygon.holes())]
 
 
+def _point_to_edge(point, edge):
+    ax, ay = edge.p1.x, edge.p1.y
+    dx, dy = edge.p2.x - ax, edge.p2.y - ay
+    length = dx * dx + dy * dy
+    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - ax) * dx + (point.y - ay) * dy) / length))
+    return math.hypot(point.x - ax - t * dx, point.y - ay - t * dy)
+
+
+def _edge_distance(first, second):
+    # edges of one polygon's hull and hole never cross
+    return min(_point_to_edge(first.p1, second), _point_to_edge(first.p2, second),
+               _point_to_edge(second.p1, first), _point_to_edge(second.p2, first))
+
+
 def _band_width(polygon, dbu):
     if polygon.holes() != 1:
         return None
-    outer = polygon.bbox()
-    inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
-    sides = (inner.left - outer.left, outer.right - inner.right,
-             inner.bottom - outer.bottom, outer.top - inner.top)
-    return _um(min(sides), dbu)
+    outer = list(db.Polygon(list(polygon.each_point_hull())).each_edge())
+    inner = list(db.Polygon(list(polygon.each_point_hole(0))).each_edge())
+    return _um(min(_edge_distance(a, b) for a in outer for b in inner), dbu)
 
 
 def _kind(band, psd, nwell):
@@ -159,6 +190,34 @@ def _ring_failures(label, band, holes, metal1, cont, dbu):
 
 
 # ------------------------------------------------------------------------------
+# Rings open in Activ
+# ------------------------------------------------------------------------------
+
+def _hole_count(region):
+    return sum(polygon.holes() for polygon in region.merged().each())
+
+
+def _gaps(loose, dbu):
+    """Boxes of the cuts that keep the tie diffusion LOOSE from closing a ring."""
+    half   = int(round(GAP_LOCATED / 2 / dbu))
+    closed = loose.sized(half).sized(-half).merged()
+    added  = (closed - loose).merged()
+
+    gaps = []
+    for polygon in closed.each():
+        if polygon.holes() == 0:
+            continue
+        # A piece that fills a notch leaves the hole count as it is. A hole
+        # that no single piece reopens is not located and the cell reports no
+        # guard ring.
+        whole = db.Region(polygon)
+        for fill in (added & whole).merged().each():
+            if _hole_count(whole - db.Region(fill)) < polygon.holes():
+                gaps.append(fill.bbox())
+    return gaps
+
+
+# ------------------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------------------
 
@@ -178,17 +237,28 @@ def check_ring(gds_path, cell_name=None):
 
     # tie rings, in a fixed order
     found = []
+    loose = {kind: db.Region() for kind in KINDS}
     for polygon in activ.each():
-        if polygon.holes() == 0:
-            continue
         band = db.Region(polygon)
         kind = _kind(band, psd, nwell)
-        if kind is not None:
+        if kind is None:
+            continue
+        if polygon.holes() == 0:
+            loose[kind] += band
+        else:
             found.append((polygon, band, kind))
     found.sort(key=lambda item: (item[0].bbox().left, item[0].bbox().bottom,
                                  item[0].bbox().right, item[0].bbox().top))
 
-    if not found:
+    # rings open in Activ
+    gaps = [(kind, box) for kind in KINDS for box in _gaps(loose[kind], dbu)]
+    gaps.sort(key=lambda item: (item[1].left, item[1].bottom, item[1].right, item[1].top))
+    for kind, box in gaps:
+        report.gaps.append(Gap(kind=kind, box=_box(box, dbu)))
+        report.failures.append(f"{kind} ring open in Activ at {_where(box, dbu)}, "
+                               f"gap {_um(box.width(), dbu):.3f} x {_um(box.height(), dbu):.3f} um")
+
+    if not found and not gaps:
         report.failures.append("no guard ring")
 
     ring_area = db.Region()
