@@ -349,8 +349,8 @@ def test_schematic_ports_against_layout_fail(case_gds, tmp_path, ports, message)
         extract.extract(CELL, tmp_path)
 
 
-# Magic wraps a .subckt line of about 90 characters onto "+" lines; extract.py
-# reads only the first, so this case fails there (a listed miss)
+# Magic wraps a .subckt line of about 90 characters onto "+" lines, which the
+# extraction joins into one header
 def test_long_port_list_extracts(case_gds, tmp_path):
     names = [f"LONG_PORT_NAME_{k}" for k in range(8)]
     gds = _place(tmp_path, case_gds, SPICE.replace("LA LB VSS BA BB", "LA LB VSS BA BB " + " ".join(names)))
@@ -369,8 +369,8 @@ def test_long_port_list_extracts(case_gds, tmp_path):
     assert not any(line.startswith("+") for line in text.splitlines())
 
 
-# A .subckt line continued on a "+" line is legal SPICE; extract.py reads only
-# the first line and writes the shorter port list without a word (a listed miss)
+# A .subckt line continued on a "+" line is legal SPICE, and the schematic's
+# ports must be read whole or refused, never cut short
 def test_continued_subckt_line_is_read_or_refused(case_gds, tmp_path):
     _place(tmp_path, case_gds, SPICE.replace("LA LB VSS BA BB", "LA LB VSS\n+ BA BB"))
     try:

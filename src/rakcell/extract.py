@@ -126,8 +126,8 @@ def spirals(cell):
     return found
 
 
-def cut(gds_in, gds_out, cell_name):
-    """Copy of the GDS with every shape inside the IND markers removed."""
+def _copy(gds_in, gds_out, cell_name, inside):
+    """Copy of the GDS that keeps the shapes inside the IND markers, or with INSIDE false those outside."""
     layout = gdsfile.read(gds_in, ExtractError)
     cell   = layout.cell(cell_name)
     if cell is None:
@@ -140,15 +140,25 @@ def cut(gds_in, gds_out, cell_name):
         markers.insert(marker)
     for info in layout.layer_infos():
         shapes = cell.shapes(layout.layer(info))
-        kept   = db.Region(shapes) - markers
-        texts  = [shape.text for shape in shapes.each()
-                  if shape.is_text() and not _inside(markers, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y))]
+        kept   = db.Region(shapes) & markers if inside else db.Region(shapes) - markers
+        texts  = [shape.text for shape in shapes.each() if shape.is_text()
+                  and inside == _inside(markers, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y))]
         shapes.clear()
         shapes.insert(kept)
         for text in texts:
             shapes.insert(text)
     layout.write(os.fspath(gds_out))
     return [nets for _, nets in found]
+
+
+def cut(gds_in, gds_out, cell_name):
+    """Copy of the GDS with every shape inside the IND markers removed."""
+    return _copy(gds_in, gds_out, cell_name, inside=False)
+
+
+def keep(gds_in, gds_out, cell_name):
+    """Copy of the GDS with only the shapes inside the IND markers, cut's complement."""
+    return _copy(gds_in, gds_out, cell_name, inside=True)
 
 
 # ------------------------------------------------------------------------------

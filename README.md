@@ -40,6 +40,6 @@ Table 4.1 Listed cells
 
 The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end.
 
-A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` compares the extraction's capacitance, the model's counted, with Magic's, in place of signoff's pex item on these cells.
+A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` stands in for signoff's pex item on these cells. It holds the extraction's own capacitors to at least half of Magic's capacitance of the same cut layout, and the model's capacitance to at least half of Magic's capacitance of the spiral metal alone, each on its own.
 
 The documents are in `doc/`: the review table `doc/design_review.rst`, the tank parts' datasheet `doc/tank_parts.md` and, later, the VCO's datasheet.
