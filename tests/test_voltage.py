@@ -35,6 +35,19 @@ XM2 d2 g 0 0 sg13_lv_pmos w=1u l=0.13u ng=1
 .end
 """
 
+BODY = """\
+* one switch, body on its own net
+XM1 d g s b {model} w=1u l=0.13u ng=1
+.end
+"""
+
+BODIES = """\
+* two switches, a body each
+XM1 d g s b1 sg13_lv_nmos w=1u l=0.13u ng=1
+XM2 d g s b2 sg13_lv_nmos w=1u l=0.13u ng=1
+.end
+"""
+
 
 def write_raw(path, time, vectors):
     """An ngspice ASCII rawfile of one transient; VECTORS maps names to values."""
@@ -98,6 +111,13 @@ def test_real_run_finds_the_known_peak(real_run):
     assert (report.worst_device, report.worst_pair, report.worst_value) == ("xdut.xm1", "v_gd", peak.volts)
     gs, ds = device.peaks[1], device.peaks[2]
     assert abs(gs.volts - 0.9) < 1e-3 and abs(ds.volts - 1.1) < 1e-3
+
+    # against the grounded body, VG's 1.0 V, VD's 1.2 V and VS's 0.1 V
+    gb, db, sb = device.peaks[3:]
+    assert [peak.pair for peak in device.peaks] == ["v_gd", "v_gs", "v_ds", "v_gb", "v_db", "v_sb"]
+    assert abs(gb.volts - 1.0) < 1e-3 and 1 * NANO <= gb.time <= 3 * NANO
+    assert abs(db.volts - 1.2) < 1e-3 and 4 * NANO <= db.time <= 6 * NANO
+    assert abs(sb.volts - 0.1) < 1e-3
     assert report.passed
 
 
@@ -137,7 +157,9 @@ def test_device_line(tmp_path, capsys):
     deck, raw = switch_case(tmp_path, 1.2)
     _, out = run([deck, raw], capsys)
     assert out.splitlines()[0] == ("xm1  sg13_lv_nmos  v_gd 1.2000 V at 2.0000 ns  "
-                                   "v_gs 0.0000 V at 0.0000 ns  v_ds 1.2000 V at 2.0000 ns")
+                                   "v_gs 0.0000 V at 0.0000 ns  v_ds 1.2000 V at 2.0000 ns  "
+                                   "v_gb 0.0000 V at 0.0000 ns  v_db 1.2000 V at 2.0000 ns  "
+                                   "v_sb 0.0000 V at 0.0000 ns")
 
 
 def test_limit_option(tmp_path, capsys):
@@ -191,6 +213,141 @@ def test_worst_pair_either_order(tmp_path, gate, drain, pair, volts):
 
 
 # ------------------------------------------------------------------------------
+# Body pairs
+# ------------------------------------------------------------------------------
+
+def test_gate_over_body_fails(tmp_path, capsys):
+    # the issue's probe: the channel pairs reach 0.6 V, the gate 1.8 V over the body
+    time = [0.0, NANO]
+    deck, raw = write_case(tmp_path, SWITCH, time, {
+        "v(d)": [1.2, 1.2],
+        "v(g)": [1.2, 1.8],
+        "v(s)": [1.2, 1.2],
+    })
+    report = voltage.check(deck, raw)
+    device, peak = report.worst
+    assert (device.name, peak.pair, peak.time) == ("xm1", "v_gb", NANO)
+    assert peak.volts == pytest.approx(1.8)
+    assert max(entry.volts for entry in device.peaks[:3]) == pytest.approx(0.6)
+    assert not report.passed
+
+    code, out = run([deck, raw], capsys)
+    assert code == 1
+    assert out.splitlines()[-3:] == ["voltage.max_v = 1.8000", "voltage.worst = xm1 v_gb",
+                                     "voltage: FAIL xm1 v_gb 1.8000 V over 1.65 V"]
+
+
+def body_case(folder, model, pair, peak):
+    """PAIR of one device at PEAK at 2 ns, the other pairs 0.9 V or less.
+
+    The body sits at 0.2 V under an NMOS and 1.2 V over a PMOS, so the pair
+    is a difference of two waveforms and runs either way round.
+    """
+    body, sense = (0.2, 1.0) if model == "sg13_lv_nmos" else (1.2, -1.0)
+    terminal = {"v_gb": "g", "v_db": "d", "v_sb": "s"}[pair]
+    vectors = {}
+    for pin in ("d", "g", "s"):
+        level = body + sense * (peak if pin == terminal else 0.9)
+        vectors[f"v({pin})"] = [body, body + sense * 0.9, level]
+    vectors["v(b)"] = [body, body, body]
+    return write_case(folder, BODY.format(model=model), [0.0, NANO, 2 * NANO], vectors)
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("pair", ["v_gb", "v_db", "v_sb"])
+@pytest.mark.parametrize("peak, code", [(1.6501, 1), (1.6499, 0)])
+def test_body_pair_limit_either_side(tmp_path, capsys, model, pair, peak, code):
+    deck, raw = body_case(tmp_path, model, pair, peak)
+    result, out = run([deck, raw], capsys)
+    assert result == code
+    lines = out.splitlines()
+    assert lines[-3:-1] == [f"voltage.max_v = {peak:.4f}", f"voltage.worst = xm1 {pair}"]
+    if code:
+        assert lines[-1] == f"voltage: FAIL xm1 {pair} {peak:.4f} V over 1.65 V"
+    else:
+        assert lines[-1] == "voltage: PASS"
+    _, worst = voltage.check(deck, raw).worst
+    assert worst.time == 2 * NANO
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (1.30, 1.20, "xm1"),
+    (1.20, 1.30, "xm2"),
+])
+def test_worst_body_device_either_order(tmp_path, first, second, worst):
+    time = [0.0, NANO, 2 * NANO]
+    deck, raw = write_case(tmp_path, BODIES, time, {
+        "v(d)":  [0.0, 0.2, 0.2],
+        "v(g)":  [0.0, 0.0, 0.0],
+        "v(s)":  [0.0, 0.1, 0.1],
+        "v(b1)": [0.0, first, 0.0],
+        "v(b2)": [0.0, 0.0, second],
+    })
+    device, peak = voltage.check(deck, raw).worst
+    assert (device.name, peak.pair) == (worst, "v_gb")
+    assert peak.volts == pytest.approx(max(first, second))
+    assert peak.time == (NANO if worst == "xm1" else 2 * NANO)
+
+
+@pytest.mark.parametrize("gate, drain, source, body, pair, volts", [
+    (1.20, 1.25, 1.30, -0.1, "v_sb", 1.40),
+    (1.20, 1.30, 1.25, -0.1, "v_db", 1.40),     # v_gb 1.30
+    (1.25, 1.20, 1.30, -0.1, "v_sb", 1.40),
+    (1.25, 1.30, 1.20, -0.1, "v_db", 1.40),     # v_sb 1.30
+    (1.30, 1.20, 1.25, -0.1, "v_gb", 1.40),     # v_db 1.30
+    (1.30, 1.25, 1.20, -0.1, "v_gb", 1.40),     # v_sb 1.30
+    (1.30, 0.00, 0.00,  0.2, "v_gd", 1.30),     # v_gb 1.10
+    (1.30, 0.20, 0.20,  0.0, "v_gb", 1.30),     # v_gd 1.10
+])
+def test_worst_body_pair_either_order(tmp_path, gate, drain, source, body, pair, volts):
+    time = [0.0, NANO]
+    deck, raw = write_case(tmp_path, BODY.format(model="sg13_lv_nmos"), time, {
+        "v(d)": [0.0, drain],
+        "v(g)": [0.0, gate],
+        "v(s)": [0.0, source],
+        "v(b)": [0.0, body],
+    })
+    _, peak = voltage.check(deck, raw).worst
+    assert peak.pair == pair
+    assert peak.volts == pytest.approx(volts)
+
+
+def test_tie_names_the_channel_pair(tmp_path):
+    # source on the body: v_gb equals v_gs, v_db equals v_ds
+    time = [0.0, NANO]
+    deck, raw = write_case(tmp_path, "* source on body\nXM1 d g s s sg13_lv_nmos\n.end\n", time, {
+        "v(d)": [0.0, 1.0],
+        "v(g)": [0.0, 1.4],
+        "v(s)": [0.0, 0.0],
+    })
+    device, peak = voltage.check(deck, raw).worst
+    peaks = {entry.pair: entry.volts for entry in device.peaks}
+    assert peaks["v_gs"] == peaks["v_gb"] == 1.4 and peaks["v_sb"] == 0.0
+    assert (peak.pair, peak.volts) == ("v_gs", 1.4)
+
+
+def test_tie_names_the_first_device(tmp_path):
+    time = [0.0, NANO, 2 * NANO]
+    deck, raw = write_case(tmp_path, BODIES, time, {
+        "v(d)":  [0.0, 0.0, 0.0],
+        "v(g)":  [0.0, 0.0, 0.0],
+        "v(s)":  [0.0, 0.0, 0.0],
+        "v(b1)": [0.0, 0.0, 1.3],
+        "v(b2)": [0.0, 1.3, 0.0],
+    })
+    # xm2 reaches 1.3 V first in time, xm1 first in the netlist
+    device, peak = voltage.check(deck, raw).worst
+    assert (device.name, peak.pair, peak.volts, peak.time) == ("xm1", "v_gb", 1.3, 2 * NANO)
+
+
+def test_missing_body_vector(tmp_path, capsys):
+    time = [0.0, NANO]
+    deck, raw = write_case(tmp_path, BODY.format(model="sg13_lv_nmos"), time, {
+        "v(d)": [0.0, 1.0], "v(g)": [0.0, 0.0], "v(s)": [0.0, 0.0]})
+    assert_cannot_run([deck, raw], capsys, r"no voltage of b \(xm1 pin b")
+
+
+# ------------------------------------------------------------------------------
 # Hierarchy
 # ------------------------------------------------------------------------------
 
@@ -208,8 +365,9 @@ def test_device_two_levels_down(tmp_path):
     names = [device.name for device in report.devices]
     assert names == ["xtop.xbank.xs", "xtop.xbank.xc1", "xtop.xbank.xc2"]
     device, peak = report.worst
-    assert (device.name, peak.pair, peak.time) == ("xtop.xbank.xs", "v_gd", NANO)
-    assert peak.volts == pytest.approx(1.3)
+    assert (device.name, peak.pair, peak.time) == ("xtop.xbank.xs", "v_db", NANO)
+    assert peak.volts == pytest.approx(1.4)
+    assert device.peaks[0].volts == pytest.approx(1.3)
     plates = {entry.name: entry.peaks[0].volts for entry in report.devices[1:]}
     assert plates == {"xtop.xbank.xc1": pytest.approx(0.8), "xtop.xbank.xc2": pytest.approx(0.4)}
 

@@ -42,10 +42,13 @@ KIT_DEVICES = frozenset({
     "sg13_lv_pmos",
 })
 
-# pins in the kit's order, and the pairs held to the limit
+# pins in the kit's order, and the pairs held to the limit. A tie goes to the
+# pair listed first, so with the source on the body v_gs and v_ds are named
+# before the equal v_gb and v_db.
 PINS  = {"mos": ("d", "g", "s", "b"), "mim": ("plus", "minus")}
 PAIRS = {
-    "mos": (("v_gd", "g", "d"), ("v_gs", "g", "s"), ("v_ds", "d", "s")),
+    "mos": (("v_gd", "g", "d"), ("v_gs", "g", "s"), ("v_ds", "d", "s"),
+            ("v_gb", "g", "b"), ("v_db", "d", "b"), ("v_sb", "s", "b")),
     "mim": (("v_pm", "plus", "minus"),),       # PLUS minus MINUS
 }
 
@@ -74,7 +77,7 @@ class VoltageError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Peak:
-    pair:  str          # v_gd, v_gs, v_ds or v_pm
+    pair:  str          # v_gd, v_gs, v_ds, v_gb, v_db, v_sb or v_pm
     volts: float        # largest magnitude over the run
     time:  float        # s, first time it is reached
 

@@ -4,6 +4,8 @@
 * Test input of tests/test_voltage.py, not generated. The gate node GP
 * follows G through 1 kohm and settles at -0.4 V while the drain sits at
 * 1.2 V, so the largest pair is v_gd of xdut.xm1, 1.6 V from 4 ns to 6 ns.
+* Against the grounded body, v_gb reaches 1.0 V from 1 ns to 3 ns, v_db
+* 1.2 V and v_sb 0.1 V.
 * The MIM sits one level further down, in xdut.xb.
 
 .lib cornerMOSlv.lib mos_tt
