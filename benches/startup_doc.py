@@ -80,7 +80,7 @@ def section(results, quiet, spent, run_name):
             over.append(f"{corner} ({peak.volts:.3f} V, {(peak.time - found.edge) * 1e9:.1f} ns after the edge)")
     lines.append("")
     if over:
-        lines += [f"The largest pair voltage passes the 1.65 V rating at {', '.join(over)}. "
+        lines += [f"The largest pair voltage exceeds the 1.65 V rating at {', '.join(over)}. "
                   "signoff/pending lists the row.", ""]
     tt = results["tt"][0].nanoseconds
     if quiet is None:
