@@ -2,7 +2,7 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 03:02 UTC at commit 8b6c3a7 on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 07:17 UTC at commit f0ec296 on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 
@@ -106,25 +106,25 @@ Table 4.1 Largest terminal-pair voltage
 | Corner | Cell | Case | Device | Pair | Voltage (V) |
 |---|---|---|---|---|---|
 | tt | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.427 |
-| tt | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.684 |
+| tt | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.581 |
 | tt | bank | code 00 | xdut.xs1 | v_gd | 1.339 |
 | tt | bank | code 01 | xdut.xs1 | v_gd | 1.339 |
 | tt | bank | code 10 | xdut.xs0 | v_gd | 1.331 |
 | tt | bank | code 11 | xdut.xs0 | v_gd | 1.210 |
 | slow | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.249 |
-| slow | varactor | VTUNE 1.2 V | xdut.xccn | v_pm | 0.579 |
+| slow | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.321 |
 | slow | bank | code 00 | xdut.xs1 | v_gd | 1.031 |
 | slow | bank | code 01 | xdut.xs0 | v_gd | 1.145 |
 | slow | bank | code 10 | xdut.xs1 | v_gd | 1.145 |
 | slow | bank | code 11 | xdut.xs0 | v_gd | 1.145 |
 | fast | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.375 |
-| fast | varactor | VTUNE 1.2 V | xdut.xvarp | v_gd | 0.633 |
+| fast | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.531 |
 | fast | bank | code 00 | xdut.xs1 | v_gd | 1.329 |
 | fast | bank | code 01 | xdut.xs1 | v_gd | 1.329 |
 | fast | bank | code 10 | xdut.xs0 | v_gd | 1.322 |
 | fast | bank | code 11 | xdut.xs0 | v_gd | 1.265 |
 | ss_cold | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.247 |
-| ss_cold | varactor | VTUNE 1.2 V | xdut.xccn | v_pm | 0.579 |
+| ss_cold | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.321 |
 | ss_cold | bank | code 00 | xdut.xs1 | v_gd | 1.031 |
 | ss_cold | bank | code 01 | xdut.xs0 | v_gd | 1.144 |
 | ss_cold | bank | code 10 | xdut.xs1 | v_gd | 1.144 |
@@ -142,4 +142,4 @@ Table 5.1 Findings
 | lowest off-bit plate voltage 265 mV, above 0 V wanted (finding 7) | yes |
 | largest capacitance drift between windows 0.0131%, under 0.05% wanted (finding 7) | yes |
 | largest on-bit plate voltage at slow 6.1 mV, under 50 mV wanted (T1) | yes |
-| largest terminal-pair voltage 1.427 V on xdut.xvarn (v_gd) of the varactor at tt, VTUNE 0.0 V, at most 1.65 V wanted (S2) | yes |
+| largest terminal-pair voltage 1.581 V on xdut.xvarn (v_gb) of the varactor at tt, VTUNE 1.2 V, at most 1.65 V wanted (S2) | yes |

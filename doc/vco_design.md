@@ -221,7 +221,7 @@ With the NMOS quartered, alpha_g stays at 2.64 or more at tt, slow and fast, ove
 
 ## 10 Start-up
 
-The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 5.851 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 04:03 UTC at commit ee051c7). Every other figure of this section comes from run startup_doc 2026-12-25 04:08 UTC at commit 6338f5a.
+The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 5.851 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 04:03 UTC at commit ee051c7). Every other figure of this section comes from run startup_doc 2026-12-25 07:17 UTC at commit f0ec296.
 
 Table 10.1 gives the time from the EN edge to 90% of the final differential amplitude, that amplitude, and the largest terminal-pair voltage of any device over the whole run.
 
@@ -234,10 +234,10 @@ Table 10.1 Start-up
 | fast | 3.56 | 1.136 | 2.3279 | 1.660 | xdut.xvar.xvarp v_gd | 6.07 |
 | ss_cold | 29.87 | 1.076 | 2.2982 | 1.470 | xdut.xvar.xvarn v_gd | 33.00 |
 
-The largest pair voltage passes the 1.65 V rating at fast (1.660 V, 4.0 ns after the edge). signoff/pending lists the row.
+The largest pair voltage exceeds the 1.65 V rating at fast (1.660 V, 4.0 ns after the edge). signoff/pending lists the row.
 
 Without the noise source the run at tt starts in 8.96 ns, from the simulator's own asymmetry at the edge, against 6.08 ns with it, so the source and not that asymmetry sets the figure.
 
-One start-up transient of 160 ns took 8.0 to 12.5 s of one thread in this run, with the voltage check.
+One start-up transient of 160 ns took 7.4 to 12.7 s of one thread in this run, with the voltage check.
 
 <!-- startup: end -->
