@@ -279,14 +279,16 @@ each rule is the design choice that the part must follow when it is built.
        rating. With A = 0.63 V the window is 0.73 to 0.92 V, and the design
        takes two thirds of VDD from an rppd divider (0.76 to 0.84 V). The
        varactor gates near 0.9 V are held to the same rating.
-     - The tuning bench prints the largest gate-to-drain, gate-to-source and
-       drain-to-source voltage of every device at every corner, code and
-       VTUNE end. A project test holds each at or below 1.65 V, with a case
-       just past it.
+     - The tuning bench prints the largest voltage between any two
+       terminals of every device, the body included, at every corner, code
+       and VTUNE end. A project test holds each at or below 1.65 V, with a
+       case just past it.
      - closed on the schematic. The tuning bench prints max_pair_v, held
-       at 1.65 V by the project's device_voltage row: 1.372 V at fast on the
-       varactor's gate to drain; ``tests/test_voltage.py`` holds a case just
-       past 1.65 V.
+       at 1.65 V by the project's device_voltage row. With the body pairs
+       counted, signoff run at commit f0ec296 gives 1.528 V at fast on the
+       varactor's gate to body at VTUNE 1.2 V (1.372 V gate to drain before
+       they were counted); ``tests/test_voltage.py`` holds a case just past
+       1.65 V on every pair.
    * - S3
      - The extracted tank leaves out the inductance of the spiral's leads.
      - The project's extraction removes the shapes inside the inductor marker
