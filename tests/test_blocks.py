@@ -83,7 +83,7 @@ def test_corrections_read():
 @pytest.mark.parametrize("change, cause", [
     (lambda s: s.replace("[corner.fast]", "[corner.quick]"), "fast"),
     (lambda s: s.replace("extra_ff         =", "extra_pf         =", 1), "extra_ff"),
-    (lambda s: s.replace("extra_ff         = ", "extra_ff         = 900 #", 1), "outside"),
+    (lambda s: s.replace("extra_ff         = ", "extra_ff         = 900 #", 1), "not inside"),
     (lambda s: s + "\n[[", "cannot read"),
 ])
 def test_garbled_corrections_fail(tmp_path, change, cause):

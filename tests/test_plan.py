@@ -100,9 +100,9 @@ def test_extra_capacitance_just_inside_its_range(tmp_path, extra_ff):
     assert found["tt"] == 0.0
 
 
-@pytest.mark.parametrize("extra_ff", [500.1, -500.1])
-def test_extra_capacitance_just_past_its_range_fails(tmp_path, extra_ff):
-    with pytest.raises(PlanError, match="fast extra capacitance .* lies outside -500 to 500 fF"):
+@pytest.mark.parametrize("extra_ff", [500.1, -500.1, 500.0, -500.0])
+def test_extra_capacitance_at_or_past_its_range_fails(tmp_path, extra_ff):
+    with pytest.raises(PlanError, match="fast extra capacitance .* is not inside the open range -500 to 500 fF"):
         plan.read_corrections(_corrections(tmp_path, extra_ff))
 
 

@@ -108,8 +108,8 @@ def read_corrections(path=CORRECTIONS):
         raise PlanError(f"cannot read the measured corrections {path}: {error}") from error
     for name, extra in found.items():
         if not EXTRA_RANGE[0] < extra < EXTRA_RANGE[1]:
-            raise PlanError(f"{path}: {name} extra capacitance {extra * 1e15:.0f} fF lies outside "
-                            f"{EXTRA_RANGE[0] * 1e15:.0f} to {EXTRA_RANGE[1] * 1e15:.0f} fF")
+            raise PlanError(f"{path}: {name} extra capacitance {extra * 1e15:.0f} fF is not inside "
+                            f"the open range {EXTRA_RANGE[0] * 1e15:.0f} to {EXTRA_RANGE[1] * 1e15:.0f} fF")
     return found
 
 
