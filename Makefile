@@ -41,7 +41,7 @@ $(BIN)/rakcell: pyproject.toml
 views: env
 	@$(MAKE) --no-print-directory -j$(JOBS) $(VIEWS)
 
-# cells that hold a spiral also get the own extraction (architecture 8.2)
+# cells that hold a spiral also get the own extraction
 $(VIEWS): view-%: env
 	PYTHONPATH=src $(BIN)/python -m rakcell.cli build $*
 	$(if $(filter $*,$(EXTRACTED)),PYTHONPATH=src $(BIN)/python -m rakcell.cli extract $*)

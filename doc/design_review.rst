@@ -20,8 +20,8 @@ rakcell VCO review table
    of the plan that hold by hand calculation. Sections 4 and 5 hold the third
    and fourth reviews.
 4. No simulation was run for Section 3, because none of its parts is built.
-   Its numbers are hand arithmetic on the values of the plan, rakcell
-   architecture, and on the SG13G2 Process Specification Rev. 1.2.
+   Its numbers are hand arithmetic on the design values of that time and on
+   the SG13G2 Process Specification Rev. 1.2.
 
 ================
 2 First review

@@ -12,14 +12,14 @@ import subprocess
 from rakcell import kit
 
 # ------------------------------------------------------------------------------
-# Corners, rakcell architecture Table 8.1 (the locked limits file's)
+# Corners of the locked limits file
 # ------------------------------------------------------------------------------
 
 CORNERS = {
     "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27.0,  "rsh_tm2": 0.011},
     "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": 85.0,  "rsh_tm2": 0.0145},
     "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26, "temp": -40.0, "rsh_tm2": 0.0075},
-    # ss at -40 C, the crossing of architecture section 8.5
+    # ss at -40 C, a crossing run outside CI
     "ss_cold": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": -40.0, "rsh_tm2": 0.0145},
 }
 

@@ -4,7 +4,7 @@
 # Magic cannot extract an inductor, so the shapes inside each IND marker are
 # cut from a copy of the GDS, Magic extracts R and C of the rest with the kit's
 # tech file, and the spiral's model is placed at the pins. Every finger and
-# every resistor that Magic writes is kept (rakcell architecture, section 11).
+# every resistor that Magic writes is kept.
 #
 # Magic's extresist builds a net's resistor network from the net's port label
 # to the device terminals on it, and names the node at the label after the

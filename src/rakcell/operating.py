@@ -1,11 +1,11 @@
 # ==============================================================================
 # operating.py : VCO core devices found by terminals, and op figures
 # ==============================================================================
-# The finder follows the rakcell architecture, section 8.1, and the fourth
-# review's U4. Extraction writes source and drain either way round and may
-# split a net into pieces joined by parasitic resistors, so source and drain
-# are an unordered pair and nets joined by a plain R element are one net.
-# Kit resistors (rppd and the like) are X instances and join nothing.
+# The finder follows review row U4 of doc/design_review.rst. Extraction
+# writes source and drain either way round and may split a net into pieces
+# joined by parasitic resistors, so source and drain are an unordered pair
+# and nets joined by a plain R element are one net. Kit resistors (rppd and
+# the like) are X instances and join nothing.
 
 import dataclasses
 import math

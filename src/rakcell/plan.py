@@ -2,7 +2,7 @@
 # plan.py : the VCO's frequency plan over corners, loads and L
 # ==============================================================================
 # Solves the fixed MIM and the scales of the varactor pair and the bank
-# against the constraints of rakcell architecture, section 6.3, each corner
+# against the band-edge, overlap and MSB constraints, each corner
 # with its own capacitances from models/tank_shifts.toml, whichever way they
 # move the frequency. Capacitances are differential, in F, unless named.
 

@@ -1,9 +1,8 @@
 # ==============================================================================
 # sizing.py : hand sizing of the VCO core, headroom first
 # ==============================================================================
-# The order is the plan's (rakcell architecture, section 6.2): the tail and
-# its headroom, the spiral's loss, the widths for alpha_g and the gm balance,
-# then the bias budget. Every device figure comes from the committed gm/Id
+# Headroom comes first: the tail and its headroom, then the spiral's loss,
+# the widths for alpha_g and the gm balance, and the bias budget. Every device figure comes from the committed gm/Id
 # tables; every spiral figure from the spiral model. Lengths in um, currents
 # in A, capacitances in F unless a name says otherwise.
 

@@ -2,10 +2,9 @@
 # spiral_model.py : lumped pi model of the octagonal spiral
 # ==============================================================================
 # Sources: SG13G2 Process Specification Rev. 1.2 (PS) and SG13G2 Layout Rules
-# Rev. 0.4 (LR) by section, Mohan et al. (1999) for the inductance, and the
-# plan in rakcell architecture, sections 5 and 11. Geometry follows the spiral
-# contract shared with the layout: lengths in um at the Python interface,
-# metres inside the formulas and in SPICE.
+# Rev. 0.4 (LR) by section, and Mohan et al. (1999) for the inductance.
+# Geometry follows the spiral contract shared with the layout: lengths in um
+# at the Python interface, metres inside the formulas and in SPICE.
 #
 # Every formula below is written once and evaluated two ways: with floats for
 # the Python model, and with SPICE text for models/inductor.lib, so the two
@@ -78,7 +77,7 @@ NUDGE       = 1e-6                       # via count at an exact fit rounds up
 R_FLOOR     = 1e-6                       # ngspice refuses a zero resistor (one turn)
 
 # ------------------------------------------------------------------------------
-# Corners, rakcell architecture section 8.1, Table 8.1
+# Corners of the locked limits file
 # ------------------------------------------------------------------------------
 
 CORNERS = {

@@ -1,8 +1,9 @@
 # ==============================================================================
 # ring.py : closed guard ring around every gate
 # ==============================================================================
-# What fails is set by the rakcell architecture, section 8.3. The cell is read
-# flat, in um.
+# A cell fails without a closed tie ring, with a ring open in Activ, contacts
+# or Metal1, or with a gate outside every ring's hole. The cell is read flat,
+# in um.
 #
 # Contact reach is measured per axis. Each contact is grown by CONTACT_REACH as
 # a square, so a point diagonal to a contact may lie up to 1.41 times the reach

@@ -1,9 +1,9 @@
 # ==============================================================================
 # voltage.py : largest terminal voltages of every device in a transient
 # ==============================================================================
-# The rule is the rakcell architecture, section 6.1, and the second review's
-# case S2. Every terminal pair is held to the low-voltage MOS rating of the
-# SG13G2 Process Specification, section 2.1 (VGS <= 1,65 V @ 125 C).
+# Every terminal pair, the body included, is held to the low-voltage MOS
+# rating of the SG13G2 Process Specification, section 2.1 (VGS <= 1,65 V @
+# 125 C), as review case S2 of doc/design_review.rst asks.
 #
 # The netlist is flattened as ngspice names its nodes. Nets inside an X
 # instance become INSTANCE.net in lower case, so xdut.xb.mid is net mid of
