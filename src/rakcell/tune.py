@@ -129,12 +129,12 @@ def complete(runs):
     loads = sorted({run.load for run in runs})
     if loads != sorted(LOADS):
         raise TuneError(f"the runs hold loads {loads}, not both of {list(LOADS)}")
-    seen = {}
+    seen = set()
     for run in runs:
         key = (run.load, run.code, run.vtune)
         if key in seen:
             raise TuneError(f"load {run.load} code {run.code} VTUNE {run.vtune:g} V is run twice")
-        seen[key] = run
+        seen.add(key)
     missing = [f"load {load} code {code} VTUNE {end:g} V" for load in LOADS for code in CODES for end in ENDS
                if (load, code, end) not in seen]
     if missing:
