@@ -20,7 +20,7 @@ VB0   b0    0 dc {vdd}
 VB1   b1    0 dc 0
 VBIAS vbias 0 dc 1.05
 VGATE vgate 0 dc 0.3
-IREF  iref  0 dc 12u
+IREF  iref  0 dc 96u
 XDUT  vdd 0 en vtune b0 b1 outp outn iref vbias vgate vco
 IKICK outn outp dc 0 pulse(0 100u 0.1n 10p 10p 0.2n 1)
 

@@ -50,9 +50,9 @@ def test_bias_mirror_ratio_and_switch():
     core = sizing.read_design()
     text = cells.load("bias").spice("bias")
     assert f"XMT   DRAIN IREF VDD VDD sg13_lv_pmos w={core.tail_width:g}u l={core.tail_length:g}u" in text
-    assert "XMREF IREF IREF VDD VDD sg13_lv_pmos w=10u" in text
+    assert "XMREF IREF IREF VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8" in text
     assert "XSW   TAIL ENB DRAIN VDD sg13_lv_pmos" in text
-    assert cells.load("bias").reference_current == pytest.approx(2.4e-3 / core.tail_fingers)
+    assert cells.load("bias").reference_current == pytest.approx(2.4e-3 * 8 / core.tail_fingers)
 
 
 def test_tune_deck_feeds_the_design_values():

@@ -143,9 +143,9 @@ def test_predictions_against_schematic_operating_point(core, corner, tmp_path):
 @pytest.mark.parametrize("resistance_scale, g_tank", [(1.0, 3.135e-3), (1.35, 4.151e-3)])
 def test_slow_swing_by_hand(core, resistance_scale, g_tank):
     # the spiral model's g_tank at slow and 2.2 GHz (VCO core design, section 2)
-    # and 0.22 mS of the other tank parts: (4/pi) 2.04 mA / 3.355 mS = 0.7742 V,
-    # and / 4.371 mS = 0.5942 V with the series R raised 1.35
-    hand = 4 / math.pi * 2.04e-3 / (g_tank + 0.22e-3)
+    # and 0.33 mS of the other tank parts: (4/pi) 2.04 mA / 3.465 mS = 0.7496 V,
+    # and / 4.481 mS = 0.5796 V with the series R raised 1.35
+    hand = 4 / math.pi * 2.04e-3 / (g_tank + 0.33e-3)
     assert sizing.slow_swing(core, resistance_scale) == pytest.approx(hand, rel=1e-3)
 
 

@@ -9,7 +9,7 @@
 
 VDD   vdd  0 dc @VDD@
 IREF  ref  0 dc @IREF@
-XMREF ref  ref vdd vdd sg13_lv_pmos w=@TAIL_UNIT@u l=@TAIL_LENGTH@u ng=1
+XMREF ref  ref vdd vdd sg13_lv_pmos w=@REFERENCE_WIDTH@u l=@TAIL_LENGTH@u ng=@REFERENCE_FINGERS@
 XMT   tail ref vdd vdd sg13_lv_pmos w=@TAIL_WIDTH@u l=@TAIL_LENGTH@u ng=@TAIL_FINGERS@
 XN1   outp outn 0 0 sg13_lv_nmos w=@NMOS_WIDTH@u l=@NMOS_LENGTH@u ng=@NMOS_FINGERS@
 XN2   outn outp 0 0 sg13_lv_nmos w=@NMOS_WIDTH@u l=@NMOS_LENGTH@u ng=@NMOS_FINGERS@

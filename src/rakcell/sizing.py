@@ -39,15 +39,21 @@ TAIL_FINGER      = 10.0
 TAIL_GM_ID       = 12.0          # 1/V, moderate inversion for a low Vdsat
 TAIL_LENGTHS     = (0.25, 0.5, 1.0)
 COUPLING_SIDE    = 36.0          # um, square MIM from PMOS gate to output
-GATE_RESISTOR    = (0.5, 38.5)   # um, rppd width and length, about 20 kohm
+GATE_RESISTOR    = (0.5, 7.7)    # um, rppd width and length, about 4 kohm
+REFERENCE_FINGERS = 8            # tail fingers in the mirror's input
 ITERATIONS       = 20            # coupling ratio against gate capacitance
 BIAS_STEPS       = 60            # PMOS gate bias from 0 to 0.6 V in 10 mV
 
+# Bias nodes settle in about 10 ns at slow (doc/vco_design.md, section 11).
+# One 12 uA reference finger left the 2,000 um tail gate an 85 ns time
+# constant, and 20 kohm on the 1.9 pF coupling MIM left the PMOS gates 46 ns.
+
 # Loss of the tank parts besides the spiral at slow, differential: the bank at
 # code 11, omega C / Q = 0.17 mS from run tank_parts 2026-12-25 03:02 UTC at
-# commit 8b6c3a7 (doc/tank_parts.md, Table 3.1), and the two gate resistors at
-# most 1/(2 R) = 0.05 mS at 10 kohm.
-PARTS_CONDUCTANCE = 0.22e-3
+# commit 8b6c3a7 (doc/tank_parts.md, Table 3.1), the two varactor gate
+# resistors at most 1/(2 R) = 0.05 mS at 10 kohm, and the two PMOS gate
+# resistors at most 0.11 mS at the 4.48 kohm that ngspice gives at slow.
+PARTS_CONDUCTANCE = 0.33e-3
 
 CORNERS = ("tt", "slow", "fast", "ss_cold")
 
@@ -109,6 +115,8 @@ class Core:
     nmos_finger:    float = NMOS_FINGER
     pmos_finger:    float = PMOS_FINGER
     tail_finger:    float = TAIL_FINGER
+    reference_fingers: int = REFERENCE_FINGERS
+    gate_resistor:  tuple = GATE_RESISTOR   # um, rppd width and length
 
     @property
     def nmos_width(self):
@@ -124,7 +132,7 @@ class Core:
 
     @property
     def reference_current(self):
-        return TAIL_CURRENT / self.tail_fingers
+        return TAIL_CURRENT * self.reference_fingers / self.tail_fingers
 
 
 def gate_capacitance(point, width):
@@ -326,14 +334,14 @@ def design_text(core):
         f"pair_length        = {PAIR_LENGTH}",
         f"coupling_side      = {core.coupling_side}",
         f"gate_bias_v        = {core.gate_bias}",
-        f"gate_resistor      = [{GATE_RESISTOR[0]}, {GATE_RESISTOR[1]}]",
+        f"gate_resistor      = [{core.gate_resistor[0]}, {core.gate_resistor[1]}]",
         "",
         "[tail]",
         f"current_ma         = {TAIL_CURRENT * 1e3}",
         f"finger_width       = {core.tail_finger}",
         f"fingers            = {core.tail_fingers}",
         f"length             = {core.tail_length}",
-        f"reference_fingers  = 1",
+        f"reference_fingers  = {core.reference_fingers}",
         "",
         "[spiral]",
         'cell               = "spiral_vco"',
@@ -351,7 +359,8 @@ def read_design(path=DESIGN):
         data = tomllib.loads(pathlib.Path(path).read_text())
         c, t = data["core"], data["tail"]
         return Core(c["nmos_fingers"], c["pmos_fingers"], t["fingers"], t["length"], c["coupling_side"],
-                    c["gate_bias_v"], c["nmos_finger_width"], c["pmos_finger_width"], t["finger_width"])
+                    c["gate_bias_v"], c["nmos_finger_width"], c["pmos_finger_width"], t["finger_width"],
+                    t["reference_fingers"], tuple(c["gate_resistor"]))
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise SizingError(f"cannot read design {path}: {error}") from error
 
@@ -373,7 +382,8 @@ def study_fields(core, corner, option, nmos_scale=1.0, frequency=STUDY_FREQUENCY
         "FREQUENCY":    f"{frequency:.6g}",
         "VDD":          bench.CORNERS[corner]["vdd"],
         "IREF":         f"{core.reference_current:.6g}",
-        "TAIL_UNIT":    core.tail_finger,
+        "REFERENCE_WIDTH":   round(core.tail_finger * core.reference_fingers, 4),
+        "REFERENCE_FINGERS": core.reference_fingers,
         "TAIL_WIDTH":   core.tail_width,
         "TAIL_FINGERS": core.tail_fingers,
         "TAIL_LENGTH":  core.tail_length,
@@ -388,7 +398,7 @@ def study_fields(core, corner, option, nmos_scale=1.0, frequency=STUDY_FREQUENCY
         fields.update(GATE_P="outn", GATE_N="outp", COUPLING="* PMOS gates on the outputs")
     elif option == "coupled":
         side = core.coupling_side
-        width, length = GATE_RESISTOR
+        width, length = core.gate_resistor
         fields.update(GATE_P="gp", GATE_N="gn", COUPLING="\n".join([
             f"XCP   gp outn cap_cmim w={side}u l={side}u",
             f"XCN   gn outp cap_cmim w={side}u l={side}u",
@@ -440,7 +450,8 @@ def report(core, top=None):
              f"L {PAIR_LENGTH} um; tail {core.tail_fingers} x {core.tail_finger} um, L {core.tail_length} um; "
              f"coupling MIM {core.coupling_side} um square ({plan.mim(core.coupling_side) * 1e12:.3f} pF); "
              f"PMOS gate bias {core.gate_bias} V",
-             f"reference {core.reference_current * 1e6:.2f} uA into one tail finger, budget for reference "
+             f"reference {core.reference_current * 1e6:.2f} uA into {core.reference_fingers} tail fingers, "
+             f"budget for reference "
              f"and replicas {REFERENCE_BUDGET * 1e3:.1f} mA"]
     misses = []
     for option in ("coupled", "direct"):

@@ -31,10 +31,11 @@ class Bias:
 
     def spice(self, name):
         c = self.core
-        unit = _um(c.tail_finger)
+        reference = _um(c.tail_finger * c.reference_fingers)
         return (
             f".subckt {name} VDD VSS EN IREF TAIL\n"
-            f"XMREF IREF IREF VDD VDD sg13_lv_pmos w={unit} l={_um(c.tail_length)} ng=1\n"
+            f"XMREF IREF IREF VDD VDD sg13_lv_pmos w={reference} l={_um(c.tail_length)} "
+            f"ng={c.reference_fingers}\n"
             f"XMT   DRAIN IREF VDD VDD sg13_lv_pmos w={_um(c.tail_width)} l={_um(c.tail_length)} "
             f"ng={c.tail_fingers}\n"
             f"XSW   TAIL ENB DRAIN VDD sg13_lv_pmos w={_um(SWITCH_FINGERS * SWITCH_FINGER)} l={_um(LENGTH)} "

@@ -34,7 +34,7 @@ class Vco:
         p_width, p_dummy = _um(c.pmos_width), _um(2 * c.pmos_finger)
         side = _um(c.coupling_side)
         fixed = _um(self.tank["fixed_mim_side"])
-        resistor = f"w={_um(sizing.GATE_RESISTOR[0])} l={_um(sizing.GATE_RESISTOR[1])}"
+        resistor = f"w={_um(c.gate_resistor[0])} l={_um(c.gate_resistor[1])}"
         s = self.spiral.deck_parameters()
         return "".join([
             f".subckt {name} {' '.join(self.PORTS)}\n",
