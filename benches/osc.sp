@@ -7,11 +7,11 @@
 * benches/tune.sp, so that f_ghz equals the tuning bench's frequency at the
 * same point, and tests/test_osc.py holds the two decks to that.
 *
-* The run stops 2 ps past tune.sp's 50 ns and keeps the same 10 ns. Steps of
-* exactly 4 ps reach 50 ns only to roundoff, and ngspice-45 may then try a
-* last step too small to converge ('Timestep too small' at 50 ns). At 50 ns
-* this voided one of 20 mismatch samples. Half a step off that grid, the
-* last step is 2 ps.
+* The run stops 2 ps past tune.sp's 70 ns and keeps the same two windows.
+* Steps of exactly 4 ps reach the stop only to roundoff, and ngspice-45 may
+* then try a last step too small to converge ('Timestep too small' at 50 ns).
+* At 50 ns this voided one of 20 mismatch samples. Half a step off that grid,
+* the last step is 2 ps.
 
 VDD   vdd   0 dc {vdd}
 VEN   en    0 dc {vdd}
@@ -28,7 +28,7 @@ IKICK outn outp dc 0 pulse(0 100u 0.1n 10p 10p 0.2n 1)
 set num_threads=1
 set wr_singlescale
 set filetype=ascii
-tran 4p 50.002n 40.002n 4p
+tran 4p 70.002n 40.002n 4p
 wrdata osc.txt v(outp) v(outn) i(vdd)
 echo "osc run done"
 .endc

@@ -3,8 +3,9 @@
 # ==============================================================================
 # signoff runs this after benches/osc.sp. It reads osc.txt (time, v(outp),
 # v(outn), i(vdd)) and prints f_ghz, from the rising zero crossings of the
-# differential output as the tuning bench counts them. A window that is
-# missing, garbled or does not oscillate prints no figure and exits 2.
+# differential output in the last window, as the tuning bench counts them. A
+# file that is missing, garbled, does not oscillate or has not settled
+# between its two windows prints no figure and exits 2.
 
 import os
 import pathlib
@@ -12,22 +13,24 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "src"))
 
-from rakcell import tune                                # noqa: E402
+from rakcell import settle, tune                        # noqa: E402
 
-WINDOW = "osc.txt"
+WINDOWS = "osc.txt"
 
 
 def main():
-    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / WINDOW
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / WINDOWS
     try:
-        frequency, swing, supply = tune.read_window(path)
-    except tune.TuneError as error:
+        first, second = tune.read_windows(path)
+        found = settle.check(first, second, "osc")
+    except (tune.TuneError, settle.SettleError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 2
 
-    print(f"osc: {frequency / 1e9:.4f} GHz, swing {swing:.3f} V, "
-          f"supply {supply * 1e3:.3f} mA")
-    print(f"f_ghz = {frequency / 1e9:.7g}")
+    print(f"osc: {second.frequency / 1e9:.4f} GHz, swing {second.amplitude:.3f} V, "
+          f"supply {second.supply * 1e3:.3f} mA")
+    print(f"osc: drift between the windows {settle.text(found)}")
+    print(f"f_ghz = {second.frequency / 1e9:.7g}")
     return 0
 
 

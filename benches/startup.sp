@@ -16,7 +16,9 @@
 * The transient runs to 160 ns in steps of at most 10 ps, over 40 points a
 * period at 2.33 GHz. It saves only the nets that a kit MOS or MIM touches,
 * which the voltage check needs, under their schematic names, so the raw file
-* holds 22 vectors and is about 9 MB. An extracted netlist needs its own list.
+* holds 23 vectors and is about 9 MB. An extracted netlist needs its own list.
+* startup.txt holds the outputs and the supply current for the drift check of
+* the windows from 130 and from 150 ns (rakcell.settle).
 * IREF, VBIAS and VGATE stand in for the bias block as in benches/tune.sp.
 
 VDD   vdd   0 dc {vdd}
@@ -39,11 +41,14 @@ ANOISE %id([outn outp]) startup_noise
 .control
 set num_threads=1
 set filetype=ascii
+set wr_singlescale
 save en vdd b0 b1 iref vtune outp outn xdut.tail xdut.gp xdut.gn
 save xdut.xbias.drain xdut.xbias.enb xdut.xvar.gp xdut.xvar.gn
 save xdut.xbank.p0p xdut.xbank.p0n xdut.xbank.l0 xdut.xbank.p1p xdut.xbank.p1n xdut.xbank.l1
+save vdd#branch
 tran 10p 160n
 write startup.raw
+wrdata startup.txt v(outp) v(outn) i(vdd)
 echo "startup run done"
 .endc
 .end

@@ -4,9 +4,12 @@
 * signoff puts the corner's models, the cells and vdd above this deck, and
 * benches/tune_post.py reads what it writes. Each run starts from the
 * operating point with EN high, is kicked by 20 fC across the tank (100 uA
-* for 0.2 ns), settles 40 ns, about 100 periods at 2.5 GHz, and keeps the last
-* 10 ns, about 25 periods. IREF, VBIAS and VGATE stand in for the bias block
-* that is not drawn yet; VBIAS and VGATE are the values of designs/vco.toml.
+* for 0.2 ns), and keeps 40 to 70 ns. The figures come from the last 10 ns,
+* about 25 periods, and the 10 ns from 40 ns must agree with them within the
+* drift limits of rakcell.settle. IREF, VBIAS and VGATE stand in for the bias
+* block that is not drawn yet, at the values of designs/vco.toml. The waveform
+* keeps only the nets that a kit MOS or MIM touches, as benches/startup.sp
+* does, after each reset, which clears the list.
 
 .param b0=0 b1=0 vtune=0 cload=0
 VDD   vdd   0 dc {vdd}
@@ -46,7 +49,11 @@ foreach load 0 100f
     foreach vt 0 1.2
       alterparam vtune = $vt
       reset
-      tran 4p 50n 40n 4p
+      save en vdd b0 b1 iref vtune outp outn xdut.tail xdut.gp xdut.gn
+      save xdut.xbias.drain xdut.xbias.enb xdut.xvar.gp xdut.xvar.gn
+      save xdut.xbank.p0p xdut.xbank.p0n xdut.xbank.l0 xdut.xbank.p1p xdut.xbank.p1n xdut.xbank.l1
+      save vdd#branch
+      tran 4p 70n 40n 4p
       wrdata tune_{$load}_{$code}_{$vt}.txt v(outp) v(outn) i(vdd)
       write tune_{$load}_{$code}_{$vt}.raw
       echo "run $load $code $vt done"

@@ -3,7 +3,8 @@
 # ==============================================================================
 # signoff runs this after benches/tune.sp. It prints covered_pct,
 # supply_max_ma, swing_min_v and max_pair_v as 'NAME = number', and a
-# line for each run; it exits non-zero when a run gives no figure.
+# line for each run with its drift between the windows; it exits non-zero
+# when a run gives no figure or has not settled.
 
 import os
 import pathlib
@@ -11,7 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "src"))
 
-from rakcell import tune                                # noqa: E402
+from rakcell import settle, tune                        # noqa: E402
 
 
 def main():
@@ -22,13 +23,17 @@ def main():
         return 2
     try:
         runs = [tune.read_run(path) for path in files]
-        values, setters = tune.figures(runs)
     except tune.TuneError as error:
         print(f"tune: {error}", file=sys.stderr)
         return 2
     for run in runs:
         print(f"tune: load {run.load} code {run.code} VTUNE {run.vtune:g} V: {run.frequency / 1e9:.4f} GHz, "
-              f"swing {run.swing:.3f} V, supply {run.supply * 1e3:.3f} mA")
+              f"swing {run.swing:.3f} V, supply {run.supply * 1e3:.3f} mA; drift {settle.text(run.drift)}")
+    try:
+        values, setters = tune.figures(runs)
+    except tune.TuneError as error:
+        print(f"tune: {error}", file=sys.stderr)
+        return 2
 
     # device voltages over every kept window
     try:

@@ -17,8 +17,8 @@ rakcell VCO review table
    A passing run that names no test does not close a row.
 3. Section 2 holds the ten findings of the first review, Design review of the
    plan, in that review's order. Section 3 holds the cases of a second review
-   of the plan that hold by hand calculation. Sections 4 and 5 hold the third
-   and fourth reviews.
+   of the plan that hold by hand calculation. Sections 4, 5 and 6 hold the
+   third, fourth and fifth reviews.
 4. No simulation was run for Section 3, because none of its parts is built.
    Its numbers are hand arithmetic on the design values of that time and on
    the SG13G2 Process Specification Rev. 1.2.
@@ -550,3 +550,121 @@ and passes.
        committed design's least edge margins before and after the feedback
        are in ``doc/vco_design.md`` Table 8.2 (run tune_curves), with the
        shifts the plan first predicted and the measured ones.
+
+================
+6 Fifth review
+================
+
+Table 6.1 lists the five findings of the fifth review, made on the design's
+latest changes and on the work items for layout, extraction, the crossings,
+the bias block, the project's own checks, hand-over and phase noise. As in
+sections 4 and 5 the numbers are the reviewer's, and a row closes when its
+test exists and passes.
+
+.. list-table:: Table 6.1 Fifth review
+   :header-rows: 1
+   :widths: 4 10 6 26 24 20 6
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Test
+     - State
+   * - V1
+     - The settled, extracted rows do not fit the CI budget.
+     - serious
+     - The tuning bench's CI form runs 16 transients a corner, 48 in all,
+       where the budget assumed 24. With 20 mismatch and 3 start-up
+       transients the spec step simulates about 3,900 ns, 13 to 29 minutes
+       on 2 cores at the extracted cost, and msb_cap_removed repeats the
+       tuning. With a 12 uA reference finger for a 2,000 um tail, the tail
+       gate settles with a time constant of about 85 ns. A settled
+       measurement then needs about 280 ns a transient, and one corner's
+       tuning deck runs past signoff's 30 minutes a run. A second window
+       only 10 ns after the first still lets a 0.45% frequency error pass.
+     - The tail gate settles within 10 ns, with about 100 uA into about 8
+       tail fingers, before the layout is drawn. The second window starts at
+       least one time constant after the first. Settling is shown once per
+       corner outside CI over 300 ns. The CI forms keep only the points that
+       decide each row, 7 tuning transients a corner, with a case showing
+       that the cut is sound. The budget is rebuilt from a timed transient
+       of the whole extracted VCO.
+     - Every bench prints the drift between its windows. CI prints each
+       step's time on 2 cores.
+     - open. The settling half is closed by the issue that brought the tail
+       mirror's reference to eight fingers at 96 uA: see
+       ``doc/vco_design.md`` section 11 and the drift check of every VCO
+       bench (``tests/test_settle.py``). The CI budget half stays open
+       until the extracted VCO's benches are timed on 2 cores.
+   * - V2
+     - A temperature-compensated reference fails the tail row at slow and
+       fast.
+     - serious
+     - The plain beta multiplier holds slow and fast within a few percent
+       only because its temperature slope offsets the MOS and rppd corners,
+       which reach -34% and +45% at the crossings. Without the slope, slow
+       and fast differ by a factor of 1.45 to 1.52, outside the tail row's
+       2.76/2.04 = 1.35. The tail then carries about 1.97 mA at slow and
+       2.92 mA at fast, and the fast supply nears 3 mA. No temperature term
+       closes the crossings either. A later measurement of a plain K = 4
+       reference on rppd puts tt, slow and fast within -5% and +2% of tt and
+       the crossings at -37% to +42%. With its temperature slope taken out,
+       fast over slow is 1.48.
+     - The reference keeps its plain slope, and its tail current is shown at
+       all seven corners. At the crossings the VCO's own rows with this bias
+       decide what is mended and what stays listed with its analysis. A
+       plain supply ramp starts the same reference through its gate
+       capacitances even without its start-up branch. The start-up bench
+       therefore also starts from the zero-current state, with the NMOS
+       gates at 0 V and the PMOS gates at VDD, where only the start-up
+       branch can start it.
+     - bias_op at tt, slow and fast, and once at the four crossings. The
+       start-up bench from the zero-current state.
+     - open. It closes when the bias block's reference exists and its tail
+       current is shown at all seven corners.
+   * - V3
+     - The quartered-NMOS patch would stop the layout's build.
+     - serious
+     - The patch sets the NMOS finger width to 1.25 um, but the pair
+       primitive accepts 2 to 20 um. Once the VCO's layout places the
+       primitive, the patched build raises a range error and both quartered
+       entries fail to run. nmos_quartered_balance, which signoff catches on
+       the schematic, then fails CI.
+     - The pair primitive accepts every finger width that the kit's device
+       accepts, with a case just past that floor. Both quartered entries run
+       on the extracted VCO.
+     - CI's faults step after the layout lands.
+     - open. It closes when both quartered entries run on the extracted VCO
+       after the layout lands.
+   * - V4
+     - The VCO never runs at the crossings with its own bias.
+     - serious
+     - The crossing decks feed IREF, VBIAS and VGATE from ideal sources, so
+       the tail stays near 2.3 mA. The plain reference gives about 3.5 mA
+       at 85 C with bcs, which is about 3.6 mA of supply against 3 mA, and
+       about 1.6 mA at -40 C with wcs. At ff_rc_wcs the start-up already
+       reads 1.712 V against the 1.65 V limit. No work item ran the
+       crossings again after the bias went in.
+     - The bias is built and placed before the crossing study. The study
+       then runs on the extracted VCO with its own bias and keeps the
+       coverage, supply, swing, start-up and both device-voltage rows. The
+       EN-edge overstress at ff_rc_wcs is mended in the bias block.
+     - ``signoff/vco-crossings.toml`` on the extracted VCO with its bias.
+     - open. It closes when the crossings run on the extracted VCO with its
+       own bias.
+   * - V5
+     - A rule against benches driving inner nets would stop the phase-noise
+       sensitivities.
+     - medium
+     - Once the bias is inside the VCO, the varactor gate bias, the PMOS
+       gate bias, the off-plate bias and the tail current are inner nets.
+       The phase-noise bench steps each of them to measure its FM
+       sensitivity.
+     - The bench names each inner net that it drives with a small current
+       step and drives no other. The varactor gates' sensitivity can be
+       taken from Kvco.
+     - A bench that drives an unlisted inner net is refused.
+     - open. It closes with the phase-noise bench that names each inner net
+       it drives.

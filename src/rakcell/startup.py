@@ -10,13 +10,14 @@ import bisect
 import dataclasses
 import pathlib
 
-from rakcell import bench, cells, tune
+from rakcell import bench, cells, settle, tune
 from rakcell.checks import voltage
 
-ROOT  = cells.root()
-DECK  = ROOT / "benches" / "startup.sp"
-NOISE = ROOT / "benches" / "startup" / "noise.txt"
-RAW   = "startup.raw"
+ROOT    = cells.root()
+DECK    = ROOT / "benches" / "startup.sp"
+NOISE   = ROOT / "benches" / "startup" / "noise.txt"
+RAW     = "startup.raw"
+WINDOWS = "startup.txt"      # time, v(outp), v(outn), i(vdd)
 CELLS = ("vco", "bias", "varactor", "bank")
 
 # ------------------------------------------------------------------------------
@@ -62,6 +63,7 @@ class Startup:
     final:     float       # V, mean peak over the last window
     before:    float       # V, mean peak over the window before it
     frequency: float       # Hz, over the last window
+    drift:     dict = None # {figure: change between the windows of rakcell.settle}
 
     @property
     def nanoseconds(self):
@@ -199,13 +201,22 @@ def run(corner, folder, body=None):
 
 
 def figures(deck_path, raw):
-    """(Startup, VoltageReport) from the deck that ran and its rawfile."""
+    """(Startup, VoltageReport) from the deck that ran, its rawfile and the windows beside it.
+
+    The windows of time, v(outp), v(outn) and i(vdd) must have settled
+    within the limits of rakcell.settle.
+    """
     found = read(raw)
+    try:
+        first, second = tune.read_windows(pathlib.Path(raw).parent / WINDOWS)
+        drift = settle.check(first, second, "startup")
+    except (tune.TuneError, settle.SettleError) as error:
+        raise StartupError(str(error)) from None
     try:
         report = voltage.check(deck_path, raw)
     except voltage.VoltageError as error:
         raise StartupError(f"voltage check: {error}") from None
-    return found, report
+    return dataclasses.replace(found, drift=drift), report
 
 
 def printed(found, report):
@@ -215,6 +226,8 @@ def printed(found, report):
             f"{found.reached * 1e9:.4f} ns",
             f"startup: final amplitude {found.final:.4f} V over the last {WINDOW * 1e9:g} ns and "
             f"{found.before:.4f} V over the {WINDOW * 1e9:g} ns before, at {found.frequency / 1e9:.4f} GHz",
+            f"startup: drift between the windows from {(STOP - settle.GAP - settle.WINDOW) * 1e9:g} and "
+            f"{(STOP - settle.WINDOW) * 1e9:g} ns {settle.text(found.drift or {})}",
             f"startup: largest terminal pair {peak.volts:.4f} V on {device.name} {peak.pair} "
             f"at {peak.time * 1e9:.4f} ns",
             f"startup_ns = {found.nanoseconds:.6g}",

@@ -1,15 +1,16 @@
 # ==============================================================================
 # tune.py : figures of the tuning bench from its runs
 # ==============================================================================
-# benches/tune.sp writes, for each load, code and VTUNE, the window it keeps
+# benches/tune.sp writes, for each load, code and VTUNE, the span it keeps
 # as tune_LOAD_CODE_VTUNE.txt (time, v(outp), v(outn), i(vdd)) and .raw.
 
+import bisect
 import dataclasses
 import math
 import pathlib
 import re
 
-from rakcell import bench
+from rakcell import bench, settle
 from rakcell.checks import voltage
 
 BAND          = (2.44e9, 2.59e9)
@@ -47,12 +48,22 @@ def frequency(times, values, where="run"):
     return (len(found) - 1) / (found[-1] - found[0])
 
 
-def average(times, values):
-    """Mean of VALUES over the run by the trapezoid rule."""
-    if len(times) < 2 or times[-1] <= times[0]:
-        raise TuneError("a run of under two time points has no mean")
-    area = sum(0.5 * (times[k] - times[k - 1]) * (values[k] + values[k - 1]) for k in range(1, len(times)))
-    return area / (times[-1] - times[0])
+def average(times, values, start=None, end=None):
+    """Mean of VALUES from START to END (the whole run by default) by the trapezoid rule."""
+    start = times[0] if start is None else start
+    end = times[-1] if end is None else end
+    if len(times) < 2 or end <= start or start < times[0] or end > times[-1]:
+        raise TuneError("a span of under two time points, or outside the run, has no mean")
+
+    def at(time):
+        k = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
+        t0, t1 = times[k - 1], times[k]
+        return values[k - 1] + (values[k] - values[k - 1]) * (time - t0) / (t1 - t0)
+
+    inner = [k for k in range(bisect.bisect_right(times, start), bisect.bisect_left(times, end))]
+    points = [(start, at(start))] + [(times[k], values[k]) for k in inner] + [(end, at(end))]
+    area = sum(0.5 * (b[0] - a[0]) * (a[1] + b[1]) for a, b in zip(points, points[1:]))
+    return area / (end - start)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,22 +71,47 @@ class Run:
     load:      str             # "0" or "100f"
     code:      str             # B1 B0
     vtune:     float
-    frequency: float           # Hz
-    swing:     float           # V, peak differential
-    supply:    float           # A, mean VDD current
+    frequency: float           # Hz, second window
+    swing:     float           # V, peak differential, second window
+    supply:    float           # A, mean VDD current, second window
+    drift:     dict = dataclasses.field(default_factory=dict)   # {figure: second window's change}
 
 
-def read_window(path):
-    """(frequency, swing, supply) of one kept window of time, v(outp), v(outn), i(vdd)."""
+def window(times, difference, supply, start, end, where="window"):
+    """settle.Window of the points from START to END; the supply is averaged over whole periods."""
+    first, last = bisect.bisect_left(times, start - 1e-15), bisect.bisect_right(times, end + 1e-15)
+    times, difference, supply = times[first:last], difference[first:last], supply[first:last]
+    found = frequency(times, difference, where)
+    rising = crossings(times, difference)
+    return settle.Window(found, (max(difference) - min(difference)) / 2,
+                         average(times, supply, rising[0], rising[-1]))
+
+
+def read_windows(path):
+    """(first, second) settle.Window of a file of time, v(outp), v(outn), i(vdd).
+
+    The second window is the file's last settle.WINDOW, and the first starts
+    settle.GAP before it; a file too short to hold both fails.
+    """
     path = pathlib.Path(path)
     try:
         rows = bench.table(path.read_text().splitlines(), 4, path.name)
     except (OSError, bench.SimulationError) as error:
         raise TuneError(f"cannot read {path}: {error}") from error
     times = [row[0] for row in rows]
+    end = times[-1]
+    start = end - settle.GAP - settle.WINDOW
+
+    # the kept span may open one step after its nominal start
+    if start < times[0] <= start + settle.STEP:
+        start = times[0]
+    if times[0] > start:
+        raise TuneError(f"{path.name} spans {(end - times[0]) * 1e9:.3g} ns, under the "
+                        f"{(settle.GAP + settle.WINDOW) * 1e9:g} ns of two windows")
     difference = [row[1] - row[2] for row in rows]
-    supply = average(times, [-row[3] for row in rows])
-    return frequency(times, difference, path.name), (max(difference) - min(difference)) / 2, supply
+    supply = [-row[3] for row in rows]
+    return (window(times, difference, supply, start, start + settle.WINDOW, f"{path.name}, first window"),
+            window(times, difference, supply, end - settle.WINDOW, end, f"{path.name}, second window"))
 
 
 def read_run(path):
@@ -83,7 +119,21 @@ def read_run(path):
     match = RUN.match(path.name)
     if not match:
         raise TuneError(f"{path.name} is not a tuning run's file")
-    return Run(match.group(1), match.group(2), float(match.group(3)), *read_window(path))
+    first, second = read_windows(path)
+    try:
+        drift = settle.drift(first, second)
+    except settle.SettleError as error:
+        raise TuneError(f"{path.name}: {error}") from None
+    return Run(match.group(1), match.group(2), float(match.group(3)), second.frequency, second.amplitude,
+               second.supply, drift)
+
+
+def settled(runs):
+    """Fails naming every run whose windows differ past a limit of rakcell.settle."""
+    missed = [f"load {run.load} code {run.code} VTUNE {run.vtune:g} V: " + "; ".join(settle.misses(run.drift))
+              for run in runs if settle.misses(run.drift)]
+    if missed:
+        raise TuneError("not settled at " + " | ".join(missed))
 
 
 def narrowed(text, load, code, vtunes):
@@ -145,6 +195,7 @@ def complete(runs):
 def figures(runs):
     """covered_pct, supply_max_ma and swing_min_v, and the runs that set each."""
     complete(runs)
+    settled(runs)
     loads = sorted({run.load for run in runs})
     covered = {load: coverage(sub_bands(runs, load)) for load in loads}
     worst_load = min(covered, key=lambda load: (covered[load], load))

@@ -1,0 +1,520 @@
+# ==============================================================================
+# settling.py : bias settling of the VCO over long transients
+# ==============================================================================
+# Runs benches/tune.sp cut to one code, VTUNE and load for 310 ns at each
+# corner, on the committed design and, with --before, on an older tree's,
+# fits each bias node's time constant and writes section 11 of
+# doc/vco_design.md between its markers. Runs outside CI.
+#
+#     python benches/settling.py [--before DIR] [--jobs N] [--doc PATH] [--plot PATH]
+
+import argparse
+import bisect
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from rakcell import bench, cells, sizing, tune      # noqa: E402
+
+DECK    = ROOT / "benches" / "tune.sp"
+DOC     = ROOT / "doc" / "vco_design.md"
+RUNS    = ROOT / "build" / "settling"
+RESULT  = "settling.txt"
+CORNERS = ("tt", "slow", "fast", "ss_cold")
+CELLS   = ("vco", "bias", "varactor", "bank")
+BEGIN, END = "<!-- settling: begin -->", "<!-- settling: end -->"
+
+# ------------------------------------------------------------------------------
+# Runs and windows
+# ------------------------------------------------------------------------------
+
+STOP    = 310e-9           # s
+STEP    = "4p"             # largest step, as the tuning bench
+WINDOW  = 10e-9            # s
+FIRST   = 10e-9            # s, start of the first window
+SETTLED = (300e-9, 310e-9)
+CI_FORM = (60e-9, 70e-9)   # the tuning bench's kept window
+CI_DRIFT = (40e-9, 50e-9)  # the window its drift check compares with
+
+# (code, VTUNE, load) of each point
+POINTS = (("11", 0.0, "100f"),      # least swing, most current
+          ("00", 1.2, "0"))         # both bits off, plates on their dividers
+
+# bias nodes by their deck names, XDUT being the VCO
+NODES = {
+    "tail gate":       "iref",
+    "tail node":       "xdut.tail",
+    "tail drain":      "xdut.xbias.drain",
+    "PMOS gate p":     "xdut.gp",
+    "PMOS gate n":     "xdut.gn",
+    "varactor gate p": "xdut.xvar.gp",
+    "varactor gate n": "xdut.xvar.gn",
+    "bank plate 0":    "xdut.xbank.p0p",
+    "bank plate 1":    "xdut.xbank.p1p",
+}
+PLATES = ("bank plate 0", "bank plate 1")
+WAVES  = ("outp", "outn", "vdd#branch")
+
+# ------------------------------------------------------------------------------
+# Time-constant fit
+# ------------------------------------------------------------------------------
+
+FLOOR         = 0.2e-3     # V, least deviation a fitted window needs
+SHARE         = 0.03       # of the largest deviation, likewise
+LEAST_WINDOWS = 3
+
+# deck lines the long form replaces, each present once
+TRAN   = re.compile(r"^(\s*)tran .*$", re.MULTILINE)
+WRDATA = re.compile(r"^(\s*)wrdata .*$", re.MULTILINE)
+WRITE  = re.compile(r"^\s*write \S+\.raw\s*\n", re.MULTILINE)
+IREF   = re.compile(r"^(IREF\s+iref\s+0\s+dc\s+)\S+", re.MULTILINE | re.IGNORECASE)
+
+
+class SettlingError(RuntimeError):
+    """A run or fit that gives no settling figure; the message names why."""
+
+
+def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
+    """tau (s) of V(t) = V_end + A exp(-t/tau) through the window means VALUES at TIMES.
+
+    The last value stands for V_end. Only the windows whose deviation from it
+    exceeds FLOOR and SHARE of the largest deviation enter the log-linear
+    fit. None where fewer than LEAST windows do and all of them lie before
+    the LEAST-th window, which is a node settled from there on.
+    """
+    if len(times) != len(values):
+        raise SettlingError(f"{len(times)} window times against {len(values)} values")
+    if len(values) < least + 1:
+        raise SettlingError(f"{len(values)} windows, under the {least + 1} of a fit")
+    if not all(math.isfinite(value) for value in list(times) + list(values)):
+        raise SettlingError("a window time or value that is not finite")
+
+    end = values[-1]
+    deviations = [abs(value - end) for value in values[:-1]]
+    largest = max(deviations)
+    kept = [k for k, deviation in enumerate(deviations) if deviation > floor and deviation > share * largest]
+    if len(kept) < least:
+        if kept and kept[-1] >= least - 1:
+            raise SettlingError(f"moves in {len(kept)} windows, the last at {times[kept[-1]] * 1e9:.4g} ns, "
+                                f"too few for a fit and too late to call settled")
+        return None
+
+    xs = [times[k] for k in kept]
+    ys = [math.log(deviations[k]) for k in kept]
+    x_mean, y_mean = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - x_mean) ** 2 for x in xs)
+    slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / spread
+    if not slope < 0:
+        raise SettlingError(f"the deviation grows over the fitted windows (slope {slope:.4g} 1/s)")
+    return -1 / slope
+
+
+def slowest(taus):
+    """(name, tau) of the largest time constant of {name: tau}; a settled node (None) is the least."""
+    if not taus:
+        raise SettlingError("no time constants")
+    return max(taus.items(), key=lambda item: (item[1] is not None, item[1] or 0.0))
+
+
+def hand_tail_tau(core, corner, vds=0.6):
+    """Tail gate's C / gm of the reference device, from the gm/Id tables.
+
+    C is the intrinsic gate capacitance and both overlaps of the tail and the
+    reference, at the reference's current density.
+    """
+    reference_width = core.tail_finger * core.reference_fingers
+    table = sizing._table("sg13_lv_pmos", core.tail_length, corner)
+    point = sizing.at_current(table, core.reference_current / reference_width, vds)
+    capacitance = (core.tail_width + reference_width) * (point.cgg_per_um + point.cov_per_um)
+    return capacitance / (point.gm_per_id * core.reference_current)
+
+
+# ------------------------------------------------------------------------------
+# Window figures
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Window:
+    start:     float       # s
+    end:       float       # s
+    frequency: float       # Hz
+    amplitude: float       # V, peak differential
+    supply:    float       # A, mean VDD current over whole periods
+    nodes:     dict        # name: V, mean over whole periods
+
+    @property
+    def centre(self):
+        return (self.start + self.end) / 2
+
+
+def _at(times, values, when):
+    """VALUES at WHEN, linear between the samples around it."""
+    k = min(max(bisect.bisect_right(times, when), 1), len(times) - 1)
+    t0, t1 = times[k - 1], times[k]
+    if t1 == t0:
+        return values[k]
+    return values[k - 1] + (values[k] - values[k - 1]) * (when - t0) / (t1 - t0)
+
+
+def span_mean(times, values, start, end):
+    """Mean of VALUES from START to END by the trapezoid rule on the samples between."""
+    if not (times[0] <= start < end <= times[-1]):
+        raise SettlingError(f"mean from {start * 1e9:.4g} to {end * 1e9:.4g} ns outside the samples")
+    first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, end)
+    points = ([(start, _at(times, values, start))] + [(times[k], values[k]) for k in range(first, last)]
+              + [(end, _at(times, values, end))])
+    area = sum(0.5 * (t1 - t0) * (v0 + v1) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def window(times, columns, start, end):
+    """Window from START to END of COLUMNS {name: samples}; outp, outn, vdd#branch and the NODES."""
+    first = bisect.bisect_left(times, start - 1e-15)
+    last = bisect.bisect_right(times, end + 1e-15)
+    if last - first < 2 or times[first] - start > WINDOW / 100 or end - times[last - 1] > WINDOW / 100:
+        raise SettlingError(f"the run does not cover {start * 1e9:.4g} to {end * 1e9:.4g} ns")
+    span = times[first:last]
+    difference = [p - n for p, n in zip(columns["outp"][first:last], columns["outn"][first:last])]
+    where = f"window {start * 1e9:.4g} to {end * 1e9:.4g} ns"
+    try:
+        frequency = tune.frequency(span, difference, where)
+    except tune.TuneError as error:
+        raise SettlingError(str(error)) from None
+
+    # whole periods only, so the ripple at 2f cancels in each mean
+    rising = tune.crossings(span, difference)
+    periods = (rising[0], rising[-1])
+    supply = -span_mean(span, columns["vdd#branch"][first:last], *periods)
+    nodes = {name: span_mean(span, columns[name][first:last], *periods) for name in NODES}
+    return Window(start, end, frequency, (max(difference) - min(difference)) / 2, supply, nodes)
+
+
+def windows(times, columns, stop):
+    """Every WINDOW from FIRST up to STOP."""
+    count = round((stop - FIRST) / WINDOW)
+    if count < 1:
+        raise SettlingError(f"a run of {stop * 1e9:.4g} ns holds no window from {FIRST * 1e9:g} ns")
+    return [window(times, columns, FIRST + k * WINDOW, FIRST + (k + 1) * WINDOW) for k in range(count)]
+
+
+def read(lines, stop, where="settling"):
+    """Windows of the wrdata LINES: time, then WAVES and NODES in their order."""
+    names = list(WAVES) + list(NODES)
+    try:
+        rows = bench.table(lines, 1 + len(names), where)
+    except bench.SimulationError as error:
+        raise SettlingError(str(error)) from None
+    times = [row[0] for row in rows]
+    if any(t1 < t0 for t0, t1 in zip(times, times[1:])):
+        raise SettlingError(f"{where}: time does not rise")
+    columns = {name: [row[1 + k] for row in rows] for k, name in enumerate(names)}
+    return windows(times, columns, stop)
+
+
+def pick(found, span):
+    """The window of FOUND that runs over SPAN."""
+    for candidate in found:
+        if abs(candidate.start - span[0]) < 1e-12 and abs(candidate.end - span[1]) < 1e-12:
+            return candidate
+    raise SettlingError(f"no window from {span[0] * 1e9:g} to {span[1] * 1e9:g} ns")
+
+
+def change(value, reference):
+    """VALUE against REFERENCE, in percent."""
+    return 100 * (value - reference) / reference
+
+
+# ------------------------------------------------------------------------------
+# Decks outside signoff
+# ------------------------------------------------------------------------------
+
+def _once(pattern, new, text, what):
+    found = len(pattern.findall(text))
+    if found != 1:
+        raise SettlingError(f"the tuning deck holds its {what} line {found} times, not once")
+    return pattern.sub(new, text)
+
+
+def long_body(text, code, vtune, load, reference_current, stop=STOP):
+    """benches/tune.sp cut to one point, run from 0 to STOP, writing the bias nodes."""
+    try:
+        text = tune.narrowed(text, load, code, [vtune])
+    except tune.TuneError as error:
+        raise SettlingError(str(error)) from None
+    saved = " ".join(["v(outp)", "v(outn)", "i(vdd)"] + [f"v({net})" for net in NODES.values()])
+    text = _once(TRAN, lambda m: f"{m.group(1)}tran {STEP} {stop * 1e9:.6g}n 0 {STEP}", text, "tran")
+    text = _once(WRDATA, lambda m: f"{m.group(1)}wrdata {RESULT} {saved}", text, "wrdata")
+    text = _once(WRITE, "", text, "write")
+    return _once(IREF, lambda m: f"{m.group(1)}{reference_current:.6g}", text, "IREF")
+
+
+def deck(body, corner, folder, top):
+    """BODY at CORNER under vdd, the spiral model and the cells of the tree TOP."""
+    top = pathlib.Path(top).resolve()
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = [top / "models" / "inductor.lib"]
+    for name in CELLS:
+        path = folder / f"{name}.spice"
+        path.write_text(cells.load(name, top).spice(name))
+        includes.append(path)
+    header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
+    lines = "".join(f".include {path}\n" for path in includes)
+    return f"* settling at {corner}\n" + header + lines + body.replace("$ROOT", str(top))
+
+
+@dataclasses.dataclass(frozen=True)
+class Job:
+    design:  str               # "after" or "before"
+    top:     pathlib.Path
+    corner:  str
+    code:    str
+    vtune:   float
+    load:    str
+    stop:    float = STOP
+
+    @property
+    def name(self):
+        return f"{self.design}_{self.corner}_{self.code}_{self.vtune:g}_{self.load}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    job:     Job
+    windows: list
+    seconds: float             # of one thread
+
+    def taus(self):
+        centres = [found.centre for found in self.windows]
+        return {name: time_constant(centres, [found.nodes[name] for found in self.windows]) for name in NODES}
+
+
+def run(job, folder):
+    """Run of JOB in FOLDER, the design's own reference current fed to IREF."""
+    core = sizing.read_design(sizing.design_path(job.top))
+    body = long_body(DECK.read_text(), job.code, job.vtune, job.load, core.reference_current, job.stop)
+    start = time.perf_counter()
+    try:
+        lines = bench.run_deck(deck(body, job.corner, folder, job.top), folder, RESULT)
+    except bench.SimulationError as error:
+        raise SettlingError(str(error)) from None
+    seconds = time.perf_counter() - start
+    return Run(job, read(lines, job.stop, f"{job.name} {RESULT}"), seconds)
+
+
+def _run(job):
+    try:
+        return run(job, RUNS / job.name), None
+    except (SettlingError, sizing.SizingError, cells.DesignError, OSError) as error:
+        return None, f"{job.name}: {error}"
+
+
+# ------------------------------------------------------------------------------
+# Section 11
+# ------------------------------------------------------------------------------
+
+def commit_of(top):
+    """Short commit of the tree TOP, marked where it has changes."""
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=top, capture_output=True, text=True)
+    commit = found.stdout.strip() or "unknown"
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=top,
+                      capture_output=True, text=True).stdout.strip():
+        commit += " with uncommitted changes"
+    return commit
+
+
+def _tau_cell(tau):
+    return "settled" if tau is None else f"{tau * 1e9:.1f}"
+
+
+def figures(result):
+    """{quantity: (settled, CI form, difference %, drift %)} of one run."""
+    settled, ci, early = (pick(result.windows, span) for span in (SETTLED, CI_FORM, CI_DRIFT))
+    found = {}
+    for quantity in ("frequency", "amplitude", "supply"):
+        late = getattr(ci, quantity)
+        found[quantity] = (getattr(settled, quantity), late, change(late, getattr(settled, quantity)),
+                           change(late, getattr(early, quantity)))
+    return found
+
+
+def section(results, cores, before_commit, run_name, spent, plot_path=None):
+    designs = [design for design in ("before", "after") if design in cores]
+    taus = {key: result.taus() for key, result in results.items()}
+    eleven, zero = POINTS
+    lines = [BEGIN, "", "## 11 Settling", "",
+             "The settling bench, `benches/settling.py`, runs `benches/tune.sp` cut to one code, VTUNE and load "
+             f"for {STOP * 1e9:g} ns from the operating point and the kick, at code 11 with VTUNE 0 V and 100 fF on "
+             "each output and at code 00 with VTUNE 1.2 V and no load, at four corners. IREF carries each "
+             "design's own reference current. "
+             + (f"Beside the committed design it runs the design of commit {before_commit}, before the fix. "
+                if before_commit else "")
+             + f"Every figure of this section comes from run {run_name}.", "",
+             "Frequency, amplitude and means are taken in 10 ns windows from 10 ns on. Frequency comes from the "
+             "rising zero crossings of v(outp)-v(outn) and amplitude is half its peak-to-peak value. Each mean "
+             "is taken over the whole periods between a window's first and last rising crossings, since a part "
+             "period would carry the ripple at twice the oscillation frequency into it.", "",
+             f"A node's time constant is the log-linear least-squares fit of its window means' deviation from "
+             f"the {SETTLED[0] * 1e9:g} to {SETTLED[1] * 1e9:g} ns mean, over the windows where that deviation "
+             f"exceeds {FLOOR * 1e3:g} mV and {100 * SHARE:g}% of its largest value. A node marked settled has "
+             f"fewer than {LEAST_WINDOWS} such windows, all before 30 ns.", "",
+             "Table 11.1 gives the time constant of each bias node at code 11, VTUNE 0 V and 100 fF, and of the "
+             "bank plates at code 00, VTUNE 1.2 V and no load, where both bits are off and the plates hang on "
+             "their dividers. The hand row is C/gm of the mirror's reference device, with C the intrinsic gate "
+             "capacitance and both overlaps of the tail and the reference, from the gm/Id tables at the "
+             "reference's current density and 0.6 V.", "",
+             "Table 11.1 Time constants (ns)", ""]
+    heads = [f"{corner} {design}" for corner in CORNERS for design in designs]
+    lines += ["| Node | Point | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
+    for name in NODES:
+        point = zero if name in PLATES else eleven
+        cells_ = [_tau_cell(taus[(design, corner, point)][name]) for corner in CORNERS for design in designs]
+        lines.append(f"| {name} | {point[0]} | " + " | ".join(cells_) + " |")
+        if name == "tail gate":
+            hand = [f"{hand_tail_tau(cores[design], corner) * 1e9:.1f}" for corner in CORNERS for design in designs]
+            lines.append(f"| tail gate, hand C/gm | {point[0]} | " + " | ".join(hand) + " |")
+    lines.append("")
+
+    budget = f"{sizing.REFERENCE_BUDGET * 1e3:g} mA"
+    after = cores["after"].reference_current * 1e6
+    if "before" in cores:
+        lines += [f"The mirror's reference carries {after:.1f} uA after the fix and "
+                  f"{cores['before'].reference_current * 1e6:.1f} uA before it, within the {budget} that the "
+                  "reference and its replicas may draw.", ""]
+    else:
+        lines += [f"The mirror's reference carries {after:.1f} uA, within the {budget} that the reference and "
+                  "its replicas may draw.", ""]
+
+    header = ("| Corner | Frequency settled (GHz) | CI form | Difference | Amplitude settled (V) | CI form "
+              "| Difference | Supply settled (mA) | CI form | Difference | CI drift, frequency | amplitude "
+              "| supply |")
+    for number, point, words in ((2, eleven, "code 11, VTUNE 0 V and 100 fF"),
+                                 (3, zero, "code 00, VTUNE 1.2 V and no load")):
+        lines += [f"Table 11.{number} gives, for the committed design at {words}, the settled figures of the "
+                  f"{SETTLED[0] * 1e9:g} to {SETTLED[1] * 1e9:g} ns window beside the CI form's of "
+                  f"{CI_FORM[0] * 1e9:g} to {CI_FORM[1] * 1e9:g} ns, the difference of the second from the "
+                  f"first, and the CI form's drift from {CI_DRIFT[0] * 1e9:g} to {CI_DRIFT[1] * 1e9:g} ns to its "
+                  "own window.", "",
+                  f"Table 11.{number} Settled and CI form, code {point[0]}", "", header,
+                  "|---|" + "---|" * 12]
+        for corner in CORNERS:
+            found = figures(results[("after", corner, point)])
+            f, a, s = found["frequency"], found["amplitude"], found["supply"]
+            lines.append(f"| {corner} | {f[0] / 1e9:.5f} | {f[1] / 1e9:.5f} | {f[2]:+.3f}% | {a[0]:.4f} "
+                         f"| {a[1]:.4f} | {a[2]:+.2f}% | {s[0] * 1e3:.4f} | {s[1] * 1e3:.4f} | {s[2]:+.2f}% "
+                         f"| {f[3]:+.3f}% | {a[3]:+.2f}% | {s[3]:+.2f}% |")
+        lines.append("")
+
+    if "before" in cores:
+        lines += ["Table 11.4 gives the same differences and drifts for the design before the fix, against its "
+                  "own settled figures.", "", "Table 11.4 CI form against settled, before the fix", "",
+                  "| Corner | Code | Frequency | Amplitude | Supply | CI drift, frequency | amplitude | supply |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for corner in CORNERS:
+            for point in POINTS:
+                found = figures(results[("before", corner, point)])
+                f, a, s = found["frequency"], found["amplitude"], found["supply"]
+                lines.append(f"| {corner} | {point[0]} | {f[2]:+.3f}% | {a[2]:+.2f}% | {s[2]:+.2f}% "
+                             f"| {f[3]:+.3f}% | {a[3]:+.2f}% | {s[3]:+.2f}% |")
+        lines.append("")
+
+    if plot_path is not None:
+        lines += [f"Figure `{plot_path}` draws the window frequency and the tail gate against time at fast, "
+                  "code 11, " + ("before and after the fix." if "before" in cores else "for the committed design."),
+                  ""]
+    lines += [f"One {STOP * 1e9:g} ns transient on the schematic took {min(spent):.0f} to {max(spent):.0f} s of "
+              "one thread in this run.", "", END]
+    return "\n".join(lines)
+
+
+def plot(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
+    for design, style in (("before", "--"), ("after", "-")):
+        result = results.get((design, "fast", POINTS[0]))
+        if result is None:
+            continue
+        centres = [found.centre * 1e9 for found in result.windows]
+        upper.plot(centres, [found.frequency / 1e9 for found in result.windows], style, marker=".", label=design)
+        lower.plot(centres, [found.nodes["tail gate"] for found in result.windows], style, marker=".",
+                   label=design)
+    upper.set_ylabel("Frequency (GHz)")
+    lower.set_ylabel("Tail gate (V)")
+    lower.set_xlabel("Window centre (ns)")
+    upper.set_title("Settling at fast, code 11, VTUNE 0 V, 100 fF")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+        axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="settling section of doc/vco_design.md")
+    parser.add_argument("--before", type=pathlib.Path, help="tree of the design before the fix")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--doc", type=pathlib.Path, default=DOC)
+    parser.add_argument("--plot", type=pathlib.Path, help="figure of fast, code 11 (PNG)")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    run_name = bench.run_name("settling", ROOT)
+
+    trees = {"after": ROOT}
+    if arguments.before is not None:
+        trees["before"] = arguments.before.resolve()
+    try:
+        cores = {design: sizing.read_design(sizing.design_path(top)) for design, top in trees.items()}
+    except sizing.SizingError as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 2
+
+    if RUNS.exists():
+        shutil.rmtree(RUNS)
+    jobs = [Job(design, top, corner, *point) for design, top in trees.items() for corner in CORNERS
+            for point in POINTS]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        outputs = list(pool.map(_run, jobs))
+    failed = [error for _, error in outputs if error]
+    if failed:
+        print("settling: " + "; ".join(failed), file=sys.stderr)
+        return 2
+    results = {(job.design, job.corner, (job.code, job.vtune, job.load)): result
+               for job, (result, _) in zip(jobs, outputs)}
+
+    shown = None
+    if arguments.plot is not None:
+        plot(results, arguments.plot)
+        path = arguments.plot.resolve()
+        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    try:
+        block = section(results, cores, commit_of(trees["before"]) if "before" in trees else None, run_name,
+                        [result.seconds for result in results.values()], shown)
+    except (SettlingError, sizing.SizingError) as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 2
+    bench.write_section(arguments.doc, block, BEGIN, END)
+    print(block)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
