@@ -84,13 +84,22 @@ class SettlingError(RuntimeError):
     """A run or fit that gives no settling figure; the message names why."""
 
 
-def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
-    """tau (s) of V(t) = V_end + A exp(-t/tau) through the window means VALUES at TIMES.
+@dataclasses.dataclass(frozen=True)
+class Fit:
+    tau:     float | None      # s; None for a node settled within the first windows
+    largest: float             # V, largest window deviation from the last window
+    count:   int               # windows in the fit
 
-    The last value stands for V_end. Only the windows whose deviation from it
-    exceeds FLOOR and SHARE of the largest deviation enter the log-linear
-    fit. None where fewer than LEAST windows do and all of them lie before
-    the LEAST-th window, which is a node settled from there on.
+
+def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
+    """Fit of V(t) = V_end + A exp(-t/tau) through the window means VALUES at TIMES.
+
+    The last value stands for V_end. A deviation from it counts where it
+    exceeds FLOOR and SHARE of the largest. The log-linear fit takes the
+    counted windows after the last change of sign among them, from the
+    largest of those on, so a fast mode of the other sign ahead of a slow
+    one does not bend it. Fewer than LEAST such windows give tau None where
+    no counted window lies at or after the LEAST-th, and fail otherwise.
     """
     if len(times) != len(values):
         raise SettlingError(f"{len(times)} window times against {len(values)} values")
@@ -100,23 +109,34 @@ def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
         raise SettlingError("a window time or value that is not finite")
 
     end = values[-1]
-    deviations = [abs(value - end) for value in values[:-1]]
-    largest = max(deviations)
-    kept = [k for k, deviation in enumerate(deviations) if deviation > floor and deviation > share * largest]
+    deviations = [value - end for value in values[:-1]]
+    largest = max(abs(deviation) for deviation in deviations)
+    counted = [k for k, deviation in enumerate(deviations)
+               if abs(deviation) > floor and abs(deviation) > share * largest]
+
+    # the stretch after the last change of sign, from its largest deviation on
+    first = counted[0] if counted else 0
+    for before, after in zip(counted, counted[1:]):
+        if (deviations[before] > 0) != (deviations[after] > 0):
+            first = after
+    stretch = [k for k in counted if k >= first]
+    peak = max(stretch, key=lambda k: abs(deviations[k])) if stretch else 0
+    kept = [k for k in stretch if k >= peak and abs(deviations[k]) > share * abs(deviations[peak])]
+
     if len(kept) < least:
-        if kept and kept[-1] >= least - 1:
-            raise SettlingError(f"moves in {len(kept)} windows, the last at {times[kept[-1]] * 1e9:.4g} ns, "
-                                f"too few for a fit and too late to call settled")
-        return None
+        if counted and counted[-1] >= least - 1:
+            raise SettlingError(f"moves beyond {floor * 1e3:g} mV up to {times[counted[-1]] * 1e9:.4g} ns but "
+                                f"gives {len(kept)} windows to fit, under {least}")
+        return Fit(None, largest, len(kept))
 
     xs = [times[k] for k in kept]
-    ys = [math.log(deviations[k]) for k in kept]
+    ys = [math.log(abs(deviations[k])) for k in kept]
     x_mean, y_mean = sum(xs) / len(xs), sum(ys) / len(ys)
     spread = sum((x - x_mean) ** 2 for x in xs)
     slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / spread
     if not slope < 0:
         raise SettlingError(f"the deviation grows over the fitted windows (slope {slope:.4g} 1/s)")
-    return -1 / slope
+    return Fit(-1 / slope, largest, len(kept))
 
 
 def slowest(taus):
@@ -294,9 +314,16 @@ class Run:
     windows: list
     seconds: float             # of one thread
 
-    def taus(self):
+    def fits(self):
+        """{node: Fit}; a node that gives no fit fails with its name."""
         centres = [found.centre for found in self.windows]
-        return {name: time_constant(centres, [found.nodes[name] for found in self.windows]) for name in NODES}
+        found = {}
+        for name in NODES:
+            try:
+                found[name] = time_constant(centres, [window.nodes[name] for window in self.windows])
+            except SettlingError as error:
+                raise SettlingError(f"{self.job.name} {name}: {error}") from None
+        return found
 
 
 def run(job, folder):
@@ -333,8 +360,15 @@ def commit_of(top):
     return commit
 
 
-def _tau_cell(tau):
-    return "settled" if tau is None else f"{tau * 1e9:.1f}"
+def _fit_cell(fit):
+    tau = "settled" if fit.tau is None else f"{fit.tau * 1e9:.1f}"
+    return f"{tau} ({fit.largest * 1e3:.2g})"
+
+
+def _percent(value, digits):
+    """VALUE in percent with its sign, a rounded zero unsigned."""
+    text = f"{value:+.{digits}f}"
+    return (text[1:] if float(text) == 0 else text) + "%"
 
 
 def figures(result):
@@ -350,7 +384,7 @@ def figures(result):
 
 def section(results, cores, before_commit, run_name, spent, plot_path=None):
     designs = [design for design in ("before", "after") if design in cores]
-    taus = {key: result.taus() for key, result in results.items()}
+    fits = {key: result.fits() for key, result in results.items()}
     eleven, zero = POINTS
     lines = [BEGIN, "", "## 11 Settling", "",
              "The settling bench, `benches/settling.py`, runs `benches/tune.sp` cut to one code, VTUNE and load "
@@ -378,7 +412,7 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
     lines += ["| Node | Point | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
     for name in NODES:
         point = zero if name in PLATES else eleven
-        cells_ = [_tau_cell(taus[(design, corner, point)][name]) for corner in CORNERS for design in designs]
+        cells_ = [_fit_cell(fits[(design, corner, point)][name]) for corner in CORNERS for design in designs]
         lines.append(f"| {name} | {point[0]} | " + " | ".join(cells_) + " |")
         if name == "tail gate":
             hand = [f"{hand_tail_tau(cores[design], corner) * 1e9:.1f}" for corner in CORNERS for design in designs]
@@ -410,9 +444,10 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
         for corner in CORNERS:
             found = figures(results[("after", corner, point)])
             f, a, s = found["frequency"], found["amplitude"], found["supply"]
-            lines.append(f"| {corner} | {f[0] / 1e9:.5f} | {f[1] / 1e9:.5f} | {f[2]:+.3f}% | {a[0]:.4f} "
-                         f"| {a[1]:.4f} | {a[2]:+.2f}% | {s[0] * 1e3:.4f} | {s[1] * 1e3:.4f} | {s[2]:+.2f}% "
-                         f"| {f[3]:+.3f}% | {a[3]:+.2f}% | {s[3]:+.2f}% |")
+            lines.append(f"| {corner} | {f[0] / 1e9:.5f} | {f[1] / 1e9:.5f} | {_percent(f[2], 3)} | {a[0]:.4f} "
+                         f"| {a[1]:.4f} | {_percent(a[2], 2)} | {s[0] * 1e3:.4f} | {s[1] * 1e3:.4f} "
+                         f"| {_percent(s[2], 2)} | {_percent(f[3], 3)} | {_percent(a[3], 2)} "
+                         f"| {_percent(s[3], 2)} |")
         lines.append("")
 
     if "before" in cores:
@@ -424,8 +459,9 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
             for point in POINTS:
                 found = figures(results[("before", corner, point)])
                 f, a, s = found["frequency"], found["amplitude"], found["supply"]
-                lines.append(f"| {corner} | {point[0]} | {f[2]:+.3f}% | {a[2]:+.2f}% | {s[2]:+.2f}% "
-                             f"| {f[3]:+.3f}% | {a[3]:+.2f}% | {s[3]:+.2f}% |")
+                lines.append(f"| {corner} | {point[0]} | {_percent(f[2], 3)} | {_percent(a[2], 2)} "
+                             f"| {_percent(s[2], 2)} | {_percent(f[3], 3)} | {_percent(a[3], 2)} "
+                             f"| {_percent(s[3], 2)} |")
         lines.append("")
 
     if plot_path is not None:

@@ -20,21 +20,30 @@ TUNE   = ROOT / "benches" / "tune.sp"
 CELLS  = ("vco", "bias", "varactor", "bank")
 
 # osc.txt is written by case_rows() below, which test_case_is_its_pattern
-# holds it to. Its hand count is 12 rising crossings of v(outp) - v(outn),
-# the first at 40.0625 ns (-0.5 V to 0.3 V over 0.1 ns) and the last at
-# 44.425 ns (-0.2 V to 0.6 V). One rising edge touches 0 V at a sample.
+# holds it to. From a flat start at 30 ns it holds one pattern at 40 ns and
+# again at 60 ns, so that each window of rakcell.settle holds one. The hand
+# count of the last is 12 rising crossings of v(outp) - v(outn), the first at
+# 60.0625 ns (-0.5 V to 0.3 V over 0.1 ns) and the last at 64.425 ns (-0.2 V
+# to 0.6 V). One rising edge touches 0 V at a sample.
 CROSSINGS = 12
-FIRST     = 40.0625e-9
-LAST      = 44.425e-9
+FIRST     = 60.0625e-9
+LAST      = 64.425e-9
 
 
-def case_rows():
-    """(time, v(outp), v(outn), i(vdd)) of the hand-made window, 0.4 ns periods."""
-    differences = [(39.95, 0.2)]
-    for period in range(12):
-        edge = {5: [-0.5, 0.0, 0.5, -0.3], 11: [-0.2, 0.6, 0.4, -0.3]}.get(period, [-0.5, 0.3, 0.5, -0.3])
-        differences += [(40.0 + 0.4 * period + 0.1 * step, value) for step, value in enumerate(edge)]
-    return [(round(time, 4) * 1e-9, 0.6 + value / 2, 0.6 - value / 2, -2.2e-3) for time, value in differences]
+def case_rows(stretch=1.0):
+    """(time, v(outp), v(outn), i(vdd)) of the hand-made windows, 0.4 ns periods.
+
+    STRETCH scales the periods of the second pattern, to move its frequency.
+    """
+    rows = [(30e-9, 0.7, 0.5, -2.2e-3)]
+    for start, scale in ((40.0, 1.0), (60.0, stretch)):
+        differences = [(start - 0.05 * scale, 0.2)]
+        for period in range(12):
+            edge = {5: [-0.5, 0.0, 0.5, -0.3], 11: [-0.2, 0.6, 0.4, -0.3]}.get(period, [-0.5, 0.3, 0.5, -0.3])
+            differences += [(start + scale * (0.4 * period + 0.1 * step), value)
+                            for step, value in enumerate(edge)]
+        rows += [(round(time, 6) * 1e-9, 0.6 + value / 2, 0.6 - value / 2, -2.2e-3) for time, value in differences]
+    return rows
 
 
 def _post(folder):
@@ -66,18 +75,29 @@ def test_post_gives_the_hand_count():
     assert value == pytest.approx((CROSSINGS - 1) / (LAST - FIRST) / 1e9, rel=1e-6)
 
 
-@pytest.mark.parametrize("end, passes", [(44.15e-9, True), (44.05e-9, False)])
+@pytest.mark.parametrize("end, passes", [(64.15e-9, True), (64.05e-9, False)])
 def test_post_just_either_side_of_the_least_crossings(tmp_path, end, passes):
-    # cut at 44.15 ns the window holds the 11 rising crossings the tuning
-    # bench asks for, the 11th at 44.0625 ns; cut at 44.05 ns only 10
+    # cut at 64.15 ns each window holds the 11 rising crossings the tuning
+    # bench asks for, the 11th at 64.0625 ns; cut at 64.05 ns only 10
     rows = [row for row in case_rows() if row[0] <= end]
     status, printed, errors = _post(_window(tmp_path, rows))
     if passes:
         assert status == 0 and "f_ghz" in printed
         value = bench.figures(printed.splitlines(), ["f_ghz"], "osc post")["f_ghz"]
-        assert value == pytest.approx(10 / (44.0625e-9 - FIRST) / 1e9, rel=1e-6)
+        assert value == pytest.approx(10 / (64.0625e-9 - FIRST) / 1e9, rel=1e-6)
     else:
         assert status != 0 and "f_ghz" not in printed and "10 rising crossings" in errors
+
+
+@pytest.mark.parametrize("stretch, passes", [(1 / 1.00049, True), (1 / 1.00051, False),
+                                             (1 / 0.99951, True), (1 / 0.99949, False)])
+def test_post_of_windows_either_side_of_the_frequency_drift(tmp_path, stretch, passes):
+    # the second pattern's frequency 0.049% and 0.051% above and below the first's
+    status, printed, errors = _post(_window(tmp_path, case_rows(stretch)))
+    if passes:
+        assert status == 0 and "f_ghz" in printed and "drift between the windows" in printed
+    else:
+        assert status != 0 and "f_ghz" not in printed and "not settled" in errors and "frequency" in errors
 
 
 def test_post_of_a_missing_window_fails(tmp_path):
@@ -95,7 +115,7 @@ def test_post_of_a_garbled_window_fails(tmp_path, text, cause):
 
 
 def test_post_of_a_flat_window_fails(tmp_path):
-    rows = [(40e-9 + step * 4e-12, 0.55, 0.55, -2.2e-3) for step in range(2501)]
+    rows = [(40e-9 + step * 4e-12, 0.55, 0.55, -2.2e-3) for step in range(7501)]
     status, printed, errors = _post(_window(tmp_path, rows))
     assert status != 0 and "f_ghz" not in printed and "0 rising crossings" in errors
 
@@ -160,7 +180,7 @@ def test_frequency_equals_the_tuning_bench(tmp_path):
         for run in runs.values():
             run.result()
 
-    oscillation, _, _ = tune.read_window(tmp_path / "osc" / "osc.txt")
+    oscillation = tune.read_windows(tmp_path / "osc" / "osc.txt")[1].frequency
     tuning = tune.read_run(tmp_path / "tune" / "tune_0_01_0.6.txt")
     print(f"osc {oscillation / 1e9:.6f} GHz, tune {tuning.frequency / 1e9:.6f} GHz")
     assert (tuning.code, tuning.vtune, tuning.load) == ("01", 0.6, "0")

@@ -208,7 +208,8 @@ def test_written_run_reads_as_measured(tmp_path):
     vectors = _run(times, _growing())
     raw = write_raw(tmp_path / "startup.raw", list(times), {name: list(v) for name, v in vectors.items()})
     read, measured = startup.read(raw), _measure(times, vectors)
-    assert dataclasses.astuple(read) == pytest.approx(dataclasses.astuple(measured), rel=1e-12)
+    assert read.drift is None and measured.drift is None
+    assert dataclasses.astuple(read)[:-1] == pytest.approx(dataclasses.astuple(measured)[:-1], rel=1e-12)
 
 
 def test_missing_waveform_fails(tmp_path):
@@ -278,7 +279,7 @@ def test_deck_saves_every_device_terminal(tmp_path):
     deck.write_text(startup.deck(DECK, "tt", tmp_path))
     wanted = {net for device in voltage.read_deck(deck) for net in device.nets.values()} - {"0"}
     saved = {word for line in DECK.splitlines() if line.startswith("save ") for word in line.split()[1:]}
-    assert wanted <= saved and saved - wanted <= set(startup.NETS) | {"vdd"}
+    assert wanted <= saved and saved - wanted <= set(startup.NETS) | {"vdd", "vdd#branch"}
 
 
 # ------------------------------------------------------------------------------

@@ -10,13 +10,13 @@ import sys
 import numpy
 import pytest
 
-from rakcell import tune
+from rakcell import settle, tune
 from rakcell.tune import Run, TuneError
 
 from test_voltage import write_raw
 
 CASES  = pathlib.Path(__file__).resolve().parent / "cases" / "tune"
-SAMPLE = CASES / "tune_0_01_0.txt"       # one kept window of the schematic at tt, code 01, VTUNE 0
+SAMPLE = CASES / "tune_0_01_0.txt"       # the kept 40 to 70 ns of the schematic at tt, code 01, VTUNE 0
 
 
 def _bands(*pairs):
@@ -156,7 +156,10 @@ def test_peak_swing_against_the_fft_fundamental():
     difference would read half.
     """
     times, difference, _ = _columns()
-    frequency, swing, _ = tune.read_window(SAMPLE)
+    second = tune.read_windows(SAMPLE)[1]
+    frequency, swing = second.frequency, second.amplitude
+    kept = times >= times[-1] - settle.WINDOW
+    times, difference = times[kept], difference[kept]
 
     # a whole count of periods at the end, uniform 2 ps steps
     step = 2e-12
@@ -169,7 +172,7 @@ def test_peak_swing_against_the_fft_fundamental():
     assert swing == pytest.approx(spectrum[k], rel=0.05)
 
     # one output alone, the factor of 2 the comparison must catch
-    outp = numpy.loadtxt(SAMPLE)[:, 1]
+    outp = numpy.loadtxt(SAMPLE)[:, 1][kept]
     assert (outp.max() - outp.min()) / 2 != pytest.approx(spectrum[k], rel=0.05)
 
 
@@ -183,7 +186,7 @@ def test_a_value_that_is_not_finite_fails(tmp_path, column, word):
     path = tmp_path / SAMPLE.name
     path.write_text("".join(" ".join(row) + "\n" for row in rows))
     with pytest.raises(TuneError, match="not finite"):
-        tune.read_window(path)
+        tune.read_windows(path)
 
 
 def test_read_run_of_the_sample():
@@ -194,7 +197,7 @@ def test_read_run_of_the_sample():
 
 def test_a_run_that_does_not_oscillate_fails(tmp_path):
     path = tmp_path / "tune_0_00_0.txt"
-    path.write_text("".join(f"{k * 4e-12:.6e} 0.55 0.55 -2e-3\n" for k in range(2500)))
+    path.write_text("".join(f"{k * 4e-12:.6e} 0.55 0.55 -2e-3\n" for k in range(7501)))
     with pytest.raises(TuneError, match="rising crossings"):
         tune.read_run(path)
 

@@ -241,3 +241,75 @@ Without the noise source the run at tt starts in 8.96 ns, from the simulator's o
 One start-up transient of 160 ns took 7.4 to 12.7 s of one thread in this run, with the voltage check.
 
 <!-- startup: end -->
+
+<!-- settling: begin -->
+
+## 11 Settling
+
+The settling bench, `benches/settling.py`, runs `benches/tune.sp` cut to one code, VTUNE and load for 310 ns from the operating point and the kick, at code 11 with VTUNE 0 V and 100 fF on each output and at code 00 with VTUNE 1.2 V and no load, at four corners. IREF carries each design's own reference current. Beside the committed design it runs the design of commit 7906a71, before the fix. Every figure of this section comes from run settling 2026-12-25 09:55 UTC at commit da4416b with uncommitted changes.
+
+Frequency, amplitude and means are taken in 10 ns windows from 10 ns on. Frequency comes from the rising zero crossings of v(outp)-v(outn) and amplitude is half its peak-to-peak value. Each mean is taken over the whole periods between a window's first and last rising crossings, since a part period would carry the ripple at twice the oscillation frequency into it.
+
+A node's time constant is the log-linear least-squares fit of its window means' deviation from the 300 to 310 ns mean, over the windows where that deviation exceeds 0.2 mV and 3% of its largest value. A node marked settled has fewer than 3 such windows, all before 30 ns.
+
+Table 11.1 gives the time constant of each bias node at code 11, VTUNE 0 V and 100 fF, and of the bank plates at code 00, VTUNE 1.2 V and no load, where both bits are off and the plates hang on their dividers. The hand row is C/gm of the mirror's reference device, with C the intrinsic gate capacitance and both overlaps of the tail and the reference, from the gm/Id tables at the reference's current density and 0.6 V.
+
+Table 11.1 Time constants (ns)
+
+| Node | Point | tt before | tt after | slow before | slow after | fast before | fast after | ss_cold before | ss_cold after |
+|---|---|---|---|---|---|---|---|---|---|
+| tail gate | 11 | 77.3 | 10.5 | 246.7 | 32.3 | 60.8 | settled | 309.4 | 16.5 |
+| tail gate, hand C/gm | 11 | 46.9 | 6.1 | 50.8 | 6.6 | 42.4 | 5.5 | 41.0 | 5.3 |
+| tail node | 11 | 54.4 | 7.9 | 61.2 | 10.5 | 51.8 | 5.8 | 60.1 | 9.3 |
+| tail drain | 11 | 54.8 | 7.9 | 61.2 | 10.6 | 52.1 | 5.9 | 60.6 | 9.3 |
+| PMOS gate p | 11 | 32.6 | settled | 49.0 | 9.8 | 78.5 | 22.6 | 47.3 | 9.6 |
+| PMOS gate n | 11 | 32.6 | settled | 49.0 | 9.8 | 78.3 | 24.2 | 47.4 | 9.6 |
+| varactor gate p | 11 | 11.8 | 13.2 | 17.7 | 16.6 | 60.6 | 6.8 | 17.1 | 16.4 |
+| varactor gate n | 11 | 11.7 | 13.2 | 17.6 | 16.6 | 61.1 | 6.8 | 17.1 | 16.4 |
+| bank plate 0 | 00 | 40.6 | 53.7 | 58.0 | 61.7 | 55.3 | 43.8 | 57.7 | 61.4 |
+| bank plate 1 | 00 | 68.5 | 78.9 | 80.7 | 84.6 | 42.1 | 71.6 | 81.0 | 84.0 |
+
+The mirror's reference carries 96.0 uA after the fix and 12.0 uA before it, within the 0.2 mA that the reference and its replicas may draw.
+
+Table 11.2 gives, for the committed design at code 11, VTUNE 0 V and 100 fF, the settled figures of the 300 to 310 ns window beside the CI form's of 60 to 70 ns, the difference of the second from the first, and the CI form's drift from 40 to 50 ns to its own window.
+
+Table 11.2 Settled and CI form, code 11
+
+| Corner | Frequency settled (GHz) | CI form | Difference | Amplitude settled (V) | CI form | Difference | Supply settled (mA) | CI form | Difference | CI drift, frequency | amplitude | supply |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.35262 | 2.35261 | -0.000% | 1.0001 | 1.0001 | +0.01% | 2.4121 | 2.4119 | -0.01% | -0.006% | +0.01% | +0.08% |
+| slow | 2.33209 | 2.33202 | -0.003% | 0.8920 | 0.8921 | +0.02% | 2.3835 | 2.3829 | -0.03% | +0.006% | +0.05% | +0.11% |
+| fast | 2.35244 | 2.35245 | +0.000% | 1.0930 | 1.0931 | +0.00% | 2.4321 | 2.4321 | -0.00% | -0.006% | +0.00% | +0.06% |
+| ss_cold | 2.31215 | 2.31203 | -0.005% | 1.0333 | 1.0335 | +0.02% | 2.2443 | 2.2438 | -0.02% | +0.009% | +0.02% | +0.08% |
+
+Table 11.3 gives, for the committed design at code 00, VTUNE 1.2 V and no load, the settled figures of the 300 to 310 ns window beside the CI form's of 60 to 70 ns, the difference of the second from the first, and the CI form's drift from 40 to 50 ns to its own window.
+
+Table 11.3 Settled and CI form, code 00
+
+| Corner | Frequency settled (GHz) | CI form | Difference | Amplitude settled (V) | CI form | Difference | Supply settled (mA) | CI form | Difference | CI drift, frequency | amplitude | supply |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.76100 | 2.76089 | -0.004% | 1.0645 | 1.0646 | +0.00% | 2.3729 | 2.3730 | +0.00% | -0.009% | +0.01% | +0.08% |
+| slow | 2.76630 | 2.76610 | -0.007% | 0.9957 | 0.9956 | -0.01% | 2.3271 | 2.3269 | -0.01% | -0.002% | +0.04% | +0.11% |
+| fast | 2.73247 | 2.73242 | -0.002% | 1.1256 | 1.1256 | -0.00% | 2.4009 | 2.4009 | +0.00% | -0.005% | -0.00% | +0.05% |
+| ss_cold | 2.73148 | 2.73120 | -0.010% | 1.1005 | 1.1005 | -0.00% | 2.1555 | 2.1557 | +0.01% | +0.005% | +0.03% | +0.06% |
+
+Table 11.4 gives the same differences and drifts for the design before the fix, against its own settled figures.
+
+Table 11.4 CI form against settled, before the fix
+
+| Corner | Code | Frequency | Amplitude | Supply | CI drift, frequency | amplitude | supply |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | +0.100% | -1.53% | -2.46% | +0.027% | +0.58% | +0.41% |
+| tt | 00 | +0.300% | -1.65% | -3.68% | -0.046% | +0.67% | +0.91% |
+| slow | 11 | -0.220% | -1.39% | +0.01% | +0.131% | +0.39% | -0.57% |
+| slow | 00 | -0.070% | -1.56% | -1.38% | +0.089% | +0.54% | -0.08% |
+| fast | 11 | +0.412% | -1.80% | -4.89% | -0.119% | +0.78% | +1.64% |
+| fast | 00 | +0.605% | -1.83% | -5.78% | -0.203% | +0.83% | +2.03% |
+| ss_cold | 11 | -0.237% | -1.13% | -0.14% | +0.160% | +0.28% | -0.56% |
+| ss_cold | 00 | -0.145% | -1.28% | -1.19% | +0.133% | +0.43% | -0.16% |
+
+Figure `doc/settling.png` draws the window frequency and the tail gate against time at fast, code 11, before and after the fix.
+
+One 310 ns transient on the schematic took 26 to 37 s of one thread in this run.
+
+<!-- settling: end -->
