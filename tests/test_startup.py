@@ -212,6 +212,41 @@ def test_written_run_reads_as_measured(tmp_path):
     assert dataclasses.astuple(read)[:-1] == pytest.approx(dataclasses.astuple(measured)[:-1], rel=1e-12)
 
 
+def _windows(folder, times, vectors, supply):
+    """startup.txt beside the raw file: time, v(outp), v(outn) and i(vdd) of SUPPLY(t) amperes."""
+    rows = zip(times, vectors["v(outp)"], vectors["v(outn)"], -supply(times))
+    (folder / startup.WINDOWS).write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n"
+                                                  for row in rows))
+
+
+@pytest.mark.parametrize("ratio, settled", [(1.0049, True), (1.0051, False), (0.9951, True), (0.9949, False)])
+def test_supply_drift_either_side_in_both_senses(tmp_path, ratio, settled):
+    # the supply of the last 10 ns 0.49% and 0.51% over and under the 10 ns from 130 ns
+    times = _times()
+    vectors = _run(times, _growing())
+    raw = write_raw(tmp_path / "startup.raw", list(times), {name: list(v) for name, v in vectors.items()})
+    _windows(tmp_path, times, vectors, lambda t: numpy.where(t < 150 * NANO, 2.4e-3, 2.4e-3 * ratio))
+    (tmp_path / "deck.cir").write_text("* no devices\n.end\n")
+    if settled:
+        with pytest.raises(StartupError, match="voltage check"):
+            startup.figures(tmp_path / "deck.cir", raw)
+    else:
+        with pytest.raises(StartupError, match="startup not settled: supply moves"):
+            startup.figures(tmp_path / "deck.cir", raw)
+
+
+@pytest.mark.parametrize("text, cause", [(None, "cannot read"), ("1e-9 0.5 x -1e-3\n", "unparsed"),
+                                         ("1e-9 0.5 0.6 nan\n", "not finite")])
+def test_windows_missing_or_garbled_fail(tmp_path, text, cause):
+    times = _times()
+    vectors = _run(times, _growing())
+    raw = write_raw(tmp_path / "startup.raw", list(times), {name: list(v) for name, v in vectors.items()})
+    if text is not None:
+        (tmp_path / startup.WINDOWS).write_text(text)
+    with pytest.raises(StartupError, match=cause):
+        startup.figures(tmp_path / "deck.cir", raw)
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(StartupError, match="cannot read"):
         startup.read(tmp_path / "startup.raw")
