@@ -133,8 +133,8 @@ def document(core, results, run_name):
         f"| PMOS pair, each side | {core.pmos_fingers} fingers of {core.pmos_finger:g} um, L {sizing.PAIR_LENGTH} um |",
         f"| Tail PMOS | {core.tail_fingers} fingers of {core.tail_finger:g} um, L {core.tail_length} um |",
         f"| PMOS gate coupling | cap_cmim {core.coupling_side:g} um square, {plan.mim(core.coupling_side) * 1e12:.3f} pF |",
-        f"| PMOS gate bias | {core.gate_bias} V through rppd {sizing.GATE_RESISTOR[0]} by {sizing.GATE_RESISTOR[1]} um |",
-        f"| Mirror reference | one tail finger, {core.reference_current * 1e6:.2f} uA |",
+        f"| PMOS gate bias | {core.gate_bias} V through rppd {core.gate_resistor[0]} by {core.gate_resistor[1]} um |",
+        f"| Mirror reference | {core.reference_fingers} tail fingers, {core.reference_current * 1e6:.2f} uA |",
         "",
         f"The spiral is `spiral_vco`; its model gives g_tank = "
         f"{sizing.conductance(spiral, 'slow') * 1e3:.3f} mS at slow and {sizing.LOW_FREQUENCY / 1e9:.1f} GHz, and "
@@ -207,8 +207,9 @@ def document(core, results, run_name):
         "## 6 Bias budget",
         "",
         f"The tail carries {sizing.TAIL_CURRENT * 1e3:.1f} mA. The reference and its replicas may draw "
-        f"{sizing.REFERENCE_BUDGET * 1e3:.1f} mA, which the bias block must keep; the mirror's reference finger "
-        f"alone carries {core.reference_current * 1e6:.1f} uA.",
+        f"{sizing.REFERENCE_BUDGET * 1e3:.1f} mA, which the bias block must keep; the mirror's reference "
+        f"fingers alone carry {core.reference_current * 1e6:.1f} uA, so that the tail gate settles in about "
+        f"10 ns (section 11).",
         "",
     ]
     return "\n".join(lines + frequency_plan(results))
@@ -308,8 +309,8 @@ def main(argv=None):
     text = document(core, results, name)
     path = pathlib.Path(arguments.doc)
     kept = path.read_text() if path.is_file() else ""
-    # sections 8 to 10 are benches/tune_curves.py's, op_doc.py's and startup_doc.py's, kept as they stand
-    for block in ("tuning", "operating", "startup"):
+    # sections 8 to 11 are tune_curves.py's, op_doc.py's, startup_doc.py's and settling.py's, kept as they stand
+    for block in ("tuning", "operating", "startup", "settling"):
         begin, end = f"<!-- {block}: begin -->", f"<!-- {block}: end -->"
         if begin in kept and end in kept:
             text = text.rstrip("\n") + "\n\n" + kept[kept.index(begin):kept.index(end) + len(end)] + "\n"

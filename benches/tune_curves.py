@@ -19,7 +19,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from rakcell import bench, plan, sizing, tune       # noqa: E402
+from rakcell import bench, plan, settle, sizing, tune  # noqa: E402
 
 RUNS    = ROOT / "build" / "benches" / "tune_curves"
 DECK    = ROOT / "benches" / "tune.sp"
@@ -126,10 +126,18 @@ def section(results, spent, run_name):
         low = min(r.frequency for r in runs if r.load == "0" and r.code == "11")
         high = max(r.frequency for r in runs if r.load == "100f" and r.code == "00")
         lines.append(f"| {corner} | {100 * (plan.BAND[0] / low - 1):.2f}% | {100 * (high / plan.BAND[1] - 1):.2f}% |")
+    every = [run for corner in CORNERS for run in results[corner]]
+    tune.settled(every)
+    largest = {name: max(abs(run.drift[name]) for run in every) for name in settle.LIMITS}
+    lines += ["", f"Every run's last 10 ns agree with its 10 ns from 40 ns within the drift limits. The largest "
+              f"drifts over all {len(every)} runs are {100 * largest['frequency']:.4f}% in frequency, "
+              f"{100 * largest['amplitude']:.3f}% in amplitude and {100 * largest['supply']:.3f}% in supply "
+              f"current, against {100 * settle.LIMITS['frequency']:g}%, {100 * settle.LIMITS['amplitude']:g}% "
+              f"and {100 * settle.LIMITS['supply']:g}%."]
     per = [seconds / len(VTUNES) for seconds in spent]
-    lines += ["", f"One tuning transient of 50 ns on the schematic took {min(per):.1f} to {max(per):.1f} s of one "
+    lines += ["", f"One tuning transient of 70 ns on the schematic took {min(per):.1f} to {max(per):.1f} s of one "
               f"thread in this run, {sum(spent) / 60:.1f} CPU minutes for all {len(spent) * len(VTUNES)}. The "
-              "plan's Table 11.1 allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.",
+              "CI budget allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.",
               "", END]
     return "\n".join(lines)
 
