@@ -38,13 +38,13 @@ BEGIN, END = "<!-- settling: begin -->", "<!-- settling: end -->"
 # Runs and windows
 # ------------------------------------------------------------------------------
 
-STOP    = 310e-9           # s
-STEP    = "4p"             # largest step, as the tuning bench
-WINDOW  = 10e-9            # s
-FIRST   = 10e-9            # s, start of the first window
-SETTLED = (300e-9, 310e-9)
-CI_FORM = (60e-9, 70e-9)   # the tuning bench's kept window
-CI_DRIFT = (40e-9, 50e-9)  # the window its drift check compares with
+STOP     = 310e-9           # s
+STEP     = "4p"             # largest step, as the tuning bench
+WINDOW   = 10e-9            # s
+FIRST    = 10e-9            # s, start of the first window
+SETTLED  = (300e-9, 310e-9)
+CI_FORM  = (60e-9, 70e-9)   # the tuning bench's kept window
+CI_DRIFT = (40e-9, 50e-9)   # the window its drift check compares with
 
 # (code, VTUNE, load) of each point
 POINTS = (("11", 0.0, "100f"),      # least swing, most current
@@ -86,9 +86,10 @@ class SettlingError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Fit:
-    tau:     float | None      # s; None for a node settled within the first windows
+    tau:     float | None      # s; None for a node with too few windows to fit
     largest: float             # V, largest window deviation from the last window
     count:   int               # windows in the fit
+    settled: float | None      # s, time of the first window past every counted one, where tau is None
 
 
 def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
@@ -98,8 +99,8 @@ def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
     exceeds FLOOR and SHARE of the largest. The log-linear fit takes the
     counted windows after the last change of sign among them, from the
     largest of those on, so a fast mode of the other sign ahead of a slow
-    one does not bend it. Fewer than LEAST such windows give tau None where
-    no counted window lies at or after the LEAST-th, and fail otherwise.
+    one does not bend it. Fewer than LEAST such windows give no tau but the
+    time of the first window past every counted one.
     """
     if len(times) != len(values):
         raise SettlingError(f"{len(times)} window times against {len(values)} values")
@@ -124,10 +125,7 @@ def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
     kept = [k for k in stretch if k >= peak and abs(deviations[k]) > share * abs(deviations[peak])]
 
     if len(kept) < least:
-        if counted and counted[-1] >= least - 1:
-            raise SettlingError(f"moves beyond {floor * 1e3:g} mV up to {times[counted[-1]] * 1e9:.4g} ns but "
-                                f"gives {len(kept)} windows to fit, under {least}")
-        return Fit(None, largest, len(kept))
+        return Fit(None, largest, len(kept), times[counted[-1] + 1] if counted else times[0])
 
     xs = [times[k] for k in kept]
     ys = [math.log(abs(deviations[k])) for k in kept]
@@ -136,7 +134,7 @@ def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
     slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / spread
     if not slope < 0:
         raise SettlingError(f"the deviation grows over the fitted windows (slope {slope:.4g} 1/s)")
-    return Fit(-1 / slope, largest, len(kept))
+    return Fit(-1 / slope, largest, len(kept), None)
 
 
 def slowest(taus):
@@ -361,7 +359,7 @@ def commit_of(top):
 
 
 def _fit_cell(fit):
-    tau = "settled" if fit.tau is None else f"{fit.tau * 1e9:.1f}"
+    tau = f"by {(fit.settled - WINDOW / 2) * 1e9:.0f}" if fit.tau is None else f"{fit.tau * 1e9:.1f}"
     return f"{tau} ({fit.largest * 1e3:.2g})"
 
 
@@ -398,15 +396,19 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
              "rising zero crossings of v(outp)-v(outn) and amplitude is half its peak-to-peak value. Each mean "
              "is taken over the whole periods between a window's first and last rising crossings, since a part "
              "period would carry the ripple at twice the oscillation frequency into it.", "",
-             f"A node's time constant is the log-linear least-squares fit of its window means' deviation from "
-             f"the {SETTLED[0] * 1e9:g} to {SETTLED[1] * 1e9:g} ns mean, over the windows where that deviation "
-             f"exceeds {FLOOR * 1e3:g} mV and {100 * SHARE:g}% of its largest value. A node marked settled has "
-             f"fewer than {LEAST_WINDOWS} such windows, all before 30 ns.", "",
+             f"A node's time constant is a log-linear least-squares fit of its window means' deviation from the "
+             f"{SETTLED[0] * 1e9:g} to {SETTLED[1] * 1e9:g} ns mean. The fit counts the windows where that "
+             f"deviation exceeds {FLOOR * 1e3:g} mV and {100 * SHARE:g}% of its largest value, and takes those "
+             "after the last change of sign among them, from the largest of those on, so that a fast move of "
+             "one sign ahead of a slow one of the other does not bend it. A node with fewer than "
+             f"{LEAST_WINDOWS} windows to fit gets no time constant, and its cell gives instead the time from "
+             "which no window counts.", "",
              "Table 11.1 gives the time constant of each bias node at code 11, VTUNE 0 V and 100 fF, and of the "
              "bank plates at code 00, VTUNE 1.2 V and no load, where both bits are off and the plates hang on "
-             "their dividers. The hand row is C/gm of the mirror's reference device, with C the intrinsic gate "
-             "capacitance and both overlaps of the tail and the reference, from the gm/Id tables at the "
-             "reference's current density and 0.6 V.", "",
+             "their dividers. Each cell gives the time constant in ns and, in brackets, the node's largest "
+             "window deviation from its settled mean in mV. The hand row is C/gm of the mirror's reference "
+             "device, with C the intrinsic gate capacitance and both overlaps of the tail and the reference, "
+             "from the gm/Id tables at the reference's current density and 0.6 V.", "",
              "Table 11.1 Time constants (ns)", ""]
     heads = [f"{corner} {design}" for corner in CORNERS for design in designs]
     lines += ["| Node | Point | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
@@ -417,6 +419,18 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
         if name == "tail gate":
             hand = [f"{hand_tail_tau(cores[design], corner) * 1e9:.1f}" for corner in CORNERS for design in designs]
             lines.append(f"| tail gate, hand C/gm | {point[0]} | " + " | ".join(hand) + " |")
+    lines.append("")
+
+    # slowest bias node at code 11, plates aside
+    for design in reversed(designs):
+        named = {(corner, name): fits[(design, corner, eleven)][name] for corner in CORNERS for name in NODES
+                 if name not in PLATES}
+        (corner, name), tau = slowest({key: fit.tau for key, fit in named.items()})
+        fit = named[(corner, name)]
+        state = (f"{tau * 1e9:.1f} ns, fitted on {fit.count} windows of a {fit.largest * 1e3:.2g} mV move"
+                 if tau is not None else "no node with windows enough to fit")
+        lines += [f"At code 11 the slowest bias node {design} the fix is the {name} at {corner}, {state}."
+                  if tau is not None else f"At code 11 {design} the fix there is {state}."]
     lines.append("")
 
     budget = f"{sizing.REFERENCE_BUDGET * 1e3:g} mA"

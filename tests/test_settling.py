@@ -1,0 +1,333 @@
+# ==============================================================================
+# test_settling.py : settling bench's fit, windows, deck and one run
+# ==============================================================================
+# The last test runs benches/tune.sp in its long form at tt on the schematic
+# for 120 ns, about half a minute of one thread.
+
+import dataclasses
+import math
+import pathlib
+import sys
+
+import pytest
+
+from rakcell import sizing
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import settling                                      # noqa: E402
+from settling import Fit, SettlingError, time_constant   # noqa: E402
+
+NANO      = 1e-9
+WINDOW    = 10 * NANO
+CENTRES   = [(15 + 10 * k) * NANO for k in range(30)]     # 10 to 310 ns
+FREQUENCY = 2.5e9
+
+
+# ------------------------------------------------------------------------------
+# Synthetic window means
+# ------------------------------------------------------------------------------
+
+def _means(amplitude, tau, final=0.7):
+    """Exact 10 ns window means of final + amplitude exp(-t/tau) at CENTRES."""
+    means = []
+    for centre in CENTRES:
+        start = centre - WINDOW / 2
+        share = tau / WINDOW * (math.exp(-start / tau) - math.exp(-(start + WINDOW) / tau))
+        means.append(final + amplitude * share)
+    return means
+
+
+def _deviations(millivolts, final=0.7):
+    """Window means whose deviations from the last are MILLIVOLTS, then the last."""
+    return [final + value * 1e-3 for value in millivolts] + [final]
+
+
+# ------------------------------------------------------------------------------
+# Time-constant fit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau", [10 * NANO, 40 * NANO])
+@pytest.mark.parametrize("amplitude", [50e-3, -300e-3])
+def test_exponential_recovered_within_two_percent(tau, amplitude):
+    fit = time_constant(CENTRES, _means(amplitude, tau))
+    assert fit.tau == pytest.approx(tau, rel=0.02)
+    assert fit.count >= 3
+
+
+def test_two_time_constants_keep_their_order():
+    fast = time_constant(CENTRES, _means(100e-3, 8 * NANO)).tau
+    slow = time_constant(CENTRES, _means(100e-3, 24 * NANO)).tau
+    assert fast == pytest.approx(8 * NANO, rel=0.02)
+    assert slow == pytest.approx(24 * NANO, rel=0.02)
+
+
+@pytest.mark.parametrize("fast_sign", [1, -1])
+def test_fast_move_of_other_sign_ahead_of_slow_one(fast_sign):
+    """The fit takes the slow mode after the last change of sign."""
+    fast = _means(fast_sign * 20e-3, 5 * NANO, 0.0)
+    slow = _means(-fast_sign * 2e-3, 50 * NANO, 0.0)
+    fit = time_constant(CENTRES, [0.7 + a + b for a, b in zip(fast, slow)])
+    assert fit.tau == pytest.approx(50 * NANO, rel=0.05)
+
+
+@pytest.mark.parametrize("rise", [[], [1.0], [0.5, 1.0]])
+def test_fit_starts_at_the_largest_deviation(rise):
+    # halving every 10 ns from the peak, after a rise of either length
+    moves = rise + [3.0 * 0.5 ** k for k in range(6)]
+    fit = time_constant(CENTRES[:len(moves) + 1], _deviations(moves))
+    assert fit.tau == pytest.approx(10 * NANO / math.log(2), rel=1e-9)
+    assert fit.count == 4
+
+
+def test_node_that_never_moves_has_no_tau():
+    fit = time_constant(CENTRES, [0.3] * len(CENTRES))
+    assert fit == Fit(None, 0.0, 0, CENTRES[0])
+
+
+@pytest.mark.parametrize("third, fitted", [(0.201, True), (0.199, False)])
+def test_floor_either_side(third, fitted):
+    fit = time_constant(CENTRES[:5], _deviations([2.0, 0.8, third, 0.05]))
+    assert (fit.tau is not None) == fitted
+    if not fitted:
+        assert fit.settled == CENTRES[2]
+
+
+@pytest.mark.parametrize("third, fitted", [(0.31, True), (0.29, False)])
+def test_share_of_the_largest_either_side(third, fitted):
+    # 3% of 10 mV is 0.3 mV, over the 0.2 mV floor
+    fit = time_constant(CENTRES[:5], _deviations([10.0, 2.0, third, 0.01]))
+    assert (fit.tau is not None) == fitted
+
+
+@pytest.mark.parametrize("count, fitted", [(3, True), (2, False)])
+def test_least_windows_either_side(count, fitted):
+    moves = [4.0, 1.5, 0.6][:count] + [0.0] * (5 - count)
+    fit = time_constant(CENTRES[:6], _deviations(moves))
+    assert (fit.tau is not None) == fitted
+    assert fit.count == count
+
+
+def test_late_move_of_two_windows_names_when_it_ended():
+    fit = time_constant(CENTRES[:8], _deviations([0.0, 0.0, 0.0, 3.0, 1.0, 0.0, 0.0]))
+    assert fit.tau is None
+    assert fit.settled == CENTRES[5]
+
+
+def test_deviation_that_grows_fails():
+    with pytest.raises(SettlingError, match="grows"):
+        time_constant(CENTRES[:5], _deviations([1.0, 0.5, 0.9, 0.95]))
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_non_finite_sample_fails(bad):
+    values = _means(5e-3, 10 * NANO)
+    values[4] = bad
+    with pytest.raises(SettlingError, match="not finite"):
+        time_constant(CENTRES, values)
+
+
+def test_fewer_windows_than_a_fit_needs_fails():
+    with pytest.raises(SettlingError, match="under the 4"):
+        time_constant(CENTRES[:3], [0.71, 0.705, 0.7])
+
+
+def test_unequal_lengths_fail():
+    with pytest.raises(SettlingError, match="against"):
+        time_constant(CENTRES[:5], [0.7] * 4)
+
+
+# ------------------------------------------------------------------------------
+# Slowest node
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_slowest_of_two_in_either_order(order):
+    taus = {"a": 5 * NANO, "b": 20 * NANO}
+    assert settling.slowest({name: taus[name] for name in order}) == ("b", 20 * NANO)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_settled_node_is_the_least(order):
+    taus = {"a": None, "b": 1 * NANO}
+    assert settling.slowest({name: taus[name] for name in order}) == ("b", 1 * NANO)
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(SettlingError):
+        settling.slowest({})
+
+
+# ------------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------------
+
+def _columns(stop=60 * NANO, step=10e-12, ripple=0.05):
+    """A 2.5 GHz run with 2f ripple on the supply and every node, periods not whole in a window."""
+    frequency = FREQUENCY * 1.013
+    times = [k * step for k in range(round(stop / step) + 1)]
+    difference = [0.9 * math.sin(2 * math.pi * frequency * t) for t in times]
+    ripple_of = [ripple * math.cos(4 * math.pi * frequency * t) for t in times]
+    columns = {"outp": [0.6 + d / 2 for d in difference], "outn": [0.6 - d / 2 for d in difference],
+               "vdd#branch": [-2.4e-3 * (1 + r) for r in ripple_of]}
+    for index, name in enumerate(settling.NODES):
+        columns[name] = [0.1 * index + r for r in ripple_of]
+    return times, columns, frequency
+
+
+def test_window_means_over_whole_periods_drop_the_ripple():
+    times, columns, frequency = _columns()
+    found = settling.window(times, columns, 20 * NANO, 30 * NANO)
+    assert found.frequency == pytest.approx(frequency, rel=1e-4)
+    assert found.amplitude == pytest.approx(0.9, rel=1e-3)
+    assert found.supply == pytest.approx(2.4e-3, rel=1e-4)
+    for index, name in enumerate(settling.NODES):
+        assert found.nodes[name] == pytest.approx(0.1 * index, abs=2e-5)
+
+    # the plain mean over the window keeps part of a ripple period
+    first = times.index(min(times, key=lambda t: abs(t - 20 * NANO)))
+    last = times.index(min(times, key=lambda t: abs(t - 30 * NANO)))
+    plain = settling.span_mean(times, columns["tail gate"], times[first], times[last])
+    assert abs(plain) > 1e-4
+
+
+def test_windows_from_ten_ns_up_to_the_stop():
+    times, columns, _ = _columns()
+    found = settling.windows(times, columns, 60 * NANO)
+    assert [(round(w.start / NANO), round(w.end / NANO)) for w in found] == [(10, 20), (20, 30), (30, 40),
+                                                                           (40, 50), (50, 60)]
+
+
+def test_window_past_the_run_fails():
+    times, columns, _ = _columns(stop=55 * NANO)
+    with pytest.raises(SettlingError, match="does not cover"):
+        settling.window(times, columns, 50 * NANO, 60 * NANO)
+
+
+@pytest.mark.parametrize("periods, oscillating", [(10, True), (9, False)])
+def test_least_crossings_in_a_window_either_side(periods, oscillating):
+    # 11 rising crossings are the tuning bench's least; the window holds periods + 1
+    times, columns, _ = _columns()
+    frequency = periods / (9.9 * NANO)
+    start = 10 * NANO + 0.05 / frequency
+    difference = [math.sin(2 * math.pi * frequency * (t - start)) if t >= start else -1.0 for t in times]
+    columns["outp"] = [0.6 + d / 2 for d in difference]
+    columns["outn"] = [0.6 - d / 2 for d in difference]
+    if oscillating:
+        settling.window(times, columns, 10 * NANO, 20 * NANO)
+    else:
+        with pytest.raises(SettlingError, match="rising crossings"):
+            settling.window(times, columns, 10 * NANO, 20 * NANO)
+
+
+def _lines(times, columns):
+    names = list(settling.WAVES) + list(settling.NODES)
+    return [" ".join(f"{value:.9e}" for value in [t] + [columns[name][k] for name in names])
+            for k, t in enumerate(times)]
+
+
+def test_written_table_reads_as_its_windows():
+    times, columns, _ = _columns(stop=40 * NANO)
+    found = settling.read(_lines(times, columns), 40 * NANO)
+    assert len(found) == 3
+    assert found[0].supply == pytest.approx(2.4e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "word", "empty"])
+def test_garbled_table_fails(change):
+    times, columns, _ = _columns(stop=40 * NANO)
+    lines = _lines(times, columns)
+    if change == "short":
+        lines[100] = " ".join(lines[100].split()[:-1])
+    elif change == "nan":
+        lines[100] = lines[100].replace(lines[100].split()[3], "nan")
+    elif change == "word":
+        lines[100] = lines[100].replace(lines[100].split()[3], "volts")
+    else:
+        lines = []
+    with pytest.raises(SettlingError):
+        settling.read(lines, 40 * NANO)
+
+
+def test_run_shorter_than_its_stop_fails():
+    times, columns, _ = _columns(stop=40 * NANO)
+    with pytest.raises(SettlingError, match="does not cover"):
+        settling.read(_lines(times, columns), 60 * NANO)
+
+
+def test_missing_window_fails():
+    times, columns, _ = _columns(stop=40 * NANO)
+    found = settling.read(_lines(times, columns), 40 * NANO)
+    with pytest.raises(SettlingError, match="no window"):
+        settling.pick(found, settling.CI_FORM)
+
+
+@pytest.mark.parametrize("value, digits, text", [(-0.0004, 3, "0.000%"), (0.0004, 3, "0.000%"),
+                                                 (-0.0006, 3, "-0.001%"), (0.012, 2, "+0.01%")])
+def test_percent_signs(value, digits, text):
+    assert settling._percent(value, digits) == text
+
+
+# ------------------------------------------------------------------------------
+# Long deck
+# ------------------------------------------------------------------------------
+
+def test_long_deck_runs_from_zero_and_writes_the_nodes():
+    body = settling.long_body(settling.DECK.read_text(), "11", 0.0, "100f", 12e-6)
+    assert body.count("tran 4p 310n 0 4p") == 1
+    assert "write " not in body
+    assert "IREF  iref  0 dc 1.2e-05" in body
+    wrdata = [line for line in body.splitlines() if "wrdata" in line]
+    assert len(wrdata) == 1
+    for net in settling.NODES.values():
+        assert f"v({net})" in wrdata[0]
+    assert "foreach code 11" in body and "foreach load 100f" in body and "foreach vt 0\n" in body
+
+
+@pytest.mark.parametrize("line", ["tran", "wrdata", "write", "IREF"])
+@pytest.mark.parametrize("count", [0, 2])
+def test_deck_line_not_there_once_fails(line, count):
+    text = settling.DECK.read_text()
+    pattern = {"tran": settling.TRAN, "wrdata": settling.WRDATA, "write": settling.WRITE,
+               "IREF": settling.IREF}[line]
+    match = pattern.search(text)
+    text = text.replace(match.group(0), "" if count == 0 else match.group(0) + "\n" + match.group(0).strip() + "\n")
+    with pytest.raises(SettlingError, match=f"{line} line {count} times"):
+        settling.long_body(text, "11", 0.0, "100f", 96e-6)
+
+
+def test_deck_includes_the_cells_of_the_tree(tmp_path):
+    text = settling.deck("* body\n", "slow", tmp_path, ROOT)
+    for name in settling.CELLS:
+        assert f".include {tmp_path.resolve() / (name + '.spice')}" in text
+    assert ".lib cornerMOSlv.lib mos_ss" in text and ".param vdd=1.14" in text
+
+
+# ------------------------------------------------------------------------------
+# Hand estimate against a run
+# ------------------------------------------------------------------------------
+
+def test_hand_estimate_scales_with_the_reference():
+    core = sizing.read_design(sizing.design_path(ROOT))
+    fewer = dataclasses.replace(core, reference_fingers=1)
+    # same current density, one eighth of the current, about the same capacitance
+    ratio = settling.hand_tail_tau(fewer, "tt") / settling.hand_tail_tau(core, "tt")
+    assert ratio == pytest.approx(8 * (core.tail_width + 10) / (core.tail_width + 80), rel=1e-6)
+
+
+def test_hand_estimate_at_unknown_corner_fails():
+    with pytest.raises(sizing.SizingError):
+        settling.hand_tail_tau(sizing.read_design(sizing.design_path(ROOT)), "hot")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="tt, code 11, 120 ns: the tail gate fits 10.5 ns, the hand C/gm gives 6.1 ns, "
+                          "42% under the fit")
+def test_hand_estimate_within_40_percent_of_a_run(tmp_path):
+    job = settling.Job("after", ROOT, "tt", "11", 0.0, "100f", 120 * NANO)
+    run = settling.run(job, tmp_path)
+    fit = run.fits()["tail gate"]
+    assert fit.tau is not None, f"tail gate gives no fit: {fit}"
+    hand = settling.hand_tail_tau(sizing.read_design(sizing.design_path(ROOT)), "tt")
+    assert abs(hand - fit.tau) <= 0.4 * fit.tau, f"hand {hand / NANO:.2f} ns, fit {fit.tau / NANO:.2f} ns"
