@@ -6,14 +6,14 @@ MACRO varactor
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN varactor 0 0 ;
-  SIZE 60.240 BY 38.170 ;
+  SIZE 59.100 BY 37.600 ;
   SYMMETRY X Y ;
   PIN OUTP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 3.030 34.740 29.120 35.740 ;
+        RECT 3.030 34.170 28.550 35.170 ;
     END
   END OUTP
   PIN OUTN
@@ -21,7 +21,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 31.120 34.740 57.210 35.740 ;
+        RECT 30.550 34.170 56.070 35.170 ;
     END
   END OUTN
   PIN VTUNE
@@ -29,7 +29,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 29.120 1.810 31.120 5.810 ;
+        RECT 28.550 1.810 30.550 5.810 ;
     END
   END VTUNE
   PIN VBIAS
@@ -37,7 +37,7 @@ MACRO varactor
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 29.120 36.240 31.120 36.540 ;
+        RECT 28.550 35.670 30.550 35.970 ;
     END
   END VBIAS
   PIN VSS
@@ -45,89 +45,87 @@ MACRO varactor
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 0.030 60.210 0.630 ;
+        RECT 0.030 0.030 59.070 0.630 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.030 0.630 0.630 37.540 ;
-      RECT 59.610 0.630 60.210 38.140 ;
-      RECT 6.290 1.810 6.500 5.810 ;
-      RECT 7.170 1.810 7.380 5.810 ;
-      RECT 8.050 1.810 8.260 5.810 ;
-      RECT 8.930 1.810 9.140 5.810 ;
-      RECT 9.810 1.810 10.020 5.810 ;
-      RECT 10.690 1.810 10.900 5.810 ;
-      RECT 11.570 1.810 11.780 5.810 ;
-      RECT 12.450 1.810 12.660 5.810 ;
-      RECT 13.330 1.810 13.540 5.810 ;
-      RECT 14.210 1.810 14.420 5.810 ;
-      RECT 15.090 1.810 15.300 5.810 ;
-      RECT 15.970 1.810 16.180 5.810 ;
-      RECT 16.850 1.810 17.060 5.810 ;
-      RECT 17.730 1.810 17.940 5.810 ;
-      RECT 18.610 1.810 18.820 5.810 ;
-      RECT 19.490 1.810 19.700 5.810 ;
-      RECT 20.370 1.810 20.580 5.810 ;
-      RECT 21.250 1.810 21.460 5.810 ;
-      RECT 22.130 1.810 22.340 5.810 ;
-      RECT 23.010 1.810 23.220 5.810 ;
-      RECT 23.890 1.810 24.100 5.810 ;
-      RECT 24.770 1.810 24.980 5.810 ;
-      RECT 25.650 1.810 25.860 5.810 ;
-      RECT 34.380 1.810 34.590 5.810 ;
-      RECT 35.260 1.810 35.470 5.810 ;
-      RECT 36.140 1.810 36.350 5.810 ;
-      RECT 37.020 1.810 37.230 5.810 ;
-      RECT 37.900 1.810 38.110 5.810 ;
-      RECT 38.780 1.810 38.990 5.810 ;
-      RECT 39.660 1.810 39.870 5.810 ;
-      RECT 40.540 1.810 40.750 5.810 ;
-      RECT 41.420 1.810 41.630 5.810 ;
-      RECT 42.300 1.810 42.510 5.810 ;
-      RECT 43.180 1.810 43.390 5.810 ;
-      RECT 44.060 1.810 44.270 5.810 ;
-      RECT 44.940 1.810 45.150 5.810 ;
-      RECT 45.820 1.810 46.030 5.810 ;
-      RECT 46.700 1.810 46.910 5.810 ;
-      RECT 47.580 1.810 47.790 5.810 ;
-      RECT 48.460 1.810 48.670 5.810 ;
-      RECT 49.340 1.810 49.550 5.810 ;
-      RECT 50.220 1.810 50.430 5.810 ;
-      RECT 51.100 1.810 51.310 5.810 ;
-      RECT 51.980 1.810 52.190 5.810 ;
-      RECT 52.860 1.810 53.070 5.810 ;
-      RECT 53.740 1.810 53.950 5.810 ;
-      RECT 1.850 6.110 25.565 6.410 ;
-      RECT 34.675 6.110 58.390 6.410 ;
-      RECT 15.255 6.410 16.895 8.050 ;
-      RECT 43.345 6.410 44.985 8.050 ;
-      RECT 1.850 25.900 2.310 36.540 ;
-      RECT 57.930 25.900 58.390 36.540 ;
-      RECT 2.310 36.240 29.120 36.540 ;
-      RECT 31.120 36.240 57.930 36.540 ;
-      RECT 0.030 37.540 59.610 38.140 ;
+      RECT 0.030 0.630 0.630 36.970 ;
+      RECT 58.470 0.630 59.070 37.570 ;
+      RECT 6.445 1.810 6.655 5.810 ;
+      RECT 7.325 1.810 7.535 5.810 ;
+      RECT 8.205 1.810 8.415 5.810 ;
+      RECT 9.085 1.810 9.295 5.810 ;
+      RECT 9.965 1.810 10.175 5.810 ;
+      RECT 10.845 1.810 11.055 5.810 ;
+      RECT 11.725 1.810 11.935 5.810 ;
+      RECT 12.605 1.810 12.815 5.810 ;
+      RECT 13.485 1.810 13.695 5.810 ;
+      RECT 14.365 1.810 14.575 5.810 ;
+      RECT 15.245 1.810 15.455 5.810 ;
+      RECT 16.125 1.810 16.335 5.810 ;
+      RECT 17.005 1.810 17.215 5.810 ;
+      RECT 17.885 1.810 18.095 5.810 ;
+      RECT 18.765 1.810 18.975 5.810 ;
+      RECT 19.645 1.810 19.855 5.810 ;
+      RECT 20.525 1.810 20.735 5.810 ;
+      RECT 21.405 1.810 21.615 5.810 ;
+      RECT 22.285 1.810 22.495 5.810 ;
+      RECT 23.165 1.810 23.375 5.810 ;
+      RECT 24.045 1.810 24.255 5.810 ;
+      RECT 24.925 1.810 25.135 5.810 ;
+      RECT 33.965 1.810 34.175 5.810 ;
+      RECT 34.845 1.810 35.055 5.810 ;
+      RECT 35.725 1.810 35.935 5.810 ;
+      RECT 36.605 1.810 36.815 5.810 ;
+      RECT 37.485 1.810 37.695 5.810 ;
+      RECT 38.365 1.810 38.575 5.810 ;
+      RECT 39.245 1.810 39.455 5.810 ;
+      RECT 40.125 1.810 40.335 5.810 ;
+      RECT 41.005 1.810 41.215 5.810 ;
+      RECT 41.885 1.810 42.095 5.810 ;
+      RECT 42.765 1.810 42.975 5.810 ;
+      RECT 43.645 1.810 43.855 5.810 ;
+      RECT 44.525 1.810 44.735 5.810 ;
+      RECT 45.405 1.810 45.615 5.810 ;
+      RECT 46.285 1.810 46.495 5.810 ;
+      RECT 47.165 1.810 47.375 5.810 ;
+      RECT 48.045 1.810 48.255 5.810 ;
+      RECT 48.925 1.810 49.135 5.810 ;
+      RECT 49.805 1.810 50.015 5.810 ;
+      RECT 50.685 1.810 50.895 5.810 ;
+      RECT 51.565 1.810 51.775 5.810 ;
+      RECT 52.445 1.810 52.655 5.810 ;
+      RECT 1.850 6.110 24.840 6.410 ;
+      RECT 34.260 6.110 57.250 6.410 ;
+      RECT 14.970 6.410 16.610 8.050 ;
+      RECT 42.490 6.410 44.130 8.050 ;
+      RECT 1.850 25.900 2.310 35.970 ;
+      RECT 56.790 25.900 57.250 35.970 ;
+      RECT 2.310 35.670 28.550 35.970 ;
+      RECT 30.550 35.670 56.790 35.970 ;
+      RECT 0.030 36.970 58.470 37.570 ;
     LAYER Metal2 ;
-      RECT 6.245 1.810 29.120 5.810 ;
-      RECT 31.120 1.810 53.995 5.810 ;
-      RECT 15.255 6.410 16.895 8.050 ;
-      RECT 43.345 6.410 44.985 8.050 ;
+      RECT 6.400 1.810 28.550 5.810 ;
+      RECT 30.550 1.810 52.700 5.810 ;
+      RECT 14.970 6.410 16.610 8.050 ;
+      RECT 42.490 6.410 44.130 8.050 ;
     LAYER Metal3 ;
-      RECT 15.255 6.410 16.895 8.050 ;
-      RECT 43.345 6.410 44.985 8.050 ;
+      RECT 14.970 6.410 16.610 8.050 ;
+      RECT 42.490 6.410 44.130 8.050 ;
     LAYER Metal4 ;
-      RECT 15.255 6.410 16.895 8.050 ;
-      RECT 43.345 6.410 44.985 8.050 ;
+      RECT 14.970 6.410 16.610 8.050 ;
+      RECT 42.490 6.410 44.130 8.050 ;
     LAYER Metal5 ;
-      RECT 15.255 6.410 16.895 8.050 ;
-      RECT 43.345 6.410 44.985 8.050 ;
-      RECT 3.030 8.650 29.120 34.740 ;
-      RECT 31.120 8.650 57.210 34.740 ;
+      RECT 14.970 6.410 16.610 8.050 ;
+      RECT 42.490 6.410 44.130 8.050 ;
+      RECT 3.030 8.650 28.550 34.170 ;
+      RECT 30.550 8.650 56.070 34.170 ;
     LAYER TopMetal1 ;
-      RECT 14.935 6.090 17.215 9.725 ;
-      RECT 43.025 6.090 45.305 9.725 ;
-      RECT 4.105 9.725 28.045 33.665 ;
-      RECT 32.195 9.725 56.135 33.665 ;
+      RECT 14.650 6.090 16.930 9.440 ;
+      RECT 42.170 6.090 44.450 9.440 ;
+      RECT 3.820 9.440 27.760 33.380 ;
+      RECT 31.340 9.440 55.280 33.380 ;
   END
 END varactor
 
