@@ -24,7 +24,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from rakcell import bench, cells, sizing, tune      # noqa: E402
+from rakcell import bench, cells, gmid, sizing, tune      # noqa: E402
 
 DECK    = ROOT / "benches" / "tune.sp"
 DOC     = ROOT / "doc" / "vco_design.md"
@@ -38,13 +38,15 @@ BEGIN, END = "<!-- settling: begin -->", "<!-- settling: end -->"
 # Runs and windows
 # ------------------------------------------------------------------------------
 
-STOP     = 310e-9           # s
-STEP     = "4p"             # largest step, as the tuning bench
-WINDOW   = 10e-9            # s
-FIRST    = 10e-9            # s, start of the first window
-SETTLED  = (300e-9, 310e-9)
-CI_FORM  = (60e-9, 70e-9)   # the tuning bench's kept window
-CI_DRIFT = (40e-9, 50e-9)   # the window its drift check compares with
+STOP          = 310e-9      # s
+STEP          = "4p"        # largest step, as the tuning bench
+WINDOW        = 10e-9       # s, frequency, amplitude and supply
+FIT_WINDOW    = 5e-9        # s, node means for the fits
+FIRST         = 10e-9       # s, start of the first window of each kind
+LEAST_PERIODS = 8           # whole periods a fit window's mean needs
+SETTLED       = (300e-9, 310e-9)
+CI_FORM       = (60e-9, 70e-9)    # the tuning bench's kept window
+CI_DRIFT      = (40e-9, 50e-9)    # the window its drift check compares with
 
 # (code, VTUNE, load) of each point
 POINTS = (("11", 0.0, "100f"),      # least swing, most current
@@ -72,6 +74,12 @@ WAVES  = ("outp", "outn", "vdd#branch")
 FLOOR         = 0.2e-3     # V, least deviation a fitted window needs
 SHARE         = 0.03       # of the largest deviation, likewise
 LEAST_WINDOWS = 3
+LEAST_MOVE    = 1e-3       # V, least largest deviation of a fitted node
+
+# hand estimate of the tail gate
+TAIL_VDS             = 0.3      # V, tail source to drain, a tabulated Vds
+REFERENCE_VDS        = 1e-6     # V, the diode's Vds against its Vgs
+REFERENCE_ITERATIONS = 50
 
 # deck lines the long form replaces, each present once
 TRAN   = re.compile(r"^(\s*)tran .*$", re.MULTILINE)
@@ -86,21 +94,22 @@ class SettlingError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Fit:
-    tau:     float | None      # s; None for a node with too few windows to fit
+    tau:     float | None      # s; None for a node too small to fit
     largest: float             # V, largest window deviation from the last window
-    count:   int               # windows in the fit
+    count:   int               # windows in the fit, or that would be
     settled: float | None      # s, time of the first window past every counted one, where tau is None
 
 
-def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
+def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS, move=LEAST_MOVE):
     """Fit of V(t) = V_end + A exp(-t/tau) through the window means VALUES at TIMES.
 
     The last value stands for V_end. A deviation from it counts where it
     exceeds FLOOR and SHARE of the largest. The log-linear fit takes the
     counted windows after the last change of sign among them, from the
     largest of those on, so a fast mode of the other sign ahead of a slow
-    one does not bend it. Fewer than LEAST such windows give no tau but the
-    time of the first window past every counted one.
+    one does not bend it. Fewer than LEAST such windows, or a largest
+    deviation under MOVE, give no tau but the time of the first window past
+    every counted one.
     """
     if len(times) != len(values):
         raise SettlingError(f"{len(times)} window times against {len(values)} values")
@@ -124,7 +133,7 @@ def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
     peak = max(stretch, key=lambda k: abs(deviations[k])) if stretch else 0
     kept = [k for k in stretch if k >= peak and abs(deviations[k]) > share * abs(deviations[peak])]
 
-    if len(kept) < least:
+    if len(kept) < least or largest < move:
         return Fit(None, largest, len(kept), times[counted[-1] + 1] if counted else times[0])
 
     xs = [times[k] for k in kept]
@@ -138,23 +147,60 @@ def time_constant(times, values, floor=FLOOR, share=SHARE, least=LEAST_WINDOWS):
 
 
 def slowest(taus):
-    """(name, tau) of the largest time constant of {name: tau}; a settled node (None) is the least."""
+    """(name, tau) of the largest time constant of {name: tau}, None where no node was fitted.
+
+    A node too small to fit (tau None) takes no part.
+    """
     if not taus:
         raise SettlingError("no time constants")
-    return max(taus.items(), key=lambda item: (item[1] is not None, item[1] or 0.0))
+    fitted = [(name, tau) for name, tau in taus.items() if tau is not None]
+    return max(fitted, key=lambda item: item[1]) if fitted else None
 
 
-def hand_tail_tau(core, corner, vds=0.6):
-    """Tail gate's C / gm of the reference device, from the gm/Id tables.
+def reference_point(table, id_per_um, iterations=REFERENCE_ITERATIONS):
+    """The diode-connected reference's table point, its Vds equal to its Vgs."""
+    vds = TAIL_VDS
+    for _ in range(iterations):
+        try:
+            point = sizing.at_current(table, id_per_um, vds)
+        except gmid.GmIdError as error:
+            raise sizing.SizingError(f"gm/Id table: {error}") from None
+        if abs(point.vgs - vds) < REFERENCE_VDS:
+            return point
+        vds = point.vgs
+    raise sizing.SizingError(f"{table.where}: the reference's Vds does not meet its Vgs "
+                             f"in {iterations} steps")
 
-    C is the intrinsic gate capacitance and both overlaps of the tail and the
-    reference, at the reference's current density.
+
+def hand_tail_tau(core, corner):
+    """Tail gate's C / g from the gm/Id tables; SizingError where they do not reach.
+
+    g is gm + gds of the diode-connected reference at Vds equal to its Vgs.
+    C is the intrinsic gate capacitance and both overlaps of the reference
+    there and of the tail at TAIL_VDS, both at the mirror's current density,
+    with the tail's gate-drain overlap counted again times the gain A from
+    its gate to its drain.
     """
     reference_width = core.tail_finger * core.reference_fingers
-    table = sizing._table("sg13_lv_pmos", core.tail_length, corner)
-    point = sizing.at_current(table, core.reference_current / reference_width, vds)
-    capacitance = (core.tail_width + reference_width) * (point.cgg_per_um + point.cov_per_um)
-    return capacitance / (point.gm_per_id * core.reference_current)
+    density         = core.reference_current / reference_width
+    table           = sizing._table("sg13_lv_pmos", core.tail_length, corner)
+    reference       = reference_point(table, density)
+    tail            = sizing.at_current(table, density, TAIL_VDS)
+
+    # Miller gain of the tail
+    # The EN switch holds the tail's drain on the tail node, whose conductance
+    # is 2 gm_p of the PMOS pair with its gates held by rppd. The tail's gm is
+    # above 2 gm_p, so A comes to about 1.2 and the drain moves against the
+    # gate. In the 310 ns runs before the fix the tail node moves about 3 times
+    # the gate late in its settling, so this A is on the low side.
+    pair    = sizing.predict(core, corner)
+    gain    = tail.gm_per_id * sizing.TAIL_CURRENT / (2 * pair.gm_p)
+    miller  = core.tail_width * tail.cov_per_um / 2 * gain
+
+    capacitance = (core.tail_width * (tail.cgg_per_um + tail.cov_per_um)
+                   + reference_width * (reference.cgg_per_um + reference.cov_per_um) + miller)
+    conductance = (reference.gm_per_id + reference.gds_per_id) * core.reference_current
+    return capacitance / conductance
 
 
 # ------------------------------------------------------------------------------
@@ -195,12 +241,19 @@ def span_mean(times, values, start, end):
     return area / (end - start)
 
 
-def window(times, columns, start, end):
-    """Window from START to END of COLUMNS {name: samples}; outp, outn, vdd#branch and the NODES."""
+def _covered(times, start, end):
+    """(first, last) sample indices from START to END; a run that falls short fails."""
     first = bisect.bisect_left(times, start - 1e-15)
     last = bisect.bisect_right(times, end + 1e-15)
-    if last - first < 2 or times[first] - start > WINDOW / 100 or end - times[last - 1] > WINDOW / 100:
+    slack = (end - start) / 100
+    if last - first < 2 or times[first] - start > slack or end - times[last - 1] > slack:
         raise SettlingError(f"the run does not cover {start * 1e9:.4g} to {end * 1e9:.4g} ns")
+    return first, last
+
+
+def window(times, columns, start, end):
+    """Window from START to END of COLUMNS {name: samples}; outp, outn, vdd#branch and the NODES."""
+    first, last = _covered(times, start, end)
     span = times[first:last]
     difference = [p - n for p, n in zip(columns["outp"][first:last], columns["outn"][first:last])]
     where = f"window {start * 1e9:.4g} to {end * 1e9:.4g} ns"
@@ -217,16 +270,49 @@ def window(times, columns, start, end):
     return Window(start, end, frequency, (max(difference) - min(difference)) / 2, supply, nodes)
 
 
-def windows(times, columns, stop):
-    """Every WINDOW from FIRST up to STOP."""
-    count = round((stop - FIRST) / WINDOW)
+@dataclasses.dataclass(frozen=True)
+class Means:
+    start: float           # s
+    end:   float           # s
+    nodes: dict            # name: V, mean over whole periods
+
+    @property
+    def centre(self):
+        return (self.start + self.end) / 2
+
+
+def node_means(times, columns, start, end, least=LEAST_PERIODS):
+    """Means of the NODES from START to END over the whole periods between; under LEAST periods fails."""
+    first, last = _covered(times, start, end)
+    span = times[first:last]
+    difference = [p - n for p, n in zip(columns["outp"][first:last], columns["outn"][first:last])]
+    rising = tune.crossings(span, difference)
+    if len(rising) < least + 1:
+        raise SettlingError(f"window {start * 1e9:.4g} to {end * 1e9:.4g} ns: {max(len(rising) - 1, 0)} "
+                            f"whole periods, under the {least} of a mean")
+    periods = (rising[0], rising[-1])
+    return Means(start, end, {name: span_mean(span, columns[name][first:last], *periods) for name in NODES})
+
+
+def _starts(stop, width):
+    count = round((stop - FIRST) / width)
     if count < 1:
         raise SettlingError(f"a run of {stop * 1e9:.4g} ns holds no window from {FIRST * 1e9:g} ns")
-    return [window(times, columns, FIRST + k * WINDOW, FIRST + (k + 1) * WINDOW) for k in range(count)]
+    return [(FIRST + k * width, FIRST + (k + 1) * width) for k in range(count)]
+
+
+def windows(times, columns, stop):
+    """Every WINDOW from FIRST up to STOP."""
+    return [window(times, columns, *span) for span in _starts(stop, WINDOW)]
+
+
+def fit_means(times, columns, stop):
+    """Node means of every FIT_WINDOW from FIRST up to STOP."""
+    return [node_means(times, columns, *span) for span in _starts(stop, FIT_WINDOW)]
 
 
 def read(lines, stop, where="settling"):
-    """Windows of the wrdata LINES: time, then WAVES and NODES in their order."""
+    """(windows, fit means) of the wrdata LINES: time, then WAVES and NODES in their order."""
     names = list(WAVES) + list(NODES)
     try:
         rows = bench.table(lines, 1 + len(names), where)
@@ -236,7 +322,7 @@ def read(lines, stop, where="settling"):
     if any(t1 < t0 for t0, t1 in zip(times, times[1:])):
         raise SettlingError(f"{where}: time does not rise")
     columns = {name: [row[1 + k] for row in rows] for k, name in enumerate(names)}
-    return windows(times, columns, stop)
+    return windows(times, columns, stop), fit_means(times, columns, stop)
 
 
 def pick(found, span):
@@ -309,16 +395,17 @@ class Job:
 @dataclasses.dataclass(frozen=True)
 class Run:
     job:     Job
-    windows: list
+    windows: list              # of WINDOW
+    means:   list              # of FIT_WINDOW
     seconds: float             # of one thread
 
     def fits(self):
         """{node: Fit}; a node that gives no fit fails with its name."""
-        centres = [found.centre for found in self.windows]
+        centres = [found.centre for found in self.means]
         found = {}
         for name in NODES:
             try:
-                found[name] = time_constant(centres, [window.nodes[name] for window in self.windows])
+                found[name] = time_constant(centres, [means.nodes[name] for means in self.means])
             except SettlingError as error:
                 raise SettlingError(f"{self.job.name} {name}: {error}") from None
         return found
@@ -334,7 +421,7 @@ def run(job, folder):
     except bench.SimulationError as error:
         raise SettlingError(str(error)) from None
     seconds = time.perf_counter() - start
-    return Run(job, read(lines, job.stop, f"{job.name} {RESULT}"), seconds)
+    return Run(job, *read(lines, job.stop, f"{job.name} {RESULT}"), seconds)
 
 
 def _run(job):
@@ -359,8 +446,36 @@ def commit_of(top):
 
 
 def _fit_cell(fit):
-    tau = f"by {(fit.settled - WINDOW / 2) * 1e9:.0f}" if fit.tau is None else f"{fit.tau * 1e9:.1f}"
+    tau = f"settled by {(fit.settled - FIT_WINDOW / 2) * 1e9:.0f}" if fit.tau is None else f"{fit.tau * 1e9:.1f}"
     return f"{tau} ({fit.largest * 1e3:.2g})"
+
+
+def _listed(words):
+    """WORDS joined with commas and a last 'and'."""
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def slowest_sentences(design, fits):
+    """Sentences on the slowest fitted bias node of {(corner, name): Fit} and on those too small to fit."""
+    picked = slowest({key: fit.tau for key, fit in fits.items()})
+    if picked is None:
+        return [f"At code 11 no bias node {design} the fix moved enough to fit."]
+    (corner, name), _ = picked
+    sentences = [f"At code 11 the slowest fitted bias node {design} the fix is the {name} at {corner}, fitted on "
+                 f"{fits[(corner, name)].count} windows."]
+
+    # nodes too small to fit, each with its corners
+    small = {}
+    for (corner, name), fit in fits.items():
+        if fit.tau is None:
+            small.setdefault(name, []).append(corner)
+    if small:
+        listed = _listed(f"the {name} at {_listed(corners)}" for name, corners in small.items())
+        sentences.append(listed[0].upper() + listed[1:] + " moved too little to fit.")
+    else:
+        sentences.append("Every other bias node moved enough to fit.")
+    return sentences
 
 
 def _percent(value, digits):
@@ -392,23 +507,29 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
              + (f"Beside the committed design it runs the design of commit {before_commit}, before the fix. "
                 if before_commit else "")
              + f"Every figure of this section comes from run {run_name}.", "",
-             "Frequency, amplitude and means are taken in 10 ns windows from 10 ns on. Frequency comes from the "
-             "rising zero crossings of v(outp)-v(outn) and amplitude is half its peak-to-peak value. Each mean "
-             "is taken over the whole periods between a window's first and last rising crossings, since a part "
-             "period would carry the ripple at twice the oscillation frequency into it.", "",
-             f"A node's time constant is a log-linear least-squares fit of its window means' deviation from the "
-             f"{SETTLED[0] * 1e9:g} to {SETTLED[1] * 1e9:g} ns mean. The fit counts the windows where that "
-             f"deviation exceeds {FLOOR * 1e3:g} mV and {100 * SHARE:g}% of its largest value, and takes those "
-             "after the last change of sign among them, from the largest of those on, so that a fast move of "
-             "one sign ahead of a slow one of the other does not bend it. A node with fewer than "
-             f"{LEAST_WINDOWS} windows to fit gets no time constant, and its cell gives instead the time from "
-             "which no window counts.", "",
+             f"Frequency, amplitude and supply current are taken in {WINDOW * 1e9:g} ns windows, and the bias "
+             f"node means that the fits use in {FIT_WINDOW * 1e9:g} ns windows of about 12 periods, both from "
+             f"{FIRST * 1e9:g} ns on. Frequency comes from the rising zero crossings of v(outp)-v(outn) and "
+             "amplitude is half its peak-to-peak value. Each mean is taken over the whole periods between a "
+             "window's first and last rising crossings, since a part period would carry the ripple at twice the "
+             f"oscillation frequency into it. A fit window with fewer than {LEAST_PERIODS} whole periods fails "
+             "the run.", "",
+             "A node's time constant is a log-linear least-squares fit of its fit window means' deviation from "
+             f"the last one, which ends at {STOP * 1e9:g} ns. The fit counts the windows where that deviation "
+             f"exceeds {FLOOR * 1e3:g} mV and {100 * SHARE:g}% of its largest value, and takes those after the "
+             "last change of sign among them, from the largest of those on, so that a fast move of one sign "
+             "ahead of a slow one of the other does not bend it. A node with fewer than "
+             f"{LEAST_WINDOWS} windows to fit, or whose largest deviation is under {LEAST_MOVE * 1e3:g} mV, moves "
+             "too little to fit and gets no time constant.", "",
              "Table 11.1 gives the time constant of each bias node at code 11, VTUNE 0 V and 100 fF, and of the "
              "bank plates at code 00, VTUNE 1.2 V and no load, where both bits are off and the plates hang on "
-             "their dividers. Each cell gives the time constant in ns and, in brackets, the node's largest "
-             "window deviation from its settled mean in mV. The hand row is C/gm of the mirror's reference "
-             "device, with C the intrinsic gate capacitance and both overlaps of the tail and the reference, "
-             "from the gm/Id tables at the reference's current density and 0.6 V.", "",
+             "their dividers. Each cell gives the time constant in ns, or for a node too small to fit the time "
+             "in ns from which no window counts, and in brackets the node's largest window deviation in mV. "
+             "The hand row is C/g at the tail gate from the gm/Id tables at the mirror's current density. Its g "
+             "is gm plus gds of the diode-connected reference at a Vds equal to its Vgs. Its C is the intrinsic "
+             "gate capacitance and both overlaps of the reference there and of the tail at "
+             f"{TAIL_VDS:g} V, with the tail's gate-drain overlap counted again times the tail's gm over twice "
+             "the gm of one device of the PMOS pair.", "",
              "Table 11.1 Time constants (ns)", ""]
     heads = [f"{corner} {design}" for corner in CORNERS for design in designs]
     lines += ["| Node | Point | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
@@ -418,20 +539,16 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
         lines.append(f"| {name} | {point[0]} | " + " | ".join(cells_) + " |")
         if name == "tail gate":
             hand = [f"{hand_tail_tau(cores[design], corner) * 1e9:.1f}" for corner in CORNERS for design in designs]
-            lines.append(f"| tail gate, hand C/gm | {point[0]} | " + " | ".join(hand) + " |")
+            lines.append(f"| tail gate, hand C/g | {point[0]} | " + " | ".join(hand) + " |")
     lines.append("")
 
     # slowest bias node at code 11, plates aside
+    sentences = []
     for design in reversed(designs):
         named = {(corner, name): fits[(design, corner, eleven)][name] for corner in CORNERS for name in NODES
                  if name not in PLATES}
-        (corner, name), tau = slowest({key: fit.tau for key, fit in named.items()})
-        fit = named[(corner, name)]
-        state = (f"{tau * 1e9:.1f} ns, fitted on {fit.count} windows of a {fit.largest * 1e3:.2g} mV move"
-                 if tau is not None else "no node with windows enough to fit")
-        lines += [f"At code 11 the slowest bias node {design} the fix is the {name} at {corner}, {state}."
-                  if tau is not None else f"At code 11 {design} the fix there is {state}."]
-    lines.append("")
+        sentences += slowest_sentences(design, named)
+    lines += [" ".join(sentences), ""]
 
     budget = f"{sizing.REFERENCE_BUDGET * 1e3:g} mA"
     after = cores["after"].reference_current * 1e6
@@ -479,9 +596,9 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
         lines.append("")
 
     if plot_path is not None:
-        lines += [f"Figure `{plot_path}` draws the window frequency and the tail gate against time at fast, "
-                  "code 11, " + ("before and after the fix." if "before" in cores else "for the committed design."),
-                  ""]
+        lines += [f"Figure `{plot_path}` draws the frequency of each {WINDOW * 1e9:g} ns window and the tail "
+                  f"gate's mean in each {FIT_WINDOW * 1e9:g} ns window at fast, code 11, "
+                  + ("before and after the fix." if "before" in cores else "for the committed design."), ""]
     lines += [f"One {STOP * 1e9:g} ns transient on the schematic took {min(spent):.0f} to {max(spent):.0f} s of "
               "one thread in this run.", "", END]
     return "\n".join(lines)
@@ -499,8 +616,8 @@ def plot(results, path):
             continue
         centres = [found.centre * 1e9 for found in result.windows]
         upper.plot(centres, [found.frequency / 1e9 for found in result.windows], style, marker=".", label=design)
-        lower.plot(centres, [found.nodes["tail gate"] for found in result.windows], style, marker=".",
-                   label=design)
+        lower.plot([found.centre * 1e9 for found in result.means], [found.nodes["tail gate"] for found in result.means],
+                   style, marker=".", label=design)
     upper.set_ylabel("Frequency (GHz)")
     lower.set_ylabel("Tail gate (V)")
     lower.set_xlabel("Window centre (ns)")

@@ -2,7 +2,7 @@
 # test_settling.py : settling bench's fit, windows, deck and one run
 # ==============================================================================
 # The last test runs benches/tune.sp in its long form at tt on the schematic
-# for 120 ns, about half a minute of one thread.
+# for 120 ns, about a quarter of a minute of one thread.
 
 import dataclasses
 import math
@@ -20,8 +20,8 @@ import settling                                      # noqa: E402
 from settling import Fit, SettlingError, time_constant   # noqa: E402
 
 NANO      = 1e-9
-WINDOW    = 10 * NANO
-CENTRES   = [(15 + 10 * k) * NANO for k in range(30)]     # 10 to 310 ns
+WINDOW    = 5 * NANO
+CENTRES   = [(12.5 + 5 * k) * NANO for k in range(60)]    # 10 to 310 ns
 FREQUENCY = 2.5e9
 
 
@@ -30,7 +30,7 @@ FREQUENCY = 2.5e9
 # ------------------------------------------------------------------------------
 
 def _means(amplitude, tau, final=0.7):
-    """Exact 10 ns window means of final + amplitude exp(-t/tau) at CENTRES."""
+    """Exact 5 ns window means of final + amplitude exp(-t/tau) at CENTRES."""
     means = []
     for centre in CENTRES:
         start = centre - WINDOW / 2
@@ -48,7 +48,7 @@ def _deviations(millivolts, final=0.7):
 # Time-constant fit
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("tau", [10 * NANO, 40 * NANO])
+@pytest.mark.parametrize("tau", [6 * NANO, 12 * NANO, 40 * NANO])
 @pytest.mark.parametrize("amplitude", [50e-3, -300e-3])
 def test_exponential_recovered_within_two_percent(tau, amplitude):
     fit = time_constant(CENTRES, _means(amplitude, tau))
@@ -56,11 +56,12 @@ def test_exponential_recovered_within_two_percent(tau, amplitude):
     assert fit.count >= 3
 
 
-def test_two_time_constants_keep_their_order():
-    fast = time_constant(CENTRES, _means(100e-3, 8 * NANO)).tau
-    slow = time_constant(CENTRES, _means(100e-3, 24 * NANO)).tau
-    assert fast == pytest.approx(8 * NANO, rel=0.02)
-    assert slow == pytest.approx(24 * NANO, rel=0.02)
+@pytest.mark.parametrize("taus", [(6, 12), (12, 6)])
+def test_two_time_constants_keep_their_order(taus):
+    found = [time_constant(CENTRES, _means(50e-3, tau * NANO)).tau for tau in taus]
+    for tau, fitted in zip(taus, found):
+        assert fitted == pytest.approx(tau * NANO, rel=0.02)
+    assert (found[0] < found[1]) == (taus[0] < taus[1])
 
 
 @pytest.mark.parametrize("fast_sign", [1, -1])
@@ -74,10 +75,10 @@ def test_fast_move_of_other_sign_ahead_of_slow_one(fast_sign):
 
 @pytest.mark.parametrize("rise", [[], [1.0], [0.5, 1.0]])
 def test_fit_starts_at_the_largest_deviation(rise):
-    # halving every 10 ns from the peak, after a rise of either length
+    # halving every window from the peak, after a rise of either length
     moves = rise + [3.0 * 0.5 ** k for k in range(6)]
     fit = time_constant(CENTRES[:len(moves) + 1], _deviations(moves))
-    assert fit.tau == pytest.approx(10 * NANO / math.log(2), rel=1e-9)
+    assert fit.tau == pytest.approx(WINDOW / math.log(2), rel=1e-9)
     assert fit.count == 4
 
 
@@ -109,6 +110,25 @@ def test_least_windows_either_side(count, fitted):
     assert fit.count == count
 
 
+@pytest.mark.parametrize("largest, fitted", [(1.01, True), (0.99, False)])
+def test_least_move_either_side(largest, fitted):
+    # three windows over the floor and the share either way
+    fit = time_constant(CENTRES[:6], _deviations([largest, 0.6, 0.35, 0.05, 0.0]))
+    assert (fit.tau is not None) == fitted
+    assert fit.count == 3
+    if not fitted:
+        assert fit.settled == CENTRES[3]
+        assert fit.largest == pytest.approx(largest * 1e-3, rel=1e-6)
+
+
+def test_rise_and_fall_under_a_millivolt_is_not_fitted():
+    # the tail gate at slow after the fix, in 5 ns windows
+    fit = time_constant(CENTRES[:17], _deviations([0.46, 0.59, 0.55, 0.44, 0.33, 0.24, 0.16, 0.11, 0.07, 0.05,
+                                                   0.03, 0.02, 0.01, 0.01, 0.0, 0.0]))
+    assert fit.tau is None
+    assert settling._fit_cell(fit) == "settled by 40 (0.59)"
+
+
 def test_late_move_of_two_windows_names_when_it_ended():
     fit = time_constant(CENTRES[:8], _deviations([0.0, 0.0, 0.0, 3.0, 1.0, 0.0, 0.0]))
     assert fit.tau is None
@@ -117,7 +137,7 @@ def test_late_move_of_two_windows_names_when_it_ended():
 
 def test_deviation_that_grows_fails():
     with pytest.raises(SettlingError, match="grows"):
-        time_constant(CENTRES[:5], _deviations([1.0, 0.5, 0.9, 0.95]))
+        time_constant(CENTRES[:5], _deviations([2.0, 1.0, 1.8, 1.9]))
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
@@ -149,14 +169,38 @@ def test_slowest_of_two_in_either_order(order):
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_settled_node_is_the_least(order):
+def test_node_too_small_to_fit_takes_no_part(order):
     taus = {"a": None, "b": 1 * NANO}
     assert settling.slowest({name: taus[name] for name in order}) == ("b", 1 * NANO)
+
+
+def test_no_fitted_node_gives_none():
+    assert settling.slowest({"a": None, "b": None}) is None
 
 
 def test_slowest_of_nothing_fails():
     with pytest.raises(SettlingError):
         settling.slowest({})
+
+
+def _fit(tau):
+    return Fit(tau * NANO, 5e-3, 6, None) if tau else Fit(None, 0.6e-3, 5, 42.5 * NANO)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sentence_names_the_slowest_fitted_and_the_small_ones(order):
+    fits = {("slow", "tail gate"): _fit(None), ("tt", "varactor gate p"): _fit(13.2),
+            ("slow", "PMOS gate p"): _fit(9.9), ("ss_cold", "tail gate"): _fit(None)}
+    keys = list(fits)[::-1] if order else list(fits)
+    text = " ".join(settling.slowest_sentences("after", {key: fits[key] for key in keys}))
+    assert "slowest fitted bias node after the fix is the varactor gate p at tt, fitted on 6 windows." in text
+    assert "The tail gate at " in text and " moved too little to fit." in text
+    assert {"slow", "ss_cold"} <= set(text.split("tail gate at ")[1].split(" moved")[0].split(" and "))
+
+
+def test_sentence_with_no_fitted_node():
+    text = settling.slowest_sentences("before", {("tt", "tail gate"): _fit(None)})
+    assert text == ["At code 11 no bias node before the fix moved enough to fit."]
 
 
 # ------------------------------------------------------------------------------
@@ -199,6 +243,37 @@ def test_windows_from_ten_ns_up_to_the_stop():
                                                                            (40, 50), (50, 60)]
 
 
+def test_fit_means_every_five_ns_drop_the_ripple():
+    times, columns, _ = _columns()
+    found = settling.fit_means(times, columns, 60 * NANO)
+    assert [(round(m.start / NANO), round(m.end / NANO)) for m in found] == [(10 + 5 * k, 15 + 5 * k)
+                                                                           for k in range(10)]
+    for means in found:
+        for index, name in enumerate(settling.NODES):
+            assert means.nodes[name] == pytest.approx(0.1 * index, abs=5e-5)
+
+
+@pytest.mark.parametrize("periods, enough", [(8, True), (7, False)])
+def test_least_periods_in_a_fit_window_either_side(periods, enough):
+    times, columns, _ = _columns(stop=20 * NANO)
+    frequency = periods / (4.9 * NANO)
+    start = 10 * NANO + 0.05 / frequency
+    difference = [math.sin(2 * math.pi * frequency * (t - start)) if t >= start else -1.0 for t in times]
+    columns["outp"] = [0.6 + d / 2 for d in difference]
+    columns["outn"] = [0.6 - d / 2 for d in difference]
+    if enough:
+        settling.node_means(times, columns, 10 * NANO, 15 * NANO)
+    else:
+        with pytest.raises(SettlingError, match="7 whole periods, under the 8"):
+            settling.node_means(times, columns, 10 * NANO, 15 * NANO)
+
+
+def test_fit_window_past_the_run_fails():
+    times, columns, _ = _columns(stop=57 * NANO)
+    with pytest.raises(SettlingError, match="does not cover"):
+        settling.node_means(times, columns, 55 * NANO, 60 * NANO)
+
+
 def test_window_past_the_run_fails():
     times, columns, _ = _columns(stop=55 * NANO)
     with pytest.raises(SettlingError, match="does not cover"):
@@ -229,8 +304,8 @@ def _lines(times, columns):
 
 def test_written_table_reads_as_its_windows():
     times, columns, _ = _columns(stop=40 * NANO)
-    found = settling.read(_lines(times, columns), 40 * NANO)
-    assert len(found) == 3
+    found, means = settling.read(_lines(times, columns), 40 * NANO)
+    assert len(found) == 3 and len(means) == 6
     assert found[0].supply == pytest.approx(2.4e-3, rel=1e-4)
 
 
@@ -258,7 +333,7 @@ def test_run_shorter_than_its_stop_fails():
 
 def test_missing_window_fails():
     times, columns, _ = _columns(stop=40 * NANO)
-    found = settling.read(_lines(times, columns), 40 * NANO)
+    found, _ = settling.read(_lines(times, columns), 40 * NANO)
     with pytest.raises(SettlingError, match="no window"):
         settling.pick(found, settling.CI_FORM)
 
@@ -311,9 +386,30 @@ def test_deck_includes_the_cells_of_the_tree(tmp_path):
 def test_hand_estimate_scales_with_the_reference():
     core = sizing.read_design(sizing.design_path(ROOT))
     fewer = dataclasses.replace(core, reference_fingers=1)
-    # same current density, one eighth of the current, about the same capacitance
+
+    # one eighth of the current at the same density; C loses only 70 um of reference
     ratio = settling.hand_tail_tau(fewer, "tt") / settling.hand_tail_tau(core, "tt")
-    assert ratio == pytest.approx(8 * (core.tail_width + 10) / (core.tail_width + 80), rel=1e-6)
+    assert 8 * core.tail_width / (core.tail_width + 80) < ratio < 8
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_reference_sits_at_its_own_vgs(corner):
+    table = sizing._table("sg13_lv_pmos", 0.5, corner)
+    point = settling.reference_point(table, 1.2e-6)
+    assert point.vds == pytest.approx(point.vgs, abs=settling.REFERENCE_VDS)
+    assert 0.2 < point.vds < 0.6
+
+
+def test_reference_that_does_not_settle_fails():
+    table = sizing._table("sg13_lv_pmos", 0.5, "tt")
+    with pytest.raises(sizing.SizingError, match="does not meet"):
+        settling.reference_point(table, 1.2e-6, iterations=1)
+
+
+def test_reference_density_outside_the_table_fails():
+    table = sizing._table("sg13_lv_pmos", 0.5, "tt")
+    with pytest.raises(sizing.SizingError, match="outside the table"):
+        settling.reference_point(table, 1.0)
 
 
 def test_hand_estimate_at_unknown_corner_fails():
@@ -321,9 +417,7 @@ def test_hand_estimate_at_unknown_corner_fails():
         settling.hand_tail_tau(sizing.read_design(sizing.design_path(ROOT)), "hot")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="tt, code 11, 120 ns: the tail gate fits 10.5 ns, the hand C/gm gives 6.1 ns, "
-                          "42% under the fit")
+# tt, code 11, 120 ns in 5 ns windows: the tail gate fits 10.8 ns and the hand C/g gives 6.9 ns, 36% under
 def test_hand_estimate_within_40_percent_of_a_run(tmp_path):
     job = settling.Job("after", ROOT, "tt", "11", 0.0, "100f", 120 * NANO)
     run = settling.run(job, tmp_path)

@@ -9,7 +9,7 @@ Two commands serve the project.
     make          # sets up .venv, builds every view of every listed cell, runs sign-off
     make test     # the same with pytest and the project's own layout checks; CI runs this
 
-`make views` builds the cells in parallel, one KLayout run a cell. Each KLayout run gets a temporary folder of its own under `build/tmp`, removed when it ends, because the kit's PCell library writes and deletes fixed file names in the temporary folder. `make checks` and `make signoff` judge the views already built. `make tank` runs the varactor and bank benches of `benches/tank` at the three corners on the built schematic views and fails when a review finding's limit is missed; `make tank-doc` does the same and rewrites `doc/tank_parts.md` and `doc/tank_cv.png`. `rakcell check voltage DECK RAW` gives every device's largest terminal-pair voltage in a transient against 1.65 V. `rakcell size` sizes the VCO core from the gm/Id tables in `models/gmid` (written by `python -m rakcell.gmid`) and the spiral model, writes `designs/vco.toml` and prints its predictions; `python benches/core_study.py` simulates both core options at four corners and writes `doc/vco_design.md`. The tuning bench `benches/tune.sp` runs in signoff on the VCO's schematic; `benches/tune_shifts.py` turns its runs into the extra capacitance per corner that the plan adds (`models/tune_shifts.toml`), and `benches/tune_curves.py` runs its datasheet form and writes `doc/tune_curves.png` and section 8 of `doc/vco_design.md`. Three more benches of the VCO run in signoff. `benches/op.py` is a command bench that finds the core's devices by their terminals in whatever netlist signoff gives it and prints alpha_g, both gm ratios, the tail current and the tail headroom; `python benches/op_doc.py` runs the same measurement with and without the nmos_quartered patch and writes section 9 of `doc/vco_design.md`. `benches/startup.sp` starts the VCO from EN low under a fixed-seed noise current from `benches/startup/noise.txt`, which `benches/startup_noise.py` writes from the tank's `.noise` density. `benches/osc.sp` runs one tuning point for the mismatch spread of the frequency. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
+`make views` builds the cells in parallel, one KLayout run a cell. Each KLayout run gets a temporary folder of its own under `build/tmp`, removed when it ends, because the kit's PCell library writes and deletes fixed file names in the temporary folder. `make checks` and `make signoff` judge the views already built. `make tank` runs the varactor and bank benches of `benches/tank` at the three corners on the built schematic views and fails when a review finding's limit is missed; `make tank-doc` does the same and rewrites `doc/tank_parts.md` and `doc/tank_cv.png`. `rakcell check voltage DECK RAW` gives every device's largest terminal-pair voltage in a transient against 1.65 V. `rakcell size` sizes the VCO core from the gm/Id tables in `models/gmid` (written by `python -m rakcell.gmid`) and the spiral model, writes `designs/vco.toml` and prints its predictions; `python benches/core_study.py` simulates both core options at four corners and writes `doc/vco_design.md`. The tuning bench `benches/tune.sp` runs in signoff on the VCO's schematic; `benches/tune_shifts.py` turns its runs into the extra capacitance per corner that the plan adds (`models/tune_shifts.toml`), and `benches/tune_curves.py` runs its datasheet form and writes `doc/tune_curves.png` and section 8 of `doc/vco_design.md`. Three more benches of the VCO run in signoff. `benches/op.py` is a command bench that finds the core's devices by their terminals in whatever netlist signoff gives it and prints alpha_g, both gm ratios, the tail current and the tail headroom; `python benches/op_doc.py` runs the same measurement with and without the nmos_quartered patch and writes section 9 of `doc/vco_design.md`. `benches/startup.sp` starts the VCO from EN low under a fixed-seed noise current from `benches/startup/noise.txt`, which `benches/startup_noise.py` writes from the tank's `.noise` density. `benches/osc.sp` runs one tuning point for the mismatch spread of the frequency. The tuning, start-up and osc benches each keep two windows of 10 ns, the second starting 20 ns after the first, and fail when frequency moves by more than 0.05% or amplitude or supply current by more than 0.5% between them (`rakcell.settle`). `benches/settling.py` runs the VCO for 310 ns at four corners outside CI, fits each bias node's time constant and writes section 11 of `doc/vco_design.md`. `make commit-views` copies the built SPICE and LEF views over the committed ones in `views/`. `rakcell list` lists the cells, `rakcell build [CELL ...]` builds their views into `build/`, and `rakcell check ring FILE.gds [CELL]` runs the guard-ring check.
 
 ## 2 Tools
 
@@ -33,10 +33,10 @@ Table 4.1 Listed cells
 | ring_nwell | GuardRing, ntap in NWell | VDD |
 | spiral_vco | OctagonalSpiral, 3 turns, w 12 um, s 5 um, d 170 um | LA LB VSS |
 | spiral_two_turn | OctagonalSpiral, 2 turns, w 5 um, s 3 um, d 120 um | LA LB VSS |
-| varactor | MosVaractor, a pair of 88/0.5 um nmos, 24.89 um coupling MIMs, 10 kohm rppd gate bias | OUTP OUTN VTUNE VBIAS VSS |
-| bank | SwitchedCapBank, 2 bits of 11.03 um MIM units, 36 and 72 um switches | OUTP OUTN B0 B1 VDD VSS |
+| varactor | MosVaractor, a pair of 84/0.5 um nmos, 24.32 um coupling MIMs, 10 kohm rppd gate bias | OUTP OUTN VTUNE VBIAS VSS |
+| bank | SwitchedCapBank, 2 bits of 10.75 um MIM units, 33 and 66 um switches | OUTP OUTN B0 B1 VDD VSS |
 | vco | the whole VCO, schematic only; IREF, VBIAS and VGATE stand in for the bias block | VDD VSS EN VTUNE B0 B1 OUTP OUTN IREF VBIAS VGATE |
-| bias | tail, EN switch and mirror, schematic only | VDD VSS EN IREF TAIL |
+| bias | tail, EN switch and mirror of 8 reference fingers at 96 uA, schematic only | VDD VSS EN IREF TAIL |
 
 The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end.
 
