@@ -24,7 +24,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from rakcell import bench, cells, gmid, sizing, tune      # noqa: E402
+from rakcell import bench, cells, gmid, settle, sizing, tune  # noqa: E402
 
 DECK    = ROOT / "benches" / "tune.sp"
 DOC     = ROOT / "doc" / "vco_design.md"
@@ -580,6 +580,23 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
                          f"| {_percent(s[2], 2)} | {_percent(f[3], 3)} | {_percent(a[3], 2)} "
                          f"| {_percent(s[3], 2)} |")
         lines.append("")
+
+    # bank plates against the gap of the bench's windows
+    plates = [fits[("after", corner, zero)][name].tau for corner in CORNERS for name in PLATES]
+    plates = [tau for tau in plates if tau is not None]
+    moved = {name: max(abs(figures(results[("after", corner, zero)])[name][2]) for corner in CORNERS)
+             for name in ("frequency", "amplitude", "supply")}
+    named = {(corner, name): fits[("after", corner, eleven)][name] for corner in CORNERS for name in NODES
+             if name not in PLATES}
+    picked = slowest({key: fit.tau for key, fit in named.items()})
+    if plates and picked is not None:
+        (corner, name), tau = picked
+        lines += [f"The bank plates settle slowest, with time constants of {min(plates) * 1e9:.0f} to "
+                  f"{max(plates) * 1e9:.0f} ns at code 00, but there the CI form lies within "
+                  f"{moved['frequency']:.3f}% of the settled frequency, {moved['amplitude']:.2f}% of "
+                  f"the amplitude and {moved['supply']:.2f}% of the supply current. The benches' second "
+                  f"window starts {settle.GAP * 1e9:g} ns after their first, beyond the {tau * 1e9:.1f} ns of the "
+                  f"slowest node that moves those figures, the {name} at {corner}.", ""]
 
     if "before" in cores:
         lines += ["Table 11.4 gives the same differences and drifts for the design before the fix, against its "
