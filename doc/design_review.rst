@@ -593,11 +593,15 @@ test exists and passes.
        of the whole extracted VCO.
      - Every bench prints the drift between its windows. CI prints each
        step's time on 2 cores.
-     - open. The settling half is closed by the issue that brought the tail
-       mirror's reference to eight fingers at 96 uA: see
-       ``doc/vco_design.md`` section 11 and the drift check of every VCO
-       bench (``tests/test_settle.py``). The CI budget half stays open
-       until the extracted VCO's benches are timed on 2 cores.
+     - open. The settling half is closed. The mirror's reference is eight
+       tail fingers at 96 uA and the PMOS gate resistors are about 4 kohm.
+       In run settling (``doc/vco_design.md``, section 11) the tail gate's
+       time constant falls from 76.6 to 10.8 ns at tt and the PMOS gates'
+       from 48.8 to 9.8 ns at slow, and the CI form lies within 0.009% of
+       the frequency settled at 300 ns at every corner. The tuning, start-up
+       and osc benches each check the drift between two windows 20 ns apart
+       (``tests/test_settle.py``). The CI budget half stays open until the
+       extracted VCO's benches are timed on 2 cores.
    * - V2
      - A temperature-compensated reference fails the tail row at slow and
        fast.
