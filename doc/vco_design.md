@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 03:07 UTC at commit 3a06ac3; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 10:31 UTC at commit 610bdc0; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -31,8 +31,8 @@ Table 2.1 Core sizes
 | PMOS pair, each side | 40 fingers of 5 um, L 0.13 um |
 | Tail PMOS | 200 fingers of 10 um, L 0.5 um |
 | PMOS gate coupling | cap_cmim 36 um square, 1.950 pF |
-| PMOS gate bias | 0.3 V through rppd 0.5 by 38.5 um |
-| Mirror reference | one tail finger, 12.00 uA |
+| PMOS gate bias | 0.3 V through rppd 0.5 by 7.7 um |
+| Mirror reference | 8 tail fingers, 96.00 uA |
 
 The spiral is `spiral_vco`; its model gives g_tank = 3.135 mS at slow and 2.2 GHz, and 4.151 mS with its series resistance raised by 1.35. The widths give alpha_g 2.2 or more at slow with the raised resistance and a 2.04 mA tail, and put the device ratio near 1/sqrt(k).
 
@@ -44,10 +44,10 @@ Table 3.1 AC-coupled PMOS gates
 
 | Corner | Tail (mA) | Tail node (V) | Headroom (mV) | gm_n (mS) | gm_p (mS) | k | alpha_g | gm_ratio | Device ratio | PMOS Vsd over Vdsat (mV) | C_core (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.348 | 0.845 | 202 | 12.42 | 13.82 | 0.853 | 5.29 | 0.949 | 1.113 | 92 | 332 |
-| slow | 2.292 | 0.882 | 84 | 11.46 | 12.51 | 0.870 | 3.56 | 0.950 | 1.092 | 90 | 324 |
-| fast | 2.399 | 0.817 | 316 | 13.50 | 15.68 | 0.831 | 8.78 | 0.965 | 1.162 | 101 | 343 |
-| ss_cold | 2.178 | 0.941 | 72 | 12.81 | 14.87 | 0.866 | 5.73 | 1.006 | 1.161 | 143 | 332 |
+| tt | 2.348 | 0.845 | 202 | 12.42 | 13.82 | 0.853 | 5.29 | 0.950 | 1.113 | 92 | 330 |
+| slow | 2.292 | 0.882 | 84 | 11.46 | 12.51 | 0.871 | 3.57 | 0.950 | 1.092 | 90 | 322 |
+| fast | 2.399 | 0.817 | 316 | 13.50 | 15.69 | 0.832 | 8.78 | 0.966 | 1.162 | 101 | 340 |
+| ss_cold | 2.178 | 0.941 | 72 | 12.81 | 14.87 | 0.867 | 5.73 | 1.006 | 1.161 | 143 | 330 |
 
 Table 3.2 directly coupled PMOS pair
 
@@ -66,10 +66,10 @@ Table 4.1 Predicted against simulated, AC-coupled option
 
 | Corner | alpha_g | k | gm_ratio | Device ratio | C_core (fF) |
 |---|---|---|---|---|---|
-| tt | 5.22 / 5.29 | 0.854 / 0.853 | 0.968 / 0.949 | 1.133 / 1.113 | 187 / 332 |
-| slow | 3.50 / 3.56 | 0.860 / 0.870 | 0.954 / 0.950 | 1.110 / 1.092 | 181 / 324 |
-| fast | 8.73 / 8.78 | 0.848 / 0.831 | 1.002 / 0.965 | 1.182 / 1.162 | 196 / 343 |
-| ss_cold | 5.62 / 5.73 | 0.856 / 0.866 | 1.015 / 1.006 | 1.186 / 1.161 | 186 / 332 |
+| tt | 5.22 / 5.29 | 0.854 / 0.853 | 0.968 / 0.950 | 1.133 / 1.113 | 187 / 330 |
+| slow | 3.50 / 3.57 | 0.860 / 0.871 | 0.954 / 0.950 | 1.110 / 1.092 | 181 / 322 |
+| fast | 8.73 / 8.78 | 0.848 / 0.832 | 1.002 / 0.966 | 1.182 / 1.162 | 196 / 340 |
+| ss_cold | 5.62 / 5.73 | 0.856 / 0.867 | 1.015 / 1.006 | 1.186 / 1.161 | 186 / 330 |
 
 ## 5 Margins
 
@@ -79,15 +79,15 @@ Table 5.1 Quartered NMOS and raised series resistance
 
 | Case | alpha_g | gm_ratio | Device ratio |
 |---|---|---|---|
-| NMOS quartered at tt, predicted / simulated | 4.03 / 3.56 | 1.608 / 1.316 | 1.885 / 1.573 |
-| NMOS quartered at slow, predicted / simulated | 2.62 / 2.31 | 1.665 / 1.361 | 1.940 / 1.592 |
+| NMOS quartered at tt, predicted / simulated | 4.03 / 3.56 | 1.608 / 1.317 | 1.885 / 1.573 |
+| NMOS quartered at slow, predicted / simulated | 2.62 / 2.31 | 1.665 / 1.362 | 1.940 / 1.592 |
 | Series R x 1.35 at slow, 2.04 mA, predicted | 2.45 | 0.960 | 1.116 |
 
-With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS pair's Vsd 99 mV under its Vdsat at slow, so the tables' prediction does not hold and the simulation decides. alpha_g falls to 2.31 at slow, over 2, so nmos_quartered cannot fail the alpha_g row there; gm_ratio reads 1.361, outside 0.8 to 1.25, so nmos_quartered_balance can fail gm_ratio at slow. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.774 V peak differential with the model's resistance and 0.594 V with it raised by 35%, under the 0.6 V row: a shortfall the tuning bench must measure.
+With the NMOS quartered, its larger Vgs lifts the outputs toward the tail node and leaves the PMOS pair's Vsd 99 mV under its Vdsat at slow, so the tables' prediction does not hold and the simulation decides. alpha_g falls to 2.31 at slow, over 2, so nmos_quartered cannot fail the alpha_g row there; gm_ratio reads 1.362, outside 0.8 to 1.25, so nmos_quartered_balance can fail gm_ratio at slow. The current-limited slow swing, (4/pi) I R_p with a 2.04 mA tail and the tank parts' loss, is 0.750 V peak differential with the model's resistance and 0.580 V with it raised by 35%, under the 0.6 V row: a shortfall the tuning bench must measure.
 
 ## 6 Bias budget
 
-The tail carries 2.4 mA. The reference and its replicas may draw 0.2 mA, which the bias block must keep; the mirror's reference finger alone carries 12.0 uA.
+The tail carries 2.4 mA. The reference and its replicas may draw 0.2 mA, which the bias block must keep; the mirror's reference fingers alone carry 96.0 uA, so that the tail gate settles in about 10 ns (section 11).
 
 ## 7 Frequency plan
 
@@ -99,10 +99,10 @@ Table 7.1 Tank
 
 | Part | Size |
 |---|---|
-| Fixed MIM, each output to ground | 26.29 um square, 1041 fF |
-| Varactor pair | 22 fingers a side, coupling MIM 24.89 um square |
+| Fixed MIM, each output to ground | 26.66 um square, 1070 fF |
+| Varactor pair | 21 fingers a side, coupling MIM 24.32 um square |
 | Varactor gate bias | 1.05 V through 10000 ohm rppd |
-| Bank | unit MIM 11.03 um square, LSB switch 12 fingers |
+| Bank | unit MIM 10.75 um square, LSB switch 11 fingers |
 
 Table 7.2 gives each constraint's least margin over corners and loads, as a fraction of its edge frequency.
 
@@ -110,16 +110,16 @@ Table 7.2 Least margin of each constraint
 
 | Constraint | Corner | Code | Load (fF) | Margin |
 |---|---|---|---|---|
-| band bottom | fast | 11 | 0 | 1.06% |
-| band top | ss_cold | 00 | 100 | 1.67% |
-| no MSB | slow | 01 | 100 | 0.08% |
-| overlap 00/01 | slow | 00/01 | 100 | 1.38% |
-| overlap 01/10 | slow | 01/10 | 100 | 1.19% |
-| overlap 10/11 | slow | 10/11 | 100 | 1.20% |
+| band bottom | fast | 11 | 0 | 1.11% |
+| band top | fast | 00 | 100 | 1.71% |
+| no MSB | slow | 01 | 100 | 0.41% |
+| overlap 00/01 | slow | 00/01 | 100 | 1.34% |
+| overlap 01/10 | slow | 01/10 | 100 | 1.16% |
+| overlap 10/11 | slow | 10/11 | 100 | 1.17% |
 
-The least binding margin is 1.06%, band bottom at fast, and 1.06% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 0.08% above 2.44 GHz, so msb_cap_removed can fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 6.7%, and code 11's lowest frequency moves 5.5% between slow with 100 fF and L 2% high and fast with no load and L 2% low; with the bottom edge's margin, the first must exceed the second, which it does by a hair.
+The least binding margin is 1.11%, band bottom at fast, and 1.11% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 0.41% above 2.44 GHz, so msb_cap_removed can fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 6.4%, and code 11's lowest frequency moves 4.8% between slow with 100 fF and L 2% high and fast with no load and L 2% low; with the bottom edge's margin, the first must exceed the second, which it does by a hair.
 
-Kvco peaks at 351 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 10000 ohm, -113.0 dBc/Hz at 1 MHz, 50.0 uS.
+Kvco peaks at 331 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 10000 ohm, -113.5 dBc/Hz at 1 MHz, 50.0 uS.
 
 Table 7.3 sets the plan's sub-band edges of code 01 at tt against the .ac resonance of the whole tank schematic, core at its operating point included, with no load and no leads.
 
@@ -127,8 +127,8 @@ Table 7.3 Code 01 at tt, plan against .ac
 
 | VTUNE (V) | Plan (GHz) | .ac (GHz) | Difference |
 |---|---|---|---|
-| 0.0 | 2.6668 | 2.6561 | +0.40% |
-| 1.2 | 2.8229 | 2.8124 | +0.38% |
+| 0.0 | 2.6496 | 2.6578 | -0.31% |
+| 1.2 | 2.8026 | 2.8064 | -0.13% |
 
 The plan reads these edges a little high, which the tuning bench's measured shifts replace.
 
@@ -136,7 +136,7 @@ The plan reads these edges a little high, which the tuning bench's measured shif
 
 ## 8 Tuning
 
-The tuning bench, `benches/tune.sp`, runs on the VCO's schematic. Every figure of this section comes from run tune_curves 2026-12-25 03:04 UTC at commit 8b6c3a7, the datasheet form with VTUNE at 0, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V; the CI form keeps only 0 and 1.2 V and is the one signoff judges. Figure `doc/tune_curves.png` draws the curves.
+The tuning bench, `benches/tune.sp`, runs on the VCO's schematic. Every figure of this section comes from run tune_curves 2026-12-25 10:27 UTC at commit c262651, the datasheet form with VTUNE at 0, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V; the CI form keeps only 0 and 1.2 V and is the one signoff judges. Figure `doc/tune_curves.png` draws the curves.
 
 Table 8.1 gives each corner's sub-bands and coverage at both loads.
 
@@ -144,14 +144,14 @@ Table 8.1 Sub-bands (GHz) and coverage
 
 | Corner | Load | 00 | 01 | 10 | 11 | Coverage | Least swing (V) | Most supply (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | none | 2.619 to 2.763 | 2.536 to 2.667 | 2.459 to 2.578 | 2.390 to 2.499 | 100.0% | 0.994 | 2.252 |
-| tt | 100 fF | 2.566 to 2.701 | 2.488 to 2.611 | 2.415 to 2.528 | 2.350 to 2.453 | 100.0% | 0.988 | 2.268 |
-| slow | none | 2.611 to 2.757 | 2.520 to 2.651 | 2.436 to 2.554 | 2.361 to 2.468 | 100.0% | 0.893 | 2.307 |
-| slow | 100 fF | 2.558 to 2.695 | 2.472 to 2.596 | 2.392 to 2.504 | 2.321 to 2.423 | 100.0% | 0.884 | 2.317 |
-| fast | none | 2.605 to 2.745 | 2.531 to 2.659 | 2.462 to 2.579 | 2.399 to 2.508 | 100.0% | 1.070 | 2.189 |
-| fast | 100 fF | 2.552 to 2.684 | 2.483 to 2.604 | 2.418 to 2.529 | 2.358 to 2.461 | 100.0% | 1.068 | 2.214 |
-| ss_cold | none | 2.576 to 2.717 | 2.489 to 2.617 | 2.409 to 2.524 | 2.337 to 2.442 | 100.0% | 1.032 | 2.156 |
-| ss_cold | 100 fF | 2.525 to 2.658 | 2.443 to 2.564 | 2.367 to 2.476 | 2.299 to 2.399 | 100.0% | 1.027 | 2.164 |
+| tt | none | 2.613 to 2.748 | 2.536 to 2.659 | 2.464 to 2.577 | 2.399 to 2.502 | 100.0% | 1.007 | 2.409 |
+| tt | 100 fF | 2.561 to 2.688 | 2.489 to 2.604 | 2.420 to 2.526 | 2.358 to 2.456 | 100.0% | 1.001 | 2.412 |
+| slow | none | 2.614 to 2.751 | 2.529 to 2.653 | 2.449 to 2.562 | 2.377 to 2.481 | 100.0% | 0.903 | 2.380 |
+| slow | 100 fF | 2.562 to 2.690 | 2.481 to 2.598 | 2.405 to 2.512 | 2.337 to 2.435 | 100.0% | 0.894 | 2.382 |
+| fast | none | 2.591 to 2.721 | 2.522 to 2.642 | 2.458 to 2.568 | 2.399 to 2.501 | 100.0% | 1.088 | 2.432 |
+| fast | 100 fF | 2.540 to 2.662 | 2.475 to 2.588 | 2.414 to 2.518 | 2.358 to 2.455 | 100.0% | 1.086 | 2.434 |
+| ss_cold | none | 2.583 to 2.717 | 2.501 to 2.622 | 2.424 to 2.535 | 2.356 to 2.457 | 100.0% | 1.040 | 2.238 |
+| ss_cold | 100 fF | 2.532 to 2.658 | 2.455 to 2.569 | 2.382 to 2.487 | 2.317 to 2.413 | 100.0% | 1.035 | 2.243 |
 
 Table 8.2 gives each corner's shift against tt as the plan first predicted it and as the bench measured it, and the extra differential capacitance the bench shows beyond the plan's parts and core. `rakcell size` adds that capacitance at each corner (fourth review, U5); `models/tune_shifts.toml` holds it with the run that measured it. The last two columns give the committed design's least band-edge margin at each corner as the plan sees it without the measured capacitance and with it, L 2% off and the leads counted.
 
@@ -159,10 +159,10 @@ Table 8.2 Shifts and the measured extra capacitance
 
 | Corner | Shift, plan | Shift, measured | Extra C (fF) | Spread over runs (fF) | Least edge margin, plan before | after |
 |---|---|---|---|---|---|---|
-| tt | +0.00% | +0.00% | 118.6 | 111.8 to 126.0 | -2.82% | 1.54% |
-| slow | -2.41% | -0.77% | 81.6 | 76.5 to 88.0 | -0.19% | 2.76% |
-| fast | +2.49% | -0.11% | 175.8 | 171.4 to 180.2 | -5.48% | 1.06% |
-| ss_cold | -2.81% | -1.93% | 101.9 | 94.5 to 109.8 | 0.20% | 1.67% |
+| tt | +0.00% | +0.00% | 117.5 | 108.0 to 127.6 | -2.82% | 1.49% |
+| slow | -2.41% | -0.38% | 70.6 | 62.0 to 80.7 | -0.19% | 2.37% |
+| fast | +2.49% | -0.48% | 184.2 | 178.6 to 189.8 | -5.48% | 1.37% |
+| ss_cold | -2.81% | -1.44% | 87.8 | 77.2 to 98.8 | 0.20% | 2.31% |
 
 Table 8.3 gives the measured edge margins of the committed design: code 11's lowest frequency below 2.44 GHz with no load, and code 00's highest above 2.59 GHz with 100 fF, as fractions of the edge. The schematic has no leads and the model's own L, so these margins lack the plan's 2% on L and the leads' 15 pH.
 
@@ -170,12 +170,14 @@ Table 8.3 Measured edge margins
 
 | Corner | Band bottom | Band top |
 |---|---|---|
-| tt | 2.08% | 4.29% |
-| slow | 3.36% | 4.04% |
-| fast | 1.70% | 3.62% |
-| ss_cold | 4.40% | 2.63% |
+| tt | 1.73% | 3.77% |
+| slow | 2.63% | 3.87% |
+| fast | 1.73% | 2.79% |
+| ss_cold | 3.58% | 2.64% |
 
-One tuning transient of 50 ns on the schematic took 4.1 to 5.4 s of one thread in this run, 17.1 CPU minutes for all 224. The plan's Table 11.1 allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
+Every run's last 10 ns agree with its 10 ns from 40 ns within the drift limits. The largest drifts over all 224 runs are 0.0209% in frequency, 0.062% in amplitude and 0.109% in supply current, against 0.05%, 0.5% and 0.5%.
+
+One tuning transient of 70 ns on the schematic took 5.3 to 6.4 s of one thread in this run, 21.6 CPU minutes for all 224. The CI budget allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
 
 <!-- tuning: end -->
 
@@ -183,7 +185,7 @@ One tuning transient of 50 ns on the schematic took 4.1 to 5.4 s of one thread i
 
 ## 9 Operating point
 
-The op bench, `benches/op.py`, finds the cross-coupled devices by their terminals and runs `benches/op.sp` at code 11, VTUNE 0 V and 100 fF on each output, the tank's lowest frequency. f0 is where the tank's susceptance crosses zero in `.ac`, k is each PMOS gate's voltage over the opposite output's there, and g_tank is the spiral model's conductance at f0. Every figure of this section comes from run op_doc 2026-12-25 04:03 UTC at commit 6dac92b on the committed schematic.
+The op bench, `benches/op.py`, finds the cross-coupled devices by their terminals and runs `benches/op.sp` at code 11, VTUNE 0 V and 100 fF on each output, the tank's lowest frequency. f0 is where the tank's susceptance crosses zero in `.ac`, k is each PMOS gate's voltage over the opposite output's there, and g_tank is the spiral model's conductance at f0. Every figure of this section comes from run op_doc 2026-12-25 10:31 UTC at commit 610bdc0 on the committed schematic.
 
 Table 9.1 gives the operating point at each corner, with the sizing's alpha_g and gm ratio at the same f0 beside it.
 
@@ -191,14 +193,14 @@ Table 9.1 Operating point
 
 | Corner | f0 (GHz) | gm_n (mS) | gm_p (mS) | k | g_tank (mS) | alpha_g | sizing | gm_ratio | sizing | device ratio | tail (mA) | headroom (mV) | tail margin (mV) | switch drop (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.434 | 12.40 | 13.80 | 0.853 | 1.945 | 6.21 | 6.23 | 0.950 | 0.966 | 1.113 | 2.341 | 202 | 190 | 12.1 |
-| slow | 2.362 | 11.43 | 12.48 | 0.870 | 2.791 | 3.99 | 4.05 | 0.950 | 0.952 | 1.092 | 2.283 | 84 | 71 | 13.0 |
-| fast | 2.506 | 13.48 | 15.66 | 0.831 | 1.235 | 10.73 | 10.69 | 0.966 | 1.002 | 1.162 | 2.393 | 316 | 305 | 10.6 |
-| ss_cold | 2.363 | 12.77 | 14.82 | 0.866 | 2.000 | 6.40 | 6.69 | 1.006 | 1.007 | 1.161 | 2.167 | 73 | 63 | 9.7 |
+| tt | 2.443 | 12.40 | 13.80 | 0.853 | 1.934 | 6.25 | 6.26 | 0.950 | 0.966 | 1.113 | 2.341 | 202 | 190 | 12.1 |
+| slow | 2.369 | 11.43 | 12.48 | 0.871 | 2.776 | 4.02 | 4.07 | 0.951 | 0.952 | 1.092 | 2.283 | 84 | 71 | 13.0 |
+| fast | 2.516 | 13.48 | 15.66 | 0.832 | 1.228 | 10.80 | 10.75 | 0.966 | 1.002 | 1.162 | 2.394 | 316 | 305 | 10.6 |
+| ss_cold | 2.371 | 12.77 | 14.83 | 0.867 | 1.989 | 6.44 | 6.73 | 1.007 | 1.007 | 1.161 | 2.167 | 73 | 63 | 9.7 |
 
 Headroom is VDD less the tail node and the tail's Vdsat, as the plan defines it. The tail margin is the tail PMOS's own Vsd over its Vdsat, which also loses the EN switch's drop, and the tail_headroom row holds it to 50 mV.
 
-As a second simulation, the core alone (`benches/core/core_op.sp`) has a differential conductance of -11.13 mS at tt and 2.434 GHz, against (gm_n + k gm_p)/2 = 12.08 mS from the op bench's gm, 9% apart. `test_alpha_against_the_core_admittance` holds the two within 15%.
+As a second simulation, the core alone (`benches/core/core_op.sp`) has a differential conductance of -11.06 mS at tt and 2.443 GHz, against (gm_n + k gm_p)/2 = 12.09 mS from the op bench's gm, 9% apart. `test_alpha_against_the_core_admittance` holds the two within 15%.
 
 Section 5 takes g_tank at the sizing's estimate of 2.2 GHz for the lowest band frequency, so its alpha_g figures are lower than these, which take it at the measured f0.
 
@@ -208,12 +210,12 @@ Table 9.2 NMOS width quartered
 
 | Corner | alpha_g | sizing | gm_ratio | sizing | device ratio | sizing | tail margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.27 | 4.92 | 1.317 | 1.611 | 1.574 | 1.889 | 162 |
-| slow | 2.64 | 3.09 | 1.363 | 1.678 | 1.593 | 1.956 | 40 |
-| fast | 7.56 | 8.62 | 1.349 | 1.647 | 1.656 | 1.945 | 281 |
-| ss_cold | 4.61 | 5.24 | 1.565 | 1.736 | 1.825 | 2.034 | 44 |
+| tt | 4.29 | 4.95 | 1.318 | 1.611 | 1.574 | 1.889 | 162 |
+| slow | 2.65 | 3.10 | 1.363 | 1.678 | 1.593 | 1.956 | 40 |
+| fast | 7.61 | 8.68 | 1.350 | 1.647 | 1.656 | 1.945 | 281 |
+| ss_cold | 4.63 | 5.27 | 1.566 | 1.736 | 1.825 | 2.034 | 44 |
 
-With the NMOS quartered, alpha_g stays at 2.64 or more at tt, slow and fast, over the row's 2, so the fault nmos_quartered is not caught by this design and stands as a listed miss. The gm ratio leaves 0.8 to 1.25 at every corner, which catches nmos_quartered_balance.
+With the NMOS quartered, alpha_g stays at 2.65 or more at tt, slow and fast, over the row's 2, so the fault nmos_quartered is not caught by this design and stands as a listed miss. The gm ratio leaves 0.8 to 1.25 at every corner, which catches nmos_quartered_balance.
 
 <!-- operating: end -->
 
@@ -221,7 +223,7 @@ With the NMOS quartered, alpha_g stays at 2.64 or more at tt, slow and fast, ove
 
 ## 10 Start-up
 
-The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 5.851 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 04:03 UTC at commit ee051c7). Every other figure of this section comes from run startup_doc 2026-12-25 07:17 UTC at commit f0ec296.
+The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 5.944 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 10:21 UTC at commit 9f9f37b). Every other figure of this section comes from run startup_doc 2026-12-25 10:31 UTC at commit 610bdc0.
 
 Table 10.1 gives the time from the EN edge to 90% of the final differential amplitude, that amplitude, and the largest terminal-pair voltage of any device over the whole run.
 
@@ -229,16 +231,14 @@ Table 10.1 Start-up
 
 | Corner | Start-up (ns) | Final amplitude (V) | Frequency (GHz) | Largest pair (V) | Device | At (ns) |
 |---|---|---|---|---|---|---|
-| tt | 6.08 | 1.045 | 2.3312 | 1.610 | xdut.xvar.xvarp v_gd | 8.98 |
-| slow | 17.12 | 0.947 | 2.3165 | 1.489 | xdut.xvar.xvarn v_gd | 20.25 |
-| fast | 3.56 | 1.136 | 2.3279 | 1.660 | xdut.xvar.xvarp v_gd | 6.07 |
-| ss_cold | 29.87 | 1.076 | 2.2982 | 1.470 | xdut.xvar.xvarn v_gd | 33.00 |
+| tt | 4.87 | 0.999 | 2.3552 | 1.607 | xdut.xvar.xvarp v_gd | 7.77 |
+| slow | 9.56 | 0.893 | 2.3339 | 1.531 | xdut.xvar.xvarp v_gd | 12.48 |
+| fast | 3.17 | 1.092 | 2.3559 | 1.639 | xdut.xvar.xvarn v_gd | 5.88 |
+| ss_cold | 11.62 | 1.034 | 2.3144 | 1.547 | xdut.xvar.xvarn v_gd | 14.34 |
 
-The largest pair voltage exceeds the 1.65 V rating at fast (1.660 V, 4.0 ns after the edge). signoff/pending lists the row.
+Without the noise source the run at tt starts in 6.94 ns, from the simulator's own asymmetry at the edge, against 4.87 ns with it, so the source and not that asymmetry sets the figure.
 
-Without the noise source the run at tt starts in 8.96 ns, from the simulator's own asymmetry at the edge, against 6.08 ns with it, so the source and not that asymmetry sets the figure.
-
-One start-up transient of 160 ns took 7.4 to 12.7 s of one thread in this run, with the voltage check.
+One start-up transient of 160 ns took 6.5 to 9.7 s of one thread in this run, with the voltage check.
 
 <!-- startup: end -->
 
@@ -246,28 +246,30 @@ One start-up transient of 160 ns took 7.4 to 12.7 s of one thread in this run, w
 
 ## 11 Settling
 
-The settling bench, `benches/settling.py`, runs `benches/tune.sp` cut to one code, VTUNE and load for 310 ns from the operating point and the kick, at code 11 with VTUNE 0 V and 100 fF on each output and at code 00 with VTUNE 1.2 V and no load, at four corners. IREF carries each design's own reference current. Beside the committed design it runs the design of commit 7906a71, before the fix. Every figure of this section comes from run settling 2026-12-25 09:55 UTC at commit da4416b with uncommitted changes.
+The settling bench, `benches/settling.py`, runs `benches/tune.sp` cut to one code, VTUNE and load for 310 ns from the operating point and the kick, at code 11 with VTUNE 0 V and 100 fF on each output and at code 00 with VTUNE 1.2 V and no load, at four corners. IREF carries each design's own reference current. Beside the committed design it runs the design of commit 7906a71, before the fix. Every figure of this section comes from run settling 2026-12-25 10:25 UTC at commit c262651.
 
-Frequency, amplitude and means are taken in 10 ns windows from 10 ns on. Frequency comes from the rising zero crossings of v(outp)-v(outn) and amplitude is half its peak-to-peak value. Each mean is taken over the whole periods between a window's first and last rising crossings, since a part period would carry the ripple at twice the oscillation frequency into it.
+Frequency, amplitude and supply current are taken in 10 ns windows, and the bias node means that the fits use in 5 ns windows of about 12 periods, both from 10 ns on. Frequency comes from the rising zero crossings of v(outp)-v(outn) and amplitude is half its peak-to-peak value. Each mean is taken over the whole periods between a window's first and last rising crossings, since a part period would carry the ripple at twice the oscillation frequency into it. A fit window with fewer than 8 whole periods fails the run.
 
-A node's time constant is the log-linear least-squares fit of its window means' deviation from the 300 to 310 ns mean, over the windows where that deviation exceeds 0.2 mV and 3% of its largest value. A node marked settled has fewer than 3 such windows, all before 30 ns.
+A node's time constant is a log-linear least-squares fit of its fit window means' deviation from the last one, which ends at 310 ns. The fit counts the windows where that deviation exceeds 0.2 mV and 3% of its largest value, and takes those after the last change of sign among them, from the largest of those on, so that a fast move of one sign ahead of a slow one of the other does not bend it. A node with fewer than 3 windows to fit, or whose largest deviation is under 1 mV, moves too little to fit and gets no time constant.
 
-Table 11.1 gives the time constant of each bias node at code 11, VTUNE 0 V and 100 fF, and of the bank plates at code 00, VTUNE 1.2 V and no load, where both bits are off and the plates hang on their dividers. The hand row is C/gm of the mirror's reference device, with C the intrinsic gate capacitance and both overlaps of the tail and the reference, from the gm/Id tables at the reference's current density and 0.6 V.
+Table 11.1 gives the time constant of each bias node at code 11, VTUNE 0 V and 100 fF, and of the bank plates at code 00, VTUNE 1.2 V and no load, where both bits are off and the plates hang on their dividers. Each cell gives the time constant in ns, or for a node too small to fit the time in ns from which no window counts, and in brackets the node's largest window deviation in mV. The hand row is C/g at the tail gate from the gm/Id tables at the mirror's current density. Its g is gm plus gds of the diode-connected reference at a Vds equal to its Vgs. Its C is the intrinsic gate capacitance and both overlaps of the reference there and of the tail at 0.3 V, with the tail's gate-drain overlap counted again times the tail's gm over twice the gm of one device of the PMOS pair.
 
 Table 11.1 Time constants (ns)
 
 | Node | Point | tt before | tt after | slow before | slow after | fast before | fast after | ss_cold before | ss_cold after |
 |---|---|---|---|---|---|---|---|---|---|
-| tail gate | 11 | 77.3 | 10.5 | 246.7 | 32.3 | 60.8 | settled | 309.4 | 16.5 |
-| tail gate, hand C/gm | 11 | 46.9 | 6.1 | 50.8 | 6.6 | 42.4 | 5.5 | 41.0 | 5.3 |
-| tail node | 11 | 54.4 | 7.9 | 61.2 | 10.5 | 51.8 | 5.8 | 60.1 | 9.3 |
-| tail drain | 11 | 54.8 | 7.9 | 61.2 | 10.6 | 52.1 | 5.9 | 60.6 | 9.3 |
-| PMOS gate p | 11 | 32.6 | settled | 49.0 | 9.8 | 78.5 | 22.6 | 47.3 | 9.6 |
-| PMOS gate n | 11 | 32.6 | settled | 49.0 | 9.8 | 78.3 | 24.2 | 47.4 | 9.6 |
-| varactor gate p | 11 | 11.8 | 13.2 | 17.7 | 16.6 | 60.6 | 6.8 | 17.1 | 16.4 |
-| varactor gate n | 11 | 11.7 | 13.2 | 17.6 | 16.6 | 61.1 | 6.8 | 17.1 | 16.4 |
-| bank plate 0 | 00 | 40.6 | 53.7 | 58.0 | 61.7 | 55.3 | 43.8 | 57.7 | 61.4 |
-| bank plate 1 | 00 | 68.5 | 78.9 | 80.7 | 84.6 | 42.1 | 71.6 | 81.0 | 84.0 |
+| tail gate | 11 | 76.6 (3) | 10.8 (1.8) | 106.9 (1.4) | settled by 40 (0.6) | 60.5 (6.9) | 8.1 (2.7) | settled by 210 (0.77) | settled by 35 (0.77) |
+| tail gate, hand C/g | 11 | 53.5 | 6.9 | 57.5 | 7.4 | 48.6 | 6.3 | 46.5 | 6.0 |
+| tail node | 11 | 54.5 (34) | 7.8 (13) | 61.0 (30) | 10.5 (16) | 52.0 (41) | 6.1 (12) | 60.3 (29) | 9.8 (15) |
+| tail drain | 11 | 54.8 (33) | 7.8 (13) | 61.7 (28) | 10.6 (15) | 52.2 (41) | 6.1 (13) | 60.4 (28) | 9.8 (15) |
+| PMOS gate p | 11 | 33.0 (55) | 6.1 (16) | 48.8 (82) | 9.8 (38) | 87.7 (27) | 11.3 (2.7) | 47.3 (94) | 9.7 (41) |
+| PMOS gate n | 11 | 33.0 (55) | 6.1 (16) | 48.8 (82) | 9.8 (38) | 87.9 (27) | 11.4 (2.7) | 47.4 (94) | 9.7 (41) |
+| varactor gate p | 11 | 12.3 (26) | 12.4 (23) | 17.7 (40) | 15.8 (40) | 72.2 (13) | 6.1 (9) | 17.2 (45) | 15.7 (44) |
+| varactor gate n | 11 | 12.3 (26) | 12.4 (23) | 17.7 (40) | 15.8 (40) | 71.9 (13) | 6.1 (8.9) | 17.2 (45) | 15.7 (44) |
+| bank plate 0 | 00 | 40.9 (48) | 51.6 (42) | 57.9 (67) | 60.1 (65) | 145.0 (30) | 41.7 (22) | 58.1 (81) | 59.4 (79) |
+| bank plate 1 | 00 | 69.4 (54) | 77.4 (48) | 80.3 (70) | 82.1 (69) | 42.0 (37) | 70.1 (27) | 80.6 (85) | 81.5 (84) |
+
+At code 11 the slowest fitted bias node after the fix is the varactor gate n at slow, fitted on 12 windows. The tail gate at slow and ss_cold moved too little to fit. At code 11 the slowest fitted bias node before the fix is the tail gate at slow, fitted on 23 windows. The tail gate at ss_cold moved too little to fit.
 
 The mirror's reference carries 96.0 uA after the fix and 12.0 uA before it, within the 0.2 mA that the reference and its replicas may draw.
 
@@ -277,10 +279,10 @@ Table 11.2 Settled and CI form, code 11
 
 | Corner | Frequency settled (GHz) | CI form | Difference | Amplitude settled (V) | CI form | Difference | Supply settled (mA) | CI form | Difference | CI drift, frequency | amplitude | supply |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.35262 | 2.35261 | -0.000% | 1.0001 | 1.0001 | +0.01% | 2.4121 | 2.4119 | -0.01% | -0.006% | +0.01% | +0.08% |
-| slow | 2.33209 | 2.33202 | -0.003% | 0.8920 | 0.8921 | +0.02% | 2.3835 | 2.3829 | -0.03% | +0.006% | +0.05% | +0.11% |
-| fast | 2.35244 | 2.35245 | +0.000% | 1.0930 | 1.0931 | +0.00% | 2.4321 | 2.4321 | -0.00% | -0.006% | +0.00% | +0.06% |
-| ss_cold | 2.31215 | 2.31203 | -0.005% | 1.0333 | 1.0335 | +0.02% | 2.2443 | 2.2438 | -0.02% | +0.009% | +0.02% | +0.08% |
+| tt | 2.35795 | 2.35794 | 0.000% | 1.0012 | 1.0011 | 0.00% | 2.4117 | 2.4115 | -0.01% | -0.006% | +0.02% | +0.08% |
+| slow | 2.33729 | 2.33723 | -0.002% | 0.8935 | 0.8936 | +0.01% | 2.3831 | 2.3825 | -0.03% | +0.006% | +0.06% | +0.11% |
+| fast | 2.35788 | 2.35789 | 0.000% | 1.0937 | 1.0937 | +0.01% | 2.4318 | 2.4318 | 0.00% | -0.006% | 0.00% | +0.06% |
+| ss_cold | 2.31722 | 2.31711 | -0.005% | 1.0344 | 1.0346 | +0.02% | 2.2434 | 2.2430 | -0.02% | +0.009% | +0.02% | +0.08% |
 
 Table 11.3 gives, for the committed design at code 00, VTUNE 1.2 V and no load, the settled figures of the 300 to 310 ns window beside the CI form's of 60 to 70 ns, the difference of the second from the first, and the CI form's drift from 40 to 50 ns to its own window.
 
@@ -288,10 +290,12 @@ Table 11.3 Settled and CI form, code 00
 
 | Corner | Frequency settled (GHz) | CI form | Difference | Amplitude settled (V) | CI form | Difference | Supply settled (mA) | CI form | Difference | CI drift, frequency | amplitude | supply |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.76100 | 2.76089 | -0.004% | 1.0645 | 1.0646 | +0.00% | 2.3729 | 2.3730 | +0.00% | -0.009% | +0.01% | +0.08% |
-| slow | 2.76630 | 2.76610 | -0.007% | 0.9957 | 0.9956 | -0.01% | 2.3271 | 2.3269 | -0.01% | -0.002% | +0.04% | +0.11% |
-| fast | 2.73247 | 2.73242 | -0.002% | 1.1256 | 1.1256 | -0.00% | 2.4009 | 2.4009 | +0.00% | -0.005% | -0.00% | +0.05% |
-| ss_cold | 2.73148 | 2.73120 | -0.010% | 1.1005 | 1.1005 | -0.00% | 2.1555 | 2.1557 | +0.01% | +0.005% | +0.03% | +0.06% |
+| tt | 2.74801 | 2.74790 | -0.004% | 1.0632 | 1.0632 | 0.00% | 2.3737 | 2.3738 | 0.00% | -0.009% | +0.01% | +0.08% |
+| slow | 2.75132 | 2.75115 | -0.006% | 0.9933 | 0.9932 | -0.01% | 2.3286 | 2.3285 | -0.01% | -0.002% | +0.05% | +0.11% |
+| fast | 2.72150 | 2.72146 | -0.002% | 1.1250 | 1.1250 | 0.00% | 2.4013 | 2.4014 | 0.00% | -0.005% | 0.00% | +0.05% |
+| ss_cold | 2.71711 | 2.71685 | -0.009% | 1.0988 | 1.0989 | +0.01% | 2.1579 | 2.1580 | 0.00% | +0.005% | +0.04% | +0.06% |
+
+The bank plates settle slowest, with time constants of 42 to 82 ns at code 00, but there the CI form lies within 0.009% of the settled frequency, 0.01% of the amplitude and 0.01% of the supply current. The benches' second window starts 20 ns after their first, beyond the 15.8 ns of the slowest node that moves those figures, the varactor gate n at slow.
 
 Table 11.4 gives the same differences and drifts for the design before the fix, against its own settled figures.
 
@@ -308,8 +312,6 @@ Table 11.4 CI form against settled, before the fix
 | ss_cold | 11 | -0.237% | -1.13% | -0.14% | +0.160% | +0.28% | -0.56% |
 | ss_cold | 00 | -0.145% | -1.28% | -1.19% | +0.133% | +0.43% | -0.16% |
 
-Figure `doc/settling.png` draws the window frequency and the tail gate against time at fast, code 11, before and after the fix.
-
-One 310 ns transient on the schematic took 26 to 37 s of one thread in this run.
+One 310 ns transient on the schematic took 25 to 32 s of one thread in this run.
 
 <!-- settling: end -->
