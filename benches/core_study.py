@@ -145,7 +145,7 @@ def document(core, results, run_name):
         "## 3 Both options at four corners",
         "",
         "Tables 3.1 and 3.2 give the schematic operating point of each option. The mirror's input is an ideal "
-        "2.4 mA-equivalent current into one tail finger, so the tail current departs from 2.4 mA only by the "
+        "2.4 mA-equivalent current into the reference fingers, so the tail current departs from 2.4 mA only by the "
         "mirror's Vds mismatch; the bias block's own spread is not in it. alpha_g takes the spiral model's g_tank "
         "at 2.2 GHz at each corner's sheet resistance and temperature. C_core is the core's differential "
         "capacitance from .ac at 2.5 GHz.",
