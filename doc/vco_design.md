@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 10:31 UTC at commit 7198968; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 10:31 UTC at commit 56623fb; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -38,7 +38,7 @@ The spiral is `spiral_vco`; its model gives g_tank = 3.135 mS at slow and 2.2 GH
 
 ## 3 Both options at four corners
 
-Tables 3.1 and 3.2 give the schematic operating point of each option. The mirror's input is an ideal 2.4 mA-equivalent current into one tail finger, so the tail current departs from 2.4 mA only by the mirror's Vds mismatch; the bias block's own spread is not in it. alpha_g takes the spiral model's g_tank at 2.2 GHz at each corner's sheet resistance and temperature. C_core is the core's differential capacitance from .ac at 2.5 GHz.
+Tables 3.1 and 3.2 give the schematic operating point of each option. The mirror's input is an ideal 2.4 mA-equivalent current into the reference fingers, so the tail current departs from 2.4 mA only by the mirror's Vds mismatch; the bias block's own spread is not in it. alpha_g takes the spiral model's g_tank at 2.2 GHz at each corner's sheet resistance and temperature. C_core is the core's differential capacitance from .ac at 2.5 GHz.
 
 Table 3.1 AC-coupled PMOS gates
 
