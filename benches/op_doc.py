@@ -81,7 +81,7 @@ def section(design, quartered, admittance, run_name):
                      f"| {v['switch_drop_v'] * 1e3:.1f} |")
     tt = design["tt"]
     active = tt["alpha_g"] * tt["g_tank_ms"]
-    lines += ["", "Headroom is VDD less the tail node and the tail's Vdsat, as the plan defines it. The tail margin "
+    lines += ["", "Headroom is VDD less the tail node and the tail's Vdsat. The tail margin "
               "is the tail PMOS's own Vsd over its Vdsat, which also loses the EN switch's drop, and the "
               "tail_headroom row holds it to 50 mV.", "",
               f"As a second simulation, the core alone (`benches/core/core_op.sp`) has a differential "

@@ -11,7 +11,7 @@ rakcell VCO review table
 ==============
 
 1. This table holds every finding of the design reviews of the VCO and its
-   bias block. Each row gives the failing case, the fix in the plan, the test
+   bias block. Each row gives the failing case, the fix in the design, the test
    or run that must show the fix, and the row's state.
 2. A row stays open until the test or run named in it exists and has passed.
    A passing run that names no test does not close a row.

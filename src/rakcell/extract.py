@@ -260,7 +260,7 @@ def assemble(magic_text, cell_name, ports, instances, nets):
                                f"{len(match)} inductor instances of the schematic")
         nodes, parameters = match[0]
         if nodes[2] != SUBSTRATE:
-            raise ExtractError(f"the spiral's substrate is on {nodes[2]}; the plan puts it on the {SUBSTRATE} port")
+            raise ExtractError(f"the spiral's substrate is on {nodes[2]}; the design puts it on the {SUBSTRATE} port")
         placed.append(f"XSPIRAL{number} {pins['LA']} {pins['LB']} {SUBSTRATE} {MODEL} {parameters}")
     if len(placed) != len(instances):
         raise ExtractError(f"the layout holds {len(placed)} spirals and the schematic {len(instances)}")

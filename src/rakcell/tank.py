@@ -30,7 +30,7 @@ SLOW_SWING  = 0.6                  # peak differential, the swing row's floor
 
 # Peak differential swing of each corner's transient: the swing row's floor at
 # slow and at the ss -40 C crossing, the second review's S2 case at fast, and
-# the plan's voltage-limited estimate at tt (Table 6.2).
+# a voltage-limited estimate of 1.2 V at tt.
 SWINGS = {"tt": 1.2, "slow": 0.6, "fast": 1.1, "ss_cold": 0.6}
 MIM_SIDE = 20.0                    # um, the lone MIM of the corner scale
 

@@ -24,11 +24,11 @@ from rakcell import netlist
 LIMIT = 1.65        # V, Process Specification, section 2.1
 
 # The hv forms are rated 3.3 V (Process Specification, section 2.4), but
-# the plan holds every device to the low-voltage figure.
+# the project holds every device to the low-voltage figure.
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 # The MIM breaks down at 15 V or more (BVMIM, Process Specification, section
-# 2.12). Holding its plates to the MOS rating is conservative, as the plan asks.
+# 2.12). Holding its plates to the MOS rating is conservative.
 MIM_MODELS = ("cap_cmim",)
 
 # every subcircuit of the kit's ngspice model libraries
