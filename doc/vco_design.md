@@ -185,7 +185,7 @@ One tuning transient of 70 ns on the schematic took 5.3 to 6.4 s of one thread i
 
 ## 9 Operating point
 
-The op bench, `benches/op.py`, finds the cross-coupled devices by their terminals and runs `benches/op.sp` at code 11, VTUNE 0 V and 100 fF on each output, the tank's lowest frequency. f0 is where the tank's susceptance crosses zero in `.ac`, k is each PMOS gate's voltage over the opposite output's there, and g_tank is the spiral model's conductance at f0. Every figure of this section comes from run op_doc 2026-12-25 10:31 UTC at commit 610bdc0 on the committed schematic.
+The op bench, `benches/op.py`, finds the cross-coupled devices by their terminals and runs `benches/op.sp` at code 11, VTUNE 0 V and 100 fF on each output, the tank's lowest frequency. f0 is where the tank's susceptance crosses zero in `.ac`, k is each PMOS gate's voltage over the opposite output's there, and g_tank is the spiral model's conductance at f0. Every figure of this section comes from run op_doc 2026-12-25 10:48 UTC at commit cdd8fa0 on the committed schematic.
 
 Table 9.1 gives the operating point at each corner, with the sizing's alpha_g and gm ratio at the same f0 beside it.
 
@@ -198,7 +198,7 @@ Table 9.1 Operating point
 | fast | 2.516 | 13.48 | 15.66 | 0.832 | 1.228 | 10.80 | 10.75 | 0.966 | 1.002 | 1.162 | 2.394 | 316 | 305 | 10.6 |
 | ss_cold | 2.371 | 12.77 | 14.83 | 0.867 | 1.989 | 6.44 | 6.73 | 1.007 | 1.007 | 1.161 | 2.167 | 73 | 63 | 9.7 |
 
-Headroom is VDD less the tail node and the tail's Vdsat, as the plan defines it. The tail margin is the tail PMOS's own Vsd over its Vdsat, which also loses the EN switch's drop, and the tail_headroom row holds it to 50 mV.
+Headroom is VDD less the tail node and the tail's Vdsat. The tail margin is the tail PMOS's own Vsd over its Vdsat, which also loses the EN switch's drop, and the tail_headroom row holds it to 50 mV.
 
 As a second simulation, the core alone (`benches/core/core_op.sp`) has a differential conductance of -11.06 mS at tt and 2.443 GHz, against (gm_n + k gm_p)/2 = 12.09 mS from the op bench's gm, 9% apart. `test_alpha_against_the_core_admittance` holds the two within 15%.
 
