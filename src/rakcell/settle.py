@@ -3,7 +3,7 @@
 # ==============================================================================
 # Every VCO bench keeps two windows of 10 ns, the second starting 20 ns after
 # the first. The varactor gates are the slowest bias nodes that move the
-# figures, about 17 ns at slow (doc/vco_design.md, section 11), so the second
+# figures, 15.8 ns at slow (doc/vco_design.md, section 11), so the second
 # window lies more than one of their time constants after the first. The
 # off-bit bank plates settle slower but move the frequency by under 0.01%.
 

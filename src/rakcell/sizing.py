@@ -44,9 +44,10 @@ REFERENCE_FINGERS = 8            # tail fingers in the mirror's input
 ITERATIONS       = 20            # coupling ratio against gate capacitance
 BIAS_STEPS       = 60            # PMOS gate bias from 0 to 0.6 V in 10 mV
 
-# Bias nodes settle in about 10 ns at slow (doc/vco_design.md, section 11).
-# One 12 uA reference finger left the 2,000 um tail gate an 85 ns time
-# constant, and 20 kohm on the 1.9 pF coupling MIM left the PMOS gates 46 ns.
+# The tail and PMOS gates settle with time constants of about 10 ns
+# (doc/vco_design.md, section 11). One 12 uA reference finger left the
+# 2,000 um tail gate 77 ns at tt, and 20 kohm on the 1.9 pF coupling MIM left
+# the PMOS gates 49 ns at slow.
 
 # Loss of the tank parts besides the spiral at slow, differential: the bank at
 # code 11, omega C / Q = 0.17 mS from run tank_parts 2026-12-25 03:02 UTC at
@@ -451,8 +452,7 @@ def report(core, top=None):
              f"coupling MIM {core.coupling_side} um square ({plan.mim(core.coupling_side) * 1e12:.3f} pF); "
              f"PMOS gate bias {core.gate_bias} V",
              f"reference {core.reference_current * 1e6:.2f} uA into {core.reference_fingers} tail fingers, "
-             f"budget for reference "
-             f"and replicas {REFERENCE_BUDGET * 1e3:.1f} mA"]
+             f"budget for reference and replicas {REFERENCE_BUDGET * 1e3:.1f} mA"]
     misses = []
     for option in ("coupled", "direct"):
         for corner in CORNERS:

@@ -18,7 +18,7 @@ DECK    = ROOT / "benches" / "startup.sp"
 NOISE   = ROOT / "benches" / "startup" / "noise.txt"
 RAW     = "startup.raw"
 WINDOWS = "startup.txt"      # time, v(outp), v(outn), i(vdd)
-CELLS = ("vco", "bias", "varactor", "bank")
+CELLS   = ("vco", "bias", "varactor", "bank")
 
 # ------------------------------------------------------------------------------
 # Bench timing, written out again in benches/startup.sp
