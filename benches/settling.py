@@ -221,24 +221,12 @@ class Window:
         return (self.start + self.end) / 2
 
 
-def _at(times, values, when):
-    """VALUES at WHEN, linear between the samples around it."""
-    k = min(max(bisect.bisect_right(times, when), 1), len(times) - 1)
-    t0, t1 = times[k - 1], times[k]
-    if t1 == t0:
-        return values[k]
-    return values[k - 1] + (values[k] - values[k - 1]) * (when - t0) / (t1 - t0)
-
-
 def span_mean(times, values, start, end):
-    """Mean of VALUES from START to END by the trapezoid rule on the samples between."""
-    if not (times[0] <= start < end <= times[-1]):
-        raise SettlingError(f"mean from {start * 1e9:.4g} to {end * 1e9:.4g} ns outside the samples")
-    first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, end)
-    points = ([(start, _at(times, values, start))] + [(times[k], values[k]) for k in range(first, last)]
-              + [(end, _at(times, values, end))])
-    area = sum(0.5 * (t1 - t0) * (v0 + v1) for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (end - start)
+    """Mean of VALUES from START to END by the trapezoid rule, as the benches take it."""
+    try:
+        return tune.average(times, values, start, end)
+    except tune.TuneError as error:
+        raise SettlingError(f"mean from {start * 1e9:.4g} to {end * 1e9:.4g} ns: {error}") from None
 
 
 def _covered(times, start, end):
