@@ -186,12 +186,13 @@ its test exists and passes.
        fixed, and CI prints each step's time.
      - Step timings in the CI log. A unit test bounding the device-instance
        count of the extracted VCO.
-     - open. Measured on the schematic: one 50 ns tuning transient takes
-       4.1 to 5.4 s of one thread (run tune_curves in ``doc/vco_design.md``,
-       section 8), so the CI form's 48 transients at three corners are
-       about 3.4 CPU minutes, and signoff's spec step took 84 s on this
-       8-core machine. The extracted VCO does not exist, so its transient
-       is not timed and the device-count test waits for it.
+     - open. Measured on the schematic: one 70 ns tuning transient with
+       its two windows takes 5.3 to 6.4 s of one thread (run tune_curves in
+       ``doc/vco_design.md``, section 8), so the CI form's 48 transients at
+       three corners are about 4.7 CPU minutes, and signoff's spec step
+       took 261 s on 2 cores in CI at commit 2908f4e. The extracted VCO
+       does not exist, so its transient is not timed and the device-count
+       test waits for it.
    * - R9
      - The Verilog-A 2% check cannot fail at the table points and cannot
        resolve Kvco at the flat end.

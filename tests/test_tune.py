@@ -16,7 +16,10 @@ from rakcell.tune import Run, TuneError
 from test_voltage import write_raw
 
 CASES  = pathlib.Path(__file__).resolve().parent / "cases" / "tune"
-SAMPLE = CASES / "tune_0_01_0.txt"       # the kept 40 to 70 ns of the schematic at tt, code 01, VTUNE 0
+# The kept 40 to 70 ns of the schematic at tt, code 01, VTUNE 0 and no load:
+# benches/tune.sp of commit 465c511 cut by tune.narrowed and run through
+# rakcell.startup.deck on the cells of commit da4416b, outside signoff.
+SAMPLE = CASES / "tune_0_01_0.txt"
 
 
 def _bands(*pairs):
