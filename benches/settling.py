@@ -24,14 +24,13 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from rakcell import bench, cells, gmid, settle, sizing, tune  # noqa: E402
+from rakcell import bench, cells, gmid, settle, sizing, startup, tune  # noqa: E402
 
 DECK    = ROOT / "benches" / "tune.sp"
 DOC     = ROOT / "doc" / "vco_design.md"
 RUNS    = ROOT / "build" / "settling"
 RESULT  = "settling.txt"
 CORNERS = ("tt", "slow", "fast", "ss_cold")
-CELLS   = ("vco", "bias", "varactor", "bank")
 BEGIN, END = "<!-- settling: begin -->", "<!-- settling: end -->"
 
 # ------------------------------------------------------------------------------
@@ -350,21 +349,6 @@ def long_body(text, code, vtune, load, reference_current, stop=STOP):
     return _once(IREF, lambda m: f"{m.group(1)}{reference_current:.6g}", text, "IREF")
 
 
-def deck(body, corner, folder, top):
-    """BODY at CORNER under vdd, the spiral model and the cells of the tree TOP."""
-    top = pathlib.Path(top).resolve()
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    includes = [top / "models" / "inductor.lib"]
-    for name in CELLS:
-        path = folder / f"{name}.spice"
-        path.write_text(cells.load(name, top).spice(name))
-        includes.append(path)
-    header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
-    lines = "".join(f".include {path}\n" for path in includes)
-    return f"* settling at {corner}\n" + header + lines + body.replace("$ROOT", str(top))
-
-
 @dataclasses.dataclass(frozen=True)
 class Job:
     design:  str               # "after" or "before"
@@ -405,7 +389,7 @@ def run(job, folder):
     body = long_body(DECK.read_text(), job.code, job.vtune, job.load, core.reference_current, job.stop)
     start = time.perf_counter()
     try:
-        lines = bench.run_deck(deck(body, job.corner, folder, job.top), folder, RESULT)
+        lines = bench.run_deck(startup.deck(body, job.corner, folder, job.top, "settling"), folder, RESULT)
     except bench.SimulationError as error:
         raise SettlingError(str(error)) from None
     seconds = time.perf_counter() - start

@@ -7,11 +7,12 @@
 import dataclasses
 import math
 import pathlib
+import shutil
 import sys
 
 import pytest
 
-from rakcell import sizing
+from rakcell import sizing, startup
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -373,10 +374,20 @@ def test_deck_line_not_there_once_fails(line, count):
 
 
 def test_deck_includes_the_cells_of_the_tree(tmp_path):
-    text = settling.deck("* body\n", "slow", tmp_path, ROOT)
-    for name in settling.CELLS:
-        assert f".include {tmp_path.resolve() / (name + '.spice')}" in text
+    # a tree whose mirror has the one reference finger of the design before the fix
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "designs", tree / "designs")
+    shutil.copytree(ROOT / "models", tree / "models")
+    design = tree / "designs" / "vco.toml"
+    design.write_text(design.read_text().replace("reference_fingers  = 8", "reference_fingers  = 1"))
+    folder = tmp_path / "run"
+    text = startup.deck("* body\n", "slow", folder, tree, "settling")
+    for name in startup.CELLS:
+        assert f".include {folder.resolve() / (name + '.spice')}" in text
+    assert text.startswith("* settling at slow\n")
     assert ".lib cornerMOSlv.lib mos_ss" in text and ".param vdd=1.14" in text
+    assert f".include {(tree / 'models' / 'inductor.lib').resolve()}" in text
+    assert "XMREF IREF IREF VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1" in (folder / "bias.spice").read_text()
 
 
 # ------------------------------------------------------------------------------

@@ -172,21 +172,23 @@ def read(raw):
 # Decks outside signoff
 # ------------------------------------------------------------------------------
 
-def deck(body, corner, folder):
+def deck(body, corner, folder, top=None, title="startup"):
     """BODY at CORNER under vdd, the spiral model and the cells as signoff puts them, $ROOT filled.
 
-    The cell netlists are written into FOLDER from the design files.
+    The cell netlists are written into FOLDER from the design files of the
+    tree TOP, the project's own by default.
     """
+    top = pathlib.Path(top or ROOT).resolve()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    includes = [ROOT / "models" / "inductor.lib"]
+    includes = [top / "models" / "inductor.lib"]
     for name in CELLS:
         path = folder / f"{name}.spice"
-        path.write_text(cells.load(name).spice(name))
+        path.write_text(cells.load(name, top).spice(name))
         includes.append(path)
     header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
     lines = "".join(f".include {path}\n" for path in includes)
-    return f"* startup at {corner}\n" + header + lines + body.replace("$ROOT", str(ROOT))
+    return f"* {title} at {corner}\n" + header + lines + body.replace("$ROOT", str(top))
 
 
 def run(corner, folder, body=None):
