@@ -254,14 +254,19 @@ def test_fit_means_every_five_ns_drop_the_ripple():
             assert means.nodes[name] == pytest.approx(0.1 * index, abs=5e-5)
 
 
-@pytest.mark.parametrize("periods, enough", [(8, True), (7, False)])
-def test_least_periods_in_a_fit_window_either_side(periods, enough):
-    times, columns, _ = _columns(stop=20 * NANO)
-    frequency = periods / (4.9 * NANO)
+def _oscillate(times, columns, periods, span):
+    """Outputs of PERIODS whole periods over SPAN from 10 ns, flat at -1 V before."""
+    frequency = periods / span
     start = 10 * NANO + 0.05 / frequency
     difference = [math.sin(2 * math.pi * frequency * (t - start)) if t >= start else -1.0 for t in times]
     columns["outp"] = [0.6 + d / 2 for d in difference]
     columns["outn"] = [0.6 - d / 2 for d in difference]
+
+
+@pytest.mark.parametrize("periods, enough", [(8, True), (7, False)])
+def test_least_periods_in_a_fit_window_either_side(periods, enough):
+    times, columns, _ = _columns(stop=20 * NANO)
+    _oscillate(times, columns, periods, 4.9 * NANO)
     if enough:
         settling.node_means(times, columns, 10 * NANO, 15 * NANO)
     else:
@@ -285,11 +290,7 @@ def test_window_past_the_run_fails():
 def test_least_crossings_in_a_window_either_side(periods, oscillating):
     # 11 rising crossings are the tuning bench's least; the window holds periods + 1
     times, columns, _ = _columns()
-    frequency = periods / (9.9 * NANO)
-    start = 10 * NANO + 0.05 / frequency
-    difference = [math.sin(2 * math.pi * frequency * (t - start)) if t >= start else -1.0 for t in times]
-    columns["outp"] = [0.6 + d / 2 for d in difference]
-    columns["outn"] = [0.6 - d / 2 for d in difference]
+    _oscillate(times, columns, periods, 9.9 * NANO)
     if oscillating:
         settling.window(times, columns, 10 * NANO, 20 * NANO)
     else:
