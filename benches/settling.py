@@ -239,22 +239,24 @@ def _covered(times, start, end):
 
 
 def window(times, columns, start, end):
-    """Window from START to END of COLUMNS {name: samples}; outp, outn, vdd#branch and the NODES."""
+    """Window from START to END of COLUMNS {name: samples}; outp, outn, vdd#branch and the NODES.
+
+    Frequency, amplitude and supply are the tuning bench's own (tune.window).
+    """
     first, last = _covered(times, start, end)
     span = times[first:last]
     difference = [p - n for p, n in zip(columns["outp"][first:last], columns["outn"][first:last])]
-    where = f"window {start * 1e9:.4g} to {end * 1e9:.4g} ns"
+    supply = [-value for value in columns["vdd#branch"][first:last]]
     try:
-        frequency = tune.frequency(span, difference, where)
+        figures = tune.window(span, difference, supply, start, end, f"window {start * 1e9:.4g} to "
+                              f"{end * 1e9:.4g} ns")
     except tune.TuneError as error:
         raise SettlingError(str(error)) from None
 
     # whole periods only, so the ripple at 2f cancels in each mean
     rising = tune.crossings(span, difference)
-    periods = (rising[0], rising[-1])
-    supply = -span_mean(span, columns["vdd#branch"][first:last], *periods)
-    nodes = {name: span_mean(span, columns[name][first:last], *periods) for name in NODES}
-    return Window(start, end, frequency, (max(difference) - min(difference)) / 2, supply, nodes)
+    nodes = {name: span_mean(span, columns[name][first:last], rising[0], rising[-1]) for name in NODES}
+    return Window(start, end, figures.frequency, figures.amplitude, figures.supply, nodes)
 
 
 @dataclasses.dataclass(frozen=True)
