@@ -253,9 +253,8 @@ def window(times, columns, start, end):
     except tune.TuneError as error:
         raise SettlingError(str(error)) from None
 
-    # whole periods only, so the ripple at 2f cancels in each mean
-    rising = tune.crossings(span, difference)
-    nodes = {name: span_mean(span, columns[name][first:last], rising[0], rising[-1]) for name in NODES}
+    # tune.window has already required its least crossings
+    nodes = node_means(times, columns, start, end, least=1).nodes
     return Window(start, end, figures.frequency, figures.amplitude, figures.supply, nodes)
 
 
