@@ -130,8 +130,11 @@ def read_run(path):
 
 def settled(runs):
     """Fails naming every run whose windows differ past a limit of rakcell.settle."""
-    missed = [f"load {run.load} code {run.code} VTUNE {run.vtune:g} V: " + "; ".join(settle.misses(run.drift))
-              for run in runs if settle.misses(run.drift)]
+    missed = []
+    for run in runs:
+        found = settle.misses(run.drift)
+        if found:
+            missed.append(f"load {run.load} code {run.code} VTUNE {run.vtune:g} V: " + "; ".join(found))
     if missed:
         raise TuneError("not settled at " + " | ".join(missed))
 
