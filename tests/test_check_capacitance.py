@@ -2,11 +2,13 @@
 # test_check_capacitance.py : own extraction and spiral model against Magic
 # ==============================================================================
 
+import hashlib
 import importlib.util
 import math
 import os
 import pathlib
 import re
+import shutil
 
 import klayout.db as db
 import pytest
@@ -203,12 +205,24 @@ def case_gds(tmp_path_factory):
 
 def _build(tmp_path, gds, spice=SPICE):
     """GDS and schematic where extract() looks, extracted; returns the build folder."""
-    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds").mkdir(parents=True)
     (tmp_path / "spice").mkdir()
     (tmp_path / "gds" / f"{CELL}.gds").write_bytes(pathlib.Path(gds).read_bytes())
     (tmp_path / "spice" / f"{CELL}.spice").write_text(spice)
     extract.extract(CELL, tmp_path)
     return tmp_path
+
+
+def _sha256(path):
+    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
+
+
+def _edit(path, change):
+    """Apply CHANGE(layout, cell) to the GDS at PATH, in place."""
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell(CELL))
+    layout.write(str(path))
 
 
 def test_case_against_hand(case_gds, tmp_path):
@@ -250,21 +264,24 @@ def test_case_small_model_fails(case_gds, tmp_path, capsys):
     assert "model FAIL: 1.134 fF of Magic's 17.74 fF on the spiral metal (6.4%)" in out
 
 
+# Magic's netlist of the emptied layout lacks LA and LB, so no own extraction
+# of it can be made; the case's extraction is restamped with the new hash
 def test_case_empty_cut_layout_fails(case_gds, tmp_path, capsys):
     build = _build(tmp_path, case_gds)
 
     # TopMetal2 and its pin shapes outside the marker gone, port labels kept
+    def change(layout, cell):
+        marker = db.Region(cell.shapes(layout.layer(*extract.MARKER)))
+        for purpose in (kit.DRAWING, kit.PIN):
+            shapes = cell.shapes(layout.layer(*kit.layer("TopMetal2", purpose)))
+            inside = db.Region(shapes) & marker
+            shapes.clear()
+            shapes.insert(inside)
     gds = build / "gds" / f"{CELL}.gds"
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell   = layout.cell(CELL)
-    marker = db.Region(cell.shapes(layout.layer(*extract.MARKER)))
-    for purpose in (kit.DRAWING, kit.PIN):
-        shapes = cell.shapes(layout.layer(*kit.layer("TopMetal2", purpose)))
-        inside = db.Region(shapes) & marker
-        shapes.clear()
-        shapes.insert(inside)
-    layout.write(str(gds))
+    own = build / "extracted" / f"{CELL}.spice"
+    old = _sha256(gds)
+    _edit(gds, change)
+    own.write_text(own.read_text().replace(old, _sha256(gds)))
 
     assert capacitance.main([CELL], build) == 1
     out = capsys.readouterr().out
@@ -284,6 +301,89 @@ def test_keep_and_cut_share_the_metal(case_gds, tmp_path):
     assert area(tmp_path / "spiral.gds") == pytest.approx(2016.0)
     assert area(tmp_path / "cut.gds") == pytest.approx(2740.0 + 240.0)
     assert area(case_gds) == pytest.approx(2016.0 + 2740.0 + 240.0)
+
+
+# ------------------------------------------------------------------------------
+# The GDS an extraction was made from
+# ------------------------------------------------------------------------------
+
+def _metal1_square(layout, cell):
+    """A 0.5 um Metal1 square outside the marker, clear of every lead."""
+    x, y, side = (int(round(value / layout.dbu)) for value in (70.0, -50.0, 0.5))
+    cell.shapes(layout.layer(*kit.layer("Metal1"))).insert(db.Box(x, y, x + side, y + side))
+
+
+def test_extraction_of_another_gds_fails(case_gds, tmp_path, capsys):
+    build = _build(tmp_path, case_gds)
+    gds   = build / "gds" / f"{CELL}.gds"
+    own   = build / "extracted" / f"{CELL}.spice"
+    extracted_sha = _sha256(gds)
+    _edit(gds, _metal1_square)
+    current_sha = _sha256(gds)
+    assert current_sha != extracted_sha
+
+    assert capacitance.main([CELL], build) == 2
+    out = capsys.readouterr().out
+    assert out.startswith(f"capacitance: FAIL {CELL}: {own} is an extraction of another GDS: ")
+    assert f"its header names {gds.resolve()} with SHA-256 {extracted_sha}" in out
+    assert f"and {gds} has SHA-256 {current_sha}" in out
+    assert not (build / "extract" / CELL / "capacitance").exists()
+
+
+# the header names the GDS by hash, so a copied build folder still passes
+def test_copied_build_passes(case_gds, tmp_path, capsys):
+    build = shutil.copytree(_build(tmp_path / "first", case_gds), tmp_path / "copy")
+    assert capacitance.main([CELL], build) == 0
+    assert capsys.readouterr().out.startswith(f"capacitance: PASS {CELL} own pass: ")
+
+
+def _recorded(tmp_path, case_gds, header):
+    """Build folder with the case GDS and a written extraction opened by HEADER."""
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "gds" / f"{CELL}.gds").write_bytes(case_gds.read_bytes())
+    own = tmp_path / "extracted" / f"{CELL}.spice"
+    own.write_text(header + OWN.replace("cell", CELL))
+    return own
+
+
+PATH_LINE = "* gds         {path}\n"
+HASH_LINE = "* gds_sha256  {sha}\n"
+
+
+@pytest.mark.parametrize("header, cause", [
+    ("",                                        "has no '* gds' or '* gds_sha256' line"),
+    (PATH_LINE,                                 "has no '* gds_sha256' line"),
+    (HASH_LINE,                                 "has no '* gds' line"),
+    ("* gds\n" + HASH_LINE,                     "the '* gds' line names no file"),
+    (PATH_LINE + "* gds_sha256\n",              "cannot read the GDS hash ''"),
+    (PATH_LINE + "* gds_sha256  {sha63}\n",     "cannot read the GDS hash"),     # 63 digits
+    (PATH_LINE + "* gds_sha256  {sha}0\n",      "cannot read the GDS hash"),     # 65 digits
+    (PATH_LINE + "* gds_sha256  {sha63}g\n",    "cannot read the GDS hash"),     # not hexadecimal
+    (PATH_LINE + HASH_LINE + HASH_LINE,         "names its GDS twice"),
+    ("* own\n.param x=1\n" + PATH_LINE + HASH_LINE, "has no '* gds' or '* gds_sha256' line"),   # below the header
+    (PATH_LINE + HASH_LINE.replace("{sha}", "0" * 64), "is an extraction of another GDS"),
+])
+def test_header_without_the_current_gds_fails(case_gds, tmp_path, capsys, header, cause):
+    gds = tmp_path / "gds" / f"{CELL}.gds"
+    sha = _sha256(case_gds)
+    _recorded(tmp_path, case_gds, header.format(path=gds, sha=sha, sha63=sha[:63]))
+    assert capacitance.main([CELL], tmp_path) == 2
+    out = capsys.readouterr().out
+    assert out.startswith(f"capacitance: FAIL {CELL}: ")
+    assert cause in out, out
+    assert not (tmp_path / "extract").exists()
+
+
+# the right header lets the check on to Magic
+def test_header_of_the_current_gds_reaches_magic(case_gds, tmp_path, monkeypatch, capsys):
+    gds = tmp_path / "gds" / f"{CELL}.gds"
+    _recorded(tmp_path, case_gds, (PATH_LINE + HASH_LINE).format(path=gds, sha=_sha256(case_gds)))
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    assert capacitance.main([CELL], tmp_path) == 2
+    assert f"capacitance: FAIL {CELL}: magic is not on PATH" in capsys.readouterr().out
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_extract.py : rakcell extract on the spiral_lead case
 # ==============================================================================
 
+import hashlib
 import os
 import pathlib
 import re
@@ -177,6 +178,13 @@ def test_case_extracts_with_model_and_lead_resistance(case_gds, tmp_path):
 
     lines = text.splitlines()
     assert lines.count(MODEL) == 1, text
+
+    # the GDS read, in SPICE comments before the subcircuit
+    gds = (tmp_path / "gds" / f"{CELL}.gds").resolve()
+    sha = hashlib.sha256(gds.read_bytes()).hexdigest()
+    assert lines[2:5] == [f"* gds         {gds}", f"* gds_sha256  {sha}", ".subckt spiral_lead LA LB VSS BA BB"]
+    assert all(line.startswith("*") for line in lines[:4])
+    assert extract.source(text, str(out)) == (str(gds), sha)
     assert sum(line.startswith("XSPIRAL") for line in lines) == 1
     assert [line for line in lines if line.lower().startswith(".subckt")] == [".subckt spiral_lead LA LB VSS BA BB"]
 

@@ -13,6 +13,9 @@
 #
 # Either part failing fails the cell. A part whose Magic figure is zero
 # cannot be judged and fails, so a cut layout with nothing in it is no pass.
+# An own extraction is judged only against the GDS it was made from, by the
+# SHA-256 in its header; one without that header, or of another GDS, fails
+# before Magic runs.
 
 import pathlib
 import sys
@@ -132,6 +135,16 @@ def magic_capacitance(gds, cell_name, folder, layout):
     return total
 
 
+def same_layout(own_path, own_text, gds, cell_name):
+    """Fails unless the extraction at OWN_PATH was made from the GDS as it is now."""
+    recorded, recorded_sha = extract.source(own_text, str(own_path), CapacitanceError)
+    current_sha = extract.digest(gds, CapacitanceError)
+    if current_sha != recorded_sha:
+        raise CapacitanceError(f"{own_path} is an extraction of another GDS: its header names {recorded} "
+                               f"with SHA-256 {recorded_sha}, and {gds} has SHA-256 {current_sha}; "
+                               f"run 'rakcell extract {cell_name}' again")
+
+
 def measure(cell_name, build):
     """own, outside, model and spiral capacitance of CELL_NAME (F) under BUILD."""
     build = pathlib.Path(build)
@@ -140,15 +153,20 @@ def measure(cell_name, build):
         own_text = own_path.read_text()
     except OSError as error:
         raise CapacitanceError(f"cannot read {own_path}: {error}") from error
+    gds = build / "gds" / f"{cell_name}.gds"
+    same_layout(own_path, own_text, gds, cell_name)
+
     own, spirals = capacitors(own_text, cell_name, str(own_path))
     if not spirals:
         raise CapacitanceError(f"{own_path} holds no {extract.MODEL} instance")
     model = sum(model_capacitance(parameters) for parameters in spirals)
 
-    gds     = build / "gds" / f"{cell_name}.gds"
     folder  = build / "extract" / cell_name / "capacitance"
     outside = magic_capacitance(gds, cell_name, folder / "cut", extract.cut)
     spiral  = magic_capacitance(gds, cell_name, folder / "spiral", extract.keep)
+
+    # a rebuild during the cuts would leave Magic's figures of another GDS
+    same_layout(own_path, own_text, gds, cell_name)
     return {"own": own, "outside": outside, "model": model, "spiral": spiral}
 
 
