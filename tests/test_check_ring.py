@@ -315,6 +315,185 @@ def test_band_with_two_holes_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Rings open at a corner
+# ------------------------------------------------------------------------------
+
+# corner, its outward direction and the box of the band's corner square
+CORNERS = {
+    "bottom left":  ((-1, -1), (-0.6, -0.6,  0.0,  0.0)),
+    "top left":     ((-1,  1), (-0.6,  6.0,  0.0,  6.6)),
+    "top right":    (( 1,  1), (10.0,  6.0, 10.6,  6.6)),
+    "bottom right": (( 1, -1), (10.0, -0.6, 10.6,  0.0)),
+}
+
+
+def replace(cell, name, boxes):
+    """Layer NAME of CELL redrawn as BOXES, each a shape of its own."""
+    index = cell.layout().layer(kit.LAYERS[name], kit.DRAWING)
+    cell.shapes(index).clear()
+    for box in boxes:
+        cell.shapes(index).insert(db.DBox(*box))
+
+
+def side_boxes(touching=()):
+    """Sides of the test ring, each holding one corner square; a corner in TOUCHING is held by neither."""
+    x0, y0, x1, y1 = INNER
+    w = WIDTH
+    left   = [x0 - w, y0,     x0,     y1 + w]
+    top    = [x0,     y1,     x1 + w, y1 + w]
+    right  = [x1,     y0 - w, x1 + w, y1]
+    bottom = [x0 - w, y0 - w, x1,     y0]
+    if "top left" in touching:
+        left[3] = y1
+    if "top right" in touching:
+        top[2] = x1
+    if "bottom right" in touching:
+        right[1] = y0
+    if "bottom left" in touching:
+        bottom[0] = x0
+    return [left, top, right, bottom]
+
+
+def draw_sides(cell, kind="substrate", touching=(), layers=("Activ", "Metal1")):
+    """The test ring with LAYERS drawn as four side boxes."""
+    draw_ring(cell, kind)
+    for name in layers:
+        replace(cell, name, side_boxes(touching))
+
+
+def corner_cut(corner, past_x, past_y, outside=0.5):
+    """Box from OUTSIDE beyond the band's outer corner to PAST_X, PAST_Y inside the hole's corner."""
+    (sx, sy), square = CORNERS[corner]
+    x = square[2] if sx < 0 else square[0]
+    y = square[3] if sy < 0 else square[1]
+    xs = sorted((x - sx * past_x, x + sx * (WIDTH + outside)))
+    ys = sorted((y - sy * past_y, y + sy * (WIDTH + outside)))
+    return (round(xs[0], 4), round(ys[0], 4), round(xs[1], 4), round(ys[1], 4))
+
+
+def corner_gap(corner, past_x, past_y):
+    """Box of the band's missing corner, from its outer corner to the cut's inner corner."""
+    return corner_cut(corner, past_x, past_y, outside=0.0)
+
+
+def place(box):
+    return f"({(box[0] + box[2]) / 2:.3f}, {(box[1] + box[3]) / 2:.3f}) um"
+
+
+def inside(failure, box):
+    """Whether the place named in FAILURE lies within BOX."""
+    x, y = (float(v) for v in failure.split(" at (")[1].split(")")[0].split(", "))
+    return box[0] <= x <= box[2] and box[1] <= y <= box[3]
+
+
+@pytest.mark.parametrize("kind", ["substrate", "nwell"])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_sides_meeting_at_one_corner_point_fail_at_that_corner(tmp_path, corner, kind):
+    draws  = [lambda c: draw_sides(c, kind, touching=(corner,)), lambda c: draw_gate(c, kind)]
+    report = check_ring(write(tmp_path, draws))
+    square = CORNERS[corner][1]
+    assert not report.passed
+    assert report.rings == []
+    assert report.gaps == [ring.Gap(kind=kind, box=square)]
+    assert report.failures == [f"{kind} ring open in Activ at {place(square)}, gap 0.600 x 0.600 um",
+                               "gate at (5.000, 3.000) um lies inside no ring"]
+    assert inside(report.failures[0], square)
+
+
+def test_sides_meeting_in_full_pass(tmp_path):
+    report = check_ring(write(tmp_path, [draw_sides, draw_gate]))
+    assert report.failures == []
+    assert report.rings == [ring.Ring(kind="substrate", box=(-0.6, -0.6, 10.6, 6.6), width=0.6)]
+
+
+def test_four_sides_meeting_only_at_points_fail_at_every_corner(tmp_path):
+    draws  = [lambda c: draw_sides(c, touching=tuple(CORNERS)), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    squares = sorted(square for _, square in CORNERS.values())
+    assert report.gaps == [ring.Gap(kind="substrate", box=square) for square in squares]
+    assert "no guard ring" not in report.failures
+
+
+def test_metal1_sides_meeting_at_one_corner_point_fail_at_that_corner(tmp_path):
+    draws  = [lambda c: draw_sides(c, touching=("bottom left",), layers=("Metal1",)), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    assert len(report.rings) == 1
+    assert report.failures == ["ring 1 (substrate, (5.000, 3.000) um): Metal1 leaves the band bare, "
+                               "largest piece 0.600 x 0.600 um at (-0.300, -0.300) um"]
+
+
+@pytest.mark.parametrize("layers", ["every layer", "Activ only"])
+@pytest.mark.parametrize("past", [0.0, 0.2])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_corner_cut_to_and_past_the_hole_is_located_in_the_cut(tmp_path, corner, past, layers):
+    box = corner_cut(corner, past, past)
+    if layers == "every layer":
+        draws = [draw_ring, draw_gate, lambda c: cut(c, box)]
+    else:
+        draws = [lambda c: draw_ring(c, activ_gap=box), draw_gate]
+    report = check_ring(write(tmp_path, draws))
+    gap    = corner_gap(corner, past, past)
+    size   = WIDTH + past
+    assert not report.passed
+    assert report.gaps == [ring.Gap(kind="substrate", box=gap)]
+    assert report.failures[0] == f"substrate ring open in Activ at {place(gap)}, gap {size:.3f} x {size:.3f} um"
+    assert inside(report.failures[0], box)
+    assert "no guard ring" not in report.failures
+
+
+@pytest.mark.parametrize("past_x, past_y", [(0.2, 0.5), (0.5, 0.2)])
+def test_unequal_corner_cut_is_located_in_both_orders(tmp_path, past_x, past_y):
+    box    = corner_cut("bottom left", past_x, past_y)
+    report = check_ring(write(tmp_path, [draw_ring, draw_gate, lambda c: cut(c, box)]))
+    assert report.gaps == [ring.Gap(kind="substrate", box=(-0.6, -0.6, past_x, past_y))]
+    assert inside(report.failures[0], box)
+
+
+@pytest.mark.parametrize("over, located", [(-0.001, True), (0.0, True), (0.001, False)])
+def test_corner_cut_just_within_and_past_the_reach(tmp_path, over, located):
+    # each side's missing stretch runs from its end to the other side's outer edge
+    past   = round(ring.GAP_LOCATED - WIDTH + over, 4)
+    box    = corner_cut("bottom left", past, past)
+    report = check_ring(write(tmp_path, [draw_ring, draw_gate, lambda c: cut(c, box)]))
+    assert not report.passed
+    if located:
+        assert report.gaps == [ring.Gap(kind="substrate", box=(-0.6, -0.6, past, past))]
+        assert inside(report.failures[0], box)
+    else:
+        assert report.gaps == []
+        assert report.failures[0] == "no guard ring"
+
+
+@pytest.mark.parametrize("past_x, past_y", [(0.2, 1.401), (1.401, 0.2)])
+def test_corner_cut_with_one_side_past_the_reach_in_both_orders(tmp_path, past_x, past_y):
+    box    = corner_cut("bottom left", past_x, past_y)
+    report = check_ring(write(tmp_path, [draw_ring, draw_gate, lambda c: cut(c, box)]))
+    assert report.gaps == []
+    assert report.failures[0] == "no guard ring"
+
+
+def test_corner_and_side_gaps_in_one_ring_are_both_located(tmp_path):
+    corner = corner_cut("top right", 0.2, 0.2)
+    draws  = [draw_ring, draw_gate, lambda c: cut(c, corner), lambda c: cut(c, (4.5, -1.1, 5.5, 0.0))]
+    report = check_ring(write(tmp_path, draws))
+    assert report.gaps == [ring.Gap(kind="substrate", box=(4.5, -0.6, 5.5, 0.0)),
+                           ring.Gap(kind="substrate", box=(9.8, 5.8, 10.6, 6.6))]
+
+
+def test_two_strips_at_a_corner_enclosing_nothing_are_no_ring(tmp_path):
+    # an open L whose ends touch at a point: the corner fill adds no hole
+    def strips(cell):
+        boxes = [(-0.6, 0.0, 0.0, 6.0), (0.0, -0.6, 10.0, 0.0)]
+        for name in ("Activ", "Metal1"):
+            for box in boxes:
+                put(cell, name, region(*box))
+        put(cell, "pSD", region(-0.63, -0.63, 10.03, 6.03))
+    report = check_ring(write(tmp_path, [strips]))
+    assert report.gaps == []
+    assert report.failures == ["no guard ring"]
+
+
+# ------------------------------------------------------------------------------
 # Gates and missing rings
 # ------------------------------------------------------------------------------
 

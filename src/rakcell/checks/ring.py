@@ -18,6 +18,17 @@
 # removal opens that hole again is a gap. A wider cut is not bridged and the
 # cell reports no guard ring. Tie diffusion of one kind that encloses an area
 # through gaps this narrow is taken as an open ring even where no ring was meant.
+#
+# A cut across a corner leaves two ends at right angles, and no closing joins
+# them because the corner lies open to the outside. Each end is extended along
+# its side by up to GAP_LOCATED, and two extensions that each cross the other
+# side's whole width fill the corner back. A corner is thus located while the
+# missing stretch of each side, from its end to the other side's outer edge, is
+# at most GAP_LOCATED.
+#
+# Every layer is merged with minimum coherence. KLayout's default merge joins
+# polygons that touch at one corner point, which reads a ring whose sides only
+# touch at a corner as closed.
 
 import dataclasses
 import math
@@ -29,7 +40,7 @@ import klayout.db as db
 from rakcell import gdsfile, kit
 
 CONTACT_REACH = 1.0     # um, project limit (7.2.2 LU.d allows 6.0)
-GAP_LOCATED   = 2.0     # um, widest cut in Activ located, twice the closing
+GAP_LOCATED   = 2.0     # um, widest cut in Activ located, twice the closing, corner reach
 GATES_LISTED  = 10      # gates named one by one before a count
 
 KINDS = ("substrate", "nwell")
@@ -72,6 +83,18 @@ def _read(gds_path):
     return gdsfile.read(gds_path, RingCheckError)
 
 
+def _drawing(cell, name):
+    """Shapes of layer NAME merged with minimum coherence."""
+    return _strict(gdsfile.drawing(cell, name))
+
+
+def _strict(region):
+    # later booleans and sizings of REGION keep corner-point contacts apart
+    merged = region.merged(True, 0)
+    merged.min_coherence = True
+    return merged
+
+
 def _cell(layout, gds_path, cell_name):
     if cell_name is not None:
         cell = layout.cell(cell_name) if isinstance(cell_name, str) else None
@@ -109,7 +132,7 @@ def _where(box, dbu):
 
 def _largest(region):
     """Largest merged piece of REGION, ties broken by position."""
-    pieces = list(region.merged().each())
+    pieces = list(_strict(region).each())
     return max(pieces, key=lambda p: (p.area(), -p.bbox().left, -p.bbox().bottom))
 
 
@@ -195,14 +218,73 @@ def _ring_failures(label, band, holes, metal1, cont, dbu):
 # ------------------------------------------------------------------------------
 
 def _hole_count(region):
-    return sum(polygon.holes() for polygon in region.merged().each())
+    return sum(polygon.holes() for polygon in _strict(region).each())
+
+
+@dataclasses.dataclass(frozen=True)
+class _End:
+    line:   int             # y of a level end, x of an upright one
+    low:    int             # span along the line
+    high:   int
+    facing: int             # outward, +1 or -1
+
+
+def _ends(region):
+    """Level and upright ends of the pieces of REGION, edges between two convex corners."""
+    level, upright = [], []
+    for polygon in _strict(region).each():
+        points = list(polygon.each_point_hull())
+        count  = len(points)
+        turns  = []
+        for k in range(count):
+            a, b, c = points[k - 1], points[k], points[(k + 1) % count]
+            # hulls run clockwise, so a convex corner turns right
+            turns.append((b.x - a.x) * (c.y - b.y) - (b.y - a.y) * (c.x - b.x) < 0)
+        for k in range(count):
+            start, stop = points[k], points[(k + 1) % count]
+            if not (turns[k] and turns[(k + 1) % count]):
+                continue
+            # outward lies left of the edge's direction
+            if start.y == stop.y:
+                facing = 1 if stop.x > start.x else -1
+                level.append(_End(start.y, min(start.x, stop.x), max(start.x, stop.x), facing))
+            elif start.x == stop.x:
+                facing = 1 if stop.y < start.y else -1
+                upright.append(_End(start.x, min(start.y, stop.y), max(start.y, stop.y), facing))
+    return level, upright
+
+
+def _far_side(end, low, high, reach):
+    """Far side of the span LOW to HIGH ahead of END, None behind it or past REACH."""
+    near, far = (low, high) if end.facing > 0 else (high, low)
+    if end.facing * (near - end.line) < 0 or end.facing * (far - end.line) > reach:
+        return None
+    return far
+
+
+def _corners(loose, reach):
+    """Fills of the corners between level and upright ends of LOOSE, each within REACH."""
+    level, upright = _ends(loose)
+    fills = db.Region()
+    for flat in level:
+        for standing in upright:
+            far_y = _far_side(flat, standing.low, standing.high, reach)
+            far_x = _far_side(standing, flat.low, flat.high, reach)
+            if far_y is None or far_x is None:
+                continue
+            fills += db.Region(db.Box(flat.low,                    min(flat.line, far_y),
+                                      flat.high,                   max(flat.line, far_y)))
+            fills += db.Region(db.Box(min(standing.line, far_x),   standing.low,
+                                      max(standing.line, far_x),   standing.high))
+    return fills
 
 
 def _gaps(loose, dbu):
     """Boxes of the cuts that keep the tie diffusion LOOSE from closing a ring."""
     half   = int(round(GAP_LOCATED / 2 / dbu))
-    closed = loose.sized(half).sized(-half).merged()
-    added  = (closed - loose).merged()
+    reach  = int(round(GAP_LOCATED / dbu))
+    closed = _strict(loose.sized(half).sized(-half) + _corners(loose, reach))
+    added  = _strict(closed - loose)
 
     gaps = []
     for polygon in closed.each():
@@ -211,8 +293,8 @@ def _gaps(loose, dbu):
         # A piece that fills a notch leaves the hole count as it is. A hole
         # that no single piece reopens is not located and the cell reports no
         # guard ring.
-        whole = db.Region(polygon)
-        for fill in (added & whole).merged().each():
+        whole = _strict(db.Region(polygon))
+        for fill in _strict(added & whole).each():
             if _hole_count(whole - db.Region(fill)) < polygon.holes():
                 gaps.append(fill.bbox())
     return gaps
@@ -229,18 +311,18 @@ def check_ring(gds_path, cell_name=None):
     dbu    = layout.dbu
     report = RingReport(cell=cell.name)
 
-    activ   = gdsfile.drawing(cell, "Activ")
-    gatpoly = gdsfile.drawing(cell, "GatPoly")
-    cont    = gdsfile.drawing(cell, "Cont")
-    metal1  = gdsfile.drawing(cell, "Metal1")
-    psd     = gdsfile.drawing(cell, "pSD")
-    nwell   = gdsfile.drawing(cell, "NWell")
+    activ   = _drawing(cell, "Activ")
+    gatpoly = _drawing(cell, "GatPoly")
+    cont    = _drawing(cell, "Cont")
+    metal1  = _drawing(cell, "Metal1")
+    psd     = _drawing(cell, "pSD")
+    nwell   = _drawing(cell, "NWell")
 
     # tie rings, in a fixed order
     found = []
-    loose = {kind: db.Region() for kind in KINDS}
+    loose = {kind: _strict(db.Region()) for kind in KINDS}
     for polygon in activ.each():
-        band = db.Region(polygon)
+        band = _strict(db.Region(polygon))
         kind = _kind(band, psd, nwell)
         if kind is None:
             continue
