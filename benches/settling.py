@@ -58,8 +58,8 @@ NODES = {
     "tail drain":      "xdut.xbias.drain",
     "PMOS gate p":     "xdut.gp",
     "PMOS gate n":     "xdut.gn",
-    "varactor gate p": "xdut.xvar.gp",
-    "varactor gate n": "xdut.xvar.gn",
+    "varactor gate p": "xdut.varp",
+    "varactor gate n": "xdut.varn",
     "bank plate 0":    "xdut.xbank.p0p",
     "bank plate 1":    "xdut.xbank.p1p",
 }

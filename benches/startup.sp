@@ -16,10 +16,14 @@
 * The transient runs to 160 ns in steps of at most 10 ps, over 40 points a
 * period at 2.33 GHz. It saves only the nets that a kit MOS or MIM touches,
 * which the voltage check needs, under their schematic names, so the raw file
-* holds 23 vectors and is about 9 MB. An extracted netlist needs its own list.
+* holds 26 vectors and is about 10 MB. An extracted netlist needs its own list.
 * startup.txt holds the outputs and the supply current for the drift check of
 * the windows from 130 and from 150 ns (rakcell.settle).
 * IREF, VBIAS and VGATE stand in for the bias block as in benches/tune.sp.
+*
+* A second start runs at the worst point of benches/startup_sweep.py, code 00,
+* VTUNE 0 V and no load, for the device-voltage row only. It stops at 30 ns,
+* which holds its largest pair (tests/test_startup.py).
 
 VDD   vdd   0 dc {vdd}
 VEN   en    0 dc 0 pulse(0 {vdd} 2n 100p 100p 1 2)
@@ -43,12 +47,22 @@ set num_threads=1
 set filetype=ascii
 set wr_singlescale
 save en vdd b0 b1 iref vtune outp outn xdut.tail xdut.gp xdut.gn
-save xdut.xbias.drain xdut.xbias.enb xdut.xvar.gp xdut.xvar.gn
+save xdut.xbias.drain xdut.xbias.enb xdut.xbias.hold xdut.release xdut.varp xdut.varn vbias
 save xdut.xbank.p0p xdut.xbank.p0n xdut.xbank.l0 xdut.xbank.p1p xdut.xbank.p1n xdut.xbank.l1
 save vdd#branch
 tran 10p 160n
 write startup.raw
 wrdata startup.txt v(outp) v(outn) i(vdd)
 echo "startup run done"
+
+* second start
+alter vb0 dc=0
+alter vb1 dc=0
+alter vt dc=0
+alter clp c=0
+alter cln c=0
+tran 10p 30n
+write startup_second.raw
+echo "second start done"
 .endc
 .end

@@ -38,10 +38,10 @@ def _run(job):
         body = body.replace(NOISE_LINE, "")
     start = time.perf_counter()
     try:
-        found, report = startup.run(corner, RUNS / (corner + ("_quiet" if quiet else "")), body)
+        found, starts = startup.run(corner, RUNS / (corner + ("_quiet" if quiet else "")), body)
     except startup.StartupError as error:
         return None, str(error), time.perf_counter() - start
-    return (found, report), None, time.perf_counter() - start
+    return (found, starts), None, time.perf_counter() - start
 
 
 def noise_facts():
@@ -72,12 +72,25 @@ def section(results, quiet, spent, run_name):
              "|---|---|---|---|---|---|---|"]
     over = []
     for corner in CORNERS:
-        found, report = results[corner]
-        device, peak = report.worst
+        found, starts = results[corner]
+        device, peak = starts.first.worst
         lines.append(f"| {corner} | {found.nanoseconds:.2f} | {found.final:.3f} | {found.frequency / 1e9:.4f} "
                      f"| {peak.volts:.3f} | {device.name} {peak.pair} | {peak.time * 1e9:.2f} |")
-        if peak.volts > LIMIT:
-            over.append(f"{corner} ({peak.volts:.3f} V, {(peak.time - found.edge) * 1e9:.1f} ns after the edge)")
+    lines += ["", f"The bench then starts again at {startup.SECOND_POINT}, the worst point of the sweep in "
+              f"`doc/startup_sweep.md`, for {startup.SECOND_STOP * 1e9:g} ns. Table 10.2 gives its largest pair, "
+              "and the larger of the two starts, which the startup_device_voltage row takes, with its margin to "
+              "the 1.65 V rating.", "",
+              "Table 10.2 Largest pair of both starts", "",
+              "| Corner | Second start (V) | Device | At (ns) | Row figure (V) | Start | Margin (V) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found, starts = results[corner]
+        device, peak = starts.second.worst
+        start, _, worst = starts.worst
+        lines.append(f"| {corner} | {peak.volts:.3f} | {device.name} {peak.pair} | {peak.time * 1e9:.2f} "
+                     f"| {worst.volts:.3f} | {start} | {LIMIT - worst.volts:.3f} |")
+        if worst.volts > LIMIT:
+            over.append(f"{corner} ({worst.volts:.3f} V in the {start} start)")
     lines.append("")
     if over:
         lines += [f"The largest pair voltage exceeds the 1.65 V rating at {', '.join(over)}. "
@@ -89,8 +102,9 @@ def section(results, quiet, spent, run_name):
         lines.append(f"Without the noise source the run at tt starts in {quiet.nanoseconds:.2f} ns, from the "
                      f"simulator's own asymmetry at the edge, against {tt:.2f} ns with it, so the source and "
                      "not that asymmetry sets the figure.")
-    lines += ["", f"One start-up transient of 160 ns took {min(spent):.1f} to {max(spent):.1f} s of one thread "
-              "in this run, with the voltage check.", "", END]
+    total = (startup.STOP + startup.SECOND_STOP) * 1e9
+    lines += ["", f"One run of both starts, {total:g} ns in all, took {min(spent):.1f} to {max(spent):.1f} s of "
+              "one thread in this run, with the voltage checks.", "", END]
     return "\n".join(lines)
 
 

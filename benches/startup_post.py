@@ -2,8 +2,8 @@
 # startup_post.py : start-up bench figures from the run in SIGNOFF_DIR
 # ==============================================================================
 # signoff runs this after benches/startup.sp. It prints startup_ns and
-# max_pair_v as 'NAME = number' with the lines behind them, and exits non-zero
-# with no figure when the run gives none.
+# max_pair_v, the larger of both starts' pairs, as 'NAME = number' with the
+# lines behind them, and exits non-zero with no figure when the run gives none.
 
 import os
 import pathlib
@@ -17,11 +17,11 @@ from rakcell import startup                          # noqa: E402
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        found, report = startup.figures(folder / "run.sp", folder / startup.RAW)
+        found, starts = startup.figures(folder / "run.sp", folder / startup.RAW)
     except startup.StartupError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 2
-    print("\n".join(startup.printed(found, report)))
+    print("\n".join(startup.printed(found, starts)))
     return 0
 
 

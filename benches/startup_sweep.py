@@ -30,6 +30,11 @@ VTUNES  = (0.0, 1.2)            # V
 LOADS   = (0, 100)              # fF on each output
 LIMIT   = 1.65                  # V, the startup_device_voltage row
 
+# the deck's second start, which the sweep leaves out; a deck from before
+# the second start holds none
+SECOND = ("* second start\n", 'echo "second start done"\n')
+PLATES = 30e-9                  # s, window of the least off-plate voltage before the stop
+
 # the deck's lines that a point replaces
 LINES = {"VT":  "VT    vtune 0 dc 0\n",
          "VB0": "VB0   b0    0 dc {vdd}\n",
@@ -45,6 +50,11 @@ LINES = {"VT":  "VT    vtune 0 dc 0\n",
 def body(code, vtune, load, text=None):
     """The start-up deck at CODE, VTUNE and LOAD fF on each output."""
     text = startup.DECK.read_text() if text is None else text
+    begin, end = SECOND
+    if text.count(begin) or text.count(end):
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+            raise startup.StartupError("benches/startup.sp does not hold its second start once")
+        text = text[:text.index(begin)] + text[text.index(end) + len(end):]
     for name, line in LINES.items():
         if text.count(line) != 1:
             raise startup.StartupError(f"benches/startup.sp does not hold '{line.strip()}' once")
@@ -61,6 +71,16 @@ def point_name(corner, code, vtune, load):
     return f"{corner}_{code}_{vtune:g}_{load}"
 
 
+def least_plate(raw, code):
+    """Least voltage of an off bit's plates over the last PLATES of RAW; None at code 11."""
+    nets = {f"xdut.xbank.p{k}{side}" for k in (0, 1) if code[1 - k] == "0" for side in "pn"}
+    if not nets:
+        return None
+    waveform = voltage.read_raw(raw, nets)
+    first = next(k for k, t in enumerate(waveform.time) if t >= startup.STOP - PLATES)
+    return min(min(waveform.voltages[net][first:]) for net in nets)
+
+
 def _run(job):
     corner, code, vtune, load = job
     folder = RUNS / point_name(*job)
@@ -69,13 +89,14 @@ def _run(job):
     try:
         bench.run_deck(text, folder)
         report = voltage.check(folder / "deck.cir", folder / startup.RAW)
-    except (bench.SimulationError, voltage.VoltageError) as error:
+        plate = least_plate(folder / startup.RAW, code)
+    except (bench.SimulationError, voltage.VoltageError, KeyError, StopIteration) as error:
         return job, None, None, f"no voltage report: {error}", time.perf_counter() - start
     try:
         found = startup.read(folder / startup.RAW)
     except startup.StartupError as error:
-        return job, report, None, str(error), time.perf_counter() - start
-    return job, report, found, None, time.perf_counter() - start
+        return job, (report, plate), None, str(error), time.perf_counter() - start
+    return job, (report, plate), found, None, time.perf_counter() - start
 
 
 # ------------------------------------------------------------------------------
@@ -86,19 +107,21 @@ def section(name, results, run_name, spent):
     begin, end = f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
     lines = [begin, "",
              f"Table {'1' if name == 'before' else '2'} gives run {run_name}, at each corner, code, VTUNE end and "
-             "load, with the largest pair of any device, the device and pair, its time after the EN edge, and "
-             "the start-up time.", "",
+             "load, with the largest pair of any device, the device and pair, its time after the EN edge, the "
+             f"start-up time, and the least voltage of an off bit's plates over the last {PLATES * 1e9:g} ns.", "",
              f"Table {'1' if name == 'before' else '2'} Largest pair over the start, {name} the mend", "",
              "| Corner | Code | VTUNE (V) | Load (fF) | Largest pair (V) | Device | After edge (ns) | "
-             "Start-up (ns) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "Start-up (ns) | Least off plate (V) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     worst = {}
-    for (corner, code, vtune, load), report, found, error in results:
+    for (corner, code, vtune, load), (report, plate), found, error in results:
         device, peak = report.worst
         edge = found.edge if found else startup.EDGE_START + startup.EDGE_RISE / 2
         timed = f"{found.nanoseconds:.2f}" if found else "none"
+        least = "none" if plate is None else f"{plate:.3f}"
         lines.append(f"| {corner} | {code} | {vtune:.1f} | {load} | {peak.volts:.3f} | "
-                     f"{device.name.removeprefix('xdut.')} {peak.pair} | {(peak.time - edge) * 1e9:.1f} | {timed} |")
+                     f"{device.name.removeprefix('xdut.')} {peak.pair} | {(peak.time - edge) * 1e9:.1f} | {timed} "
+                     f"| {least} |")
         if corner not in worst or peak.volts > worst[corner][0]:
             worst[corner] = (peak.volts, code, vtune, load)
     lines.append("")

@@ -50,7 +50,7 @@ foreach load 0 100f
       alterparam vtune = $vt
       reset
       save en vdd b0 b1 iref vtune outp outn xdut.tail xdut.gp xdut.gn
-      save xdut.xbias.drain xdut.xbias.enb xdut.xvar.gp xdut.xvar.gn
+      save xdut.xbias.drain xdut.xbias.enb xdut.xbias.hold xdut.release xdut.varp xdut.varn vbias
       save xdut.xbank.p0p xdut.xbank.p0n xdut.xbank.l0 xdut.xbank.p1p xdut.xbank.p1n xdut.xbank.l1
       save vdd#branch
       tran 4p 70n 40n 4p

@@ -112,7 +112,7 @@ def test_divider_current_at_each_code():
     top = 235.0 * 288.0 / 0.5
     assert design.divider_current(0b11) == pytest.approx(2 * 1.26 / top * 1e6)
     assert design.divider_current(0b11) == pytest.approx(18.617, abs=1e-3)
-    assert design.divider_current(0b00) == pytest.approx(2 * 1.26 / (3 * top) * 1e6)
+    assert design.divider_current(0b00) == pytest.approx(2 * 1.26 / (2 * top) * 1e6)
     assert design.divider_current(0b01) == pytest.approx(design.divider_current(0b10))
     assert design.divider_current(0b11) > design.divider_current(0b01) > design.divider_current(0b00)
 
@@ -165,7 +165,7 @@ def test_spice_view_follows_fields():
     assert "XS1   P1P B1 P1N VSS sg13_lv_nmos w=20u l=0.13u ng=8\n" in text
     assert "XRP1  P1P L1 VSS rppd w=0.5u l=20u b=5\n" in text
     assert "XRT0  VDD L0 VSS rppd w=0.5u l=30u b=9\n" in text
-    assert "XRB0  L0 VSS VSS rppd w=0.5u l=30u b=19\n" in text
+    assert "XRB0  L0 VSS VSS rppd w=0.5u l=30u b=9\n" in text
     assert "XPD1  L1 B1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\n" in text
 
 
@@ -177,11 +177,12 @@ def test_spice_repeats_units_and_has_no_multiplier():
         assert not any(token.lower().startswith("m=") for token in line.split()), line
 
 
-def test_bottom_leg_twice_the_top():
+def test_bottom_leg_equals_the_top():
+    # an off bit's plates sit at VDD/2, below the CM step at EN (doc/startup_sweep.md)
     parts = SwitchedCapBank().resistors()
     width, stripe, bends = parts["upper"]
-    assert parts["lower"] == (width, stripe, 2 * bends + 1)
-    assert (parts["lower"][2] + 1) * stripe == pytest.approx(2 * 288.0)
+    assert parts["lower"] == (width, stripe, bends)
+    assert (parts["lower"][2] + 1) * stripe == pytest.approx(288.0)
 
 
 def test_ports_in_order():

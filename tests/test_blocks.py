@@ -32,7 +32,24 @@ def test_vco_sizes_follow_the_design(text):
     assert f"XP1   OUTP GP TAIL TAIL sg13_lv_pmos w={core.pmos_width:g}u l=0.13u ng={core.pmos_fingers}" in text
     assert f"XFP   OUTP VSS cap_cmim w={tank['fixed_mim_side']:g}u" in text
     assert "XL    OUTP OUTN VSS inductor w=12u s=5u d=170u nr_r=3" in text
-    assert "XBIAS VDD VSS EN IREF TAIL bias" in text
+    assert "XBIAS VDD VSS EN IREF TAIL RELEASE bias" in text
+
+
+def test_varactor_gates_held_at_vbias_until_release(text):
+    # PMOS from each varactor gate to VBIAS, gate on RELEASE, body on VDD
+    assert "XVAR  OUTP OUTN VTUNE VBIAS VSS VARP VARN varactor" in text
+    assert "XHP   VARP RELEASE VBIAS VDD sg13_lv_pmos w=4u l=0.13u ng=2" in text
+    assert "XHN   VARN RELEASE VBIAS VDD sg13_lv_pmos w=4u l=0.13u ng=2" in text
+
+
+def test_release_follows_enb_through_its_delay():
+    # ENB through the rppd onto the MIM, then one inverter drives RELEASE
+    text = cells.load("bias").spice("bias")
+    assert text.startswith(".subckt bias VDD VSS EN IREF TAIL RELEASE\n")
+    assert "XRH   ENB HOLD VSS rppd w=0.5u l=30u b=3\n" in text
+    assert "XCH   HOLD VSS cap_cmim w=12u l=12u\n" in text
+    assert "XRLP  RELEASE HOLD VDD VDD sg13_lv_pmos" in text
+    assert "XRLN  RELEASE HOLD VSS VSS sg13_lv_nmos" in text
 
 
 def test_pmos_gates_are_coupled_across(text):

@@ -16,7 +16,7 @@ import sys
 import numpy
 import pytest
 
-from rakcell import sizing, startup
+from rakcell import bench, sizing, startup
 from rakcell.checks import voltage
 from rakcell.startup import Peak, StartupError
 
@@ -275,6 +275,105 @@ def test_waveform_without_enable_fails(tmp_path):
         startup.read(write_raw(tmp_path / "startup.raw", list(times), vectors))
 
 
+# ------------------------------------------------------------------------------
+# Two starts
+# ------------------------------------------------------------------------------
+
+# one switch whose drain follows a sine of the given peak over its grounded gate
+TWO_STARTS = """\
+* one switch
+XM1 d 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+.end
+"""
+
+
+def _starts(folder, first_peak, second_peak, second_stop=startup.SECOND_STOP):
+    """Deck, both starts' rawfiles and the windows; each start's drain peaks at its given volts."""
+    times = _times()
+    vectors = _run(times, _growing())
+    vectors["v(d)"] = first_peak * (0.5 + 0.5 * numpy.sin(2 * math.pi * FREQUENCY * times))
+    raw = write_raw(folder / startup.RAW, list(times), {name: list(v) for name, v in vectors.items()})
+    _windows(folder, times, vectors, lambda t: numpy.full(len(t), 2.4e-3))
+    short = _times(second_stop)
+    write_raw(folder / startup.SECOND, list(short),
+              {"v(en)": list(_enable(short)), "v(vdd)": [VDD] * len(short),
+               "v(d)": list(second_peak * (0.5 + 0.5 * numpy.sin(2 * math.pi * FREQUENCY * short)))})
+    (folder / "deck.cir").write_text(TWO_STARTS)
+    return folder / "deck.cir", raw
+
+
+@pytest.mark.parametrize("first, second, start", [(1.50, 1.60, "second"), (1.60, 1.50, "first")])
+def test_row_takes_the_larger_start_in_either_order(tmp_path, first, second, start):
+    found, starts = startup.figures(*_starts(tmp_path, first, second))
+    name, device, peak = starts.worst
+    assert (name, device.name, peak.pair) == (start, "xm1", "v_gd")
+    assert peak.volts == pytest.approx(max(first, second), abs=1e-6)
+    lines = startup.printed(found, starts)
+    assert lines[-1] == f"max_pair_v = {max(first, second):.6g}"
+    assert f"max_pair_v is the {start} start's" in "\n".join(lines)
+
+
+def test_equal_starts_name_the_first(tmp_path):
+    found, starts = startup.figures(*_starts(tmp_path, 1.55, 1.55))
+    assert starts.worst[0] == "first"
+
+
+def test_printed_cost_of_the_second_start(tmp_path):
+    # 30 ns at 0.9 CPU s a ns on the extracted netlist
+    found, starts = startup.figures(*_starts(tmp_path, 1.5, 1.6))
+    text = "\n".join(startup.printed(found, starts))
+    assert "the second start adds 30 ns a corner to the spec step, 27 CPU s at 0.9 CPU s a ns" in text
+
+
+def test_second_start_missing_fails(tmp_path):
+    deck, raw = _starts(tmp_path, 1.5, 1.6)
+    (tmp_path / startup.SECOND).unlink()
+    with pytest.raises(StartupError, match="cannot read the second start"):
+        startup.figures(deck, raw)
+
+
+def test_second_start_garbled_fails(tmp_path):
+    deck, raw = _starts(tmp_path, 1.5, 1.6)
+    second = tmp_path / startup.SECOND
+    text = second.read_text().splitlines()
+    text[40] = "\t1.2x"
+    second.write_text("\n".join(text) + "\n")
+    with pytest.raises(StartupError, match="not a number"):
+        startup.figures(deck, raw)
+
+
+def test_second_start_short_of_its_stop_fails(tmp_path):
+    deck, raw = _starts(tmp_path, 1.5, 1.6, second_stop=startup.SECOND_STOP - 1 * NANO)
+    with pytest.raises(StartupError, match="short of 30 ns"):
+        startup.figures(deck, raw)
+
+
+def test_second_start_without_its_device_voltage_fails(tmp_path):
+    deck, raw = _starts(tmp_path, 1.5, 1.6)
+    short = _times(startup.SECOND_STOP)
+    write_raw(tmp_path / startup.SECOND, list(short), {"v(en)": list(_enable(short)), "v(vdd)": [VDD] * len(short)})
+    with pytest.raises(StartupError, match="voltage check of the second start"):
+        startup.figures(deck, raw)
+
+
+def test_first_start_without_its_device_voltage_fails(tmp_path):
+    deck, raw = _starts(tmp_path, 1.5, 1.6)
+    times = _times()
+    vectors = _run(times, _growing())
+    write_raw(raw, list(times), {name: list(v) for name, v in vectors.items()})
+    with pytest.raises(StartupError, match="voltage check: "):
+        startup.figures(deck, raw)
+
+
+def test_second_start_with_enable_high_fails(tmp_path):
+    deck, raw = _starts(tmp_path, 1.5, 1.6)
+    short = _times(startup.SECOND_STOP)
+    write_raw(tmp_path / startup.SECOND, list(short),
+              {"v(en)": [VDD] * len(short), "v(vdd)": [VDD] * len(short), "v(d)": [1.0] * len(short)})
+    with pytest.raises(StartupError, match="does not rise from low"):
+        startup.figures(deck, raw)
+
+
 def test_post_script_prints_no_figure_without_a_run(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")],
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
@@ -445,3 +544,40 @@ def test_noise_file_missing_garbled_or_without_seed_fails(tmp_path):
     garbled.write_text(startup.NOISE.read_text().replace("\n2.01000000e-09 ", "\n2.01000000e-09 x", 1))
     with pytest.raises(NoiseError, match="cannot read"):
         startup_noise.read(garbled)
+
+
+# ------------------------------------------------------------------------------
+# Second start: its 30 ns against 160 ns at tt, slow and fast
+# ------------------------------------------------------------------------------
+
+FIRST_START = 'tran 10p 160n\nwrite startup.raw\nwrdata startup.txt v(outp) v(outn) i(vdd)\necho "startup run done"\n'
+SECOND_TRAN = "tran 10p 30n\n"
+
+
+def _second_only(stop_ns):
+    """The deck with its first start left out and the second run to STOP_NS."""
+    assert DECK.count(FIRST_START) == 1 and DECK.count(SECOND_TRAN) == 1
+    return DECK.replace(FIRST_START, "").replace(SECOND_TRAN, f"tran 10p {stop_ns}n\n")
+
+
+def _second_pair(job):
+    corner, stop_ns, folder = job
+    bench.run_deck(startup.deck(_second_only(stop_ns), corner, folder), folder)
+    device, peak = voltage.check(folder / "deck.cir", folder / startup.SECOND).worst
+    return device.name, peak.pair, peak.volts
+
+
+@pytest.fixture(scope="module")
+def second_starts(tmp_path_factory):
+    jobs = [(corner, stop, tmp_path_factory.mktemp(f"second_{corner}_{stop}"))
+            for corner in ("tt", "slow", "fast") for stop in (30, 160)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip([job[:2] for job in jobs], pool.map(_second_pair, jobs)))
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_second_start_stops_where_its_pair_holds(second_starts, corner):
+    # the 30 ns start reads the 160 ns start's largest pair within 5 mV
+    short, long = second_starts[corner, 30], second_starts[corner, 160]
+    assert abs(short[2] - long[2]) <= 5e-3, (short, long)
+    assert startup.SECOND_STOP == 30e-9 and SECOND_TRAN == f"tran 10p {startup.SECOND_STOP * 1e9:g}n\n"

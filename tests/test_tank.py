@@ -279,10 +279,10 @@ def test_on_switch_resistance_two_ways(tmp_path):
 
 
 def test_off_plate_and_bias_current_by_hand(tmp_path):
-    # off bit: plates at VDD * 2/3 from the divider; code 00 draws two dividers,
-    # VDD / (3 R_top) each, R_top = 260 ohm/sq times its squares, contacts aside
+    # off bit: plates at VDD / 2 from the divider; code 00 draws two dividers,
+    # VDD / (2 R_top) each, R_top = 260 ohm/sq times its squares, contacts aside
     bank = cells.load("bank")
     figures = _bank_ac(tmp_path, "tt", "00")
-    assert figures["plate.p_v"] == pytest.approx(1.2 * 2 / 3, rel=0.03)
+    assert figures["plate.p_v"] == pytest.approx(1.2 / 2, rel=0.03)
     top = RPPD_SHEET * bank.divider_length / bank.divider_width
-    assert -figures["supply.i"] == pytest.approx(2 * 1.2 / (3 * top), rel=0.15)
+    assert -figures["supply.i"] == pytest.approx(2 * 1.2 / (2 * top), rel=0.15)

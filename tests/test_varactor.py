@@ -118,7 +118,7 @@ def test_design_file_gives_committed_view():
 def test_spice_view_follows_fields():
     text = MosVaractor(finger_width=2.5, finger_length=0.13, fingers=10, coupling_width=12.5,
                        coupling_length=20.0, bias_width=1.0, bias_length=77.0).spice("v2")
-    assert text.startswith(".subckt v2 OUTP OUTN VTUNE VBIAS VSS\n")
+    assert text.startswith(".subckt v2 OUTP OUTN VTUNE VBIAS VSS GP GN\n")
     assert "XVARN VTUNE GN VTUNE VSS sg13_lv_nmos w=25u l=0.13u ng=10\n" in text
     assert "XCCP  GP OUTP cap_cmim w=12.5u l=20u\n" in text
     assert "XRBN  GN VBIAS VSS rppd w=1u l=77u\n" in text
@@ -127,7 +127,7 @@ def test_spice_view_follows_fields():
 
 def test_ports_in_order():
     ports = MosVaractor().ports
-    assert [name for name, _, _ in ports] == ["OUTP", "OUTN", "VTUNE", "VBIAS", "VSS"]
+    assert [name for name, _, _ in ports] == ["OUTP", "OUTN", "VTUNE", "VBIAS", "VSS", "GP", "GN"]
     assert dict((name, use) for name, _, use in ports)["VSS"] == "GROUND"
 
 # ------------------------------------------------------------------------------

@@ -23,7 +23,7 @@ VT    vtune 0 dc @VTUNE@
 VB    vbias 0 dc @VBIAS@
 VB0   b0 0 dc @B0@
 VB1   b1 0 dc @B1@
-XVAR  outp outn vtune vbias 0 varactor
+XVAR  outp outn vtune vbias 0 varp varn varactor
 XBANK outp outn b0 b1 vdd 0 bank
 IDRV  outn outp dc 0 ac 1
 

@@ -9,7 +9,7 @@ VP   outp  0 dc {vcm} ac 0.5
 VN   outn  0 dc {vcm} ac 0.5 180
 VT   vtune 0 dc {vtune}
 VB   vbias 0 dc @VBIAS@
-XDUT outp outn vtune vbias 0 varactor
+XDUT outp outn vtune vbias 0 gp gn varactor
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ VP   outp  0 dc {vcm} sin({vcm} {amplitude} 2.5e9 0 0 0)
 VN   outn  0 dc {vcm} sin({vcm} {-amplitude} 2.5e9 0 0 0)
 VT   vtune 0 dc @VTUNE@
 VB   vbias 0 dc @VBIAS@
-XDUT outp outn vtune vbias 0 varactor
+XDUT outp outn vtune vbias 0 gp gn varactor
 
 .control
 set num_threads=1

@@ -5,6 +5,10 @@
 # the time from the EN edge, where EN rises through VDD/2, to the first time
 # v(outp)-v(outn) reaches 90% of its final amplitude. The amplitude is the
 # peak of the difference in each period between its rising zero crossings.
+#
+# The deck then starts again at the worst point of benches/startup_sweep.py
+# into startup_second.raw. The device-voltage figure is the larger of the two
+# starts' largest pairs.
 
 import bisect
 import dataclasses
@@ -17,6 +21,7 @@ ROOT    = cells.root()
 DECK    = ROOT / "benches" / "startup.sp"
 NOISE   = ROOT / "benches" / "startup" / "noise.txt"
 RAW     = "startup.raw"
+SECOND  = "startup_second.raw"
 WINDOWS = "startup.txt"      # time, v(outp), v(outn), i(vdd)
 CELLS   = ("vco", "bias", "varactor", "bank")
 
@@ -28,6 +33,12 @@ EDGE_START = 2e-9          # s, EN leaves 0 V
 EDGE_RISE  = 100e-12       # s
 STOP       = 160e-9        # s
 STEP       = 10e-12        # s, largest transient step and noise-sequence step
+
+# second start, the sweep's worst point
+FIRST_POINT  = "code 11, VTUNE 0 V, 100 fF"
+SECOND_POINT = "code 00, VTUNE 0 V, no load"
+SECOND_STOP  = 30e-9       # s
+EXTRACTED_COST = 0.9       # CPU s a simulated ns on the extracted netlist
 
 # ------------------------------------------------------------------------------
 # Figure settings
@@ -48,6 +59,20 @@ NETS = ("outp", "outn", "en", "vdd")
 
 class StartupError(RuntimeError):
     """A run that gives no start-up figure; the message names why."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Starts:
+    first:  object         # VoltageReport of the bench's start
+    second: object         # VoltageReport of the sweep's worst point
+
+    @property
+    def worst(self):
+        """(start, device, peak) of the larger largest pair; the first start on a tie."""
+        name, report = max((("first", self.first), ("second", self.second)),
+                           key=lambda item: item[1].worst_value)
+        device, peak = report.worst
+        return name, device, peak
 
 
 @dataclasses.dataclass(frozen=True)
@@ -192,7 +217,7 @@ def deck(body, corner, folder, top=None, title="startup"):
 
 
 def run(corner, folder, body=None):
-    """(Startup, VoltageReport) of the bench deck, or BODY in its place, run in FOLDER."""
+    """(Startup, Starts) of the bench deck, or BODY in its place, run in FOLDER."""
     folder = pathlib.Path(folder)
     text = deck(DECK.read_text() if body is None else body, corner, folder)
     try:
@@ -203,10 +228,11 @@ def run(corner, folder, body=None):
 
 
 def figures(deck_path, raw):
-    """(Startup, VoltageReport) from the deck that ran, its rawfile and the windows beside it.
+    """(Startup, Starts) from the deck that ran, its rawfiles and the windows beside it.
 
     The windows of time, v(outp), v(outn) and i(vdd) must have settled
-    within the limits of rakcell.settle.
+    within the limits of rakcell.settle, and the second start must have run
+    from EN low through its edge to its stop.
     """
     found = read(raw)
     try:
@@ -218,19 +244,53 @@ def figures(deck_path, raw):
         report = voltage.check(deck_path, raw)
     except voltage.VoltageError as error:
         raise StartupError(f"voltage check: {error}") from None
-    return dataclasses.replace(found, drift=drift), report
+    second = pathlib.Path(raw).parent / SECOND
+    _second_span(second)
+    try:
+        other = voltage.check(deck_path, second)
+    except voltage.VoltageError as error:
+        raise StartupError(f"voltage check of the second start: {error}") from None
+    return dataclasses.replace(found, drift=drift), Starts(report, other)
 
 
-def printed(found, report):
+def _second_span(raw):
+    """The second start runs from EN low through its edge up to SECOND_STOP; otherwise fails."""
+    try:
+        waveform = voltage.read_raw(raw, {"en", "vdd"})
+    except voltage.VoltageError as error:
+        raise StartupError(f"cannot read the second start {raw}: {error}") from None
+    missing = [net for net in ("en", "vdd") if net not in waveform.voltages]
+    if missing:
+        raise StartupError(f"the second start {raw} holds no v({'), v('.join(missing)})")
+    times, en, vdd = waveform.time, waveform.voltages["en"], waveform.voltages["vdd"]
+    if len(times) < 2:
+        raise StartupError(f"the second start {raw} holds under two points")
+    if times[-1] < SECOND_STOP - STEP:
+        raise StartupError(f"the second start {raw} ends at {times[-1] * 1e9:.4g} ns, short of "
+                           f"{SECOND_STOP * 1e9:g} ns")
+    if en[0] >= vdd[0] / 2 or reach_time(list(times), list(en), vdd[0] / 2) is None:
+        raise StartupError(f"EN of the second start {raw} does not rise from low through VDD/2")
+
+
+def printed(found, starts):
     """Lines the post script prints; the last two are the figures."""
-    device, peak = report.worst
+    lines = []
+    for name, report, point in (("first", starts.first, FIRST_POINT),
+                                ("second", starts.second, SECOND_POINT)):
+        device, peak = report.worst
+        lines.append(f"startup: largest terminal pair of the {name} start ({point}) {peak.volts:.4f} V on "
+                     f"{device.name} {peak.pair} at {peak.time * 1e9:.4f} ns")
+    start, device, peak = starts.worst
+    cost = SECOND_STOP * 1e9 * EXTRACTED_COST
     return [f"startup: EN edge at {found.edge * 1e9:.4f} ns, {SHARE:g} of the final amplitude first at "
             f"{found.reached * 1e9:.4f} ns",
             f"startup: final amplitude {found.final:.4f} V over the last {WINDOW * 1e9:g} ns and "
             f"{found.before:.4f} V over the {WINDOW * 1e9:g} ns before, at {found.frequency / 1e9:.4f} GHz",
             f"startup: drift between the windows from {(STOP - settle.GAP - settle.WINDOW) * 1e9:g} and "
             f"{(STOP - settle.WINDOW) * 1e9:g} ns {settle.text(found.drift or {})}",
-            f"startup: largest terminal pair {peak.volts:.4f} V on {device.name} {peak.pair} "
-            f"at {peak.time * 1e9:.4f} ns",
+            *lines,
+            f"startup: max_pair_v is the {start} start's, {peak.volts:.4f} V on {device.name} {peak.pair}",
+            f"startup: the second start adds {SECOND_STOP * 1e9:g} ns a corner to the spec step, {cost:.0f} CPU s "
+            f"at {EXTRACTED_COST:g} CPU s a ns on the extracted netlist",
             f"startup_ns = {found.nanoseconds:.6g}",
             f"max_pair_v = {peak.volts:.6g}"]

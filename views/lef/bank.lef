@@ -4,9 +4,9 @@ DIVIDERCHAR "/" ;
 
 MACRO bank
   CLASS BLOCK ;
-  ORIGIN 17.130 43.390 ;
+  ORIGIN 17.130 43.330 ;
   FOREIGN bank 0 0 ;
-  SIZE 39.140 BY 98.130 ;
+  SIZE 33.260 BY 98.010 ;
   SYMMETRY X Y ;
   PIN OUTP
     DIRECTION INOUT ;
@@ -53,13 +53,13 @@ MACRO bank
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT -17.100 -43.360 21.980 -42.760 ;
+        RECT -17.100 -43.300 16.100 -42.700 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT -17.100 -42.760 -16.500 54.110 ;
-      RECT 21.380 -42.760 21.980 54.110 ;
+      RECT -17.100 -42.700 -16.500 54.050 ;
+      RECT 15.500 -42.700 16.100 54.050 ;
       RECT -16.500 -17.420 -13.600 -16.420 ;
       RECT -13.275 -17.420 -13.065 -16.420 ;
       RECT -12.000 -16.290 -11.540 -15.990 ;
@@ -69,7 +69,7 @@ MACRO bank
       RECT -0.980 -16.270 -0.520 -15.970 ;
       RECT 0.520 -16.270 0.980 -15.970 ;
       RECT -4.520 -16.250 -4.060 -15.950 ;
-      RECT 19.700 -16.250 21.380 -15.950 ;
+      RECT 11.540 -16.250 15.500 -15.950 ;
       RECT -13.555 -16.100 -13.295 -13.570 ;
       RECT -11.920 -15.990 -11.620 -14.070 ;
       RECT -2.940 -15.990 -2.640 -14.970 ;
@@ -130,7 +130,7 @@ MACRO bank
       RECT 2.640 26.320 2.940 27.340 ;
       RECT 4.140 26.320 4.440 27.340 ;
       RECT -4.520 27.300 -4.060 27.600 ;
-      RECT 19.700 27.300 21.380 27.600 ;
+      RECT 11.540 27.300 15.500 27.600 ;
       RECT -0.980 27.320 -0.520 27.620 ;
       RECT 0.520 27.320 0.980 27.620 ;
       RECT -12.000 27.340 -11.540 27.640 ;
@@ -139,7 +139,7 @@ MACRO bank
       RECT 4.060 27.340 4.520 27.640 ;
       RECT -16.500 27.770 -13.600 28.770 ;
       RECT -13.275 27.770 -13.065 28.770 ;
-      RECT -17.100 54.110 21.980 54.710 ;
+      RECT -17.100 54.050 16.100 54.650 ;
     LAYER Metal2 ;
       RECT -13.370 -17.420 -12.970 -14.970 ;
       RECT -0.900 -16.265 -0.600 -9.750 ;

@@ -48,6 +48,22 @@ MACRO varactor
         RECT 0.030 0.030 59.070 0.630 ;
     END
   END VSS
+  PIN GP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.850 6.110 24.840 6.410 ;
+    END
+  END GP
+  PIN GN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 34.260 6.110 57.250 6.410 ;
+    END
+  END GN
   OBS
     LAYER Metal1 ;
       RECT 0.030 0.630 0.630 36.970 ;
@@ -96,8 +112,6 @@ MACRO varactor
       RECT 50.685 1.810 50.895 5.810 ;
       RECT 51.565 1.810 51.775 5.810 ;
       RECT 52.445 1.810 52.655 5.810 ;
-      RECT 1.850 6.110 24.840 6.410 ;
-      RECT 34.260 6.110 57.250 6.410 ;
       RECT 14.970 6.410 16.610 8.050 ;
       RECT 42.490 6.410 44.130 8.050 ;
       RECT 1.850 25.900 2.310 35.970 ;

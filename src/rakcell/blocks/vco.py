@@ -5,12 +5,19 @@
 # bank and the bias cell are instances. VBIAS (varactor gates), VGATE (PMOS
 # gates) and IREF (the mirror's input) are ports until the bias block makes
 # them; the bench feeds them.
+#
+# The outputs' common mode steps about 0.45 V at EN, and every node coupled
+# to them through a MIM and held through rppd takes that step. Two PMOS
+# switches hold the varactor gates at VBIAS until the bias cell's RELEASE,
+# so the step never rides on the gates' swing (doc/startup_sweep.md).
 
 import dataclasses
 import pathlib
 import tomllib
 
 from rakcell import cells, sizing
+
+HOLD_SWITCH = (4.0, 2)      # PMOS width (um) and fingers
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,11 +42,12 @@ class Vco:
         side = _um(c.coupling_side)
         fixed = _um(self.tank["fixed_mim_side"])
         resistor = f"w={_um(c.gate_resistor[0])} l={_um(c.gate_resistor[1])}"
+        hold = f"sg13_lv_pmos w={_um(HOLD_SWITCH[0])} l={length} ng={HOLD_SWITCH[1]}"
         s = self.spiral.deck_parameters()
         return "".join([
             f".subckt {name} {' '.join(self.PORTS)}\n",
             "* tail, EN switch and mirror\n",
-            "XBIAS VDD VSS EN IREF TAIL bias\n",
+            "XBIAS VDD VSS EN IREF TAIL RELEASE bias\n",
             "* cross-coupled NMOS pair with its dummies\n",
             f"XN1   OUTP OUTN VSS VSS sg13_lv_nmos w={n_width} l={length} ng={c.nmos_fingers}\n",
             f"XN2   OUTN OUTP VSS VSS sg13_lv_nmos w={n_width} l={length} ng={c.nmos_fingers}\n",
@@ -56,7 +64,10 @@ class Vco:
             f"XL    OUTP OUTN VSS inductor w={_um(s['w'])} s={_um(s['s'])} d={_um(s['d'])} nr_r={s['nr_r']}\n",
             f"XFP   OUTP VSS cap_cmim w={fixed} l={fixed}\n",
             f"XFN   OUTN VSS cap_cmim w={fixed} l={fixed}\n",
-            "XVAR  OUTP OUTN VTUNE VBIAS VSS varactor\n",
+            "XVAR  OUTP OUTN VTUNE VBIAS VSS VARP VARN varactor\n",
+            "* varactor gates held at VBIAS until RELEASE\n",
+            f"XHP   VARP RELEASE VBIAS VDD {hold}\n",
+            f"XHN   VARN RELEASE VBIAS VDD {hold}\n",
             "XBANK OUTP OUTN B0 B1 VDD VSS bank\n",
             f".ends {name}\n",
         ])

@@ -182,7 +182,7 @@ class SwitchedCapBank:
         return {
             "plate": (self.plate_width, plate, self.plate_bends),
             "upper": (self.divider_width, divider, self.divider_bends),
-            "lower": (self.divider_width, divider, 2 * self.divider_bends + 1),
+            "lower": (self.divider_width, divider, self.divider_bends),
         }
 
     def spice(self, name):
@@ -227,7 +227,7 @@ class SwitchedCapBank:
         """Current from VDD_MAX into both dividers at CODE (bit k on if set), uA.
 
         An on bit's pull-down holds its level at VSS, so only the top leg
-        conducts; an off bit's divider carries VDD over three top legs.
+        conducts; an off bit's divider carries VDD over two top legs.
         """
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
             raise RangeError(f"code = {code!r} is not one of 0, 1, 2, 3")
@@ -235,7 +235,7 @@ class SwitchedCapBank:
         total = 0.0
         for k in BITS:
             on = bool(code >> k & 1)
-            total += VDD_MAX / (top if on else 3 * top)
+            total += VDD_MAX / (top if on else 2 * top)
         return total * 1e6
 
     # --------------------------------------------------------------------------

@@ -116,7 +116,9 @@ class MosVaractor:
                 ("OUTN",  "INOUT", "SIGNAL"),
                 ("VTUNE", "INPUT", "SIGNAL"),
                 ("VBIAS", "INPUT", "SIGNAL"),
-                ("VSS",   "INOUT", "GROUND")]
+                ("VSS",   "INOUT", "GROUND"),
+                ("GP",    "INOUT", "SIGNAL"),
+                ("GN",    "INOUT", "SIGNAL")]
 
     def spice(self, name):
         mos = (f"sg13_lv_nmos w={_um(self.finger_width * self.fingers)} "
@@ -124,7 +126,7 @@ class MosVaractor:
         cap = f"cap_cmim w={_um(self.coupling_width)} l={_um(self.coupling_length)}"
         res = f"rppd w={_um(self.bias_width)} l={_um(self.bias_length)}"
         return (
-            f".subckt {name} OUTP OUTN VTUNE VBIAS VSS\n"
+            f".subckt {name} OUTP OUTN VTUNE VBIAS VSS GP GN\n"
             f"XVARP VTUNE GP VTUNE VSS {mos}\n"
             f"XVARN VTUNE GN VTUNE VSS {mos}\n"
             f"XCCP  GP OUTP {cap}\n"
@@ -167,6 +169,9 @@ class MosVaractor:
         canvas.pin("Metal5", "OUTP", -tab[2], tab[1], -tab[0], tab[3])
         canvas.pin("Metal2", "VTUNE", -PIN_HALF, 0, PIN_HALF, self.finger_width)
         canvas.pin("Metal1", "VBIAS", -PIN_HALF, sides["bias"][0], PIN_HALF, sides["bias"][1])
+        gate = sides["gate"]
+        canvas.pin("Metal1", "GN", *gate)
+        canvas.pin("Metal1", "GP", -gate[2], gate[1], -gate[0], gate[3])
 
     def _draw_half(self, layout, half):
         """The N side, axis at x = 0; returns the boxes the ports sit on."""
@@ -237,7 +242,7 @@ class MosVaractor:
         canvas.rect("Metal1", upper[0], upper[1], upper[2], max(upper[3], bus1))
         canvas.rect("Metal1", 0, bus0, upper[2], bus1)
 
-        return {"tab": tab, "bias": (bus0, bus1)}
+        return {"tab": tab, "bias": (bus0, bus1), "gate": (left, bar0, x_bias + lower[2], bar1)}
 
 
 # ------------------------------------------------------------------------------
