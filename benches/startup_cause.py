@@ -7,7 +7,7 @@
 # into doc/startup_sweep.md, with doc/startup_cause.png. The lift is the mean
 # over one period, less the node's value before the EN edge.
 #
-#     python benches/startup_cause.py --before TREE [--before-name NAME]
+#     python benches/startup_cause.py --before TREE
 
 import argparse
 import concurrent.futures
@@ -46,6 +46,11 @@ NODES = {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+
+def tree_name(tree):
+    """'commit HASH' of the checkout TREE, marked where its tree has other changes."""
+    return "commit " + bench.run_name("tree", tree).split(" at commit ", 1)[1]
+
 
 def deck(tree, corner, body):
     """BODY at CORNER on the committed cell views of TREE."""
@@ -137,10 +142,9 @@ def section(runs, run_name, before_name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="lift of the MIM-coupled nodes at EN")
     parser.add_argument("--before", type=pathlib.Path, required=True, help="checkout of the design before the mend")
-    parser.add_argument("--before-name", default=None, help="how the text names that checkout")
     arguments = parser.parse_args(argv)
     run_name = bench.run_name("startup_cause", ROOT)
-    before_name = arguments.before_name or f"commit {bench.run_name('tree', arguments.before).split(' at commit ')[1]}"
+    before_name = tree_name(arguments.before)
 
     if RUNS.exists():
         shutil.rmtree(RUNS)

@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from rakcell import bench, startup                      # noqa: E402
+from rakcell.checks import voltage                      # noqa: E402
 
 DOC     = ROOT / "doc" / "vco_design.md"
 RUNS    = ROOT / "build" / "benches" / "startup_doc"
@@ -42,6 +43,17 @@ def _run(job):
     except startup.StartupError as error:
         return None, str(error), time.perf_counter() - start
     return (found, starts), None, time.perf_counter() - start
+
+
+def release_delay(corner):
+    """ns from EN through VDD/2 to RELEASE through VDD/2 in the corner's run."""
+    waveform = voltage.read_raw(RUNS / corner / startup.RAW, {"en", "vdd", "xdut.release"})
+    times, level = list(waveform.time), waveform.voltages["vdd"][0] / 2
+    edge = startup.reach_time(times, list(waveform.voltages["en"]), level)
+    released = startup.reach_time(times, list(waveform.voltages["xdut.release"]), level)
+    if edge is None or released is None:
+        raise startup.StartupError(f"EN or RELEASE never rises through VDD/2 at {corner}")
+    return (released - edge) * 1e9
 
 
 def noise_facts():
@@ -91,6 +103,8 @@ def section(results, quiet, spent, run_name):
                      f"| {worst.volts:.3f} | {start} | {LIMIT - worst.volts:.3f} |")
         if worst.volts > LIMIT:
             over.append(f"{corner} ({worst.volts:.3f} V in the {start} start)")
+    delays = ", ".join(f"{release_delay(corner):.2f} ns at {corner}" for corner in CORNERS)
+    lines += ["", f"The varactor gates are held at VBIAS until RELEASE rises, {delays}."]
     lines.append("")
     if over:
         lines += [f"The largest pair voltage exceeds the 1.65 V rating at {', '.join(over)}. "

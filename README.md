@@ -33,13 +33,13 @@ Table 4.1 Listed cells
 | ring_nwell | GuardRing, ntap in NWell | VDD |
 | spiral_vco | OctagonalSpiral, 3 turns, w 12 um, s 5 um, d 170 um | LA LB VSS |
 | spiral_two_turn | OctagonalSpiral, 2 turns, w 5 um, s 3 um, d 120 um | LA LB VSS |
-| varactor | MosVaractor, a pair of 84/0.5 um nmos, 24.32 um coupling MIMs, 10 kohm rppd gate bias | OUTP OUTN VTUNE VBIAS VSS |
-| bank | SwitchedCapBank, 2 bits of 10.75 um MIM units, 33 and 66 um switches | OUTP OUTN B0 B1 VDD VSS |
+| varactor | MosVaractor, a pair of 84/0.5 um nmos, 24.32 um coupling MIMs, 10 kohm rppd gate bias | OUTP OUTN VTUNE VBIAS VSS GP GN |
+| bank | SwitchedCapBank, 2 bits of 10.75 um MIM units, 33 and 66 um switches, off plates at VDD/2 | OUTP OUTN B0 B1 VDD VSS |
 | vco | the whole VCO, schematic only; IREF, VBIAS and VGATE stand in for the bias block | VDD VSS EN VTUNE B0 B1 OUTP OUTN IREF VBIAS VGATE |
-| bias | tail, EN switch and mirror of 8 reference fingers at 96 uA, schematic only | VDD VSS EN IREF TAIL |
+| bias | tail, EN switch, mirror of 8 reference fingers at 96 uA and the RELEASE delay, schematic only | VDD VSS EN IREF TAIL RELEASE |
 
 The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end.
 
-A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` stands in for signoff's pex item on these cells. It holds the extraction's own capacitors to at least half of Magic's capacitance of the same cut layout, and the model's capacitance to at least half of Magic's capacitance of the spiral metal alone, each on its own.
+A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` stands in for signoff's pex item on these cells. It holds the extraction's own capacitors to at least half of Magic's capacitance of the same cut layout, and the model's capacitance to at least half of Magic's capacitance of the spiral metal alone, each on its own. The extraction's header records the path and SHA-256 of the GDS that it read, and the check fails when the current GDS has another hash. KLayout writes the time into a GDS, so a cell built again must be extracted again, which `make views` does.
 
 The documents are in `doc/`: the review table `doc/design_review.rst`, the tank parts' datasheet `doc/tank_parts.md` and, later, the VCO's datasheet.

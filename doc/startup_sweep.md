@@ -2,9 +2,11 @@
 
 ## 1 Sweep
 
-The start-up bench, `benches/startup.sp`, starts the VCO at code 11, VTUNE 0 V and 100 fF on each output, the slowest start. `benches/startup_sweep.py` runs the same deck at each of the four codes, both VTUNE ends and both loads, at tt, slow and fast, with only VT, VB0, VB1 and the load capacitors changed, and writes the tables of this document. The bias stand-ins and the 100 ps EN edge are the bench's own. The largest pair is the largest voltage between any two terminals of any kit MOS or MIM over the whole 160 ns run, the body included, against the 1.65 V rating of the Process Specification (section 2.1).
+The start-up bench, `benches/startup.sp`, starts the VCO at code 11, VTUNE 0 V and 100 fF on each output, the slowest start. `benches/startup_sweep.py` runs the same deck at each of the four codes, both VTUNE ends and both loads, at tt, slow and fast, with only VT, VB0, VB1 and the load capacitors changed, and writes tables 1 and 2. The bias stand-ins (VBIAS 1.05 V, VGATE 0.3 V, IREF 96 uA) and the 100 ps EN edge are the bench's own. The largest pair is the largest voltage between any two terminals of any kit MOS or MIM over the whole 160 ns run, the body included, against the 1.65 V rating of the Process Specification (section 2.1).
 
 ## 2 Before the mend
+
+The design before the mend overstressed a device at every corner. Its worst point was code 00 at VTUNE 1.2 V and no load, on a varactor's gate to body. The bench's own point, code 11 at VTUNE 0 V, was the mildest of the sweep.
 
 <!-- before: begin -->
 
@@ -71,7 +73,103 @@ Each start of 160 ns took 4.2 to 7.2 s of one thread.
 
 <!-- before: end -->
 
-## 3 After the mend
+## 3 Cause
+
+With EN low the outputs sit near 0.1 V, held by leakage alone. When the tail turns on, their common mode rises by about 0.45 V within 2 ns. Every node that is coupled to the outputs through a MIM and held through rppd takes most of that step. Each then returns to its bias with its own time constant, while the oscillation grows on top of it within 3 to 10 ns.
+
+- The varactor gates are held from VBIAS through 10 kohm. They rise by about 0.34 V and recover in 10 to 20 ns. At VTUNE 1.2 V the depleted varactor couples almost the whole swing onto the gate, whose steady largest pair is already the tuning bench's largest, so the lift takes it over the rating.
+- The off bits' plates rise with the outputs. Their charge flows through the plate resistors into the divider's level node, which rises too, so plates and level fall back together through the divider's high resistance over 50 to 100 ns.
+- The PMOS gates are held from VGATE through 4 kohm. They rise by about 0.4 V, which lowers the PMOS pair's drive while the core starts, but no pair of theirs nears the rating.
+
+<!-- cause: begin -->
+<!-- cause: end -->
+
+## 4 Attempts
+
+Table 4 re-runs each attempt at six points of the sweep, as edits of the design before the mend, with A0 as the design itself. A1 shows that holding the varactor gates at VBIAS through the edge removes their lift, and that the bank then sets the worst pair. A2 and A3 refer the off plates to the outputs' common mode through the divider's legs, which takes the plates' lift away. That was not kept. With a bit on, the legs pull the outputs toward 0 V while EN is low, which makes the step larger for every other node, and the legs' own capacitance at the outputs lowers code 11's frequency. A4 keeps the divider and lowers its level from two thirds of VDD to VDD/2, which leaves room for the lift below the rating. A5 and A6 show how early the hold may release.
+
+<!-- attempts: begin -->
+<!-- attempts: end -->
+
+## 5 The mend
+
+The mend, in the block, has three parts.
+
+1. Two 4 um PMOS switches, one from each varactor gate to VBIAS, hold the gates through the edge. Their gates are driven by RELEASE from the bias cell, so they are on while EN is low and for about 10 ns after it rises. RELEASE is ENB delayed through an rppd of 0.5 by 120 um, in four stripes, onto a 12 um square MIM, and inverted. Section 10 of `doc/vco_design.md` gives its delay at each corner.
+2. The off bits' divider has equal legs, so an off bit's plates sit at VDD/2. The plates still rise at the edge, and their lift decays over tens of ns as before, but it now starts 0.1 to 0.2 V lower.
+3. The varactor cell has its gates as ports GP and GN, so that the switches outside it can reach them.
+
+The hold does not stop the core from starting. During the hold the switch's rectification pulls each gate's mean about 0.15 V below VBIAS at fast, which lowers its stress, and the gate returns within about 20 ns of the release (Table 3). With EN low the hold switches load the tank, which raises the tank noise density that `.noise` gives at tt from 5.944 to 6.736 pA/rtHz, and the start-up bench's noise file follows it.
+
+## 6 After the mend
+
+Table 2 gives the sweep after the mend. The largest pair is now on an off bank switch, from drain to gate, at fast. The off plates' lowest voltage over the last 30 ns stays above 0.1 V at every point, so an off switch never sees a forward-biased junction or a positive gate-source voltage at the negative peak.
 
 <!-- after: begin -->
+
+Table 2 gives run startup_sweep 2026-12-25 12:38 UTC at commit c92483e, at each corner, code, VTUNE end and load, with the largest pair of any device, the device and pair, its time after the EN edge, the start-up time, and the least voltage of an off bit's plates over the last 30 ns.
+
+Table 2 Largest pair over the start, after the mend
+
+| Corner | Code | VTUNE (V) | Load (fF) | Largest pair (V) | Device | After edge (ns) | Start-up (ns) | Least off plate (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 00 | 0.0 | 0 | 1.496 | xbank.xs1 v_gd | 5.2 | 4.38 | 0.130 |
+| tt | 00 | 0.0 | 100 | 1.491 | xbank.xs1 v_gd | 5.3 | 4.47 | 0.134 |
+| tt | 00 | 1.2 | 0 | 1.516 | xvar.xvarn v_gb | 4.4 | 4.17 | 0.124 |
+| tt | 00 | 1.2 | 100 | 1.510 | xvar.xvarn v_gb | 4.5 | 4.26 | 0.127 |
+| tt | 01 | 0.0 | 0 | 1.486 | xbank.xs1 v_gd | 5.7 | 4.52 | 0.171 |
+| tt | 01 | 0.0 | 100 | 1.482 | xbank.xs1 v_gd | 5.8 | 4.61 | 0.174 |
+| tt | 01 | 1.2 | 0 | 1.505 | xvar.xvarp v_gb | 4.7 | 4.32 | 0.165 |
+| tt | 01 | 1.2 | 100 | 1.501 | xvar.xvarp v_gb | 4.8 | 4.42 | 0.168 |
+| tt | 10 | 0.0 | 0 | 1.436 | xbank.xs0 v_gs | 5.7 | 4.66 | 0.143 |
+| tt | 10 | 0.0 | 100 | 1.431 | xbank.xs0 v_gs | 5.8 | 4.75 | 0.147 |
+| tt | 10 | 1.2 | 0 | 1.494 | xvar.xvarp v_gb | 4.8 | 4.82 | 0.137 |
+| tt | 10 | 1.2 | 100 | 1.490 | xvar.xvarn v_gb | 154.2 | 4.92 | 0.141 |
+| tt | 11 | 0.0 | 0 | 1.378 | xvar.xvarn v_gd | 5.4 | 5.17 | none |
+| tt | 11 | 0.0 | 100 | 1.375 | xvar.xvarp v_gd | 5.7 | 5.26 | none |
+| tt | 11 | 1.2 | 0 | 1.486 | xvar.xvarn v_gb | 5.2 | 4.97 | none |
+| tt | 11 | 1.2 | 100 | 1.484 | xvar.xvarn v_gb | 141.5 | 5.06 | none |
+| slow | 00 | 0.0 | 0 | 1.378 | xbank.xs1 v_gd | 9.4 | 8.20 | 0.141 |
+| slow | 00 | 0.0 | 100 | 1.374 | xbank.xs1 v_gd | 9.2 | 8.37 | 0.146 |
+| slow | 00 | 1.2 | 0 | 1.480 | xvar.xvarp v_gb | 156.2 | 7.75 | 0.131 |
+| slow | 00 | 1.2 | 100 | 1.477 | xvar.xvarp v_gb | 141.5 | 8.30 | 0.136 |
+| slow | 01 | 0.0 | 0 | 1.365 | xbank.xs1 v_gd | 9.7 | 8.49 | 0.198 |
+| slow | 01 | 0.0 | 100 | 1.361 | xbank.xs1 v_gd | 9.9 | 8.65 | 0.202 |
+| slow | 01 | 1.2 | 0 | 1.470 | xvar.xvarp v_gb | 139.1 | 8.82 | 0.188 |
+| slow | 01 | 1.2 | 100 | 1.467 | xvar.xvarp v_gb | 154.0 | 8.67 | 0.193 |
+| slow | 10 | 0.0 | 0 | 1.347 | xvar.xvarn v_gd | 9.8 | 9.15 | 0.162 |
+| slow | 10 | 0.0 | 100 | 1.344 | xvar.xvarn v_gd | 156.1 | 9.32 | 0.167 |
+| slow | 10 | 1.2 | 0 | 1.460 | xvar.xvarp v_gb | 152.7 | 9.16 | 0.152 |
+| slow | 10 | 1.2 | 100 | 1.457 | xvar.xvarn v_gb | 150.3 | 9.33 | 0.157 |
+| slow | 11 | 0.0 | 0 | 1.340 | xvar.xvarp v_gd | 152.2 | 9.82 | none |
+| slow | 11 | 0.0 | 100 | 1.337 | xvar.xvarn v_gd | 152.9 | 9.99 | none |
+| slow | 11 | 1.2 | 0 | 1.451 | xvar.xvarn v_gb | 155.4 | 9.46 | none |
+| slow | 11 | 1.2 | 100 | 1.447 | xvar.xvarn v_gb | 154.2 | 10.01 | none |
+| fast | 00 | 0.0 | 0 | 1.585 | xbank.xs1 v_gd | 3.7 | 2.87 | 0.127 |
+| fast | 00 | 0.0 | 100 | 1.581 | xbank.xs1 v_gd | 3.7 | 2.93 | 0.130 |
+| fast | 00 | 1.2 | 0 | 1.572 | xbank.xs1 v_gd | 3.5 | 2.73 | 0.124 |
+| fast | 00 | 1.2 | 100 | 1.568 | xbank.xs1 v_gd | 3.6 | 2.80 | 0.126 |
+| fast | 01 | 0.0 | 0 | 1.579 | xbank.xs1 v_gd | 3.8 | 2.95 | 0.152 |
+| fast | 01 | 0.0 | 100 | 1.575 | xbank.xs1 v_gd | 3.8 | 3.01 | 0.153 |
+| fast | 01 | 1.2 | 0 | 1.565 | xbank.xs1 v_gd | 4.0 | 2.82 | 0.149 |
+| fast | 01 | 1.2 | 100 | 1.562 | xbank.xs1 v_gd | 4.0 | 2.88 | 0.151 |
+| fast | 10 | 0.0 | 0 | 1.531 | xbank.xs0 v_gs | 3.7 | 3.04 | 0.135 |
+| fast | 10 | 0.0 | 100 | 1.526 | xbank.xs0 v_gd | 3.9 | 3.09 | 0.137 |
+| fast | 10 | 1.2 | 0 | 1.525 | xvar.xvarp v_gb | 148.0 | 2.91 | 0.132 |
+| fast | 10 | 1.2 | 100 | 1.524 | xvar.xvarp v_gb | 144.2 | 2.97 | 0.134 |
+| fast | 11 | 0.0 | 0 | 1.393 | xvar.xvarp v_gd | 3.5 | 3.11 | none |
+| fast | 11 | 0.0 | 100 | 1.390 | xvar.xvarp v_gd | 3.6 | 3.17 | none |
+| fast | 11 | 1.2 | 0 | 1.522 | xvar.xvarp v_gb | 111.9 | 2.99 | none |
+| fast | 11 | 1.2 | 100 | 1.521 | xvar.xvarn v_gb | 126.5 | 3.05 | none |
+
+- At tt the largest pair is 1.516 V, at code 00, VTUNE 1.2 V and 0 fF, +0.134 V from the 1.65 V rating.
+- At slow the largest pair is 1.480 V, at code 00, VTUNE 1.2 V and 0 fF, +0.170 V from the 1.65 V rating.
+- At fast the largest pair is 1.585 V, at code 00, VTUNE 0.0 V and 0 fF, +0.065 V from the 1.65 V rating.
+
+Each start of 160 ns took 5.2 to 9.3 s of one thread.
+
 <!-- after: end -->
+
+## 7 Second start in CI
+
+CI runs one second start beside the bench's own, at the sweep's worst point after the mend, code 00 at VTUNE 0 V and no load. The startup_device_voltage row takes the larger largest pair of the two starts, and the bench prints which start gave it. The second start stops at 30 ns, because its largest pair falls within 10 ns of the edge. A test, `test_second_start_stops_where_its_pair_holds` in `tests/test_startup.py`, runs it to 30 ns and to 160 ns at tt, slow and fast and holds the two pairs within 5 mV. The second start adds 30 ns a corner to the spec step, 90 ns over tt, slow and fast, which is 81 CPU s at the 0.9 CPU s a simulated ns of an extracted netlist. The bench prints that cost.
