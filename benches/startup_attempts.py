@@ -79,7 +79,7 @@ def _run(job):
     body = startup_sweep.body(code, vtune, load, (tree / "benches" / "startup.sp").read_text())
     body = body.replace("save vdd#branch", "save vdd#branch vbias release" if release else "save vdd#branch")
     if release:
-        source = f"VRELEASE release 0 dc 0 pulse(0 {{vdd}} {2 + release:g}n 100p 100p 1 2)\n"
+        source = f".global release\nVRELEASE release 0 dc 0 pulse(0 {{vdd}} {2 + release:g}n 100p 100p 1 2)\n"
         body = body.replace("VDD   vdd   0 dc {vdd}\n", "VDD   vdd   0 dc {vdd}\n" + source)
     header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
     includes = "".join(f".include {path}\n" for path in [tree / "models" / "inductor.lib"] + views)

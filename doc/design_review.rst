@@ -17,8 +17,8 @@ rakcell VCO review table
    A passing run that names no test does not close a row.
 3. Section 2 holds the ten findings of the first review, Design review of the
    plan, in that review's order. Section 3 holds the cases of a second review
-   of the plan that hold by hand calculation. Sections 4, 5 and 6 hold the
-   third, fourth and fifth reviews.
+   of the plan that hold by hand calculation. Sections 4, 5, 6 and 7 hold the
+   third, fourth, fifth and sixth reviews.
 4. No simulation was run for Section 3, because none of its parts is built.
    Its numbers are hand arithmetic on the design values of that time and on
    the SG13G2 Process Specification Rev. 1.2.
@@ -673,3 +673,97 @@ test exists and passes.
      - A bench that drives an unlisted inner net is refused.
      - open. It closes with the phase-noise bench that names each inner net
        it drives.
+
+================
+7 Sixth review
+================
+
+Table 7.1 lists the five findings of the sixth review, a measurement of the
+first repair's landing and a review of the next repair's text. As in
+sections 4 to 6 the failing cases are the reviewer's, and a row closes when
+its test or run exists and passes.
+
+.. list-table:: Table 7.1 Sixth review
+   :header-rows: 1
+   :widths: 4 10 6 26 24 20 6
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Test
+     - State
+   * - W1
+     - The EN edge overstresses devices where the start-up bench never runs.
+     - serious
+     - The bench starts only at code 11, VTUNE 0 V and 100 fF, where both
+       bits are on. The same deck at code 00, VTUNE 1.2 V and no load reads
+       1.810, 1.701 and 1.859 V at tt, slow and fast on a varactor's gate
+       to body. At code 00, VTUNE 0 V and 100 fF an off bank switch reads
+       1.838 V at fast, over 1.65 V for 47 ns. The outputs' 0.47 V
+       common-mode step at EN reaches every MIM-coupled node held through
+       rppd.
+     - A sweep of codes, VTUNE ends and loads outside CI, one second start
+       at its worst point in CI, the device-voltage row over both starts,
+       and a mend in the block.
+     - The start-up post with two starts in both orders, and the sweep
+       before and after the mend.
+     - closed on the schematic. Runs startup_sweep before and after the
+       mend (``doc/startup_sweep.md``) give 1.841 and 1.585 V at fast. The
+       varactor gates are held at VBIAS until RELEASE, about 10 ns after
+       EN, and the off plates sit at VDD/2. CI's second start runs at
+       code 00, VTUNE 0 V and no load. ``tests/test_startup.py`` holds the
+       two starts in both orders, a missing or garbled second start, and the
+       30 ns second start against 160 ns at tt, slow and fast. Extraction
+       judges the 65 mV margin again (issue 24).
+   * - W2
+     - The plan's tuning gain is taken at the swing floor.
+     - medium
+     - The varactor's large-signal C-V is taken at 0.6 V at every corner,
+       so the plan reads 350.6 MHz/V at tt against the tuning bench's
+       219.7. At tt's own 1.04 V swing the gain comes to about 233 MHz/V,
+       and the gate resistor's sideband moves by about 4 dB.
+     - C-V at each corner's own swing.
+     - The plan's gain against the tuning bench at tt within 25%.
+     - W2_STATE
+   * - W3
+     - The capacitance check reads an extraction of another layout.
+     - medium
+     - With a 0.5 um Metal1 square added to a spiral cell's GDS after its
+       extraction, the check passes, 0.8683 fF of Magic's 0.8632 fF. File
+       times would decide wrongly after a copy or a rebuild.
+     - The extraction records the SHA-256 of the GDS that it read, and the
+       check compares it.
+     - An extraction of another GDS fails; one of the current GDS passes.
+     - closed. ``tests/test_check_capacitance.py`` fails the spiral's
+       extraction once a Metal1 square is added to its GDS, naming both
+       files and both hashes, and passes the current one and a copied build
+       folder. A header without the lines, or with a garbled hash, fails.
+   * - W4
+     - A ring whose sides touch only at a corner point reads as closed.
+     - medium
+     - KLayout's merge joins polygons that touch at a corner, and 24 random
+       cuts of a corner square up to the hole's edges all passed the ring
+       check. Cut 0.2 um further they failed, but as "no guard ring" with no
+       place.
+     - Corner-point contact counts as a gap, and a corner gap is located.
+     - A drawn ring of that shape fails with its place.
+     - closed. ``tests/test_check_ring.py`` fails rings whose sides meet at
+       one corner point, at each corner, and corner cuts up to the hole's
+       edges and 0.2 um past them, each with its place inside the cut. The
+       built rings of all eight drawn cells still pass.
+   * - W5
+     - The second start has no budget.
+     - medium
+     - A start is 160 ns, the longest transient of the spec step. A sweep
+       of 4 codes, 2 VTUNE ends and 2 loads in CI would add 3,840 ns a
+       pass, 13 to 29 minutes on 2 cores at the extracted cost.
+     - The sweep runs outside CI. CI runs one second start, shortened only
+       with a case that reads the same pair within 5 mV, and prints the
+       simulated time that it adds.
+     - The CI step times.
+     - closed. The second start stops at 30 ns, held by the case in
+       ``tests/test_startup.py``, and the start-up post prints that it adds
+       30 ns a corner, 27 CPU s at 0.9 CPU s a ns. CI prints each step's
+       time. The whole extracted budget stays with V1.

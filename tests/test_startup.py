@@ -311,6 +311,7 @@ def test_row_takes_the_larger_start_in_either_order(tmp_path, first, second, sta
     lines = startup.printed(found, starts)
     assert lines[-1] == f"max_pair_v = {max(first, second):.6g}"
     assert f"max_pair_v is the {start} start's" in "\n".join(lines)
+    assert f"{1.65 - max(first, second):+.4f} V inside the 1.65 V rating" in "\n".join(lines)
 
 
 def test_equal_starts_name_the_first(tmp_path):

@@ -289,7 +289,8 @@ def printed(found, starts):
             f"startup: drift between the windows from {(STOP - settle.GAP - settle.WINDOW) * 1e9:g} and "
             f"{(STOP - settle.WINDOW) * 1e9:g} ns {settle.text(found.drift or {})}",
             *lines,
-            f"startup: max_pair_v is the {start} start's, {peak.volts:.4f} V on {device.name} {peak.pair}",
+            f"startup: max_pair_v is the {start} start's, {peak.volts:.4f} V on {device.name} {peak.pair}, "
+            f"{voltage.LIMIT - peak.volts:+.4f} V inside the {voltage.LIMIT:g} V rating",
             f"startup: the second start adds {SECOND_STOP * 1e9:g} ns a corner to the spec step, {cost:.0f} CPU s "
             f"at {EXTRACTED_COST:g} CPU s a ns on the extracted netlist",
             f"startup_ns = {found.nanoseconds:.6g}",
