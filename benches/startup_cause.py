@@ -85,6 +85,12 @@ def mean_over_period(time, values, at):
     return float(values[inside].mean())
 
 
+def running_mean(time, values, grid):
+    """Mean of VALUES over the period centred on each GRID time, by the trapezoid rule."""
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (values[1:] + values[:-1]) / 2)))
+    return (numpy.interp(grid + PERIOD / 2, time, area) - numpy.interp(grid - PERIOD / 2, time, area)) / PERIOD
+
+
 def lifts(time, series, edge):
     """{label: [lift at each AFTER]}, volts above the value before the edge."""
     table = {}
@@ -110,9 +116,8 @@ def plot(runs):
         for row, (label, values) in enumerate(series.items()):
             axis = axes[row][column]
             axis.plot((time[shown] - edge) * 1e9, values[shown], linewidth=0.3, color="0.6")
-            window = max(1, int(round(PERIOD / (time[1] - time[0]))))
-            smooth = numpy.convolve(values, numpy.ones(window) / window, mode="same")
-            axis.plot((time[shown] - edge) * 1e9, smooth[shown], linewidth=1.2, color="C0")
+            grid = numpy.arange(time[0] + PERIOD / 2, edge + 60e-9, PERIOD / 4)
+            axis.plot((grid - edge) * 1e9, running_mean(time, values, grid), linewidth=1.2, color="C0")
             axis.set_title(f"{label}, {name} the mend", fontsize=9)
             axis.set_ylabel("V")
             axis.grid(True, linewidth=0.3)

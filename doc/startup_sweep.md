@@ -75,13 +75,31 @@ Each start of 160 ns took 4.2 to 7.2 s of one thread.
 
 ## 3 Cause
 
-With EN low the outputs sit near 0.1 V, held by leakage alone. When the tail turns on, their common mode rises by about 0.45 V within 2 ns. Every node that is coupled to the outputs through a MIM and held through rppd takes most of that step. Each then returns to its bias with its own time constant, while the oscillation grows on top of it within 3 to 10 ns.
+With EN low the outputs sit near 0.1 V, held by leakage alone. When the tail turns on, their common mode rises by about 0.45 V within 3 ns. Every node that is coupled to the outputs through a MIM and held through rppd takes most of that step. Each then returns to its bias with its own time constant, while the oscillation grows on top of it within 3 to 10 ns.
 
 - The varactor gates are held from VBIAS through 10 kohm. They rise by about 0.34 V and recover in 10 to 20 ns. At VTUNE 1.2 V the depleted varactor couples almost the whole swing onto the gate, whose steady largest pair is already the tuning bench's largest, so the lift takes it over the rating.
-- The off bits' plates rise with the outputs. Their charge flows through the plate resistors into the divider's level node, which rises too, so plates and level fall back together through the divider's high resistance over 50 to 100 ns.
+- The off bits' plates rise with the outputs. Their charge flows through the plate resistors into the divider's level node, which rises too, so plates and level fall back together through the divider's high resistance. Both are still about 0.1 V high 80 ns after the edge.
 - The PMOS gates are held from VGATE through 4 kohm. They rise by about 0.4 V, which lowers the PMOS pair's drive while the core starts, but no pair of theirs nears the rating.
 
 <!-- cause: begin -->
+
+Table 3 gives run startup_cause 2026-12-25 12:49 UTC at commit da63e9d with uncommitted changes, at fast, code 00, VTUNE 1.2 V and no load, on the design before the mend (commit 1b1cbb9) and after it. Each figure is a node's mean over one period, less its value before the EN edge. Figure `doc/startup_cause.png` draws the waveforms.
+
+Table 3 Lift of each node after the EN edge (V)
+
+| Node | Design | 1 ns | 3 ns | 5 ns | 10 ns | 20 ns | 40 ns | 80 ns |
+|---|---|---|---|---|---|---|---|---|
+| output common mode | before | +0.409 | +0.457 | +0.460 | +0.450 | +0.428 | +0.415 | +0.414 |
+| output common mode | after | +0.392 | +0.446 | +0.451 | +0.449 | +0.428 | +0.415 | +0.414 |
+| varactor gate | before | +0.336 | +0.274 | +0.225 | +0.128 | +0.023 | -0.003 | -0.003 |
+| varactor gate | after | +0.099 | -0.110 | -0.147 | -0.169 | -0.061 | -0.012 | -0.003 |
+| bit 1 plate | before | +0.355 | +0.374 | +0.373 | +0.350 | +0.283 | +0.213 | +0.130 |
+| bit 1 plate | after | +0.340 | +0.356 | +0.370 | +0.339 | +0.273 | +0.189 | +0.102 |
+| bit 1 level | before | +0.121 | +0.277 | +0.302 | +0.282 | +0.234 | +0.175 | +0.108 |
+| bit 1 level | after | +0.136 | +0.266 | +0.278 | +0.257 | +0.209 | +0.146 | +0.079 |
+| PMOS gate | before | +0.402 | +0.357 | +0.264 | +0.113 | +0.015 | -0.005 | -0.003 |
+| PMOS gate | after | +0.388 | +0.359 | +0.258 | +0.125 | +0.015 | -0.004 | -0.004 |
+
 <!-- cause: end -->
 
 ## 4 Attempts
@@ -89,6 +107,21 @@ With EN low the outputs sit near 0.1 V, held by leakage alone. When the tail tur
 Table 4 re-runs each attempt at six points of the sweep, as edits of the design before the mend, with A0 as the design itself. A1 shows that holding the varactor gates at VBIAS through the edge removes their lift, and that the bank then sets the worst pair. A2 and A3 refer the off plates to the outputs' common mode through the divider's legs, which takes the plates' lift away. That was not kept. With a bit on, the legs pull the outputs toward 0 V while EN is low, which makes the step larger for every other node, and the legs' own capacitance at the outputs lowers code 11's frequency. A4 keeps the divider and lowers its level from two thirds of VDD to VDD/2, which leaves room for the lift below the rating. A5 and A6 show how early the hold may release.
 
 <!-- attempts: begin -->
+
+Table 4 gives run startup_attempts 2026-12-25 12:45 UTC at commit da63e9d, made on the cell views of commit 1b1cbb9 with each attempt's edits. The points are code, VTUNE and load of 00/1.2 V/0 fF, 00/0 V/0 fF, 01/0 V/0 fF, 10/0 V/100 fF, 11/0 V/100 fF, 11/1.2 V/0 fF. Each corner's column gives the largest pair over those points, with the device at fast. The last two columns give, at tt, code 11, VTUNE 0 V and 100 fF, the final frequency and the outputs' common mode before the EN edge.
+
+Table 4 Largest pair of each attempt
+
+| Attempt | Change | tt (V) | slow (V) | fast (V) | Device at fast | Slowest start (ns) | Code 11 (GHz) | Outputs before EN (V) |
+|---|---|---|---|---|---|---|---|---|
+| A0 | none, the design before the mend | 1.805 | 1.728 | 1.841 | xvar.xvarn v_gb | 9.56 | 2.3552 | 0.100 |
+| A1 | varactor gates held by 10 um PMOS until an ideal RELEASE 15 ns after EN | 1.676 | 1.552 | 1.771 | xbank.xs1 v_gd | 11.08 | 2.3542 | 0.100 |
+| A2 | off plates' divider legs from OUTP and OUTN, no hold | 1.803 | 1.725 | 1.856 | xvar.xvarn v_gb | 12.96 | 2.3450 | 0.001 |
+| A3 | A1 with the off plates' divider legs from OUTP and OUTN | 1.520 | 1.499 | 1.548 | xvar.xvarp v_gb | 15.02 | 2.3440 | 0.001 |
+| A4 | A1 with off plates at VDD/2 | 1.526 | 1.476 | 1.559 | xbank.xs1 v_gd | 11.08 | 2.3542 | 0.100 |
+| A5 | A4 with RELEASE 8 ns after EN | 1.519 | 1.525 | 1.559 | xbank.xs1 v_gd | 10.42 | 2.3542 | 0.100 |
+| A6 | A4 with RELEASE 5 ns after EN | 1.586 | 1.546 | 1.583 | xvar.xvarn v_gb | 9.99 | 2.3542 | 0.100 |
+
 <!-- attempts: end -->
 
 ## 5 The mend
@@ -96,10 +129,10 @@ Table 4 re-runs each attempt at six points of the sweep, as edits of the design 
 The mend, in the block, has three parts.
 
 1. Two 4 um PMOS switches, one from each varactor gate to VBIAS, hold the gates through the edge. Their gates are driven by RELEASE from the bias cell, so they are on while EN is low and for about 10 ns after it rises. RELEASE is ENB delayed through an rppd of 0.5 by 120 um, in four stripes, onto a 12 um square MIM, and inverted. Section 10 of `doc/vco_design.md` gives its delay at each corner.
-2. The off bits' divider has equal legs, so an off bit's plates sit at VDD/2. The plates still rise at the edge, and their lift decays over tens of ns as before, but it now starts 0.1 to 0.2 V lower.
+2. The off bits' divider has equal legs, so an off bit's plates sit at VDD/2. The plates still rise at the edge, and their lift decays as slowly as before, but it starts from a level about 0.2 V lower.
 3. The varactor cell has its gates as ports GP and GN, so that the switches outside it can reach them.
 
-The hold does not stop the core from starting. During the hold the switch's rectification pulls each gate's mean about 0.15 V below VBIAS at fast, which lowers its stress, and the gate returns within about 20 ns of the release (Table 3). With EN low the hold switches load the tank, which raises the tank noise density that `.noise` gives at tt from 5.944 to 6.736 pA/rtHz, and the start-up bench's noise file follows it.
+The hold does not stop the core from starting. During the hold the switch conducts more on the gate's high side, which pulls the gate's mean about 0.15 V below VBIAS at fast and lowers its stress. The gate returns to VBIAS within about 30 ns of the release (Table 3). With EN low the hold switches load the tank, which raises the tank noise density that `.noise` gives at tt from 5.944 to 6.736 pA/rtHz, and the start-up bench's noise file follows it.
 
 ## 6 After the mend
 

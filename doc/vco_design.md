@@ -223,7 +223,7 @@ With the NMOS quartered, alpha_g stays at 2.65 or more at tt, slow and fast, ove
 
 ## 10 Start-up
 
-The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 5.944 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 10:21 UTC at commit 9f9f37b). Every other figure of this section comes from run startup_doc 2026-12-25 10:31 UTC at commit 610bdc0.
+The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 6.736 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 12:36 UTC at commit de77881). Every other figure of this section comes from run startup_doc 2026-12-25 12:47 UTC at commit da63e9d.
 
 Table 10.1 gives the time from the EN edge to 90% of the final differential amplitude, that amplitude, and the largest terminal-pair voltage of any device over the whole run.
 
@@ -231,14 +231,27 @@ Table 10.1 Start-up
 
 | Corner | Start-up (ns) | Final amplitude (V) | Frequency (GHz) | Largest pair (V) | Device | At (ns) |
 |---|---|---|---|---|---|---|
-| tt | 4.87 | 0.999 | 2.3552 | 1.607 | xdut.xvar.xvarp v_gd | 7.77 |
-| slow | 9.56 | 0.893 | 2.3339 | 1.531 | xdut.xvar.xvarp v_gd | 12.48 |
-| fast | 3.17 | 1.092 | 2.3559 | 1.639 | xdut.xvar.xvarn v_gd | 5.88 |
-| ss_cold | 11.62 | 1.034 | 2.3144 | 1.547 | xdut.xvar.xvarn v_gd | 14.34 |
+| tt | 5.26 | 0.999 | 2.3547 | 1.375 | xdut.xvar.xvarp v_gd | 7.75 |
+| slow | 9.99 | 0.893 | 2.3334 | 1.337 | xdut.xvar.xvarn v_gd | 154.96 |
+| fast | 3.17 | 1.091 | 2.3556 | 1.390 | xdut.xvar.xvarp v_gd | 5.66 |
+| ss_cold | 12.06 | 1.033 | 2.3140 | 1.379 | xdut.xvar.xvarn v_gd | 141.34 |
 
-Without the noise source the run at tt starts in 6.94 ns, from the simulator's own asymmetry at the edge, against 4.87 ns with it, so the source and not that asymmetry sets the figure.
+The bench then starts again at code 00, VTUNE 0 V, no load, the worst point of the sweep in `doc/startup_sweep.md`, for 30 ns. Table 10.2 gives its largest pair, and the larger of the two starts, which the startup_device_voltage row takes, with its margin to the 1.65 V rating.
 
-One start-up transient of 160 ns took 6.5 to 9.7 s of one thread in this run, with the voltage check.
+Table 10.2 Largest pair of both starts
+
+| Corner | Second start (V) | Device | At (ns) | Row figure (V) | Start | Margin (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.496 | xdut.xbank.xs1 v_gd | 7.21 | 1.496 | second | 0.154 |
+| slow | 1.378 | xdut.xbank.xs1 v_gd | 11.41 | 1.378 | second | 0.272 |
+| fast | 1.585 | xdut.xbank.xs1 v_gd | 5.71 | 1.585 | second | 0.065 |
+| ss_cold | 1.412 | xdut.xbank.xs1 v_gd | 13.21 | 1.412 | second | 0.238 |
+
+The varactor gates are held at VBIAS until RELEASE rises, 10.85 ns at tt, 13.58 ns at slow, 8.60 ns at fast, 13.77 ns at ss_cold.
+
+Without the noise source the run at tt starts in 7.35 ns, from the simulator's own asymmetry at the edge, against 5.26 ns with it, so the source and not that asymmetry sets the figure.
+
+One run of both starts, 190 ns in all, took 5.6 to 7.3 s of one thread in this run, with the voltage checks.
 
 <!-- startup: end -->
 
