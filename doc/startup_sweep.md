@@ -83,7 +83,7 @@ With EN low the outputs sit near 0.1 V, held by leakage alone. When the tail tur
 
 <!-- cause: begin -->
 
-Table 3 gives run startup_cause 2026-12-25 12:49 UTC at commit da63e9d with uncommitted changes, at fast, code 00, VTUNE 1.2 V and no load, on the design before the mend (commit 1b1cbb9) and after it. Each figure is a node's mean over one period, less its value before the EN edge. Figure `doc/startup_cause.png` draws the waveforms.
+Table 3 gives run startup_cause 2026-12-25 12:49 UTC at commit 46c7b3a, at fast, code 00, VTUNE 1.2 V and no load, on the design before the mend (commit 1b1cbb9) and after it. Each figure is a node's mean over one period, less its value before the EN edge. Figure `doc/startup_cause.png` draws the waveforms.
 
 Table 3 Lift of each node after the EN edge (V)
 
