@@ -275,7 +275,9 @@ def frequency_plan(results):
            ". A larger bank would widen the MSB step, but its LSB step then needs a wider varactor for the "
            "overlaps and a steeper Kvco, which the plan does not trade for a fault's catch."),
         "",
-        f"Kvco peaks at {result.gain / 1e6:.0f} MHz/V at tt on the large-signal C-V points. The varactor gate "
+        f"Kvco peaks at {result.gain / 1e6:.0f} MHz/V at tt. It takes the varactor's large-signal C-V at the "
+        f"tuning bench's least swing at tt, {plan.read_inputs().corners['tt'].swing:.2f} V peak differential, "
+        "while the band edges take it at the swing row's 0.6 V floor. The varactor gate "
         f"resistor is the one of least FM sideband whose loading stays within {100 * plan.LOADING:g}% of the "
         f"spiral's g_tank: {result.resistor:g} ohm, {result.sideband:.1f} dBc/Hz at 1 MHz, "
         f"{result.loading * 1e6:.1f} uS.",

@@ -1,5 +1,5 @@
 # ==============================================================================
-# tank_parts.py : varactor and bank characterisation at three corners
+# tank_parts.py : varactor and bank characterisation at four corners
 # ==============================================================================
 # Runs the decks of benches/tank on the cells' netlists (the built schematic
 # views unless --netlists names another folder), writes doc/tank_parts.md and
@@ -49,10 +49,12 @@ def jobs(netlists):
             "VBIAS": tank.VBIAS, "VCMS": str(tank.VCM_LARGE),
             "VTUNES": " ".join(map(str, tank.FINE_VTUNES))}, folder / "varactor_fine", None)))
 
-        # large-signal C at the slow swing, and the voltage runs at the corner's swing
+        # large-signal C at the slow swing and at the tuning bench's swing, and
+        # the voltage runs at the corner's swing
         stop   = (tank.VARACTOR_SETTLE + tank.VARACTOR_PERIODS * tank.PERIOD) * 1e9
         settle = stop - (tank.VARACTOR_PERIODS + 0.5) * tank.PERIOD * 1e9
         cases  = [("large", vt, tank.SLOW_SWING) for vt in tank.VTUNES]
+        cases += [("tuning", vt, tank.TUNING_SWINGS[corner]) for vt in tank.VTUNES]
         cases += [("voltage", vt, swing) for vt in (0.0, 1.2)]
         for kind, vtune, peak in cases:
             listed.append(((f"varactor_{kind}", corner, vtune), ("varactor_tran", corner, varactor, {
@@ -112,12 +114,13 @@ def collect(listed, outputs):
         entry["q_least"] = min(abs(c) * 2 * 3.141592653589793 * tank.FREQUENCY / g
                                for c, g in points.values())
 
-        large = {}
-        for vt in tank.VTUNES:
-            rows = bench.table(results[("varactor_large", corner, vt)], 3, f"{corner} varactor_large {vt}")
-            large[vt] = tank.large_signal_capacitance(rows, tank.SLOW_SWING / 2, tank.VARACTOR_PERIODS)
-        entry["large"] = large
-        entry["large_share"] = tank.upper_share(large)
+        for kind, peak in (("large", tank.SLOW_SWING), ("tuning", tank.TUNING_SWINGS[corner])):
+            curve = {}
+            for vt in tank.VTUNES:
+                rows = bench.table(results[(f"varactor_{kind}", corner, vt)], 3, f"{corner} varactor_{kind} {vt}")
+                curve[vt] = tank.large_signal_capacitance(rows, peak / 2, tank.VARACTOR_PERIODS)
+            entry[kind] = curve
+        entry["large_share"] = tank.upper_share(entry["large"])
 
         stresses = []
         for vt in (0.0, 1.2):
@@ -194,16 +197,18 @@ def document(table, run_name):
         "",
         "## 1 Conditions",
         "",
-        "The corners are those of the locked limits file. Table 1.1 gives them with each corner's transient swing.",
+        "The corners are those of the locked limits file. Table 1.1 gives them with each corner's transient swing "
+        "for the bank and the voltage runs, and the tuning bench's least swing, at which the varactor's "
+        "large-signal C-V is taken a second time for the tuning gain.",
         "",
         "Table 1.1 Corners",
         "",
-        "| Corner | MOS | rppd, MIM | VDD (V) | Temperature (C) | Peak differential swing (V) |",
-        "|---|---|---|---|---|---|",
+        "| Corner | MOS | rppd, MIM | VDD (V) | Temperature (C) | Peak differential swing (V) | Tuning swing (V) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner, setting in ((name, bench.CORNERS[name]) for name in tank.SWINGS):
         lines.append(f"| {corner} | {setting['mos']} | {setting['res']}, {setting['cap']} | {setting['vdd']:.2f} "
-                     f"| {setting['temp']:.0f} | {tank.SWINGS[corner]:.1f} |")
+                     f"| {setting['temp']:.0f} | {tank.SWINGS[corner]:.1f} | {tank.TUNING_SWINGS[corner]:.2f} |")
     lines += ["", f"The varactor gates are biased at {tank.VBIAS:.2f} V, and the tank nodes sit at a common mode "
               f"of {tank.VCM_LARGE} V in the transients. Frequency is 2.5 GHz throughout.", ""]
 
@@ -226,8 +231,17 @@ def document(table, run_name):
     for corner, entry in table.items():
         values = " | ".join(_ff(entry["large"][vt]) for vt in tank.VTUNES)
         lines.append(f"| {corner} | {values} | {100 * entry['large_share']:.1f}% | {entry['q_least']:.0f} |")
+    lines += ["", "Table 2.3 gives the same under each corner's tuning swing of Table 1.1. The frequency plan "
+              "takes the band edges from Table 2.2 and the tuning gain from Table 2.3.", "",
+              "Table 2.3 Large-signal differential capacitance at the tuning swing (fF)", "",
+              "| Corner | Swing (V) | " + " | ".join(f"{vt:.1f} V" for vt in tank.VTUNES) + " | Share above 0.6 V |",
+              "|---|---|" + "---|" * len(tank.VTUNES) + "---|"]
+    for corner, entry in table.items():
+        values = " | ".join(_ff(entry["tuning"][vt]) for vt in tank.VTUNES)
+        lines.append(f"| {corner} | {tank.TUNING_SWINGS[corner]:.2f} | {values} "
+                     f"| {100 * tank.upper_share(entry['tuning']):.1f}% |")
     lines += ["", "Figure `doc/tank_cv.png` shows the small-signal curves in 0.05 V steps and the "
-              "large-signal points.", ""]
+              "large-signal points at both swings.", ""]
 
     lines += ["## 3 Switched bank", "",
               "Table 3.1 gives the bank's differential capacitance and Q for each code (B1 B0), the "
@@ -283,6 +297,8 @@ def shifts(table, run_name):
              "# Differential capacitances in fF: the varactor pair at the slow swing (large",
              "# signal), the bank by code at 2.5 GHz, the core of designs/vco.toml from .ac",
              "# at its operating point, and one MIM's capacitance against tt for the fixed MIM.",
+             "# tuning_ff is the varactor pair again at the corner's tuning swing tuning_v",
+             "# (peak differential, V), the tuning bench's; the plan's tuning gain takes it.",
              "", "[conditions]", f"vtunes = [{', '.join(f'{vt:.1f}' for vt in tank.VTUNES)}]",
              f"mim_side_um = {tank.MIM_SIDE}", "",
              "# the part sizes these figures were measured on; the plan scales from them"]
@@ -294,11 +310,14 @@ def shifts(table, run_name):
               f"bank_switch_fingers    = {bank.switch_fingers}", ""]
     for corner, entry in table.items():
         varactor = ", ".join(f"{entry['large'][vt] * 1e15:.3f}" for vt in tank.VTUNES)
+        tuning = ", ".join(f"{entry['tuning'][vt] * 1e15:.3f}" for vt in tank.VTUNES)
         bank = ", ".join(f'"{code}" = {row["c"] * 1e15:.3f}' for code, row in entry["bank"].items())
         lines += [f"[corner.{corner}]",
                   f"mim_ff      = {entry['mim'] * 1e15:.3f}",
                   f"core_ff     = {entry['core'] * 1e15:.3f}",
                   f"varactor_ff = [{varactor}]",
+                  f"tuning_v    = {tank.TUNING_SWINGS[corner]:.2f}",
+                  f"tuning_ff   = [{tuning}]",
                   f"bank_ff     = {{{bank}}}", ""]
     return "\n".join(lines)
 
@@ -316,6 +335,8 @@ def plot(table, path, run_name):
                   label=f"{corner}, small signal")
         axes.plot(list(entry["large"]), [c * 1e15 for c in entry["large"].values()], "o--",
                   color=colours[corner], label=f"{corner}, {tank.SLOW_SWING:.1f} V swing")
+        axes.plot(list(entry["tuning"]), [c * 1e15 for c in entry["tuning"].values()], "s:",
+                  color=colours[corner], label=f"{corner}, {tank.TUNING_SWINGS[corner]:.2f} V swing")
     axes.set_xlabel("VTUNE (V)")
     axes.set_ylabel("differential capacitance (fF)")
     axes.set_title("Varactor pair at 2.5 GHz, gates at %.2f V" % tank.VBIAS)

@@ -31,9 +31,12 @@ def committed():
     return plan.read_inputs()
 
 
-def _corner(fixed_scale=1.0, core=330e-15, varactor=(190, 185, 175, 130, 75, 57, 56), bank=(26, 100, 176, 250)):
+def _corner(fixed_scale=1.0, core=330e-15, varactor=(190, 185, 175, 130, 75, 57, 56), bank=(26, 100, 176, 250),
+            tuning=None, swing=1.0):
+    """A corner whose varactor at the tuning swing is TUNING, or the slow-swing curve where none is given."""
     return plan.Corner(plan.mim(20.0) * fixed_scale, core, tuple(v * 1e-15 for v in varactor),
-                       {code: c * 1e-15 for code, c in zip(plan.CODES, bank)})
+                       {code: c * 1e-15 for code, c in zip(plan.CODES, bank)},
+                       tuple(v * 1e-15 for v in (tuning or varactor)), swing)
 
 
 def _inputs(**corners):
@@ -74,15 +77,29 @@ def test_missing_shift_file_fails(tmp_path):
     (lambda s: s.replace("[corner.ss_cold]", "[corner.cold]"), "ss_cold"),
     (lambda s: s.replace('"11" =', '"12" ='), "11"),
     (lambda s: s.replace("varactor_ff = [", "varactor_ff = [1.0, ", 1), "varactor points"),
+    (lambda s: s.replace("tuning_ff   = [", "tuning_ff   = [1.0, ", 1), "tuning points"),
+    (lambda s: s.replace("tuning_ff   =", "tuning_pf   =", 1), "tuning_ff"),
+    (lambda s: s.replace("tuning_v    =", "tuning_mv   =", 1), "tuning_v"),
+    (lambda s: s.replace("tuning_v    =", "tuning_v    = \"x\" #", 1), "garbled"),
+    (lambda s: s.replace("tuning_v    =", "tuning_v    = 0.0 #", 1), "tuning swing 0.0 V is not positive"),
+    (lambda s: s.replace("tuning_v    =", "tuning_v    = -0.01 #", 1), "tuning swing -0.01 V is not positive"),
     (lambda s: s.replace("mim_ff      =", "mim_ff      = \"x\" #", 1), "garbled"),
     (lambda s: s.replace("[parts]", "[part]"), "parts"),
     (lambda s: s + "\n[[", "cannot read"),
 ])
 def test_garbled_shift_file_fails(tmp_path, change, cause):
     path = tmp_path / "shifts.toml"
-    path.write_text(change(plan.SHIFTS.read_text()))
+    text = plan.SHIFTS.read_text()
+    assert change(text) != text
+    path.write_text(change(text))
     with pytest.raises(PlanError, match=cause):
         plan.read_inputs(path)
+
+
+def test_tuning_swing_just_above_zero_is_read(tmp_path):
+    path = tmp_path / "shifts.toml"
+    path.write_text(plan.SHIFTS.read_text().replace("tuning_v    =", "tuning_v    = 0.01 #", 1))
+    assert plan.read_inputs(path).corners["tt"].swing == 0.01
 
 
 def _corrections(tmp_path, extra_ff):
@@ -246,8 +263,8 @@ class _Curves:
                 frequencies.append(frequencies[-1] + rise)
             self.curves[code] = frequencies
 
-    def frequency(self, design, corner, code, vtune_index, load, tolerance):
-        assert (corner, load, tolerance) == ("tt", 0.0, 0.0)
+    def frequency(self, design, corner, code, vtune_index, load, tolerance, tuning=False):
+        assert (corner, load, tolerance, tuning) == ("tt", 0.0, 0.0, True)
         return self.curves[code][vtune_index]
 
 
@@ -271,10 +288,30 @@ def test_tuning_gain_divides_by_the_step():
     assert plan.tuning_gain(curves, None) == pytest.approx(500e6)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the plan's varactor C-V is the large-signal one at the 0.6 V slow swing (models/tank_shifts.toml), while "
-    "tt oscillates at about 1.04 V, which flattens the steepest step: at code 00, 0.6 to 0.8 V, the plan reads "
-    "351 MHz/V and the bench 220 MHz/V"))
+# made-up varactor curves (fF): the steep one falls 57 fF from 0.6 to 0.8 V, the gentle one 35 fF
+STEEP  = (195, 190, 178, 125, 68, 58, 57)
+GENTLE = (176, 172, 163, 132, 97, 70, 66)
+
+
+def _gain_alone(spiral, corner, curve, design):
+    """Gain at CORNER of a tank whose varactor is CURVE at both swings."""
+    inputs = _inputs(**{corner: _corner(varactor=curve, tuning=curve)})
+    return plan.tuning_gain(plan.Tank(inputs, spiral, 0.0), design, corner)
+
+
+@pytest.mark.parametrize("tt_curve, slow_curve", [(STEEP, GENTLE), (GENTLE, STEEP)])
+def test_tuning_gain_takes_each_corners_own_swing(spiral, tt_curve, slow_curve):
+    # tt and slow share the slow-swing curve and differ in their swings, 1.0 and
+    # 0.9 V, and in the curves at them; each corner's gain follows its own
+    inputs = _inputs(tt=_corner(tuning=tt_curve, swing=1.0), slow=_corner(tuning=slow_curve, swing=0.9))
+    tank = plan.Tank(inputs, spiral, 0.0)
+    design = Design(plan.mim(28.0), 1.0, 1.0)
+    tt, slow = plan.tuning_gain(tank, design, "tt"), plan.tuning_gain(tank, design, "slow")
+    assert tt == pytest.approx(_gain_alone(spiral, "tt", tt_curve, design), rel=1e-12)
+    assert slow == pytest.approx(_gain_alone(spiral, "slow", slow_curve, design), rel=1e-12)
+    assert (tt > 1.2 * slow) if tt_curve is STEEP else (slow > 1.2 * tt)
+
+
 def test_tuning_gain_against_the_tuning_bench(committed, spiral, tmp_path, monkeypatch):
     # the plan's tank at tt with the leads and the measured corrections
     result = sizing.tank_plan()
@@ -282,7 +319,7 @@ def test_tuning_gain_against_the_tuning_bench(committed, spiral, tmp_path, monke
     volts = committed.vtunes
     slopes = {}
     for code in plan.CODES:
-        f = [tank.frequency(result.design, "tt", code, k, 0.0, 0.0) for k in range(len(volts))]
+        f = [tank.frequency(result.design, "tt", code, k, 0.0, 0.0, tuning=True) for k in range(len(volts))]
         for k in range(len(volts) - 1):
             slopes[code, k] = (f[k + 1] - f[k]) / (volts[k + 1] - volts[k])
     (code, k), slope = max(slopes.items(), key=lambda item: abs(item[1]))

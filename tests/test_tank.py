@@ -175,6 +175,42 @@ def test_worst_stress_named_in_both_orders():
 
 
 # ------------------------------------------------------------------------------
+# Tuning swing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tt, slow", [(1.0, 0.9), (0.9, 1.0)])
+def test_tuning_runs_at_each_corners_own_swing(monkeypatch, tt, slow):
+    monkeypatch.setattr(tank, "TUNING_SWINGS", dict(tank.TUNING_SWINGS, tt=tt, slow=slow))
+    listed = dict(tank_parts.jobs(pathlib.Path("netlists")))
+    for corner, swing in (("tt", tt), ("slow", slow)):
+        for vtune in tank.VTUNES:
+            assert listed[("varactor_tuning", corner, vtune)][3]["AMPLITUDE"] == swing / 2
+            assert listed[("varactor_large", corner, vtune)][3]["AMPLITUDE"] == tank.SLOW_SWING / 2
+
+
+def _entry(step, swing_step):
+    """A corner of collect's table whose varactor falls by STEP, and SWING_STEP at the tuning swing, fF."""
+    def curve(fall):
+        return {vt: (100 - fall * vt) * FEMTO for vt in tank.VTUNES}
+    return {"mim": 600 * FEMTO, "core": 330 * FEMTO, "large": curve(step), "tuning": curve(swing_step),
+            "bank": {code: {"c": (30 + 80 * k) * FEMTO} for k, code in enumerate(tank.CODES)}}
+
+
+def test_shift_file_carries_each_corners_tuning_curve(tmp_path):
+    # written by tank_parts and read back by the plan, corner by corner
+    from rakcell import plan
+    table = {corner: _entry(40 + k, 20 + 2 * k) for k, corner in enumerate(tank.SWINGS)}
+    path = tmp_path / "tank_shifts.toml"
+    path.write_text(tank_parts.shifts(table, "test run"))
+    inputs = plan.read_inputs(path)
+    for corner, entry in table.items():
+        read = inputs.corners[corner]
+        assert read.swing == pytest.approx(tank.TUNING_SWINGS[corner])
+        assert read.tuning == pytest.approx(tuple(entry["tuning"].values()), rel=1e-5)
+        assert read.varactor == pytest.approx(tuple(entry["large"].values()), rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 

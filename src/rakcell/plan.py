@@ -5,6 +5,12 @@
 # against the band-edge, overlap and MSB constraints, each corner
 # with its own capacitances from models/tank_shifts.toml, whichever way they
 # move the frequency. Capacitances are differential, in F, unless named.
+#
+# The varactor's large-signal C-V comes twice: at the swing row's 0.6 V floor
+# for the band edges and overlaps, and at the tuning bench's swing of each
+# corner for the tuning gain. The edges sit at the VTUNE ends, where the two
+# differ by a fraction of a fF, and the tuning bench's measured corrections
+# were taken against the first.
 
 import dataclasses
 import math
@@ -47,8 +53,10 @@ class PlanError(RuntimeError):
 class Corner:
     mim:      float            # F of one MIM of the file's side
     core:     float
-    varactor: tuple            # F at each VTUNE
+    varactor: tuple            # F at each VTUNE, slow swing
     bank:     dict             # code: F
+    tuning:   tuple            # F at each VTUNE, the corner's tuning swing
+    swing:    float            # V peak differential of TUNING
 
 
 @dataclasses.dataclass(frozen=True)
@@ -72,10 +80,16 @@ def read_inputs(path=SHIFTS):
         for name in CORNERS:
             entry = data["corner"][name]
             varactor = tuple(float(v) * 1e-15 for v in entry["varactor_ff"])
+            tuning = tuple(float(v) * 1e-15 for v in entry["tuning_ff"])
+            swing = float(entry["tuning_v"])
             bank = {code: float(entry["bank_ff"][code]) * 1e-15 for code in CODES}
-            if len(varactor) != len(vtunes):
-                raise PlanError(f"{path}: {name} has {len(varactor)} varactor points for {len(vtunes)} VTUNE values")
-            corners[name] = Corner(float(entry["mim_ff"]) * 1e-15, float(entry["core_ff"]) * 1e-15, varactor, bank)
+            for kind, points in (("varactor", varactor), ("tuning", tuning)):
+                if len(points) != len(vtunes):
+                    raise PlanError(f"{path}: {name} has {len(points)} {kind} points for {len(vtunes)} VTUNE values")
+            if not swing > 0:
+                raise PlanError(f"{path}: {name} tuning swing {swing!r} V is not positive")
+            corners[name] = Corner(float(entry["mim_ff"]) * 1e-15, float(entry["core_ff"]) * 1e-15, varactor, bank,
+                                   tuning, swing)
         parts = {key: float(data["parts"][key]) for key in
                  ("varactor_fingers", "varactor_coupling_side", "bank_unit_side", "bank_switch_fingers")}
     except (KeyError, TypeError, ValueError) as error:
@@ -180,10 +194,12 @@ class Tank:
         model = self.table[corner][k] + (self.table[corner][k + 1] - self.table[corner][k]) * fraction
         return model * (1 + tolerance) + self.leads
 
-    def capacitance(self, design, corner, code, vtune_index, load):
+    def capacitance(self, design, corner, code, vtune_index, load, tuning=False):
+        """Differential C; TUNING takes the varactor at the corner's tuning swing."""
         c = self.inputs.corners[corner]
         fixed = design.fixed * c.mim / mim(self.inputs.mim_side) / 2
-        return (fixed + design.varactor * c.varactor[vtune_index] + design.bank * c.bank[code]
+        varactor = (c.tuning if tuning else c.varactor)[vtune_index]
+        return (fixed + design.varactor * varactor + design.bank * c.bank[code]
                 + c.core + load / 2 + self.correction[corner])
 
     def needed(self, corner, frequency, tolerance):
@@ -191,8 +207,8 @@ class Tank:
         omega = 2 * math.pi * frequency
         return 1 / (omega * omega * self.inductance(corner, frequency, tolerance))
 
-    def frequency(self, design, corner, code, vtune_index, load, tolerance):
-        c = self.capacitance(design, corner, code, vtune_index, load)
+    def frequency(self, design, corner, code, vtune_index, load, tolerance, tuning=False):
+        c = self.capacitance(design, corner, code, vtune_index, load, tuning)
         f = 2.5e9
         for _ in range(12):
             f = 1 / (2 * math.pi * math.sqrt(self.inductance(corner, f, tolerance) * c))
@@ -294,11 +310,11 @@ RESISTORS  = (1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3, 200e3)   # ohm, rppd up to
 
 
 def tuning_gain(tank, design, corner="tt"):
-    """Largest |df/dVTUNE| over codes and VTUNE steps, Hz/V, no load, nominal L."""
+    """Largest |df/dVTUNE| over codes and VTUNE steps at the corner's tuning swing, Hz/V, no load, nominal L."""
     gain = 0.0
     volts = tank.inputs.vtunes
     for code in CODES:
-        f = [tank.frequency(design, corner, code, k, 0.0, 0.0) for k in range(len(volts))]
+        f = [tank.frequency(design, corner, code, k, 0.0, 0.0, tuning=True) for k in range(len(volts))]
         for k in range(len(volts) - 1):
             gain = max(gain, abs(f[k + 1] - f[k]) / (volts[k + 1] - volts[k]))
     return gain
