@@ -2,20 +2,20 @@
 
 # Tank parts datasheet
 
-Every figure here comes from run tank_parts 2026-12-25 07:17 UTC at commit f0ec296 on the netlists of build/spice. The decks are in `benches/tank`.
+Every figure here comes from run tank_parts 2026-12-25 12:50 UTC at commit 19270cf on the netlists of build/spice. The decks are in `benches/tank`.
 
 ## 1 Conditions
 
-The corners are those of the locked limits file. Table 1.1 gives them with each corner's transient swing.
+The corners are those of the locked limits file. Table 1.1 gives them with each corner's transient swing for the bank and the voltage runs, and the tuning bench's least swing, at which the varactor's large-signal C-V is taken a second time for the tuning gain.
 
 Table 1.1 Corners
 
-| Corner | MOS | rppd, MIM | VDD (V) | Temperature (C) | Peak differential swing (V) |
-|---|---|---|---|---|---|
-| tt | mos_tt | res_typ, cap_typ | 1.20 | 27 | 1.2 |
-| slow | mos_ss | res_wcs, cap_wcs | 1.14 | 85 | 0.6 |
-| fast | mos_ff | res_bcs, cap_bcs | 1.26 | -40 | 1.1 |
-| ss_cold | mos_ss | res_wcs, cap_wcs | 1.14 | -40 | 0.6 |
+| Corner | MOS | rppd, MIM | VDD (V) | Temperature (C) | Peak differential swing (V) | Tuning swing (V) |
+|---|---|---|---|---|---|---|
+| tt | mos_tt | res_typ, cap_typ | 1.20 | 27 | 1.2 | 1.00 |
+| slow | mos_ss | res_wcs, cap_wcs | 1.14 | 85 | 0.6 | 0.90 |
+| fast | mos_ff | res_bcs, cap_bcs | 1.26 | -40 | 1.1 | 1.08 |
+| ss_cold | mos_ss | res_wcs, cap_wcs | 1.14 | -40 | 0.6 | 1.04 |
 
 The varactor gates are biased at 1.05 V, and the tank nodes sit at a common mode of 0.5 V in the transients. Frequency is 2.5 GHz throughout.
 
@@ -27,14 +27,14 @@ Table 2.1 Small-signal differential capacitance (fF)
 
 | Corner | VCM (V) | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.45 | 172.6 | 170.0 | 164.7 | 145.2 | 55.8 | 51.6 | 50.7 | 77.6% |
-| tt | 0.60 | 172.6 | 170.0 | 164.7 | 145.2 | 55.8 | 51.6 | 50.7 | 77.6% |
-| slow | 0.45 | 173.1 | 169.9 | 163.4 | 139.7 | 55.6 | 50.7 | 49.9 | 72.8% |
-| slow | 0.60 | 173.1 | 169.9 | 163.4 | 139.7 | 55.6 | 50.7 | 49.9 | 72.8% |
-| fast | 0.45 | 171.0 | 169.0 | 165.0 | 150.4 | 55.4 | 52.5 | 51.5 | 82.8% |
-| fast | 0.60 | 171.0 | 169.0 | 165.0 | 150.4 | 55.4 | 52.5 | 51.5 | 82.8% |
-| ss_cold | 0.45 | 175.7 | 172.9 | 166.3 | 119.6 | 51.8 | 51.1 | 50.3 | 55.2% |
-| ss_cold | 0.60 | 175.7 | 172.9 | 166.3 | 119.6 | 51.8 | 51.1 | 50.3 | 55.2% |
+| tt | 0.45 | 164.8 | 162.3 | 157.2 | 138.7 | 53.3 | 49.3 | 48.5 | 77.5% |
+| tt | 0.60 | 164.8 | 162.3 | 157.2 | 138.7 | 53.3 | 49.3 | 48.5 | 77.5% |
+| slow | 0.45 | 165.3 | 162.2 | 156.0 | 133.3 | 53.1 | 48.4 | 47.7 | 72.8% |
+| slow | 0.60 | 165.3 | 162.2 | 156.0 | 133.3 | 53.1 | 48.4 | 47.7 | 72.8% |
+| fast | 0.45 | 163.2 | 161.4 | 157.6 | 143.6 | 53.0 | 50.2 | 49.2 | 82.8% |
+| fast | 0.60 | 163.2 | 161.4 | 157.6 | 143.6 | 53.0 | 50.2 | 49.2 | 82.8% |
+| ss_cold | 0.45 | 167.8 | 165.1 | 158.8 | 114.2 | 49.5 | 48.8 | 48.1 | 55.2% |
+| ss_cold | 0.60 | 167.8 | 165.1 | 158.8 | 114.2 | 49.5 | 48.8 | 48.1 | 55.2% |
 
 Table 2.2 gives the effective differential capacitance under the slow swing of 0.6 V peak differential, from the fundamental of the current, and the least small-signal Q of the pair over all points.
 
@@ -42,12 +42,23 @@ Table 2.2 Large-signal differential capacitance (fF) and least Q
 
 | Corner | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V | Least Q |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 172.5 | 169.8 | 163.7 | 134.2 | 76.9 | 52.1 | 50.7 | 68.5% | 20 |
-| slow | 173.0 | 169.6 | 162.0 | 129.2 | 74.4 | 51.3 | 50.0 | 64.4% | 21 |
-| fast | 170.9 | 168.9 | 164.4 | 139.3 | 79.3 | 52.8 | 51.5 | 73.6% | 18 |
-| ss_cold | 175.6 | 172.6 | 163.7 | 113.7 | 61.0 | 51.1 | 50.3 | 50.6% | 21 |
+| tt | 164.7 | 162.1 | 156.3 | 128.1 | 73.4 | 49.7 | 48.5 | 68.5% | 19 |
+| slow | 165.2 | 161.9 | 154.6 | 123.4 | 71.1 | 49.0 | 47.7 | 64.4% | 20 |
+| fast | 163.2 | 161.2 | 156.9 | 133.0 | 75.7 | 50.4 | 49.2 | 73.6% | 18 |
+| ss_cold | 167.7 | 164.8 | 156.3 | 108.6 | 58.2 | 48.8 | 48.1 | 50.6% | 20 |
 
-Figure `doc/tank_cv.png` shows the small-signal curves in 0.05 V steps and the large-signal points.
+Table 2.3 gives the same under each corner's tuning swing of Table 1.1. The frequency plan takes the band edges from Table 2.2 and the tuning gain from Table 2.3.
+
+Table 2.3 Large-signal differential capacitance at the tuning swing (fF)
+
+| Corner | Swing (V) | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | Share above 0.6 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.00 | 164.5 | 161.6 | 153.3 | 122.1 | 84.7 | 56.9 | 48.6 | 63.5% |
+| slow | 0.90 | 165.0 | 161.5 | 152.1 | 119.4 | 80.0 | 53.4 | 47.8 | 61.1% |
+| fast | 1.08 | 163.0 | 160.8 | 154.2 | 124.9 | 88.8 | 60.1 | 49.3 | 66.4% |
+| ss_cold | 1.04 | 167.4 | 163.9 | 146.6 | 110.0 | 74.4 | 51.6 | 48.1 | 51.9% |
+
+Figure `doc/tank_cv.png` shows the small-signal curves in 0.05 V steps and the large-signal points at both swings.
 
 ## 3 Switched bank
 
@@ -57,22 +68,22 @@ Table 3.1 Bank at 2.5 GHz
 
 | Corner | Code | C (fF) | Q | Bias current (uA) | Switch on (ohm), op | Switch on (ohm), AC |
 |---|---|---|---|---|---|---|
-| tt | 00 | 30.4 | 29.7 | 5.31 | off | off |
-| tt | 01 | 111.6 | 38.1 | 10.60 | 17.98 | 17.97 |
-| tt | 10 | 195.0 | 36.6 | 10.60 | 8.99 | 8.99 |
-| tt | 11 | 276.2 | 38.2 | 15.88 | 17.98 | 17.97 |
-| slow | 00 | 31.2 | 33.3 | 4.54 | off | off |
-| slow | 01 | 121.2 | 29.1 | 9.05 | 22.83 | 22.82 |
-| slow | 10 | 213.4 | 27.2 | 9.05 | 11.41 | 11.41 |
-| slow | 11 | 303.4 | 27.4 | 13.55 | 22.83 | 22.82 |
-| fast | 00 | 29.6 | 26.4 | 6.26 | off | off |
-| fast | 01 | 102.0 | 46.0 | 12.48 | 15.13 | 15.12 |
-| fast | 10 | 176.5 | 45.9 | 12.48 | 7.56 | 7.56 |
-| fast | 11 | 248.8 | 50.4 | 18.71 | 15.13 | 15.12 |
-| ss_cold | 00 | 31.1 | 32.5 | 4.63 | off | off |
-| ss_cold | 01 | 121.1 | 34.3 | 9.24 | 18.81 | 18.81 |
-| ss_cold | 10 | 213.4 | 32.5 | 9.24 | 9.41 | 9.41 |
-| ss_cold | 11 | 303.4 | 33.2 | 13.85 | 18.81 | 18.81 |
+| tt | 00 | 29.3 | 28.7 | 7.98 | off | off |
+| tt | 01 | 106.2 | 36.8 | 11.93 | 19.61 | 19.60 |
+| tt | 10 | 185.4 | 35.4 | 11.93 | 9.80 | 9.80 |
+| tt | 11 | 262.4 | 36.9 | 15.88 | 19.61 | 19.60 |
+| slow | 00 | 30.0 | 32.1 | 6.81 | off | off |
+| slow | 01 | 115.3 | 28.1 | 10.18 | 24.90 | 24.90 |
+| slow | 10 | 202.9 | 26.3 | 10.18 | 12.45 | 12.45 |
+| slow | 11 | 288.2 | 26.5 | 13.55 | 24.90 | 24.90 |
+| fast | 00 | 28.6 | 25.5 | 9.39 | off | off |
+| fast | 01 | 97.1 | 44.4 | 14.05 | 16.50 | 16.50 |
+| fast | 10 | 167.9 | 44.3 | 14.05 | 8.25 | 8.25 |
+| fast | 11 | 236.4 | 48.6 | 18.71 | 16.50 | 16.50 |
+| ss_cold | 00 | 29.9 | 31.2 | 6.96 | off | off |
+| ss_cold | 01 | 115.2 | 33.1 | 10.40 | 20.52 | 20.52 |
+| ss_cold | 10 | 202.9 | 31.4 | 10.40 | 10.26 | 10.26 |
+| ss_cold | 11 | 288.2 | 32.1 | 13.85 | 20.52 | 20.52 |
 
 Table 3.2 gives the transient figures of each code under the corner's swing: the lowest plate voltage of an off bit, the mean and largest plate voltage of each on bit, and the change of the bank's capacitance between periods 20 to 40 and the last 20 of 400.
 
@@ -80,22 +91,22 @@ Table 3.2 Bank transients
 
 | Corner | Code | Lowest off plate (mV) | On plates, mean (mV) | On plates, largest (mV) | Drift |
 |---|---|---|---|---|---|
-| tt | 00 | 265 | none on | none on | 0.0131% |
-| tt | 01 | 265 | B0 5.6 | B0 21.3 | 0.0024% |
-| tt | 10 | 270 | B1 5.6 | B1 21.3 | 0.0007% |
-| tt | 11 | none off | B0 5.6, B1 5.6 | B0 21.3, B1 21.3 | 0.0000% |
-| slow | 00 | 490 | none on | none on | 0.0029% |
-| slow | 01 | 490 | B0 6.1 | B0 17.1 | 0.0005% |
-| slow | 10 | 492 | B1 6.1 | B1 17.1 | 0.0002% |
-| slow | 11 | none off | B0 6.1, B1 6.1 | B0 17.1, B1 17.1 | 0.0000% |
-| fast | 00 | 354 | none on | none on | 0.0130% |
-| fast | 01 | 354 | B0 5.5 | B0 16.4 | 0.0026% |
-| fast | 10 | 359 | B1 5.6 | B1 16.5 | 0.0007% |
-| fast | 11 | none off | B0 5.5, B1 5.6 | B0 16.4, B1 16.5 | 0.0000% |
-| ss_cold | 00 | 489 | none on | none on | 0.0030% |
-| ss_cold | 01 | 489 | B0 5.2 | B0 14.2 | 0.0005% |
-| ss_cold | 10 | 492 | B1 5.2 | B1 14.2 | 0.0002% |
-| ss_cold | 11 | none off | B0 5.2, B1 5.2 | B0 14.2, B1 14.2 | 0.0000% |
+| tt | 00 | 65 | none on | none on | 0.0153% |
+| tt | 01 | 65 | B0 5.6 | B0 21.8 | 0.0029% |
+| tt | 10 | 72 | B1 5.6 | B1 21.9 | 0.0008% |
+| tt | 11 | none off | B0 5.6, B1 5.6 | B0 21.8, B1 21.9 | 0.0000% |
+| slow | 00 | 300 | none on | none on | 0.0035% |
+| slow | 01 | 300 | B0 6.1 | B0 17.4 | 0.0006% |
+| slow | 10 | 303 | B1 6.1 | B1 17.4 | 0.0002% |
+| slow | 11 | none off | B0 6.1, B1 6.1 | B0 17.4, B1 17.4 | 0.0000% |
+| fast | 00 | 144 | none on | none on | 0.0146% |
+| fast | 01 | 144 | B0 5.5 | B0 16.8 | 0.0030% |
+| fast | 10 | 151 | B1 5.6 | B1 16.9 | 0.0007% |
+| fast | 11 | none off | B0 5.5, B1 5.6 | B0 16.8, B1 16.9 | 0.0000% |
+| ss_cold | 00 | 300 | none on | none on | 0.0035% |
+| ss_cold | 01 | 300 | B0 5.2 | B0 14.5 | 0.0006% |
+| ss_cold | 10 | 303 | B1 5.2 | B1 14.5 | 0.0002% |
+| ss_cold | 11 | none off | B0 5.2, B1 5.2 | B0 14.5, B1 14.5 | 0.0000% |
 
 ## 4 Device voltages
 
@@ -107,28 +118,28 @@ Table 4.1 Largest terminal-pair voltage
 |---|---|---|---|---|---|
 | tt | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.427 |
 | tt | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.581 |
-| tt | bank | code 00 | xdut.xs1 | v_gd | 1.339 |
-| tt | bank | code 01 | xdut.xs1 | v_gd | 1.339 |
-| tt | bank | code 10 | xdut.xs0 | v_gd | 1.331 |
-| tt | bank | code 11 | xdut.xs0 | v_gd | 1.210 |
+| tt | bank | code 00 | xdut.xs1 | v_gd | 1.138 |
+| tt | bank | code 01 | xdut.xs0 | v_gd | 1.211 |
+| tt | bank | code 10 | xdut.xs1 | v_gd | 1.211 |
+| tt | bank | code 11 | xdut.xs0 | v_gd | 1.211 |
 | slow | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.249 |
 | slow | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.321 |
-| slow | bank | code 00 | xdut.xs1 | v_gd | 1.031 |
+| slow | bank | code 00 | xdut.xs1 | v_gd | 0.841 |
 | slow | bank | code 01 | xdut.xs0 | v_gd | 1.145 |
 | slow | bank | code 10 | xdut.xs1 | v_gd | 1.145 |
-| slow | bank | code 11 | xdut.xs0 | v_gd | 1.145 |
+| slow | bank | code 11 | xdut.xs1 | v_gd | 1.145 |
 | fast | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.375 |
 | fast | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.531 |
-| fast | bank | code 00 | xdut.xs1 | v_gd | 1.329 |
-| fast | bank | code 01 | xdut.xs1 | v_gd | 1.329 |
-| fast | bank | code 10 | xdut.xs0 | v_gd | 1.322 |
-| fast | bank | code 11 | xdut.xs0 | v_gd | 1.265 |
+| fast | bank | code 00 | xdut.xs1 | v_gd | 1.118 |
+| fast | bank | code 01 | xdut.xs0 | v_gd | 1.266 |
+| fast | bank | code 10 | xdut.xs1 | v_gd | 1.266 |
+| fast | bank | code 11 | xdut.xs0 | v_gd | 1.266 |
 | ss_cold | varactor | VTUNE 0.0 V | xdut.xvarn | v_gd | 1.247 |
 | ss_cold | varactor | VTUNE 1.2 V | xdut.xvarn | v_gb | 1.321 |
-| ss_cold | bank | code 00 | xdut.xs1 | v_gd | 1.031 |
+| ss_cold | bank | code 00 | xdut.xs1 | v_gd | 0.841 |
 | ss_cold | bank | code 01 | xdut.xs0 | v_gd | 1.144 |
 | ss_cold | bank | code 10 | xdut.xs1 | v_gd | 1.144 |
-| ss_cold | bank | code 11 | xdut.xs0 | v_gd | 1.144 |
+| ss_cold | bank | code 11 | xdut.xs1 | v_gd | 1.144 |
 
 ## 5 Findings
 
@@ -139,7 +150,7 @@ Table 5.1 Findings
 | Finding | Met |
 |---|---|
 | VTUNE 0.6 to 1.2 V gives 55.2% of the small-signal change and 50.6% of the large-signal change, at least 33.3% wanted (finding 3) | yes |
-| lowest off-bit plate voltage 265 mV, above 0 V wanted (finding 7) | yes |
-| largest capacitance drift between windows 0.0131%, under 0.05% wanted (finding 7) | yes |
+| lowest off-bit plate voltage 65 mV, above 0 V wanted (finding 7) | yes |
+| largest capacitance drift between windows 0.0153%, under 0.05% wanted (finding 7) | yes |
 | largest on-bit plate voltage at slow 6.1 mV, under 50 mV wanted (T1) | yes |
 | largest terminal-pair voltage 1.581 V on xdut.xvarn (v_gb) of the varactor at tt, VTUNE 1.2 V, at most 1.65 V wanted (S2) | yes |
