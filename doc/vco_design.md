@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 10:31 UTC at commit 56623fb; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 12:53 UTC at commit c2a8d11; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -99,7 +99,7 @@ Table 7.1 Tank
 
 | Part | Size |
 |---|---|
-| Fixed MIM, each output to ground | 26.66 um square, 1070 fF |
+| Fixed MIM, each output to ground | 26.63 um square, 1068 fF |
 | Varactor pair | 21 fingers a side, coupling MIM 24.32 um square |
 | Varactor gate bias | 1.05 V through 10000 ohm rppd |
 | Bank | unit MIM 10.75 um square, LSB switch 11 fingers |
@@ -111,15 +111,15 @@ Table 7.2 Least margin of each constraint
 | Constraint | Corner | Code | Load (fF) | Margin |
 |---|---|---|---|---|
 | band bottom | fast | 11 | 0 | 1.11% |
-| band top | fast | 00 | 100 | 1.71% |
+| band top | fast | 00 | 100 | 1.70% |
 | no MSB | slow | 01 | 100 | 0.41% |
 | overlap 00/01 | slow | 00/01 | 100 | 1.34% |
 | overlap 01/10 | slow | 01/10 | 100 | 1.16% |
-| overlap 10/11 | slow | 10/11 | 100 | 1.17% |
+| overlap 10/11 | slow | 10/11 | 100 | 1.18% |
 
-The least binding margin is 1.11%, band bottom at fast, and 1.11% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 0.41% above 2.44 GHz, so msb_cap_removed can fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 6.4%, and code 11's lowest frequency moves 4.8% between slow with 100 fF and L 2% high and fast with no load and L 2% low; with the bottom edge's margin, the first must exceed the second, which it does by a hair.
+The least binding margin is 1.11%, band bottom at fast, and 1.10% with the spiral's series resistance raised by 35%. Without the MSB, code 01 at slow with 100 fF sits 0.41% above 2.44 GHz, so msb_cap_removed can fail coverage at slow. The MSB raises code 11's lowest frequency at slow by 6.4%, and code 11's lowest frequency moves 4.8% between slow with 100 fF and L 2% high and fast with no load and L 2% low; with the bottom edge's margin, the first must exceed the second, which it does by a hair.
 
-Kvco peaks at 331 MHz/V at tt on the large-signal C-V points. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 10000 ohm, -113.5 dBc/Hz at 1 MHz, 50.0 uS.
+Kvco peaks at 226 MHz/V at tt. It takes the varactor's large-signal C-V at the tuning bench's least swing at tt, 1.00 V peak differential, while the band edges take it at the swing row's 0.6 V floor. The varactor gate resistor is the one of least FM sideband whose loading stays within 5% of the spiral's g_tank: 10000 ohm, -116.8 dBc/Hz at 1 MHz, 50.0 uS.
 
 Table 7.3 sets the plan's sub-band edges of code 01 at tt against the .ac resonance of the whole tank schematic, core at its operating point included, with no load and no leads.
 
@@ -127,8 +127,8 @@ Table 7.3 Code 01 at tt, plan against .ac
 
 | VTUNE (V) | Plan (GHz) | .ac (GHz) | Difference |
 |---|---|---|---|
-| 0.0 | 2.6496 | 2.6578 | -0.31% |
-| 1.2 | 2.8026 | 2.8064 | -0.13% |
+| 0.0 | 2.6695 | 2.6585 | +0.41% |
+| 1.2 | 2.8184 | 2.8072 | +0.40% |
 
 The plan reads these edges a little high, which the tuning bench's measured shifts replace.
 
