@@ -14,8 +14,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from rakcell import bench, cells, plan, sizing      # noqa: E402
+from rakcell import bench, cells, plan, sizing, tune  # noqa: E402
 import tomllib                                     # noqa: E402
 
 RUNS    = ROOT / "build" / "benches" / "core"
@@ -26,6 +27,8 @@ NAMES   = {"coupled": "AC-coupled PMOS gates", "direct": "directly coupled PMOS 
 def _run(job):
     if job[0] == "tank":
         return _tank(*job[1:])
+    if job[0] == "gain":
+        return _gain(*job[1:])
     core, corner, option, scale, folder = job
     lines = bench.run_deck(sizing.study_deck(core, corner, option, scale), folder)
     return sizing.simulated(lines, corner, option)[0]
@@ -44,6 +47,31 @@ def _tank(core, vtune, folder):
     return plan.resonance(rows)
 
 
+def _gain(code, step, folder):
+    """The tuning bench's df/dVTUNE at tt, no load, over the plan's VTUNE step STEP of CODE, Hz/V."""
+    import tune_curves
+    tune_curves.VTUNES = step
+    bench.run_deck(tune_curves.deck("tt", "0", code), folder)
+    found = sorted((tune.read_run(path) for path in folder.glob("tune_*.txt")), key=lambda run: run.vtune)
+    if len(found) != 2:
+        raise SystemExit(f"core_study: {len(found)} tuning runs in {folder}, not 2")
+    return (found[1].frequency - found[0].frequency) / (found[1].vtune - found[0].vtune)
+
+
+def steepest_steps():
+    """{code: (VTUNE step, plan's df/dVTUNE)} of the plan's steepest step of each code at tt, no load."""
+    result = sizing.tank_plan()
+    tank = plan.Tank(plan.read_inputs(), sizing.spiral_of(), result.leads, correction=plan.read_corrections())
+    volts = tank.inputs.vtunes
+    steps = {}
+    for code in plan.CODES:
+        f = [tank.frequency(result.design, "tt", code, k, 0.0, 0.0, tuning=True) for k in range(len(volts))]
+        slopes = [(f[k + 1] - f[k]) / (volts[k + 1] - volts[k]) for k in range(len(volts) - 1)]
+        k = max(range(len(slopes)), key=lambda index: abs(slopes[index]))
+        steps[code] = ((volts[k], volts[k + 1]), slopes[k])
+    return steps
+
+
 def runs(core, workers):
     """{(option, corner, nmos scale): simulated Prediction}."""
     keys = [(option, corner, 1.0) for option in OPTIONS for corner in sizing.CORNERS]
@@ -51,6 +79,9 @@ def runs(core, workers):
     jobs = [(core, corner, option, scale, RUNS / f"{option}_{corner}_{scale:g}") for option, corner, scale in keys]
     keys += [("tank", 0.0), ("tank", 1.2)]
     jobs += [("tank", core, 0.0, RUNS / "tank_0"), ("tank", core, 1.2, RUNS / "tank_1.2")]
+    for code, (step, _) in steepest_steps().items():
+        keys.append(("gain", code))
+        jobs.append(("gain", code, step, RUNS / f"gain_{code}"))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         return dict(zip(keys, pool.map(_run, jobs)))
 
@@ -295,7 +326,17 @@ def frequency_plan(results):
         measured = results[("tank", vtune)]
         lines.append(f"| {vtune:.1f} | {predicted / 1e9:.4f} | {measured / 1e9:.4f} | "
                      f"{100 * (predicted / measured - 1):+.2f}% |")
-    lines += ["", "The plan reads these edges a little high, which the tuning bench's measured shifts replace.", ""]
+    lines += ["", "The plan reads these edges a little high, which the tuning bench's measured shifts replace.", "",
+              "Table 7.4 sets the plan's tuning gain at tt, no load, against the tuning bench's over the same "
+              "VTUNE step, the plan's steepest of each code.", "",
+              "Table 7.4 Tuning gain at tt, plan against the tuning bench", "",
+              "| Code | VTUNE step (V) | Plan (MHz/V) | Bench (MHz/V) | Difference |",
+              "|---|---|---|---|---|"]
+    for code, ((v0, v1), predicted) in steepest_steps().items():
+        measured = results[("gain", code)]
+        lines.append(f"| {code} | {v0:.1f} to {v1:.1f} | {predicted / 1e6:.1f} | {measured / 1e6:.1f} | "
+                     f"{100 * (predicted / measured - 1):+.1f}% |")
+    lines.append("")
     return lines
 
 
