@@ -2,7 +2,7 @@
 
 # VCO core design
 
-Every simulated figure here comes from run core_study 2026-12-25 12:53 UTC at commit c2a8d11; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
+Every simulated figure here comes from run core_study 2026-12-25 12:56 UTC at commit f3a9ac9; every predicted figure from `rakcell size` on the same design file, `designs/vco.toml`.
 
 ## 1 Choice
 
@@ -131,6 +131,17 @@ Table 7.3 Code 01 at tt, plan against .ac
 | 1.2 | 2.8184 | 2.8072 | +0.40% |
 
 The plan reads these edges a little high, which the tuning bench's measured shifts replace.
+
+Table 7.4 sets the plan's tuning gain at tt, no load, against the tuning bench's over the same VTUNE step, the plan's steepest of each code.
+
+Table 7.4 Tuning gain at tt, plan against the tuning bench
+
+| Code | VTUNE step (V) | Plan (MHz/V) | Bench (MHz/V) | Difference |
+|---|---|---|---|---|
+| 00 | 0.6 to 0.8 | 225.7 | 201.8 | +11.9% |
+| 01 | 0.6 to 0.8 | 204.3 | 187.4 | +9.0% |
+| 10 | 0.6 to 0.8 | 185.6 | 174.4 | +6.4% |
+| 11 | 0.6 to 0.8 | 170.0 | 163.0 | +4.3% |
 
 <!-- tuning: begin -->
 
