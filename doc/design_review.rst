@@ -726,7 +726,14 @@ its test or run exists and passes.
        and the gate resistor's sideband moves by about 4 dB.
      - C-V at each corner's own swing.
      - The plan's gain against the tuning bench at tt within 25%.
-     - W2_STATE
+     - closed. ``tests/test_plan.py`` holds the plan's gain against the
+       tuning bench at tt within 25% as a plain test, and takes each
+       corner's own swing in a case where two corners' swings differ, in
+       both orders. In run core_study (``doc/vco_design.md``, Table 7.4) the
+       plan reads 225.7 MHz/V at code 00 against the bench's 201.8, and the
+       gate resistor's sideband is -116.8 dBc/Hz at 1 MHz, 3.3 dB below the
+       -113.5 of the swing floor. The numbers of the failing case above are
+       the reviewer's, on an earlier core.
    * - W3
      - The capacitance check reads an extraction of another layout.
      - medium
