@@ -83,22 +83,22 @@ With EN low the outputs sit near 0.1 V, held by leakage alone. When the tail tur
 
 <!-- cause: begin -->
 
-Table 3 gives run startup_cause 2026-12-25 12:49 UTC at commit 46c7b3a, at fast, code 00, VTUNE 1.2 V and no load, on the design before the mend (commit 1b1cbb9) and after it. Each figure is a node's mean over one period, less its value before the EN edge. Figure `doc/startup_cause.png` draws the waveforms.
+Table 3 gives run startup_cause 2026-12-25 12:57 UTC at commit ab76236, at fast, code 00, VTUNE 1.2 V and no load, on the design before the mend (commit 1b1cbb9) and after it. Each figure is a node's mean over one period, less its value before the EN edge. Figure `doc/startup_cause.png` draws the waveforms.
 
 Table 3 Lift of each node after the EN edge (V)
 
 | Node | Design | 1 ns | 3 ns | 5 ns | 10 ns | 20 ns | 40 ns | 80 ns |
 |---|---|---|---|---|---|---|---|---|
 | output common mode | before | +0.409 | +0.457 | +0.460 | +0.450 | +0.428 | +0.415 | +0.414 |
-| output common mode | after | +0.392 | +0.446 | +0.451 | +0.449 | +0.428 | +0.415 | +0.414 |
+| output common mode | after | +0.392 | +0.446 | +0.451 | +0.448 | +0.428 | +0.415 | +0.414 |
 | varactor gate | before | +0.336 | +0.274 | +0.225 | +0.128 | +0.023 | -0.003 | -0.003 |
-| varactor gate | after | +0.099 | -0.110 | -0.147 | -0.169 | -0.061 | -0.012 | -0.003 |
+| varactor gate | after | +0.099 | -0.104 | -0.150 | -0.169 | -0.061 | -0.015 | +0.006 |
 | bit 1 plate | before | +0.355 | +0.374 | +0.373 | +0.350 | +0.283 | +0.213 | +0.130 |
-| bit 1 plate | after | +0.340 | +0.356 | +0.370 | +0.339 | +0.273 | +0.189 | +0.102 |
+| bit 1 plate | after | +0.340 | +0.361 | +0.366 | +0.339 | +0.273 | +0.186 | +0.111 |
 | bit 1 level | before | +0.121 | +0.277 | +0.302 | +0.282 | +0.234 | +0.175 | +0.108 |
-| bit 1 level | after | +0.136 | +0.266 | +0.278 | +0.257 | +0.209 | +0.146 | +0.079 |
+| bit 1 level | after | +0.135 | +0.266 | +0.278 | +0.257 | +0.209 | +0.146 | +0.079 |
 | PMOS gate | before | +0.402 | +0.357 | +0.264 | +0.113 | +0.015 | -0.005 | -0.003 |
-| PMOS gate | after | +0.388 | +0.359 | +0.258 | +0.125 | +0.015 | -0.004 | -0.004 |
+| PMOS gate | after | +0.388 | +0.354 | +0.262 | +0.124 | +0.014 | -0.001 | -0.012 |
 
 <!-- cause: end -->
 
@@ -140,66 +140,66 @@ Table 2 gives the sweep after the mend. The largest pair is now on an off bank s
 
 <!-- after: begin -->
 
-Table 2 gives run startup_sweep 2026-12-25 12:38 UTC at commit c92483e, at each corner, code, VTUNE end and load, with the largest pair of any device, the device and pair, its time after the EN edge, the start-up time, and the least voltage of an off bit's plates over the last 30 ns.
+Table 2 gives run startup_sweep 2026-12-25 12:56 UTC at commit f3a9ac9, at each corner, code, VTUNE end and load, with the largest pair of any device, the device and pair, its time after the EN edge, the start-up time, and the least voltage of an off bit's plates over the last 30 ns.
 
 Table 2 Largest pair over the start, after the mend
 
 | Corner | Code | VTUNE (V) | Load (fF) | Largest pair (V) | Device | After edge (ns) | Start-up (ns) | Least off plate (V) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 00 | 0.0 | 0 | 1.496 | xbank.xs1 v_gd | 5.2 | 4.38 | 0.130 |
-| tt | 00 | 0.0 | 100 | 1.491 | xbank.xs1 v_gd | 5.3 | 4.47 | 0.134 |
-| tt | 00 | 1.2 | 0 | 1.516 | xvar.xvarn v_gb | 4.4 | 4.17 | 0.124 |
+| tt | 00 | 0.0 | 100 | 1.491 | xbank.xs1 v_gd | 5.3 | 4.47 | 0.133 |
+| tt | 00 | 1.2 | 0 | 1.516 | xvar.xvarn v_gb | 4.4 | 4.17 | 0.123 |
 | tt | 00 | 1.2 | 100 | 1.510 | xvar.xvarn v_gb | 4.5 | 4.26 | 0.127 |
 | tt | 01 | 0.0 | 0 | 1.486 | xbank.xs1 v_gd | 5.7 | 4.52 | 0.171 |
-| tt | 01 | 0.0 | 100 | 1.482 | xbank.xs1 v_gd | 5.8 | 4.61 | 0.174 |
-| tt | 01 | 1.2 | 0 | 1.505 | xvar.xvarp v_gb | 4.7 | 4.32 | 0.165 |
-| tt | 01 | 1.2 | 100 | 1.501 | xvar.xvarp v_gb | 4.8 | 4.42 | 0.168 |
+| tt | 01 | 0.0 | 100 | 1.482 | xbank.xs1 v_gd | 5.8 | 4.60 | 0.174 |
+| tt | 01 | 1.2 | 0 | 1.505 | xvar.xvarp v_gb | 4.7 | 4.31 | 0.165 |
+| tt | 01 | 1.2 | 100 | 1.501 | xvar.xvarp v_gb | 4.8 | 4.41 | 0.168 |
 | tt | 10 | 0.0 | 0 | 1.436 | xbank.xs0 v_gs | 5.7 | 4.66 | 0.143 |
 | tt | 10 | 0.0 | 100 | 1.431 | xbank.xs0 v_gs | 5.8 | 4.75 | 0.147 |
 | tt | 10 | 1.2 | 0 | 1.494 | xvar.xvarp v_gb | 4.8 | 4.82 | 0.137 |
-| tt | 10 | 1.2 | 100 | 1.490 | xvar.xvarn v_gb | 154.2 | 4.92 | 0.141 |
+| tt | 10 | 1.2 | 100 | 1.490 | xvar.xvarp v_gb | 146.4 | 4.92 | 0.140 |
 | tt | 11 | 0.0 | 0 | 1.378 | xvar.xvarn v_gd | 5.4 | 5.17 | none |
-| tt | 11 | 0.0 | 100 | 1.375 | xvar.xvarp v_gd | 5.7 | 5.26 | none |
+| tt | 11 | 0.0 | 100 | 1.375 | xvar.xvarp v_gd | 5.7 | 5.25 | none |
 | tt | 11 | 1.2 | 0 | 1.486 | xvar.xvarn v_gb | 5.2 | 4.97 | none |
-| tt | 11 | 1.2 | 100 | 1.484 | xvar.xvarn v_gb | 141.5 | 5.06 | none |
-| slow | 00 | 0.0 | 0 | 1.378 | xbank.xs1 v_gd | 9.4 | 8.20 | 0.141 |
+| tt | 11 | 1.2 | 100 | 1.484 | xvar.xvarn v_gb | 156.1 | 5.06 | none |
+| slow | 00 | 0.0 | 0 | 1.378 | xbank.xs1 v_gd | 9.0 | 8.20 | 0.141 |
 | slow | 00 | 0.0 | 100 | 1.374 | xbank.xs1 v_gd | 9.2 | 8.37 | 0.146 |
-| slow | 00 | 1.2 | 0 | 1.480 | xvar.xvarp v_gb | 156.2 | 7.75 | 0.131 |
-| slow | 00 | 1.2 | 100 | 1.477 | xvar.xvarp v_gb | 141.5 | 8.30 | 0.136 |
-| slow | 01 | 0.0 | 0 | 1.365 | xbank.xs1 v_gd | 9.7 | 8.49 | 0.198 |
-| slow | 01 | 0.0 | 100 | 1.361 | xbank.xs1 v_gd | 9.9 | 8.65 | 0.202 |
-| slow | 01 | 1.2 | 0 | 1.470 | xvar.xvarp v_gb | 139.1 | 8.82 | 0.188 |
-| slow | 01 | 1.2 | 100 | 1.467 | xvar.xvarp v_gb | 154.0 | 8.67 | 0.193 |
-| slow | 10 | 0.0 | 0 | 1.347 | xvar.xvarn v_gd | 9.8 | 9.15 | 0.162 |
-| slow | 10 | 0.0 | 100 | 1.344 | xvar.xvarn v_gd | 156.1 | 9.32 | 0.167 |
-| slow | 10 | 1.2 | 0 | 1.460 | xvar.xvarp v_gb | 152.7 | 9.16 | 0.152 |
-| slow | 10 | 1.2 | 100 | 1.457 | xvar.xvarn v_gb | 150.3 | 9.33 | 0.157 |
-| slow | 11 | 0.0 | 0 | 1.340 | xvar.xvarp v_gd | 152.2 | 9.82 | none |
-| slow | 11 | 0.0 | 100 | 1.337 | xvar.xvarn v_gd | 152.9 | 9.99 | none |
-| slow | 11 | 1.2 | 0 | 1.451 | xvar.xvarn v_gb | 155.4 | 9.46 | none |
-| slow | 11 | 1.2 | 100 | 1.447 | xvar.xvarn v_gb | 154.2 | 10.01 | none |
-| fast | 00 | 0.0 | 0 | 1.585 | xbank.xs1 v_gd | 3.7 | 2.87 | 0.127 |
-| fast | 00 | 0.0 | 100 | 1.581 | xbank.xs1 v_gd | 3.7 | 2.93 | 0.130 |
+| slow | 00 | 1.2 | 0 | 1.480 | xvar.xvarp v_gb | 141.6 | 7.74 | 0.131 |
+| slow | 00 | 1.2 | 100 | 1.477 | xvar.xvarp v_gb | 152.6 | 8.29 | 0.136 |
+| slow | 01 | 0.0 | 0 | 1.366 | xbank.xs1 v_gd | 9.7 | 8.48 | 0.197 |
+| slow | 01 | 0.0 | 100 | 1.361 | xbank.xs1 v_gd | 9.8 | 8.64 | 0.202 |
+| slow | 01 | 1.2 | 0 | 1.470 | xvar.xvarp v_gb | 152.6 | 8.82 | 0.188 |
+| slow | 01 | 1.2 | 100 | 1.467 | xvar.xvarp v_gb | 149.7 | 8.67 | 0.193 |
+| slow | 10 | 0.0 | 0 | 1.347 | xvar.xvarn v_gd | 9.8 | 9.14 | 0.162 |
+| slow | 10 | 0.0 | 100 | 1.344 | xvar.xvarp v_gd | 157.5 | 9.31 | 0.167 |
+| slow | 10 | 1.2 | 0 | 1.460 | xvar.xvarn v_gb | 133.6 | 9.16 | 0.152 |
+| slow | 10 | 1.2 | 100 | 1.457 | xvar.xvarn v_gb | 141.0 | 9.32 | 0.157 |
+| slow | 11 | 0.0 | 0 | 1.340 | xvar.xvarn v_gd | 155.7 | 9.82 | none |
+| slow | 11 | 0.0 | 100 | 1.337 | xvar.xvarp v_gd | 156.1 | 9.98 | none |
+| slow | 11 | 1.2 | 0 | 1.451 | xvar.xvarn v_gb | 148.9 | 9.45 | none |
+| slow | 11 | 1.2 | 100 | 1.447 | xvar.xvarn v_gb | 150.8 | 10.00 | none |
+| fast | 00 | 0.0 | 0 | 1.585 | xbank.xs1 v_gd | 3.7 | 2.87 | 0.128 |
+| fast | 00 | 0.0 | 100 | 1.581 | xbank.xs1 v_gd | 3.7 | 2.93 | 0.129 |
 | fast | 00 | 1.2 | 0 | 1.572 | xbank.xs1 v_gd | 3.5 | 2.73 | 0.124 |
 | fast | 00 | 1.2 | 100 | 1.568 | xbank.xs1 v_gd | 3.6 | 2.80 | 0.126 |
 | fast | 01 | 0.0 | 0 | 1.579 | xbank.xs1 v_gd | 3.8 | 2.95 | 0.152 |
 | fast | 01 | 0.0 | 100 | 1.575 | xbank.xs1 v_gd | 3.8 | 3.01 | 0.153 |
-| fast | 01 | 1.2 | 0 | 1.565 | xbank.xs1 v_gd | 4.0 | 2.82 | 0.149 |
+| fast | 01 | 1.2 | 0 | 1.566 | xbank.xs1 v_gd | 4.0 | 2.82 | 0.149 |
 | fast | 01 | 1.2 | 100 | 1.562 | xbank.xs1 v_gd | 4.0 | 2.88 | 0.151 |
-| fast | 10 | 0.0 | 0 | 1.531 | xbank.xs0 v_gs | 3.7 | 3.04 | 0.135 |
-| fast | 10 | 0.0 | 100 | 1.526 | xbank.xs0 v_gd | 3.9 | 3.09 | 0.137 |
-| fast | 10 | 1.2 | 0 | 1.525 | xvar.xvarp v_gb | 148.0 | 2.91 | 0.132 |
-| fast | 10 | 1.2 | 100 | 1.524 | xvar.xvarp v_gb | 144.2 | 2.97 | 0.134 |
+| fast | 10 | 0.0 | 0 | 1.531 | xbank.xs0 v_gd | 3.9 | 3.04 | 0.135 |
+| fast | 10 | 0.0 | 100 | 1.527 | xbank.xs0 v_gd | 3.9 | 3.09 | 0.137 |
+| fast | 10 | 1.2 | 0 | 1.525 | xvar.xvarn v_gb | 127.1 | 2.91 | 0.132 |
+| fast | 10 | 1.2 | 100 | 1.524 | xvar.xvarn v_gb | 112.1 | 2.97 | 0.134 |
 | fast | 11 | 0.0 | 0 | 1.393 | xvar.xvarp v_gd | 3.5 | 3.11 | none |
 | fast | 11 | 0.0 | 100 | 1.390 | xvar.xvarp v_gd | 3.6 | 3.17 | none |
-| fast | 11 | 1.2 | 0 | 1.522 | xvar.xvarp v_gb | 111.9 | 2.99 | none |
-| fast | 11 | 1.2 | 100 | 1.521 | xvar.xvarn v_gb | 126.5 | 3.05 | none |
+| fast | 11 | 1.2 | 0 | 1.522 | xvar.xvarp v_gb | 115.5 | 2.99 | none |
+| fast | 11 | 1.2 | 100 | 1.521 | xvar.xvarp v_gb | 109.9 | 3.05 | none |
 
 - At tt the largest pair is 1.516 V, at code 00, VTUNE 1.2 V and 0 fF, +0.134 V from the 1.65 V rating.
 - At slow the largest pair is 1.480 V, at code 00, VTUNE 1.2 V and 0 fF, +0.170 V from the 1.65 V rating.
 - At fast the largest pair is 1.585 V, at code 00, VTUNE 0.0 V and 0 fF, +0.065 V from the 1.65 V rating.
 
-Each start of 160 ns took 5.2 to 9.3 s of one thread.
+Each start of 160 ns took 4.8 to 9.0 s of one thread.
 
 <!-- after: end -->
 

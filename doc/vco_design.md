@@ -234,7 +234,7 @@ With the NMOS quartered, alpha_g stays at 2.65 or more at tt, slow and fast, ove
 
 ## 10 Start-up
 
-The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 6.736 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 12:36 UTC at commit de77881). Every other figure of this section comes from run startup_doc 2026-12-25 12:47 UTC at commit da63e9d.
+The start-up bench, `benches/startup.sp`, starts the VCO from its operating point with EN low at code 11, VTUNE 0 V and 100 fF on each output, and raises EN at 2 ns. From the edge on, a noise current from `benches/startup/noise.txt` drives the tank. That file holds white Gaussian noise in 10 ps steps from seed 16, at the density of 6.734 pA/rtHz that `.noise` gives across the tank with EN low at tt (startup_noise 2026-12-25 12:56 UTC at commit d3eda84). Every other figure of this section comes from run startup_doc 2026-12-25 12:57 UTC at commit ab76236.
 
 Table 10.1 gives the time from the EN edge to 90% of the final differential amplitude, that amplitude, and the largest terminal-pair voltage of any device over the whole run.
 
@@ -242,10 +242,10 @@ Table 10.1 Start-up
 
 | Corner | Start-up (ns) | Final amplitude (V) | Frequency (GHz) | Largest pair (V) | Device | At (ns) |
 |---|---|---|---|---|---|---|
-| tt | 5.26 | 0.999 | 2.3547 | 1.375 | xdut.xvar.xvarp v_gd | 7.75 |
-| slow | 9.99 | 0.893 | 2.3334 | 1.337 | xdut.xvar.xvarn v_gd | 154.96 |
-| fast | 3.17 | 1.091 | 2.3556 | 1.390 | xdut.xvar.xvarp v_gd | 5.66 |
-| ss_cold | 12.06 | 1.033 | 2.3140 | 1.379 | xdut.xvar.xvarn v_gd | 141.34 |
+| tt | 5.25 | 0.999 | 2.3557 | 1.375 | xdut.xvar.xvarp v_gd | 7.75 |
+| slow | 9.98 | 0.893 | 2.3344 | 1.337 | xdut.xvar.xvarp v_gd | 158.10 |
+| fast | 3.17 | 1.092 | 2.3564 | 1.390 | xdut.xvar.xvarp v_gd | 5.66 |
+| ss_cold | 12.05 | 1.034 | 2.3149 | 1.379 | xdut.xvar.xvarp v_gd | 158.77 |
 
 The bench then starts again at code 00, VTUNE 0 V, no load, the worst point of the sweep in `doc/startup_sweep.md`, for 30 ns. Table 10.2 gives its largest pair, and the larger of the two starts, which the startup_device_voltage row takes, with its margin to the 1.65 V rating.
 
@@ -253,16 +253,16 @@ Table 10.2 Largest pair of both starts
 
 | Corner | Second start (V) | Device | At (ns) | Row figure (V) | Start | Margin (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.496 | xdut.xbank.xs1 v_gd | 7.21 | 1.496 | second | 0.154 |
-| slow | 1.378 | xdut.xbank.xs1 v_gd | 11.41 | 1.378 | second | 0.272 |
+| tt | 1.496 | xdut.xbank.xs1 v_gd | 7.20 | 1.496 | second | 0.154 |
+| slow | 1.378 | xdut.xbank.xs1 v_gd | 11.02 | 1.378 | second | 0.272 |
 | fast | 1.585 | xdut.xbank.xs1 v_gd | 5.71 | 1.585 | second | 0.065 |
-| ss_cold | 1.412 | xdut.xbank.xs1 v_gd | 13.21 | 1.412 | second | 0.238 |
+| ss_cold | 1.412 | xdut.xbank.xs1 v_gd | 13.20 | 1.412 | second | 0.238 |
 
-The varactor gates are held at VBIAS until RELEASE rises, 10.85 ns at tt, 13.58 ns at slow, 8.60 ns at fast, 13.77 ns at ss_cold.
+The varactor gates are held at VBIAS until RELEASE rises, 10.85 ns at tt, 13.57 ns at slow, 8.60 ns at fast, 13.77 ns at ss_cold.
 
-Without the noise source the run at tt starts in 7.35 ns, from the simulator's own asymmetry at the edge, against 5.26 ns with it, so the source and not that asymmetry sets the figure.
+Without the noise source the run at tt starts in 7.35 ns, from the simulator's own asymmetry at the edge, against 5.25 ns with it, so the source and not that asymmetry sets the figure.
 
-One run of both starts, 190 ns in all, took 5.6 to 7.3 s of one thread in this run, with the voltage checks.
+One run of both starts, 190 ns in all, took 6.8 to 10.5 s of one thread in this run, with the voltage checks.
 
 <!-- startup: end -->
 
