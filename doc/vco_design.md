@@ -147,7 +147,7 @@ Table 7.4 Tuning gain at tt, plan against the tuning bench
 
 ## 8 Tuning
 
-The tuning bench, `benches/tune.sp`, runs on the VCO's schematic. Every figure of this section comes from run tune_curves 2026-12-25 10:27 UTC at commit c262651, the datasheet form with VTUNE at 0, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V; the CI form keeps only 0 and 1.2 V and is the one signoff judges. Figure `doc/tune_curves.png` draws the curves.
+The tuning bench, `benches/tune.sp`, runs on the VCO's schematic. Every figure of this section comes from run tune_curves 2026-12-25 12:56 UTC at commit 72c3ba3, the datasheet form with VTUNE at 0, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V; the CI form keeps only 0 and 1.2 V and is the one signoff judges. Figure `doc/tune_curves.png` draws the curves.
 
 Table 8.1 gives each corner's sub-bands and coverage at both loads.
 
@@ -155,14 +155,14 @@ Table 8.1 Sub-bands (GHz) and coverage
 
 | Corner | Load | 00 | 01 | 10 | 11 | Coverage | Least swing (V) | Most supply (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | none | 2.613 to 2.748 | 2.536 to 2.659 | 2.464 to 2.577 | 2.399 to 2.502 | 100.0% | 1.007 | 2.409 |
-| tt | 100 fF | 2.561 to 2.688 | 2.489 to 2.604 | 2.420 to 2.526 | 2.358 to 2.456 | 100.0% | 1.001 | 2.412 |
-| slow | none | 2.614 to 2.751 | 2.529 to 2.653 | 2.449 to 2.562 | 2.377 to 2.481 | 100.0% | 0.903 | 2.380 |
-| slow | 100 fF | 2.562 to 2.690 | 2.481 to 2.598 | 2.405 to 2.512 | 2.337 to 2.435 | 100.0% | 0.894 | 2.382 |
-| fast | none | 2.591 to 2.721 | 2.522 to 2.642 | 2.458 to 2.568 | 2.399 to 2.501 | 100.0% | 1.088 | 2.432 |
-| fast | 100 fF | 2.540 to 2.662 | 2.475 to 2.588 | 2.414 to 2.518 | 2.358 to 2.455 | 100.0% | 1.086 | 2.434 |
-| ss_cold | none | 2.583 to 2.717 | 2.501 to 2.622 | 2.424 to 2.535 | 2.356 to 2.457 | 100.0% | 1.040 | 2.238 |
-| ss_cold | 100 fF | 2.532 to 2.658 | 2.455 to 2.569 | 2.382 to 2.487 | 2.317 to 2.413 | 100.0% | 1.035 | 2.243 |
+| tt | none | 2.613 to 2.747 | 2.536 to 2.659 | 2.464 to 2.576 | 2.399 to 2.503 | 100.0% | 1.006 | 2.409 |
+| tt | 100 fF | 2.561 to 2.687 | 2.489 to 2.604 | 2.420 to 2.526 | 2.358 to 2.457 | 100.0% | 1.001 | 2.412 |
+| slow | none | 2.614 to 2.750 | 2.529 to 2.653 | 2.449 to 2.562 | 2.378 to 2.481 | 100.0% | 0.903 | 2.380 |
+| slow | 100 fF | 2.562 to 2.690 | 2.481 to 2.598 | 2.406 to 2.512 | 2.338 to 2.435 | 100.0% | 0.894 | 2.382 |
+| fast | none | 2.591 to 2.720 | 2.522 to 2.642 | 2.458 to 2.568 | 2.399 to 2.501 | 100.0% | 1.088 | 2.432 |
+| fast | 100 fF | 2.540 to 2.661 | 2.475 to 2.588 | 2.414 to 2.518 | 2.358 to 2.455 | 100.0% | 1.086 | 2.434 |
+| ss_cold | none | 2.583 to 2.716 | 2.501 to 2.622 | 2.425 to 2.535 | 2.356 to 2.457 | 100.0% | 1.040 | 2.238 |
+| ss_cold | 100 fF | 2.532 to 2.658 | 2.455 to 2.569 | 2.383 to 2.487 | 2.318 to 2.413 | 100.0% | 1.035 | 2.243 |
 
 Table 8.2 gives each corner's shift against tt as the plan first predicted it and as the bench measured it, and the extra differential capacitance the bench shows beyond the plan's parts and core. `rakcell size` adds that capacitance at each corner (fourth review, U5); `models/tune_shifts.toml` holds it with the run that measured it. The last two columns give the committed design's least band-edge margin at each corner as the plan sees it without the measured capacitance and with it, L 2% off and the leads counted.
 
@@ -170,10 +170,10 @@ Table 8.2 Shifts and the measured extra capacitance
 
 | Corner | Shift, plan | Shift, measured | Extra C (fF) | Spread over runs (fF) | Least edge margin, plan before | after |
 |---|---|---|---|---|---|---|
-| tt | +0.00% | +0.00% | 117.5 | 108.0 to 127.6 | -2.82% | 1.49% |
-| slow | -2.41% | -0.38% | 70.6 | 62.0 to 80.7 | -0.19% | 2.37% |
-| fast | +2.49% | -0.48% | 184.2 | 178.6 to 189.8 | -5.48% | 1.37% |
-| ss_cold | -2.81% | -1.44% | 87.8 | 77.2 to 98.8 | 0.20% | 2.31% |
+| tt | +0.00% | +0.00% | 120.8 | 111.4 to 130.7 | -3.18% | 1.27% |
+| slow | -2.46% | -0.42% | 73.5 | 65.1 to 83.5 | -0.52% | 2.15% |
+| fast | +2.56% | -0.45% | 188.2 | 182.6 to 193.9 | -5.87% | 1.14% |
+| ss_cold | -2.84% | -1.47% | 91.1 | 80.7 to 101.9 | -0.14% | 1.70% |
 
 Table 8.3 gives the measured edge margins of the committed design: code 11's lowest frequency below 2.44 GHz with no load, and code 00's highest above 2.59 GHz with 100 fF, as fractions of the edge. The schematic has no leads and the model's own L, so these margins lack the plan's 2% on L and the leads' 15 pH.
 
@@ -181,14 +181,14 @@ Table 8.3 Measured edge margins
 
 | Corner | Band bottom | Band top |
 |---|---|---|
-| tt | 1.73% | 3.77% |
-| slow | 2.63% | 3.87% |
-| fast | 1.73% | 2.79% |
-| ss_cold | 3.58% | 2.64% |
+| tt | 1.70% | 3.74% |
+| slow | 2.60% | 3.85% |
+| fast | 1.71% | 2.76% |
+| ss_cold | 3.55% | 2.62% |
 
-Every run's last 10 ns agree with its 10 ns from 40 ns within the drift limits. The largest drifts over all 224 runs are 0.0209% in frequency, 0.062% in amplitude and 0.109% in supply current, against 0.05%, 0.5% and 0.5%.
+Every run's last 10 ns agree with its 10 ns from 40 ns within the drift limits. The largest drifts over all 224 runs are 0.0202% in frequency, 0.059% in amplitude and 0.109% in supply current, against 0.05%, 0.5% and 0.5%.
 
-One tuning transient of 70 ns on the schematic took 5.3 to 6.4 s of one thread in this run, 21.6 CPU minutes for all 224. The CI budget allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
+One tuning transient of 70 ns on the schematic took 4.4 to 5.9 s of one thread in this run, 18.5 CPU minutes for all 224. The CI budget allows 15 minutes on 2 cores for the whole spec step on the extracted netlists.
 
 <!-- tuning: end -->
 
