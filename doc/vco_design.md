@@ -270,7 +270,7 @@ One run of both starts, 190 ns in all, took 6.8 to 10.5 s of one thread in this 
 
 ## 11 Settling
 
-The settling bench, `benches/settling.py`, runs `benches/tune.sp` cut to one code, VTUNE and load for 310 ns from the operating point and the kick, at code 11 with VTUNE 0 V and 100 fF on each output and at code 00 with VTUNE 1.2 V and no load, at four corners. IREF carries each design's own reference current. Beside the committed design it runs the design of commit 7906a71, before the fix. Every figure of this section comes from run settling 2026-12-25 10:25 UTC at commit c262651.
+The settling bench, `benches/settling.py`, runs `benches/tune.sp` cut to one code, VTUNE and load for 310 ns from the operating point and the kick, at code 11 with VTUNE 0 V and 100 fF on each output and at code 00 with VTUNE 1.2 V and no load, at four corners. IREF carries each design's own reference current. Beside the committed design it runs the design files of commit 7906a71, before the fix, through the present cell generators. Every figure of this section comes from run settling 2026-12-25 13:04 UTC at commit 8f2e430.
 
 Frequency, amplitude and supply current are taken in 10 ns windows, and the bias node means that the fits use in 5 ns windows of about 12 periods, both from 10 ns on. Frequency comes from the rising zero crossings of v(outp)-v(outn) and amplitude is half its peak-to-peak value. Each mean is taken over the whole periods between a window's first and last rising crossings, since a part period would carry the ripple at twice the oscillation frequency into it. A fit window with fewer than 8 whole periods fails the run.
 
@@ -282,16 +282,16 @@ Table 11.1 Time constants (ns)
 
 | Node | Point | tt before | tt after | slow before | slow after | fast before | fast after | ss_cold before | ss_cold after |
 |---|---|---|---|---|---|---|---|---|---|
-| tail gate | 11 | 76.6 (3) | 10.8 (1.8) | 106.9 (1.4) | settled by 40 (0.6) | 60.5 (6.9) | 8.1 (2.7) | settled by 210 (0.77) | settled by 35 (0.77) |
+| tail gate | 11 | 76.7 (3) | 10.8 (1.8) | 107.0 (1.4) | settled by 40 (0.6) | 60.5 (6.9) | 8.1 (2.7) | settled by 210 (0.76) | settled by 35 (0.77) |
 | tail gate, hand C/g | 11 | 53.5 | 6.9 | 57.5 | 7.4 | 48.6 | 6.3 | 46.5 | 6.0 |
-| tail node | 11 | 54.5 (34) | 7.8 (13) | 61.0 (30) | 10.5 (16) | 52.0 (41) | 6.1 (12) | 60.3 (29) | 9.8 (15) |
+| tail node | 11 | 54.4 (34) | 7.8 (13) | 61.0 (30) | 10.5 (16) | 52.0 (41) | 6.1 (12) | 60.3 (29) | 9.8 (15) |
 | tail drain | 11 | 54.8 (33) | 7.8 (13) | 61.7 (28) | 10.6 (15) | 52.2 (41) | 6.1 (13) | 60.4 (28) | 9.8 (15) |
-| PMOS gate p | 11 | 33.0 (55) | 6.1 (16) | 48.8 (82) | 9.8 (38) | 87.7 (27) | 11.3 (2.7) | 47.3 (94) | 9.7 (41) |
-| PMOS gate n | 11 | 33.0 (55) | 6.1 (16) | 48.8 (82) | 9.8 (38) | 87.9 (27) | 11.4 (2.7) | 47.4 (94) | 9.7 (41) |
-| varactor gate p | 11 | 12.3 (26) | 12.4 (23) | 17.7 (40) | 15.8 (40) | 72.2 (13) | 6.1 (9) | 17.2 (45) | 15.7 (44) |
-| varactor gate n | 11 | 12.3 (26) | 12.4 (23) | 17.7 (40) | 15.8 (40) | 71.9 (13) | 6.1 (8.9) | 17.2 (45) | 15.7 (44) |
-| bank plate 0 | 00 | 40.9 (48) | 51.6 (42) | 57.9 (67) | 60.1 (65) | 145.0 (30) | 41.7 (22) | 58.1 (81) | 59.4 (79) |
-| bank plate 1 | 00 | 69.4 (54) | 77.4 (48) | 80.3 (70) | 82.1 (69) | 42.0 (37) | 70.1 (27) | 80.6 (85) | 81.5 (84) |
+| PMOS gate p | 11 | 33.0 (55) | 6.1 (16) | 48.9 (82) | 9.8 (38) | 87.9 (27) | 11.3 (2.7) | 47.3 (94) | 9.7 (41) |
+| PMOS gate n | 11 | 33.0 (55) | 6.1 (16) | 48.9 (82) | 9.8 (38) | 88.1 (27) | 11.3 (2.6) | 47.4 (94) | 9.7 (41) |
+| varactor gate p | 11 | 12.3 (26) | 12.4 (23) | 17.7 (40) | 15.8 (40) | 72.3 (13) | 6.1 (9) | 17.2 (45) | 15.7 (44) |
+| varactor gate n | 11 | 12.3 (26) | 12.4 (23) | 17.7 (40) | 15.8 (40) | 72.0 (13) | 6.1 (8.9) | 17.2 (45) | 15.7 (44) |
+| bank plate 0 | 00 | 31.9 (46) | 40.9 (41) | 47.1 (66) | 49.2 (64) | 103.9 (29) | 31.6 (20) | 47.4 (80) | 48.5 (78) |
+| bank plate 1 | 00 | 59.6 (54) | 69.1 (48) | 73.9 (73) | 75.8 (71) | 33.7 (36) | 59.9 (26) | 74.1 (88) | 75.0 (87) |
 
 At code 11 the slowest fitted bias node after the fix is the varactor gate n at slow, fitted on 12 windows. The tail gate at slow and ss_cold moved too little to fit. At code 11 the slowest fitted bias node before the fix is the tail gate at slow, fitted on 23 windows. The tail gate at ss_cold moved too little to fit.
 
@@ -303,10 +303,10 @@ Table 11.2 Settled and CI form, code 11
 
 | Corner | Frequency settled (GHz) | CI form | Difference | Amplitude settled (V) | CI form | Difference | Supply settled (mA) | CI form | Difference | CI drift, frequency | amplitude | supply |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.35795 | 2.35794 | 0.000% | 1.0012 | 1.0011 | 0.00% | 2.4117 | 2.4115 | -0.01% | -0.006% | +0.02% | +0.08% |
-| slow | 2.33729 | 2.33723 | -0.002% | 0.8935 | 0.8936 | +0.01% | 2.3831 | 2.3825 | -0.03% | +0.006% | +0.06% | +0.11% |
-| fast | 2.35788 | 2.35789 | 0.000% | 1.0937 | 1.0937 | +0.01% | 2.4318 | 2.4318 | 0.00% | -0.006% | 0.00% | +0.06% |
-| ss_cold | 2.31722 | 2.31711 | -0.005% | 1.0344 | 1.0346 | +0.02% | 2.2434 | 2.2430 | -0.02% | +0.009% | +0.02% | +0.08% |
+| tt | 2.35849 | 2.35849 | 0.000% | 1.0009 | 1.0010 | 0.00% | 2.4117 | 2.4115 | -0.01% | -0.006% | +0.01% | +0.08% |
+| slow | 2.33788 | 2.33783 | -0.002% | 0.8936 | 0.8937 | +0.01% | 2.3831 | 2.3825 | -0.03% | +0.006% | +0.06% | +0.11% |
+| fast | 2.35834 | 2.35834 | 0.000% | 1.0934 | 1.0934 | 0.00% | 2.4319 | 2.4318 | 0.00% | -0.006% | +0.02% | +0.06% |
+| ss_cold | 2.31777 | 2.31767 | -0.005% | 1.0344 | 1.0345 | +0.02% | 2.2434 | 2.2430 | -0.02% | +0.009% | +0.02% | +0.08% |
 
 Table 11.3 gives, for the committed design at code 00, VTUNE 1.2 V and no load, the settled figures of the 300 to 310 ns window beside the CI form's of 60 to 70 ns, the difference of the second from the first, and the CI form's drift from 40 to 50 ns to its own window.
 
@@ -314,12 +314,12 @@ Table 11.3 Settled and CI form, code 00
 
 | Corner | Frequency settled (GHz) | CI form | Difference | Amplitude settled (V) | CI form | Difference | Supply settled (mA) | CI form | Difference | CI drift, frequency | amplitude | supply |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.74801 | 2.74790 | -0.004% | 1.0632 | 1.0632 | 0.00% | 2.3737 | 2.3738 | 0.00% | -0.009% | +0.01% | +0.08% |
-| slow | 2.75132 | 2.75115 | -0.006% | 0.9933 | 0.9932 | -0.01% | 2.3286 | 2.3285 | -0.01% | -0.002% | +0.05% | +0.11% |
-| fast | 2.72150 | 2.72146 | -0.002% | 1.1250 | 1.1250 | 0.00% | 2.4013 | 2.4014 | 0.00% | -0.005% | 0.00% | +0.05% |
-| ss_cold | 2.71711 | 2.71685 | -0.009% | 1.0988 | 1.0989 | +0.01% | 2.1579 | 2.1580 | 0.00% | +0.005% | +0.04% | +0.06% |
+| tt | 2.74719 | 2.74710 | -0.003% | 1.0627 | 1.0627 | 0.00% | 2.3765 | 2.3765 | 0.00% | -0.008% | +0.01% | +0.08% |
+| slow | 2.75062 | 2.75045 | -0.006% | 0.9931 | 0.9930 | -0.01% | 2.3311 | 2.3308 | -0.01% | -0.001% | +0.05% | +0.11% |
+| fast | 2.72049 | 2.72044 | -0.002% | 1.1246 | 1.1246 | 0.00% | 2.4046 | 2.4047 | 0.00% | -0.005% | 0.00% | +0.05% |
+| ss_cold | 2.71641 | 2.71616 | -0.009% | 1.0989 | 1.0989 | 0.00% | 2.1605 | 2.1605 | 0.00% | +0.006% | +0.03% | +0.06% |
 
-The bank plates settle slowest, with time constants of 42 to 82 ns at code 00, but there the CI form lies within 0.009% of the settled frequency, 0.01% of the amplitude and 0.01% of the supply current. The benches' second window starts 20 ns after their first, beyond the 15.8 ns of the slowest node that moves those figures, the varactor gate n at slow.
+The bank plates settle slowest, with time constants of 32 to 76 ns at code 00, but there the CI form lies within 0.009% of the settled frequency, 0.01% of the amplitude and 0.01% of the supply current. The benches' second window starts 20 ns after their first, beyond the 15.8 ns of the slowest node that moves those figures, the varactor gate n at slow.
 
 Table 11.4 gives the same differences and drifts for the design before the fix, against its own settled figures.
 
@@ -328,14 +328,14 @@ Table 11.4 CI form against settled, before the fix
 | Corner | Code | Frequency | Amplitude | Supply | CI drift, frequency | amplitude | supply |
 |---|---|---|---|---|---|---|---|
 | tt | 11 | +0.100% | -1.53% | -2.46% | +0.027% | +0.58% | +0.41% |
-| tt | 00 | +0.300% | -1.65% | -3.68% | -0.046% | +0.67% | +0.91% |
-| slow | 11 | -0.220% | -1.39% | +0.01% | +0.131% | +0.39% | -0.57% |
-| slow | 00 | -0.070% | -1.56% | -1.38% | +0.089% | +0.54% | -0.08% |
-| fast | 11 | +0.412% | -1.80% | -4.89% | -0.119% | +0.78% | +1.64% |
-| fast | 00 | +0.605% | -1.83% | -5.78% | -0.203% | +0.83% | +2.03% |
-| ss_cold | 11 | -0.237% | -1.13% | -0.14% | +0.160% | +0.28% | -0.56% |
-| ss_cold | 00 | -0.145% | -1.28% | -1.19% | +0.133% | +0.43% | -0.16% |
+| tt | 00 | +0.299% | -1.65% | -3.67% | -0.045% | +0.66% | +0.90% |
+| slow | 11 | -0.220% | -1.38% | +0.01% | +0.131% | +0.39% | -0.57% |
+| slow | 00 | -0.071% | -1.56% | -1.38% | +0.090% | +0.54% | -0.08% |
+| fast | 11 | +0.411% | -1.80% | -4.88% | -0.118% | +0.80% | +1.64% |
+| fast | 00 | +0.603% | -1.83% | -5.76% | -0.202% | +0.82% | +2.02% |
+| ss_cold | 11 | -0.237% | -1.13% | -0.14% | +0.160% | +0.29% | -0.56% |
+| ss_cold | 00 | -0.145% | -1.25% | -1.18% | +0.133% | +0.44% | -0.16% |
 
-One 310 ns transient on the schematic took 25 to 32 s of one thread in this run.
+One 310 ns transient on the schematic took 19 to 21 s of one thread in this run.
 
 <!-- settling: end -->
