@@ -477,8 +477,8 @@ def section(results, cores, before_commit, run_name, spent, plot_path=None):
              f"for {STOP * 1e9:g} ns from the operating point and the kick, at code 11 with VTUNE 0 V and 100 fF on "
              "each output and at code 00 with VTUNE 1.2 V and no load, at four corners. IREF carries each "
              "design's own reference current. "
-             + (f"Beside the committed design it runs the design files of commit {before_commit}, before the fix, through the present cell generators. "
-                if before_commit else "")
+             + (f"Beside the committed design it runs the design files of commit {before_commit}, before the "
+                "fix, through the present cell generators. " if before_commit else "")
              + f"Every figure of this section comes from run {run_name}.", "",
              f"Frequency, amplitude and supply current are taken in {WINDOW * 1e9:g} ns windows, and the bias "
              f"node means that the fits use in {FIT_WINDOW * 1e9:g} ns windows of about 12 periods, both from "
