@@ -322,3 +322,40 @@ def test_off_plate_and_bias_current_by_hand(tmp_path):
     assert figures["plate.p_v"] == pytest.approx(1.2 / 2, rel=0.03)
     top = RPPD_SHEET * bank.divider_length / bank.divider_width
     assert -figures["supply.i"] == pytest.approx(2 * 1.2 / (2 * top), rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# Tuning swings against the tuning bench's datasheet table
+# ------------------------------------------------------------------------------
+
+def least_swings(text):
+    """{corner: least swing} of the no-load rows of Table 8.1 in TEXT; a missing row fails."""
+    found = {}
+    for line in text.splitlines():
+        cells_ = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells_) == 9 and cells_[1] == "none" and cells_[0] in tank.TUNING_SWINGS:
+            found[cells_[0]] = float(cells_[7])
+    missing = sorted(set(tank.TUNING_SWINGS) - set(found))
+    if missing:
+        raise ValueError(f"Table 8.1 has no no-load row for {', '.join(missing)}")
+    return found
+
+
+def test_tuning_swings_are_the_benchs_least_rounded_down():
+    # each within 0.02 V under the least no-load swing that the tuning bench printed
+    measured = least_swings((ROOT / "doc" / "vco_design.md").read_text())
+    for corner, swing in tank.TUNING_SWINGS.items():
+        assert measured[corner] - 0.02 <= swing <= measured[corner], (corner, swing, measured[corner])
+
+
+def test_least_swings_without_a_corner_fails():
+    text = "| tt | none | 2.6 to 2.7 | a | b | c | 100.0% | 1.006 | 2.409 |\n"
+    with pytest.raises(ValueError, match="no no-load row for fast, slow, ss_cold"):
+        least_swings(text)
+
+
+
+def test_least_swings_garbled_fails():
+    text = "| tt | none | 2.6 to 2.7 | a | b | c | 100.0% | 1.0x6 | 2.409 |\n"
+    with pytest.raises(ValueError, match="could not convert"):
+        least_swings(text)

@@ -34,9 +34,9 @@ SLOW_SWING  = 0.6                  # peak differential, the swing row's floor
 SWINGS = {"tt": 1.2, "slow": 0.6, "fast": 1.1, "ss_cold": 0.6}
 
 # Peak differential swing the tuning bench measures at each corner, the least
-# over codes and VTUNE with no load (Table 8.1 of doc/vco_design.md, run
-# tune_curves 2026-12-25 10:27 UTC at commit c262651), rounded down. The tuning
-# gain takes the varactor's C-V at these. SWINGS are bounds for the voltage
+# over codes and VTUNE with no load (Table 8.1 of doc/vco_design.md), rounded
+# down; tests/test_tank.py holds them to that table. The tuning gain takes the
+# varactor's C-V at these. SWINGS are bounds for the voltage
 # runs, not measurements, and the varactor's steepest step falls by a third
 # between 0.6 and 1.0 V.
 TUNING_SWINGS = {"tt": 1.00, "slow": 0.90, "fast": 1.08, "ss_cold": 1.04}
