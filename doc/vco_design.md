@@ -196,7 +196,7 @@ One tuning transient of 70 ns on the schematic took 4.4 to 5.9 s of one thread i
 
 ## 9 Operating point
 
-The op bench, `benches/op.py`, finds the cross-coupled devices by their terminals and runs `benches/op.sp` at code 11, VTUNE 0 V and 100 fF on each output, the tank's lowest frequency. f0 is where the tank's susceptance crosses zero in `.ac`, k is each PMOS gate's voltage over the opposite output's there, and g_tank is the spiral model's conductance at f0. Every figure of this section comes from run op_doc 2026-12-25 10:48 UTC at commit cdd8fa0 on the committed schematic.
+The op bench, `benches/op.py`, finds the cross-coupled devices by their terminals and runs `benches/op.sp` at code 11, VTUNE 0 V and 100 fF on each output, the tank's lowest frequency. f0 is where the tank's susceptance crosses zero in `.ac`, k is each PMOS gate's voltage over the opposite output's there, and g_tank is the spiral model's conductance at f0. Every figure of this section comes from run op_doc 2026-12-25 13:10 UTC at commit 995b627 on the committed schematic.
 
 Table 9.1 gives the operating point at each corner, with the sizing's alpha_g and gm ratio at the same f0 beside it.
 
@@ -204,10 +204,10 @@ Table 9.1 Operating point
 
 | Corner | f0 (GHz) | gm_n (mS) | gm_p (mS) | k | g_tank (mS) | alpha_g | sizing | gm_ratio | sizing | device ratio | tail (mA) | headroom (mV) | tail margin (mV) | switch drop (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.443 | 12.40 | 13.80 | 0.853 | 1.934 | 6.25 | 6.26 | 0.950 | 0.966 | 1.113 | 2.341 | 202 | 190 | 12.1 |
-| slow | 2.369 | 11.43 | 12.48 | 0.871 | 2.776 | 4.02 | 4.07 | 0.951 | 0.952 | 1.092 | 2.283 | 84 | 71 | 13.0 |
-| fast | 2.516 | 13.48 | 15.66 | 0.832 | 1.228 | 10.80 | 10.75 | 0.966 | 1.002 | 1.162 | 2.394 | 316 | 305 | 10.6 |
-| ss_cold | 2.371 | 12.77 | 14.83 | 0.867 | 1.989 | 6.44 | 6.73 | 1.007 | 1.007 | 1.161 | 2.167 | 73 | 63 | 9.7 |
+| tt | 2.443 | 12.40 | 13.80 | 0.853 | 1.933 | 6.25 | 6.26 | 0.950 | 0.966 | 1.113 | 2.341 | 202 | 190 | 12.1 |
+| slow | 2.370 | 11.43 | 12.48 | 0.871 | 2.774 | 4.02 | 4.07 | 0.951 | 0.952 | 1.092 | 2.283 | 84 | 71 | 13.0 |
+| fast | 2.517 | 13.48 | 15.66 | 0.832 | 1.227 | 10.80 | 10.76 | 0.966 | 1.002 | 1.162 | 2.394 | 316 | 305 | 10.6 |
+| ss_cold | 2.372 | 12.77 | 14.83 | 0.867 | 1.988 | 6.44 | 6.73 | 1.007 | 1.007 | 1.161 | 2.167 | 73 | 63 | 9.7 |
 
 Headroom is VDD less the tail node and the tail's Vdsat. The tail margin is the tail PMOS's own Vsd over its Vdsat, which also loses the EN switch's drop, and the tail_headroom row holds it to 50 mV.
 
@@ -221,10 +221,10 @@ Table 9.2 NMOS width quartered
 
 | Corner | alpha_g | sizing | gm_ratio | sizing | device ratio | sizing | tail margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.29 | 4.95 | 1.318 | 1.611 | 1.574 | 1.889 | 162 |
+| tt | 4.30 | 4.95 | 1.318 | 1.611 | 1.574 | 1.889 | 162 |
 | slow | 2.65 | 3.10 | 1.363 | 1.678 | 1.593 | 1.956 | 40 |
 | fast | 7.61 | 8.68 | 1.350 | 1.647 | 1.656 | 1.945 | 281 |
-| ss_cold | 4.63 | 5.27 | 1.566 | 1.736 | 1.825 | 2.034 | 44 |
+| ss_cold | 4.64 | 5.27 | 1.566 | 1.736 | 1.825 | 2.034 | 44 |
 
 With the NMOS quartered, alpha_g stays at 2.65 or more at tt, slow and fast, over the row's 2, so the fault nmos_quartered is not caught by this design and stands as a listed miss. The gm ratio leaves 0.8 to 1.25 at every corner, which catches nmos_quartered_balance.
 
