@@ -104,7 +104,7 @@ Table 3 Lift of each node after the EN edge (V)
 
 ## 4 Attempts
 
-Table 4 re-runs each attempt at six points of the sweep, as edits of the design before the mend, with A0 as the design itself. A1 shows that holding the varactor gates at VBIAS through the edge removes their lift, and that the bank then sets the worst pair. A2 and A3 refer the off plates to the outputs' common mode through the divider's legs, which takes the plates' lift away. That was not kept. With a bit on, the legs pull the outputs toward 0 V while EN is low, which makes the step larger for every other node, and the legs' own capacitance at the outputs lowers code 11's frequency. A4 keeps the divider and lowers its level from two thirds of VDD to VDD/2, which leaves room for the lift below the rating. A5 and A6 show how early the hold may release.
+Table 4 re-runs each attempt at six points of the sweep, as edits of the design before the mend, with A0 as the design itself. A1 shows that holding the varactor gates at VBIAS through the edge removes their lift, and that the bank then sets the worst pair. A2 refers the off plates to the outputs' common mode through the divider's legs, and A3 does the same beside the hold of A1. In A3 the bank no longer sets the worst pair, so the plates' lift is gone. That form was not kept. With a bit on, the legs pull the outputs to 0 V while EN is low, which makes the step larger for every other node (A2 reads more than A0 at fast), and the legs' own capacitance at the outputs lowers code 11 by 0.4% at tt. A4 keeps the divider and lowers its level from two thirds of VDD to VDD/2, which leaves room for the lift below the rating. A5 and A6 show how early the hold may release.
 
 <!-- attempts: begin -->
 
