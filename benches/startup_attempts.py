@@ -81,10 +81,7 @@ def _run(job):
     if release:
         source = f".global release\nVRELEASE release 0 dc 0 pulse(0 {{vdd}} {2 + release:g}n 100p 100p 1 2)\n"
         body = body.replace("VDD   vdd   0 dc {vdd}\n", "VDD   vdd   0 dc {vdd}\n" + source)
-    header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
-    includes = "".join(f".include {path}\n" for path in [tree / "models" / "inductor.lib"] + views)
-    deck = f"* startup_attempts {attempt} at {corner}\n" + header + includes + body.replace("$ROOT", str(tree))
-    bench.run_deck(deck, folder)
+    bench.run_deck(startup.assemble(body, corner, views, tree, f"startup_attempts {attempt}"), folder)
     device, peak = voltage.check(folder / "deck.cir", folder / startup.RAW).worst
     try:
         found = startup.read(folder / startup.RAW)

@@ -54,11 +54,8 @@ def tree_name(tree):
 
 def deck(tree, corner, body):
     """BODY at CORNER on the committed cell views of TREE."""
-    header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
-    paths = [tree / "models" / "inductor.lib"] + [tree / "views" / "spice" / f"{name}.spice"
-                                                   for name in startup.CELLS]
-    includes = "".join(f".include {path}\n" for path in paths)
-    return f"* startup_cause at {corner}\n" + header + includes + body.replace("$ROOT", str(tree))
+    views = [tree / "views" / "spice" / f"{name}.spice" for name in startup.CELLS]
+    return startup.assemble(body, corner, views, tree, "startup_cause")
 
 
 def _run(job):

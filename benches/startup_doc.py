@@ -23,7 +23,7 @@ from rakcell.checks import voltage                      # noqa: E402
 DOC     = ROOT / "doc" / "vco_design.md"
 RUNS    = ROOT / "build" / "benches" / "startup_doc"
 CORNERS = ("tt", "slow", "fast", "ss_cold")
-LIMIT   = 1.65                  # V, the startup_device_voltage row
+LIMIT   = voltage.LIMIT         # V, the startup_device_voltage row
 BEGIN, END = "<!-- startup: begin -->", "<!-- startup: end -->"
 
 # the deck's noise source, removed for the quiet run

@@ -28,7 +28,6 @@ CORNERS = ("tt", "slow", "fast")
 CODES   = ("00", "01", "10", "11")
 VTUNES  = (0.0, 1.2)            # V
 LOADS   = (0, 100)              # fF on each output
-LIMIT   = 1.65                  # V, the startup_device_voltage row
 
 # the deck's second start, which the sweep leaves out; a deck from before
 # the second start holds none
@@ -128,7 +127,7 @@ def section(name, results, run_name, spent):
     for corner in CORNERS:
         volts, code, vtune, load = worst[corner]
         lines.append(f"- At {corner} the largest pair is {volts:.3f} V, at code {code}, VTUNE {vtune:.1f} V and "
-                     f"{load} fF, {LIMIT - volts:+.3f} V from the 1.65 V rating.")
+                     f"{load} fF, {voltage.LIMIT - volts:+.3f} V from the 1.65 V rating.")
     failed = [f"{point_name(*job)} ({error})" for job, _, _, error in results if error]
     if failed:
         lines += ["", "These starts gave no start-up figure: " + ", ".join(failed) + "."]

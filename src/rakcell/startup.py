@@ -206,13 +206,18 @@ def deck(body, corner, folder, top=None, title="startup"):
     top = pathlib.Path(top or ROOT).resolve()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    includes = [top / "models" / "inductor.lib"]
+    netlists = []
     for name in CELLS:
         path = folder / f"{name}.spice"
         path.write_text(cells.load(name, top).spice(name))
-        includes.append(path)
+        netlists.append(path)
+    return assemble(body, corner, netlists, top, title)
+
+
+def assemble(body, corner, netlists, top, title):
+    """BODY at CORNER under vdd, TOP's spiral model and the cell NETLISTS, $ROOT filled with TOP."""
     header = bench.corner_header(corner) + f".param vdd={bench.CORNERS[corner]['vdd']!r}\n"
-    lines = "".join(f".include {path}\n" for path in includes)
+    lines = "".join(f".include {path}\n" for path in [pathlib.Path(top) / "models" / "inductor.lib", *netlists])
     return f"* {title} at {corner}\n" + header + lines + body.replace("$ROOT", str(top))
 
 
