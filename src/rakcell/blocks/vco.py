@@ -25,6 +25,7 @@ class Vco:
     core:    sizing.Core
     tank:    dict
     spiral:  object
+    top:     object = None
 
     PORTS = ("VDD", "VSS", "EN", "VTUNE", "B0", "B1", "OUTP", "OUTN", "IREF", "VBIAS", "VGATE")
 
@@ -73,8 +74,19 @@ class Vco:
         ])
 
 
+    def draw(self, layout, cell):
+        from rakcell.blocks import vco_layout
+        vco_layout.draw(self, layout, cell, self.top)
+
+
 def _um(value):
     return f"{round(value, 4):g}u"
+
+
+# sizes the layout reads from the design, each a positive number
+CORE_SIZES = ("nmos_fingers", "pmos_fingers", "tail_fingers", "tail_length", "coupling_side", "nmos_finger",
+              "pmos_finger", "tail_finger", "reference_fingers")
+TANK_SIZES = ("fixed_mim_side", "lead_length")
 
 
 def load(top=None):
@@ -83,4 +95,11 @@ def load(top=None):
         tank = tomllib.loads(pathlib.Path(path).read_text())["tank"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise sizing.SizingError(f"cannot read the tank of {path}: {error}") from error
-    return Vco(sizing.read_design(path), tank, cells.load(tank.get("spiral", "spiral_vco"), top))
+    core = sizing.read_design(path)
+    for name, value in [(n, getattr(core, n)) for n in CORE_SIZES] + [(n, tank.get(n)) for n in TANK_SIZES]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise sizing.SizingError(f"{path}: size {name} = {value!r} is not a positive number")
+    if not (isinstance(core.gate_resistor, tuple) and len(core.gate_resistor) == 2
+            and all(isinstance(v, (int, float)) and v > 0 for v in core.gate_resistor)):
+        raise sizing.SizingError(f"{path}: size gate_resistor = {core.gate_resistor!r} is not two positive numbers")
+    return Vco(core, tank, cells.load(tank.get("spiral", "spiral_vco"), top), top)
