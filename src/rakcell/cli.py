@@ -55,9 +55,10 @@ def main(argv=None):
     extract.add_argument("--out", default="build", help="build folder (default: build)")
     commands.add_parser("size", help="hand sizing of the VCO core; writes designs/vco.toml")
     own = commands.add_parser("check", help="the project's own checks")
-    own.add_argument("name", choices=["ring", "capacitance", "voltage"])
+    own.add_argument("name", choices=["ring", "capacitance", "voltage", "leads"])
     own.add_argument("arguments", nargs=argparse.REMAINDER,
-                     help="ring: GDS [CELL]; capacitance: CELL; voltage: DECK RAW [--limit V]")
+                     help="ring: GDS [CELL]; capacitance: CELL; voltage: DECK RAW [--limit V]; "
+                          "leads: GDS [CELL] [--limit UM]")
     arguments = parser.parse_args(argv)
 
     top = cells.root()
@@ -82,6 +83,10 @@ def main(argv=None):
             from rakcell.checks import ring as ring_check
             with starter.in_process(top / "build"):
                 return ring_check.main(arguments.arguments)
+        elif arguments.command == "check" and arguments.name == "leads":
+            from rakcell.checks import leads
+            with starter.in_process(top / "build"):
+                return leads.main(arguments.arguments, top)
         elif arguments.command == "check" and arguments.name == "voltage":
             from rakcell.checks import voltage
             return voltage.main(arguments.arguments)
