@@ -30,6 +30,8 @@ PORT_METALS = ("TopMetal2", "Metal1")
 
 def draw(spiral_gds=SPIRAL_IN, out=GDS_OUT):
     """OUT holding CELL, which places SPIRAL from SPIRAL_GDS mirrored."""
+    if not pathlib.Path(spiral_gds).is_file():
+        raise SystemExit(f"spiral_mirrored: {spiral_gds} does not exist; run 'rakcell build {SPIRAL}' first")
     layout = db.Layout()
     layout.read(str(spiral_gds))
     spiral = layout.cell(SPIRAL)
