@@ -3,8 +3,8 @@
 # ==============================================================================
 # Rules are cited to the SG13G2 Layout Rules by section and name. Where the
 # rules leave a bound open, the kit's SG13_dev PCell sets it, as the field's
-# comment says. Lengths are in um, in row coordinates: the origin is the lower
-# left corner of the device row's diffusion.
+# comment says. Lengths are in um, with the origin at the lower left corner
+# of the device row's diffusion.
 #
 # From WIDE_FLOOR up, the OUTP, source and OUTN buses run on Metal2 over the
 # diffusion and each strip reaches its bus by a column of Via1. A narrower
@@ -60,14 +60,14 @@ WIDE_FLOOR   = round(3 * kit.VIA_SIZE + 4 * kit.VIA_ENCLOSE + 2 * BUS_GAP, 3)
 @dataclasses.dataclass(frozen=True)
 class CrossCoupledPair:
     device:           str   = "nmos"
-    # kit PCell minW; the project's ceiling
+    # floor from the kit PCell's nmos_minW and pmos_minW
     finger_width:     float = quantity("um", FINGER_MIN, 20.0, 5.0)
     finger_length:    float = quantity("um", 0.13, 1.0, 0.13)
     fingers_per_side: int   = count(4, 64, 16)
     dummies_per_end:  int   = count(1, 4, 1)
     ring_width:       float = quantity("um", 0.52, 5.0, 0.60)
     ring_clearance:   float = quantity("um", 0.5, 10.0, 1.0)
-    # "cross" ties each gate bar to the other drain; "out" brings the bars out as GP and GN
+    # "cross" ties each gate bar to the other drain, "out" brings the bars out as GP and GN
     gates:            str   = "cross"
 
     def __post_init__(self):
