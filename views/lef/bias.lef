@@ -45,7 +45,7 @@ MACRO bias
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 27.290 29.440 33.290 38.180 ;
+        RECT 27.290 29.140 33.290 38.180 ;
     END
   END TAIL
   PIN RELEASE

@@ -11,13 +11,12 @@
 # outputs' common-mode step at EN does not ride on them (doc/startup_sweep.md).
 
 import dataclasses
-import math
 
 import klayout.db as db
 
 from rakcell import kit, sizing
 from rakcell.draw.canvas import Canvas
-from rakcell.draw.row import BAR_SIZE, BAR_START, MosRow
+from rakcell.draw.row import BAR_SIZE, BAR_START, HEAD_SIZE, HEAD_START, STRIP_WIDTH, MosRow
 
 SWITCH_FINGERS   = 80          # PMOS, 10 um fingers, about 5 ohm on
 SWITCH_FINGER    = 10.0
@@ -47,6 +46,13 @@ POWER_WIDTH     = 6.00      # VDD and TAIL straps on Metal3
 LINE_WIDTH      = 0.30      # signal lines on Metal1 and Metal2
 CHANNEL_WIDTH   = 1.00      # EN and VSS on Metal2, and their pins
 PAD_SIZE        = 1.00      # IREF and bottom-plate stacks
+PAD_GAP         = 0.80      # IREF pad to the mirror, rppd pad to the top-plate stack
+VIA_SPAN        = 4.00      # Via2 from the VDD strap into the VDD sheet
+PIN_LENGTH      = 2.00      # EN and VSS pins up from the bottom edge
+PTAP_GAP        = 0.70      # NMOS diffusion to the ptap band
+HOLD_OFFSET     = 1.35      # HOLD's drop right of the RELEASE inverter
+DROP            = (0.50, 3.50)   # upper ntap band down to the VDD sheet, x
+DROP_START      = 1.00      # its lower end above the upper row's VDD half
 STACK_SIZE      = 1.64      # top-plate stack, 5.22 TM1.a
 STUB_OVERLAP    = 0.50      # TopMetal1 stub into the top plate
 RESISTOR_GAP    = 0.50      # NWell to the rppd's SalBlock
@@ -123,7 +129,7 @@ class Bias:
         upper.strips(canvas, ["VDD", "DRAIN"], {"VDD": vdd, "DRAIN": drain_high})
 
         # IREF gate bar, the mirror's drains onto it
-        iref_pad = (-PAD_SIZE - 0.80, 0.0, -0.80, 0.0)
+        iref_pad = (-PAD_SIZE - PAD_GAP, 0.0, -PAD_GAP, 0.0)
         bar      = lower.bar(canvas, above=True, left=iref_pad[0], start=reference.gate_span[0])
         for mos, y0, y1 in ((reference, reference.top, None), (upper, None, upper.y)):
             for j in range(mos.fingers):
@@ -154,17 +160,18 @@ class Bias:
                        upper.top + kit.PSD_ENCLOSE_PGATE + TIE_GAP + TIE_HEIGHT)
         for band in (bottom_band, top_band):
             _tie(canvas, "ntap", 0.0, band[0], tail_end, band[1])
-        canvas.rect("pSD", -kit.PSD_ENCLOSE_PACTIV_NW, lower.y - kit.PSD_ENCLOSE_PGATE, tail_end + kit.PSD_ENCLOSE_PACTIV_NW, upper.top + kit.PSD_ENCLOSE_PGATE)
+        canvas.rect("pSD", -kit.PSD_ENCLOSE_PACTIV_NW, lower.y - kit.PSD_ENCLOSE_PGATE,
+                    tail_end + kit.PSD_ENCLOSE_PACTIV_NW, upper.top + kit.PSD_ENCLOSE_PGATE)
         well_top = top_band[1] + kit.NWELL_ENCLOSE_TIE
         canvas.rect("NWell", -kit.NWELL_ENCLOSE_PACTIV, bottom_band[0] - kit.NWELL_ENCLOSE_TIE,
                     tail_end + kit.NWELL_ENCLOSE_PACTIV, well_top)
 
-        # upper band onto the VDD sheet over the mirror's end
+        # upper band down to the VDD sheet, above the mirror
         canvas.rect("Metal2", 0.0, vdd[0], reference.right, upper.top)
-        drop = (0.50, 3.50)
-        canvas.rect("Metal1", drop[0], upper.y + half + 1.0, drop[1], top_band[1])
-        canvas.cut_array("Via1", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, drop[0] + kit.VIA_ENDCAP,
-                         upper.y + half + 1.0 + kit.VIA_ENDCAP, drop[1] - kit.VIA_ENDCAP, upper.top - kit.VIA_ENDCAP)
+        drop = upper.y + half + DROP_START
+        canvas.rect("Metal1", DROP[0], drop, DROP[1], top_band[1])
+        canvas.cut_array("Via1", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, DROP[0] + kit.VIA_ENDCAP,
+                         drop + kit.VIA_ENDCAP, DROP[1] - kit.VIA_ENDCAP, upper.top - kit.VIA_ENDCAP)
 
         # EN switch above the upper band, its lower half on the DRAIN sheet
         switch_y = top_band[1] + TIE_GAP + kit.PSD_ENCLOSE_PGATE
@@ -180,16 +187,16 @@ class Bias:
         x_release = kit.snap(switch.right + SMALL_GAP)
         x_enable  = x_release + INVERTER_PITCH
         p_top     = switch.y + INVERTER[0]
-        n_bottom  = p_top + 0.25 + 0.30 + HEAD_GAP + 0.30 + 0.25 + 0.30
+        n_bottom  = p_top + 2 * (HEAD_START + HEAD_SIZE + HEAD_GAP)
         inverters = {}
         for name, x, (wp, wn) in (("RELEASE", x_release, RELEASE_INVERTER), ("ENB", x_enable, INVERTER)):
             inverters[name] = (MosRow("pmos", 1, wp, LENGTH, x, p_top - wp),
                                MosRow("nmos", 1, wn, LENGTH, x, n_bottom))
-        ptap = (n_bottom + INVERTER[1] + 0.70, n_bottom + INVERTER[1] + 0.70 + TIE_HEIGHT)
+        ptap = (n_bottom + INVERTER[1] + PTAP_GAP, n_bottom + INVERTER[1] + PTAP_GAP + TIE_HEIGHT)
 
         # ENB gate bar of the switch, carried right to the EN inverter
-        enb_x  = inverters["ENB"][0].strip_x(1)
-        switch_bar = switch.bar(canvas, above=True, right=enb_x + 0.105)
+        enb_x      = inverters["ENB"][0].strip_x(1)
+        switch_bar = switch.bar(canvas, above=True, right=enb_x + STRIP_WIDTH / 2)
         canvas.rect("pSD", x_tail - kit.PSD_ENCLOSE_PACTIV_NW, switch.y - kit.PSD_ENCLOSE_PGATE,
                     switch.right + kit.PSD_ENCLOSE_PACTIV_NW, switch_bar[1] + HEAD_GAP)
         switch_well = switch_bar[1] + HEAD_GAP
@@ -198,6 +205,7 @@ class Bias:
 
         # inverters: sources to the bands, drains up Metal2, gates joined in Metal1
         gates = {}
+        h     = kit.CONT_SIZE / 2 + kit.METAL1_ENDCAP_CONT
         for name, (p, n) in inverters.items():
             p.place(canvas)
             n.place(canvas)
@@ -207,12 +215,12 @@ class Bias:
             n.extend(canvas, 0, ptap[0])
             low  = p.head(canvas, 0, above=True)
             high = n.head(canvas, 0, above=False)
-            h    = kit.CONT_SIZE / 2 + kit.METAL1_ENDCAP_CONT
             canvas.rect("Metal1", low[0] - h, low[1] - kit.CONT_SIZE / 2, low[0] + h, high[1] + kit.CONT_SIZE / 2)
-            canvas.rect("pSD", p.x - kit.PSD_ENCLOSE_PACTIV_NW, p.y - kit.PSD_ENCLOSE_PGATE, p.right + kit.PSD_ENCLOSE_PACTIV_NW,
-                        p.top + 0.25 + 0.30 + HEAD_GAP)
+            canvas.rect("pSD", p.x - kit.PSD_ENCLOSE_PACTIV_NW, p.y - kit.PSD_ENCLOSE_PGATE,
+                        p.right + kit.PSD_ENCLOSE_PACTIV_NW, p.top + HEAD_START + HEAD_SIZE + HEAD_GAP)
             gates[name] = low[0]
-        gate_line = (p_top + 0.70, p_top + 0.70 + LINE_WIDTH)
+        gate_y    = p_top + HEAD_START + HEAD_SIZE + HEAD_GAP / 2
+        gate_line = (gate_y, gate_y + LINE_WIDTH)
         canvas.rect("NWell", x_release - kit.NWELL_ENCLOSE_PACTIV, top_band[0],
                     inverters["ENB"][0].right + kit.NWELL_ENCLOSE_PACTIV, p_top + kit.NWELL_ENCLOSE_PACTIV)
 
@@ -220,7 +228,7 @@ class Bias:
         right_edge = strap[1] + 2 * BUS_GAP + 2 * CHANNEL_WIDTH
         vss_channel = (right_edge - CHANNEL_WIDTH, right_edge)
         en_channel  = (vss_channel[0] - BUS_GAP - CHANNEL_WIDTH, vss_channel[0] - BUS_GAP)
-        _tie(canvas, "ptap", x_release - 0.30, ptap[0], right_edge, ptap[1])
+        _tie(canvas, "ptap", x_release - LINE_WIDTH, ptap[0], right_edge, ptap[1])
 
         # RELEASE delay: rppd above the switch, its pads at the right end
         resistor = canvas.variant("rppd", {"w": _um(HOLD_RESISTOR[0]), "l": _um(HOLD_RESISTOR[1]),
@@ -233,18 +241,16 @@ class Bias:
         canvas.place_turned(resistor, x_rppd, y_rppd, 1)
         enb_pad  = [(x_rppd + b[0], y_rppd + b[1], x_rppd + b[2], y_rppd + b[3]) for b in turned]
         enb_pad, hold_pad = sorted(enb_pad, key=lambda b: b[1])
-        outline  = _extent(resistor)
-        top_edge = y_rppd + outline[2]
+        top_edge = y_rppd + _extent(resistor)[2]      # its right edge turned up
 
         # ENB from the EN inverter up to the switch bar and the rppd
         p, n = inverters["ENB"]
-        canvas.rect("Metal2", enb_x - 0.105, p.y, enb_x + 0.105, enb_pad[3] + kit.VIA_ENDCAP)
-        for y in ((switch_bar[0] + switch_bar[1]) / 2, (enb_pad[1] + enb_pad[3]) / 2):
-            canvas.rect("Via1", enb_x - kit.VIA_SIZE / 2, y - kit.VIA_SIZE / 2, enb_x + kit.VIA_SIZE / 2,
-                        y + kit.VIA_SIZE / 2)
+        canvas.rect("Metal2", enb_x - STRIP_WIDTH / 2, p.y, enb_x + STRIP_WIDTH / 2, enb_pad[3] + kit.VIA_ENDCAP)
+        _via(canvas, enb_x, (switch_bar[0] + switch_bar[1]) / 2)
+        _via(canvas, enb_x, (enb_pad[1] + enb_pad[3]) / 2)
 
         # EN in on Metal1 from its channel
-        canvas.rect("Metal1", gates["ENB"] - 0.13, gate_line[0], en_channel[1], gate_line[1])
+        canvas.rect("Metal1", gates["ENB"] - h, gate_line[0], en_channel[1], gate_line[1])
         canvas.cut_row("Via1", kit.VIA_SIZE, kit.VIA_SPACE, (gate_line[0] + gate_line[1]) / 2,
                        en_channel[0] + kit.VIA_ENDCAP, en_channel[1] - kit.VIA_ENDCAP)
 
@@ -255,7 +261,7 @@ class Bias:
 
         # top-plate stack, its TopMetal1 flush with the plate's top edge
         grow    = kit.TOPVIA1_ENCLOSE - kit.TOPVIA1_METAL5_ENCLOSE
-        stack_x = kit.snap(hold_pad[2] + 0.80)
+        stack_x = kit.snap(hold_pad[2] + PAD_GAP)
         stack_y = y_plate + top_plate[3] - grow
         stack   = (stack_x, stack_y - STACK_SIZE, stack_x + STACK_SIZE, stack_y)
         x_plate = stack[2] + kit.METAL_LONG_SPACE + kit.MIM_METAL5_ENCLOSE
@@ -265,26 +271,26 @@ class Bias:
                     x_plate + top_plate[0] + STUB_OVERLAP, stack[3] + grow)
 
         # HOLD: rppd pad to the RELEASE gate and the top-plate stack
-        hold_x    = (x_release + 1.35, x_release + 1.35 + LINE_WIDTH)
+        hold_x    = (x_release + HOLD_OFFSET, x_release + HOLD_OFFSET + LINE_WIDTH)
         hold_line = (hold_pad[1], hold_pad[3])
         canvas.rect("Metal2", hold_x[0], hold_line[0], stack[2], hold_line[1])
         canvas.rect("Metal2", hold_x[0], gate_line[0], hold_x[1], hold_line[1])
         canvas.rect("Metal2", stack[0], stack[1], stack[2], hold_line[1])
-        canvas.rect("Via1", hold_pad[0] + 0.055, hold_line[0] + 0.135, hold_pad[0] + 0.245, hold_line[0] + 0.325)
-        canvas.rect("Metal1", gates["RELEASE"] - 0.13, gate_line[0], hold_x[1], gate_line[1])
-        canvas.cut_row("Via1", kit.VIA_SIZE, kit.VIA_SPACE, (gate_line[0] + gate_line[1]) / 2,
-                       hold_x[0] + 0.055, hold_x[1] - 0.055)
+        _via(canvas, (hold_pad[0] + hold_pad[2]) / 2, (hold_pad[1] + hold_pad[3]) / 2)
+        canvas.rect("Metal1", gates["RELEASE"] - h, gate_line[0], hold_x[1], gate_line[1])
+        _via(canvas, (hold_x[0] + hold_x[1]) / 2, (gate_line[0] + gate_line[1]) / 2)
 
         # bottom plate down to the ptap band
         plate_right = x_plate + HOLD_CAPACITOR + kit.MIM_METAL5_ENCLOSE
-        ground = (plate_right, ptap[0] - 0.2, plate_right + PAD_SIZE, ptap[1] + 0.2)
+        margin = (PAD_SIZE - TIE_HEIGHT) / 2
+        ground = (plate_right, ptap[0] - margin, plate_right + PAD_SIZE, ptap[1] + margin)
         canvas.via_stack("Metal1", "Metal5", *ground)
 
         # RELEASE up Metal2 to the top edge
         p, n    = inverters["RELEASE"]
         rel_x   = p.strip_x(1)
         rel_pad = (rel_x - 0.40, top_edge - PAD_SIZE, rel_x + 0.40, top_edge)
-        canvas.rect("Metal2", rel_x - 0.105, p.y, rel_x + 0.105, rel_pad[1])
+        canvas.rect("Metal2", rel_x - STRIP_WIDTH / 2, p.y, rel_x + STRIP_WIDTH / 2, rel_pad[1])
         canvas.rect("Metal2", *rel_pad)
 
         # EN and VSS channels down the right side
@@ -297,7 +303,7 @@ class Bias:
         # lower band onto the VDD strap
         x_vdd = kit.snap((x_tail + tail_end) / 2 - POWER_WIDTH / 2)
         vdd_strap = (x_vdd, x_vdd + POWER_WIDTH)
-        band_pad  = (vdd_strap[0], bottom_band[0] - 0.05, vdd_strap[1], bottom_band[1] + 0.05)
+        band_pad  = (vdd_strap[0], bottom_band[0] - kit.VIA_ENDCAP, vdd_strap[1], bottom_band[1] + kit.VIA_ENDCAP)
         canvas.rect("Metal2", *band_pad)
         canvas.cut_row("Via1", kit.VIA_SIZE, kit.VIA_SPACE, (bottom_band[0] + bottom_band[1]) / 2,
                        band_pad[0] + kit.VIA_ENDCAP, band_pad[2] - kit.VIA_ENDCAP)
@@ -306,23 +312,24 @@ class Bias:
         box    = cell.bbox()
         dbu    = layout.dbu
         bottom, top = box.bottom * dbu, box.top * dbu
+        middle = (x_tail + switch.right) / 2
         pins = {
-            "IREF":    (iref_pad[0], bottom, iref_pad[2], iref_pad[3], iref_pad[1]),
-            "VDD":     (vdd_strap[0], bottom, vdd_strap[1], vdd[0] + 4.0, vdd[0]),
-            "EN":      (en_channel[0], bottom, en_channel[1], bottom + 2.0, bottom),
-            "VSS":     (vss_channel[0], bottom, vss_channel[1], bottom + 2.0, bottom),
-            "TAIL":    (kit.snap((x_tail + switch.right) / 2 - POWER_WIDTH / 2), tail_bus[0] + 0.3,
-                        kit.snap((x_tail + switch.right) / 2 + POWER_WIDTH / 2), top, tail_bus[0] + 0.3),
-            "RELEASE": (rel_pad[0], rel_pad[1], rel_pad[2], top, rel_pad[1]),
+            "IREF":    (iref_pad[0], bottom, iref_pad[2], iref_pad[3]),
+            "VDD":     (vdd_strap[0], bottom, vdd_strap[1], vdd[0] + VIA_SPAN),
+            "EN":      (en_channel[0], bottom, en_channel[1], bottom + PIN_LENGTH),
+            "VSS":     (vss_channel[0], bottom, vss_channel[1], bottom + PIN_LENGTH),
+            "TAIL":    (kit.snap(middle - POWER_WIDTH / 2), tail_bus[0], kit.snap(middle + POWER_WIDTH / 2), top),
+            "RELEASE": (rel_pad[0], rel_pad[1], rel_pad[2], top),
         }
-        for name, (x0, y0, x1, y1, via_from) in pins.items():
+        for name, (x0, y0, x1, y1) in pins.items():
             canvas.rect("Metal3", x0, y0, x1, y1)
             canvas.pin("Metal3", name, x0, y0, x1, y1)
-        for name, (y0, y1) in (("VDD", (band_pad[1], band_pad[3])), ("VDD", (vdd[0], vdd[0] + 4.0)),
-                               ("EN", (bottom, bottom + 2.0)), ("VSS", (bottom, bottom + 2.0)),
-                               ("TAIL", (tail_bus[0] + 0.3, tail_bus[1])),
-                               ("RELEASE", (rel_pad[1], rel_pad[3]))):
-            x0, _, x1, _, _ = pins[name]
+
+        # Via2 under the pins
+        for name, (y0, y1) in (("VDD", (band_pad[1], band_pad[3])), ("VDD", (vdd[0], vdd[0] + VIA_SPAN)),
+                               ("EN", (bottom, bottom + PIN_LENGTH)), ("VSS", (bottom, bottom + PIN_LENGTH)),
+                               ("TAIL", tail_bus), ("RELEASE", (rel_pad[1], rel_pad[3]))):
+            x0, _, x1, _ = pins[name]
             canvas.cut_array("Via2", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, x0 + kit.VIA_ENDCAP, y0 + kit.VIA_ENDCAP,
                              x1 - kit.VIA_ENDCAP, y1 - kit.VIA_ENDCAP)
 
@@ -343,6 +350,12 @@ def _tie(canvas, kind, x0, y0, x1, y1):
         canvas.rect("pSD", x0 - e, y0 - e, x1 + e, y1 + e)
     canvas.cut_row("Cont", kit.CONT_SIZE, kit.CONT_SPACE, (y0 + y1) / 2,
                    x0 + kit.CONT_ACTIV_ENCLOSE, x1 - kit.CONT_ACTIV_ENCLOSE)
+
+
+def _via(canvas, x, y):
+    """One Via1 centred on X, Y."""
+    h = kit.VIA_SIZE / 2
+    canvas.rect("Via1", x - h, y - h, x + h, y + h)
 
 
 def _boxes(variant, name):
