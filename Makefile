@@ -62,6 +62,7 @@ pytest: env
 checks:
 	@for cell in $(DRAWN); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
 	@for cell in $(EXTRACTED); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check capacitance $$cell || exit 1; done
+	@PYTHONPATH=src $(BIN)/python -m rakcell.cli check leads build/gds/vco.gds vco
 
 # tank-part benches on the built schematic views; a missed finding fails
 tank: env
@@ -75,7 +76,10 @@ tank-doc: env
 # Sign-off
 # ------------------------------------------------------------------------------
 
+# The VCO's rows give no value on its layout until its own extraction exists,
+# so its rows and faults are first held on the schematic (vco_layout empty).
 signoff:
+	signoff run signoff/vco.toml -D vco_layout= --only spec,faults --out build/signoff/vco-schematic
 	signoff run signoff/vco.toml
 
 pending:

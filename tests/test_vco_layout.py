@@ -174,3 +174,10 @@ def test_overlapping_parts_refused(tmp_path):
                                              "coupling_width  = 64.0\ncoupling_length = 64.0\n")})
     with pytest.raises(RuntimeError, match="overlaps"):
         cli.build(["vco"], top, tmp_path / "build")
+
+
+def test_part_across_the_core_ring_refused(tmp_path):
+    # 60 um fixed MIMs on the side buses reach past the ring's inner edge
+    top = _root(tmp_path, {"vco.toml": ("fixed_mim_side     = 26.63", "fixed_mim_side     = 60.0")})
+    with pytest.raises(RuntimeError, match="across the core ring"):
+        cli.build(["vco"], top, tmp_path / "build")

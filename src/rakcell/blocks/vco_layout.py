@@ -2,13 +2,9 @@
 # vco_layout.py : the VCO's floorplan, placement and wiring
 # ==============================================================================
 # The spiral's centre is the origin and x = 0 the differential axis, OUTP on
-# the left and OUTN on the right. Under the spiral run the tank bars, then
-# the varactor, the bank, the NMOS pair and the PMOS pair with its coupling
-# MIMs, inside one substrate ring; the bias cell sits below the ring.
-#
-# Routing keeps Metal3 for horizontal and Metal4 for vertical wires. The
-# outputs run on TopMetal1 side buses; only the spiral's own leads are on
-# TopMetal2, so the lead check sees each lead end where it meets its bar.
+# the left. Metal3 carries horizontal and Metal4 vertical wires. Only the
+# spiral's leads are on TopMetal2; the outputs continue on TopMetal1, so the
+# lead check sees each lead end at its tank bar.
 
 import dataclasses
 import pathlib
@@ -45,11 +41,13 @@ RAIL_PITCH   = 1.6       # Metal3 rails under the varactor
 RAIL_WIDTH   = 0.6
 STRAP        = 10.0      # Metal5 straps from the bank's plates
 TAIL_WIDTH   = 4.0       # Metal4 tail feed
+CUT_EDGE     = 0.06      # 5.19 V1.c1 plus a grid step, since cut rows snap to 5 nm
 
 # trunks outside the ring, inner first on each side
 LEFT_TRUNKS  = ("VDD", "VTUNE", "B0", "B1")
 RIGHT_TRUNKS = ("VBIAS", "RELEASE", "VGATE")
 PORT_TRUNKS  = ("VDD", "VTUNE", "B0", "B1", "VBIAS", "VGATE")
+OUTSIDE_RING = ("spiral", "bias")
 
 
 class FloorplanError(ValueError):
@@ -129,7 +127,10 @@ class Floorplan:
         self.canvas = Canvas(layout, cell)
         self.wires  = Wiring(self.canvas)
         self.parts  = {}
-        self.bus_spans = {}
+        self.bus_spans  = {}        # net: side-bus spans that take TopVia1
+        self.bus_low    = None      # lowest stack on the side buses
+        self.trunk_taps = []        # (net, layer, x_end, y0, y1) onto the trunks
+        self.gate_pads  = []        # gate resistors' lower pads
 
     # --------------------------------------------------------------------------
     # Parts
@@ -153,6 +154,16 @@ class Floorplan:
             a, b = clash[0]
             raise FloorplanError(f"the floorplan overlaps {a} and {b}: "
                                  f"{_text(boxes[a])} and {_text(boxes[b])} um")
+
+        # every core part inside the substrate ring, the others outside it
+        inner = (-RING_X, self.core_bottom, RING_X, self.ring_top - self.ring_band())
+        for name, box in boxes.items():
+            inside = (box[0] >= inner[0] + 1.0 and box[2] <= inner[2] - 1.0
+                      and box[1] >= inner[1] + 1.0 and box[3] <= inner[3] - 1.0)
+            if inside != (name not in OUTSIDE_RING):
+                where = "inside" if name not in OUTSIDE_RING else "outside"
+                raise FloorplanError(f"the floorplan puts {name} {_text(box)} um across the core ring "
+                                     f"{_text(inner)} um; it belongs {where}")
         dbu = self.layout.dbu
         for part in self.parts.values():
             code  = db.Trans.M90 if part.mirror else db.Trans.R0
@@ -172,7 +183,7 @@ class Floorplan:
             "bank":     self.subcell("bank", bank),
             "nmos":     self.subcell("pair_nmos", nmos),
             "pmos":     self.subcell("pair_pmos", pmos),
-            "bias":     self.subcell("bias", _stand_in(bias_block.Bias(vco.core))),
+            "bias":     self.subcell("bias", bias_block.Bias(vco.core)),
             "hold":     self.hold_cell(),
         }
         fixed = self.canvas.variant("cmim", {"w": _um(vco.tank["fixed_mim_side"]),
@@ -381,7 +392,7 @@ class Floorplan:
             else:
                 self.wires.rect(net, "Metal5", x0 + 1.0, y0, x1 - 1.0, y1)
             self.bus_spans.setdefault(net, []).append((y0, y1))
-        self.bus_low = min(getattr(self, "bus_low", y0), y0)
+        self.bus_low = y0 if self.bus_low is None else min(self.bus_low, y0)
 
     def varactor_nets(self):
         w = self.wires
@@ -426,8 +437,8 @@ class Floorplan:
         w.stack("VTUNE", "Metal2", "Metal4", x0, y0, x1, y1)
         rail = self.rails["VTUNE"]
         w.rect("VTUNE", "Metal4", x0, rail[0], x1, y1)
-        self.canvas.cut_array("Via3", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, x0 + 0.05, rail[0] + 0.05, x1 - 0.05,
-                              rail[1] - 0.05)
+        self.canvas.cut_array("Via3", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, x0 + CUT_EDGE, rail[0] + CUT_EDGE,
+                              x1 - CUT_EDGE, rail[1] - CUT_EDGE)
 
         # VBIAS up from its pin, over the tab gap and down the left
         _, (x0, y0, x1, y1) = self.pin_box(varactor, "VBIAS", "Metal1")
@@ -488,7 +499,6 @@ class Floorplan:
         # supply
         _, (x0, y0, x1, y1) = self.pin_box(bank, "VDD", "Metal3")
         y = (y0 + y1) / 2
-        self.trunk_taps = getattr(self, "trunk_taps", [])
         self.trunk_taps.append(("VDD", "Metal3", x1, y - 0.5, y + 0.5))
 
         # code bits: up to Metal4 where the bank leaves room, out past its
@@ -535,7 +545,6 @@ class Floorplan:
             part = self.parts[name]
             for net, sign in (("OUTP", -1), ("OUTN", 1)):
                 _, (x0, y0, x1, y1) = self.pin_box(part, net, "Metal2")
-                y0, y1 = self.drain_span(part, net, y0, y1)
                 self.strap(net, x0, y0, x1, y1)
                 outer = sign * (BUS_X + BUS_WIDTH / 2 - 0.5)
                 w.rect(net, "Metal3", x0 if sign < 0 else x1, y0, outer, y1)
@@ -548,15 +557,11 @@ class Floorplan:
             edge = n[0] + 0.6 if sign < 0 else n[2] - 0.6
             w.rect("VSS", "Metal1", edge, y0, sign * RING_X, y1)
 
-    def drain_span(self, part, net, y0, y1):
-        """The part of a drain bus over the diffusion, clear of the gate bus."""
-        return y0, y1
-
     def strap(self, net, x0, y0, x1, y1):
         """Metal3 over a Metal2 bus, joined by Via2 rows along it."""
         self.wires.rect(net, "Metal3", x0, y0, x1, y1)
-        self.canvas.cut_array("Via2", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, x0 + kit.VIA_ENDCAP, y0 + kit.VIA_ENDCAP,
-                              x1 - kit.VIA_ENDCAP, y1 - kit.VIA_ENDCAP)
+        self.canvas.cut_array("Via2", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, x0 + CUT_EDGE, y0 + CUT_EDGE,
+                              x1 - CUT_EDGE, y1 - CUT_EDGE)
 
     def coupling_nets(self):
         w = self.wires
@@ -598,12 +603,10 @@ class Floorplan:
             upper, lower = pads[1], pads[0]
             w.rect(gate, "Metal1", min(sx0, upper[0]), upper[1], max(sx1, upper[2]), upper[3])
             w.rect(gate, "Metal1", sx0, upper[1], sx1, low)
-            self.vgate_y = getattr(self, "vgate_y", lower[1] - 1.0)
-            self.vgate_y = min(self.vgate_y, lower[1] - 1.0)
-            self.gate_pads = getattr(self, "gate_pads", []) + [lower]
+            self.gate_pads.append(lower)
 
         # VGATE rail under both resistors
-        y = min(self.vgate_y, min(p[1] for p in self.gate_pads) - 1.0)
+        y = min(pad[1] for pad in self.gate_pads) - 1.0
         for lower in self.gate_pads:
             w.rect("VGATE", "Metal1", lower[0], y, lower[2], lower[3])
             w.stack("VGATE", "Metal1", "Metal3", lower[0] - 0.1, y - 0.6, lower[2] + 0.1, y)
@@ -629,14 +632,15 @@ class Floorplan:
         # tail: Metal3 over the PMOS pair's source bus, fed up Metal4 from the bias cell
         _, (x0, y0, x1, y1) = self.pin_box(pmos, "TAIL", "Metal2")
         p = pmos.box(self.layout)
-        self.strap("TAIL", p[0] + 2.0, y0, p[2] - 2.0, y1)
+        s0, s1 = x0 + 0.5, x1 - 0.5
+        self.strap("TAIL", s0, y0, s1, y1)
         _, (t0, ty0, t1, ty1) = self.pin_box(bias, "TAIL", "Metal3")
         middle = (t0 + t1) / 2
         w.rect("TAIL", "Metal4", middle - TAIL_WIDTH / 2, ty0, middle + TAIL_WIDTH / 2, y1)
         for box in ((middle - TAIL_WIDTH / 2, ty0, middle + TAIL_WIDTH / 2, ty1),
-                    (middle - TAIL_WIDTH / 2, y0, middle + TAIL_WIDTH / 2, y1)):
-            self.canvas.cut_array("Via3", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, box[0] + 0.05, box[1] + 0.05,
-                                  box[2] - 0.05, box[3] - 0.05)
+                    (max(middle - TAIL_WIDTH / 2, s0), y0, min(middle + TAIL_WIDTH / 2, s1), y1)):
+            self.canvas.cut_array("Via3", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, box[0] + CUT_EDGE, box[1] + CUT_EDGE,
+                                  box[2] - CUT_EDGE, box[3] - CUT_EDGE)
 
         # release up its trunk to the rail
         _, (r0, ry0, r1, ry1) = self.pin_box(bias, "RELEASE", "Metal3")
@@ -676,7 +680,7 @@ class Floorplan:
             if net == "RELEASE":
                 continue
             reach.setdefault(net, []).append((y0, y1))
-        for net, layer, x_end, y0, y1 in getattr(self, "trunk_taps", []):
+        for net, layer, x_end, y0, y1 in self.trunk_taps:
             x = self.trunk_x(net)
             w.rect(net, "Metal3", x - TRUNK_WIDTH / 2, y0, x_end, y1)
             reach.setdefault(net, []).append((y0, y1))
@@ -723,24 +727,6 @@ def _text(box):
 
 def _um(value):
     return f"{round(value, 4):g}u"
-
-
-class _stand_in:
-    """DEVELOPMENT ONLY: a box with the bias cell's pins."""
-    def __init__(self, bias):
-        self.bias = bias
-
-    def draw(self, layout, cell):
-        if hasattr(self.bias, "draw"):
-            return self.bias.draw(layout, cell)
-        c = Canvas(layout, cell)
-        c.rect("Metal1", 0, 0, 100, 0.5)
-        for net, x, top in (("TAIL", 40, 1), ("RELEASE", 70, 1), ("VDD", 10, 0), ("VSS", 30, 0), ("EN", 50, 0),
-                            ("IREF", 70, 0)):
-            y0, y1 = (58, 60) if top else (0, 2)
-            w = 4 if net == "TAIL" else 1
-            c.rect("Metal3", x, y0, x + w, y1)
-            c.pin("Metal3", net, x, y0, x + w, y1)
 
 
 def draw(vco, layout, cell, top=None):

@@ -17,7 +17,7 @@ The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `
 
 ## 3 Sign-off
 
-The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off.
+The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off. Until the VCO's own extraction is written, its rows give no value on its layout. `make signoff` therefore runs signoff twice. The first run, `signoff run signoff/vco.toml -D vco_layout= --only spec,faults`, leaves the VCO's layout out, so that signoff holds the schematic to every row and runs the faults on it, and it fails CI on a miss. The second is the whole sign-off on the layout, and its last line is the verdict.
 
 ## 4 Cells
 
@@ -27,19 +27,21 @@ Table 4.1 Listed cells
 
 | Cell | Primitive | Ports |
 |---|---|---|
-| pair_nmos | CrossCoupledPair, 80 um a side | OUTP OUTN VSS |
-| pair_pmos | CrossCoupledPair, 160 um a side | OUTP OUTN TAIL |
+| pair_nmos | CrossCoupledPair, 12 fingers of 5 um a side, the VCO's size | OUTP OUTN VSS |
+| pair_pmos | CrossCoupledPair, 40 fingers of 5 um a side, the VCO's size, gates brought out | OUTP OUTN TAIL GP GN |
 | ring_substrate | GuardRing, ptap | VSS |
 | ring_nwell | GuardRing, ntap in NWell | VDD |
 | spiral_vco | OctagonalSpiral, 3 turns, w 12 um, s 5 um, d 170 um | LA LB VSS |
 | spiral_two_turn | OctagonalSpiral, 2 turns, w 5 um, s 3 um, d 120 um | LA LB VSS |
 | varactor | MosVaractor, a pair of 84/0.5 um nmos, 24.32 um coupling MIMs, 10 kohm rppd gate bias | OUTP OUTN VTUNE VBIAS VSS GP GN |
 | bank | SwitchedCapBank, 2 bits of 10.75 um MIM units, 33 and 66 um switches, off plates at VDD/2 | OUTP OUTN B0 B1 VDD VSS |
-| vco | the whole VCO, schematic only; IREF, VBIAS and VGATE stand in for the bias block | VDD VSS EN VTUNE B0 B1 OUTP OUTN IREF VBIAS VGATE |
-| bias | tail, EN switch, mirror of 8 reference fingers at 96 uA and the RELEASE delay, schematic only | VDD VSS EN IREF TAIL RELEASE |
+| vco | the whole VCO, drawn by `src/rakcell/blocks/vco_layout.py`; IREF, VBIAS and VGATE stand in for the bias reference | VDD VSS EN VTUNE B0 B1 OUTP OUTN IREF VBIAS VGATE |
+| bias | tail, EN switch, mirror of 8 reference fingers at 96 uA and the RELEASE delay, 104.87 by 38.18 um | VDD VSS EN IREF TAIL RELEASE |
 
-The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end.
+The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees no body effect and keeps the headroom that the plan puts first. Each pair sits in its own ring, and both pairs are interdigitated ABAB BABA in two-finger units with one dummy finger at each end. The pair primitive takes every finger width from the kit's floor of 0.15 um. From 1.09 um up its three Metal2 buses run over the diffusion, and below that the source bus moves to Metal3. The PMOS pair's gates are AC-coupled in the VCO, so its cell brings the two gate bars out as GP and GN.
 
 A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` stands in for signoff's pex item on these cells. It holds the extraction's own capacitors to at least half of Magic's capacitance of the same cut layout, and the model's capacitance to at least half of Magic's capacitance of the spiral metal alone, each on its own. The extraction's header records the path and SHA-256 of the GDS that it read, and the check fails when the current GDS has another hash. KLayout writes the time into a GDS, so a cell built again must be extracted again, which `make views` does.
 
-The documents are in `doc/`: the review table `doc/design_review.rst`, the tank parts' datasheet `doc/tank_parts.md` and, later, the VCO's datasheet.
+The VCO is one cell with the spiral above its core, unmirrored, and the bias cell below the core's substrate ring. `doc/vco_layout.md` gives its floorplan and the picture, which `python benches/layout_picture.py` draws from `build/gds/vco.gds`. `rakcell check leads GDS [CELL]` measures each spiral lead outside the IND marker from the GDS and fails one over the 30 um of `designs/vco.toml`, and `make checks` runs it on the VCO.
+
+The documents are in `doc/`: the review table `doc/design_review.rst`, the tank parts' datasheet `doc/tank_parts.md`, the VCO's design study `doc/vco_design.md`, its layout `doc/vco_layout.md` and, later, the VCO's datasheet.
