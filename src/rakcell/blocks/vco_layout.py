@@ -32,6 +32,7 @@ ROW_GAP      = 8.0       # between rows of the core
 FIXED_GAP    = 2.0       # tank bar to the fixed MIMs' plates, over 5.22 TM1.b
 HOLD_GAP     = 2.0       # hold switch ring to the varactor
 MIM_GAP      = 6.0       # PMOS pair ring to its coupling MIMs
+GATE_TURN    = 4.0       # PMOS pair ring to its gates' Metal4 drops
 TRUNK_X      = 108.0     # first vertical trunk outside the core ring
 TRUNK_PITCH  = 3.0
 TRUNK_WIDTH  = 1.0
@@ -40,7 +41,7 @@ EDGE_GAP     = 6.0       # bias cell to the block's bottom edge
 RAIL_PITCH   = 1.6       # Metal3 rails under the varactor
 RAIL_WIDTH   = 0.6
 STRAP        = 10.0      # Metal5 straps from the bank's plates
-TAIL_WIDTH   = 4.0       # Metal4 tail feed
+TAIL_WIDTH   = 6.0       # TopMetal1 tail feed
 CUT_EDGE     = 0.06      # 5.19 V1.c1 plus a grid step, since cut rows snap to 5 nm
 
 # trunks outside the ring, inner first on each side
@@ -231,20 +232,16 @@ class Floorplan:
         place("hold_n", cells_["hold"], -x_hold, y_hold, mirror=True)
         lowest = min(v_box[1], y_hold + h.bottom)
 
-        # rails under the varactor, then the bank
+        # rails under the varactor
         self.rails = {}
         y = lowest - 2.0
         for net in ("VBIAS", "RELEASE", "VDD", "VTUNE"):
             self.rails[net] = (y - RAIL_WIDTH, y)
             y -= RAIL_PITCH
-        b = cells_["bank"].dbbox()
-        b_top = y - ROW_GAP + RAIL_PITCH
-        bank = place("bank", cells_["bank"], 0.0, b_top - b.top)
-        b_box = bank.box(self.layout)
 
-        # pairs
+        # pairs next, nearest the tank
         n = cells_["nmos"].dbbox()
-        n_top = b_box[1] - ROW_GAP
+        n_top = y + RAIL_PITCH - ROW_GAP
         place("nmos", cells_["nmos"], -n.width() / 2 - n.left, n_top - n.top)
         p = cells_["pmos"].dbbox()
         c = coupling.dbbox()
@@ -259,12 +256,16 @@ class Floorplan:
 
         # gate resistors below their coupling MIMs' outer corners
         r = resistor.dbbox()
-        self.core_bottom = centre - row / 2
         for sign, name in ((-1, "resistor_n"), (1, "resistor_p")):
             mim = self.parts["coupling_p" if sign > 0 else "coupling_n"].box(self.layout)
             x = (mim[2] - 4.0 if sign > 0 else mim[0] + 4.0) - r.width() / 2 - r.left
             self.place(name, resistor, x, mim[1] - 3.0 - r.top)
-        self.core_bottom = min(self.core_bottom, mim[1] - 3.0 - r.height()) - 4.0
+        resistors_bottom = mim[1] - 3.0 - r.height()
+
+        # bank last, under the VGATE rail
+        b = cells_["bank"].dbbox()
+        bank = place("bank", cells_["bank"], 0.0, resistors_bottom - ROW_GAP - b.top)
+        self.core_bottom = bank.box(self.layout)[1] - 4.0
 
         # bias below the ring
         a = cells_["bias"].dbbox()
@@ -582,7 +583,7 @@ class Floorplan:
 
             # gate strap out past the pair's ring, then down Metal4 past the MIM
             end = x1 if sign > 0 else x0
-            turn = (p_box[2] + 2.0) if sign > 0 else (p_box[0] - 2.0)
+            turn = (p_box[2] + GATE_TURN) if sign > 0 else (p_box[0] - GATE_TURN)
             w.rect(gate, "Metal3", end, y0, turn + sign * 0.5, y1)
             low = m[1] - 1.5
             w.stack(gate, "Metal3", "Metal4", turn - 0.5, y0, turn + 0.5, y1)
@@ -629,18 +630,17 @@ class Floorplan:
         bias = self.parts["bias"]
         pmos = self.parts["pmos"]
 
-        # tail: Metal3 over the PMOS pair's source bus, fed up Metal4 from the bias cell
+        # tail: Metal3 over the PMOS pair's source bus, fed on TopMetal1 from
+        # the bias cell past the bank, about 0.5 ohm
         _, (x0, y0, x1, y1) = self.pin_box(pmos, "TAIL", "Metal2")
-        p = pmos.box(self.layout)
         s0, s1 = x0 + 0.5, x1 - 0.5
         self.strap("TAIL", s0, y0, s1, y1)
         _, (t0, ty0, t1, ty1) = self.pin_box(bias, "TAIL", "Metal3")
         middle = (t0 + t1) / 2
-        w.rect("TAIL", "Metal4", middle - TAIL_WIDTH / 2, ty0, middle + TAIL_WIDTH / 2, y1)
-        for box in ((middle - TAIL_WIDTH / 2, ty0, middle + TAIL_WIDTH / 2, ty1),
-                    (max(middle - TAIL_WIDTH / 2, s0), y0, min(middle + TAIL_WIDTH / 2, s1), y1)):
-            self.canvas.cut_array("Via3", kit.VIA_SIZE, kit.VIA_ARRAY_SPACE, box[0] + CUT_EDGE, box[1] + CUT_EDGE,
-                                  box[2] - CUT_EDGE, box[3] - CUT_EDGE)
+        left, right = middle - TAIL_WIDTH / 2, middle + TAIL_WIDTH / 2
+        w.stack("TAIL", "Metal3", "TopMetal1", left, ty0, right, ty1)
+        w.stack("TAIL", "Metal3", "TopMetal1", max(left, s0), y0, min(right, s1), y1)
+        w.rect("TAIL", "TopMetal1", left, ty0, right, y1)
 
         # release up its trunk to the rail
         _, (r0, ry0, r1, ry1) = self.pin_box(bias, "RELEASE", "Metal3")
