@@ -641,8 +641,16 @@ test exists and passes.
        accepts, with a case just past that floor. Both quartered entries run
        on the extracted VCO.
      - CI's faults step after the layout lands.
-     - open. It closes when both quartered entries run on the extracted VCO
-       after the layout lands.
+     - open. The pair primitive now takes the kit's floor of 0.15 um, and
+       0.14 um is refused (``tests/test_primitives.py``). The VCO's layout
+       places the pairs at the core's sizes, and the patched design builds
+       at 1.25 um with no DRC error. In CI, make signoff's schematic run
+       catches nmos_quartered_balance on gm_ratio/schematic, while the
+       layout run lists it pending, since the rows give no value on the
+       layout before the VCO's own extraction exists. The next issue must
+       still show both quartered entries running on that extraction, with
+       nmos_quartered_balance caught on gm_ratio and the alpha_g of
+       nmos_quartered measured there.
    * - V4
      - The VCO never runs at the crossings with its own bias.
      - serious

@@ -25,6 +25,24 @@ def read(gds_path, error):
     return layout
 
 
+def cell(layout, gds_path, cell_name, error):
+    """Cell CELL_NAME of LAYOUT, or its one top cell where CELL_NAME is None."""
+    if cell_name is not None:
+        found = layout.cell(cell_name) if isinstance(cell_name, str) else None
+        if found is None:
+            known = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
+            raise error(f"GDS file {gds_path} has no cell {cell_name!r} (cells: {known})")
+        return found
+
+    tops = layout.top_cells()
+    if not tops:
+        raise error(f"GDS file {gds_path} holds no cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(c.name for c in tops))
+        raise error(f"GDS file {gds_path} has {len(tops)} top cells ({names}); name the cell to check")
+    return tops[0]
+
+
 def layer_index(layout, name, purpose=kit.DRAWING):
     """Index of layer NAME and PURPOSE in LAYOUT, or None where it has none."""
     index = layout.find_layer(kit.LAYERS[name], purpose)

@@ -15,7 +15,7 @@ import dataclasses
 import klayout.db as db
 
 from rakcell import kit, sizing
-from rakcell.draw.canvas import Canvas
+from rakcell.draw.canvas import Canvas, boxes as _boxes, extent as _extent
 from rakcell.draw.row import BAR_SIZE, BAR_START, HEAD_SIZE, HEAD_START, STRIP_WIDTH, MosRow
 
 SWITCH_FINGERS   = 80          # PMOS, 10 um fingers, about 5 ohm on
@@ -356,23 +356,6 @@ def _via(canvas, x, y):
     """One Via1 centred on X, Y."""
     h = kit.VIA_SIZE / 2
     canvas.rect("Via1", x - h, y - h, x + h, y + h)
-
-
-def _boxes(variant, name):
-    """Merged boxes of layer NAME in a PCell variant, in um."""
-    layout = variant.layout()
-    index  = layout.find_layer(*kit.layer(name))
-    dbu    = layout.dbu
-    return [(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
-            for b in (p.bbox() for p in db.Region(variant.begin_shapes_rec(index)).merged().each())]
-
-
-def _extent(variant, name=None):
-    """Bounding box of layer NAME of VARIANT in um; the whole cell for None."""
-    layout = variant.layout()
-    dbu    = layout.dbu
-    box    = variant.bbox() if name is None else variant.bbox(layout.find_layer(*kit.layer(name)))
-    return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
 
 def _um(value):

@@ -96,20 +96,7 @@ def _strict(region):
 
 
 def _cell(layout, gds_path, cell_name):
-    if cell_name is not None:
-        cell = layout.cell(cell_name) if isinstance(cell_name, str) else None
-        if cell is None:
-            known = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
-            raise RingCheckError(f"GDS file {gds_path} has no cell {cell_name!r} (cells: {known})")
-        return cell
-
-    tops = layout.top_cells()
-    if not tops:
-        raise RingCheckError(f"GDS file {gds_path} holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(c.name for c in tops))
-        raise RingCheckError(f"GDS file {gds_path} has {len(tops)} top cells ({names}); name the cell to check")
-    return tops[0]
+    return gdsfile.cell(layout, gds_path, cell_name, RingCheckError)
 
 
 # ------------------------------------------------------------------------------

@@ -150,6 +150,34 @@ class Canvas:
             self.rect("TopMetal1", min(x0, x1) - grow, min(y0, y1) - grow, max(x0, x1) + grow, max(y0, y1) + grow)
 
 
+# ------------------------------------------------------------------------------
+# Shapes of kit PCells
+# ------------------------------------------------------------------------------
+
+def boxes(variant, name):
+    """Boxes of layer NAME in a placed-or-not PCell variant, in um."""
+    layout = variant.layout()
+    index  = layout.find_layer(*kit.layer(name))
+    if index is None:
+        return []
+    dbu = layout.dbu
+    return [(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
+            for b in (p.bbox() for p in db.Region(variant.begin_shapes_rec(index)).merged().each())]
+
+
+def extent(variant, name=None):
+    """Bounding box of layer NAME of VARIANT in um; the whole cell for None."""
+    dbu = variant.layout().dbu
+    if name is None:
+        box = variant.bbox()
+    else:
+        index = variant.layout().find_layer(*kit.layer(name))
+        box = variant.bbox(index) if index is not None else db.Box()
+    if box.empty():
+        raise RuntimeError(f"the kit's PCell {variant.name} drew no {name or 'shape'}")
+    return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
+
+
 def _spread(name, size, space, start, end):
     """Lower edges of as many cuts as fit between START and END, centred."""
     count = int(math.floor((end - start + space) / (size + space) + 1e-9))

@@ -15,7 +15,7 @@ import math
 import klayout.db as db
 
 from rakcell import kit
-from rakcell.draw.canvas import Canvas
+from rakcell.draw.canvas import Canvas, boxes as _boxes, extent as _extent
 from rakcell.primitives.ring import GuardRing
 from rakcell.units import RangeError, check, count, quantity
 
@@ -253,30 +253,6 @@ def _on_grid(instance, name, grid):
     value = getattr(instance, name)
     if abs(value / grid - round(value / grid)) > 1e-6:
         raise RangeError(f"MosVaractor.{name} = {value} um is off the {grid:g} um grid")
-
-
-def _boxes(variant, name):
-    """Boxes of layer NAME in a placed-or-not PCell variant, in um."""
-    layout = variant.layout()
-    index  = layout.find_layer(*kit.layer(name))
-    if index is None:
-        return []
-    dbu = layout.dbu
-    return [(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
-            for b in (p.bbox() for p in db.Region(variant.begin_shapes_rec(index)).merged().each())]
-
-
-def _extent(variant, name):
-    """Bounding box of layer NAME of VARIANT in um; the whole cell for None."""
-    dbu = variant.layout().dbu
-    if name is None:
-        box = variant.bbox()
-    else:
-        index = variant.layout().find_layer(*kit.layer(name))
-        box = variant.bbox(index) if index is not None else db.Box()
-    if box.empty():
-        raise RuntimeError(f"the kit's PCell {variant.name} drew no {name or 'shape'}")
-    return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
 
 def _um(value):
