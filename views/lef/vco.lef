@@ -416,235 +416,235 @@ MACRO vco
       RECT 3.875 -402.140 4.175 -401.680 ;
       RECT 3.895 -400.100 4.195 -399.640 ;
       RECT -100.600 -393.390 100.600 -392.790 ;
-      RECT -100.600 -392.790 -100.000 -327.425 ;
+      RECT -100.600 -392.790 -100.000 -359.785 ;
       RECT 100.000 -392.790 100.600 -155.260 ;
-      RECT -62.430 -390.210 -61.770 -389.610 ;
-      RECT 61.770 -390.210 62.430 -389.610 ;
-      RECT -62.330 -389.610 -61.870 -388.310 ;
-      RECT 61.870 -389.610 62.330 -388.310 ;
-      RECT -62.330 -380.350 -57.510 -380.050 ;
-      RECT 57.510 -380.350 62.330 -380.050 ;
-      RECT -59.150 -380.050 -57.510 -378.370 ;
-      RECT 57.510 -380.050 59.150 -378.370 ;
-      RECT -22.660 -363.240 22.660 -362.640 ;
-      RECT -22.660 -362.640 -22.060 -353.900 ;
-      RECT 22.060 -362.640 22.660 -353.300 ;
-      RECT -19.255 -361.640 19.255 -361.040 ;
-      RECT -21.015 -360.820 -20.805 -355.450 ;
-      RECT -20.505 -360.820 -20.295 -355.720 ;
-      RECT -19.995 -360.820 -19.785 -355.720 ;
-      RECT -19.485 -360.820 -19.275 -355.720 ;
-      RECT -18.975 -360.820 -18.765 -355.720 ;
-      RECT -18.465 -360.820 -18.255 -355.720 ;
-      RECT -17.955 -360.820 -17.745 -355.720 ;
-      RECT -17.445 -360.820 -17.235 -355.720 ;
-      RECT -16.935 -360.820 -16.725 -355.720 ;
-      RECT -16.425 -360.820 -16.215 -355.720 ;
-      RECT -15.915 -360.820 -15.705 -355.720 ;
-      RECT -15.405 -360.820 -15.195 -355.720 ;
-      RECT -14.895 -360.820 -14.685 -355.720 ;
-      RECT -14.385 -360.820 -14.175 -355.720 ;
-      RECT -13.875 -360.820 -13.665 -355.720 ;
-      RECT -13.365 -360.820 -13.155 -355.720 ;
-      RECT -12.855 -360.820 -12.645 -355.720 ;
-      RECT -12.345 -360.820 -12.135 -355.720 ;
-      RECT -11.835 -360.820 -11.625 -355.720 ;
-      RECT -11.325 -360.820 -11.115 -355.720 ;
-      RECT -10.815 -360.820 -10.605 -355.720 ;
-      RECT -10.305 -360.820 -10.095 -355.720 ;
-      RECT -9.795 -360.820 -9.585 -355.720 ;
-      RECT -9.285 -360.820 -9.075 -355.720 ;
-      RECT -8.775 -360.820 -8.565 -355.720 ;
-      RECT -8.265 -360.820 -8.055 -355.720 ;
-      RECT -7.755 -360.820 -7.545 -355.720 ;
-      RECT -7.245 -360.820 -7.035 -355.720 ;
-      RECT -6.735 -360.820 -6.525 -355.720 ;
-      RECT -6.225 -360.820 -6.015 -355.720 ;
-      RECT -5.715 -360.820 -5.505 -355.720 ;
-      RECT -5.205 -360.820 -4.995 -355.720 ;
-      RECT -4.695 -360.820 -4.485 -355.720 ;
-      RECT -4.185 -360.820 -3.975 -355.720 ;
-      RECT -3.675 -360.820 -3.465 -355.720 ;
-      RECT -3.165 -360.820 -2.955 -355.720 ;
-      RECT -2.655 -360.820 -2.445 -355.720 ;
-      RECT -2.145 -360.820 -1.935 -355.720 ;
-      RECT -1.635 -360.820 -1.425 -355.720 ;
-      RECT -1.125 -360.820 -0.915 -355.720 ;
-      RECT -0.615 -360.820 -0.405 -355.720 ;
-      RECT -0.105 -360.820 0.105 -355.720 ;
-      RECT 0.405 -360.820 0.615 -355.720 ;
-      RECT 0.915 -360.820 1.125 -355.720 ;
-      RECT 1.425 -360.820 1.635 -355.720 ;
-      RECT 1.935 -360.820 2.145 -355.720 ;
-      RECT 2.445 -360.820 2.655 -355.720 ;
-      RECT 2.955 -360.820 3.165 -355.720 ;
-      RECT 3.465 -360.820 3.675 -355.720 ;
-      RECT 3.975 -360.820 4.185 -355.720 ;
-      RECT 4.485 -360.820 4.695 -355.720 ;
-      RECT 4.995 -360.820 5.205 -355.720 ;
-      RECT 5.505 -360.820 5.715 -355.720 ;
-      RECT 6.015 -360.820 6.225 -355.720 ;
-      RECT 6.525 -360.820 6.735 -355.720 ;
-      RECT 7.035 -360.820 7.245 -355.720 ;
-      RECT 7.545 -360.820 7.755 -355.720 ;
-      RECT 8.055 -360.820 8.265 -355.720 ;
-      RECT 8.565 -360.820 8.775 -355.720 ;
-      RECT 9.075 -360.820 9.285 -355.720 ;
-      RECT 9.585 -360.820 9.795 -355.720 ;
-      RECT 10.095 -360.820 10.305 -355.720 ;
-      RECT 10.605 -360.820 10.815 -355.720 ;
-      RECT 11.115 -360.820 11.325 -355.720 ;
-      RECT 11.625 -360.820 11.835 -355.720 ;
-      RECT 12.135 -360.820 12.345 -355.720 ;
-      RECT 12.645 -360.820 12.855 -355.720 ;
-      RECT 13.155 -360.820 13.365 -355.720 ;
-      RECT 13.665 -360.820 13.875 -355.720 ;
-      RECT 14.175 -360.820 14.385 -355.720 ;
-      RECT 14.685 -360.820 14.895 -355.720 ;
-      RECT 15.195 -360.820 15.405 -355.720 ;
-      RECT 15.705 -360.820 15.915 -355.720 ;
-      RECT 16.215 -360.820 16.425 -355.720 ;
-      RECT 16.725 -360.820 16.935 -355.720 ;
-      RECT 17.235 -360.820 17.445 -355.720 ;
-      RECT 17.745 -360.820 17.955 -355.720 ;
-      RECT 18.255 -360.820 18.465 -355.720 ;
-      RECT 18.765 -360.820 18.975 -355.720 ;
-      RECT 19.275 -360.820 19.485 -355.720 ;
-      RECT 19.785 -360.820 19.995 -355.720 ;
-      RECT 20.295 -360.820 20.505 -355.720 ;
-      RECT 20.805 -360.820 21.015 -355.450 ;
-      RECT -20.275 -355.500 20.275 -354.900 ;
-      RECT -21.015 -355.450 -20.525 -355.290 ;
-      RECT 20.525 -355.450 21.015 -355.290 ;
-      RECT -22.660 -353.900 22.060 -353.300 ;
-      RECT -8.380 -331.640 7.780 -331.040 ;
-      RECT 7.780 -331.640 8.380 -327.425 ;
-      RECT -8.380 -331.040 -7.780 -322.300 ;
-      RECT -4.975 -330.040 4.975 -329.440 ;
-      RECT -6.735 -329.220 -6.525 -323.850 ;
-      RECT -6.225 -329.220 -6.015 -324.120 ;
-      RECT -5.715 -329.220 -5.505 -324.120 ;
-      RECT -5.205 -329.220 -4.995 -324.120 ;
-      RECT -4.695 -329.220 -4.485 -324.120 ;
-      RECT -4.185 -329.220 -3.975 -324.120 ;
-      RECT -3.675 -329.220 -3.465 -324.120 ;
-      RECT -3.165 -329.220 -2.955 -324.120 ;
-      RECT -2.655 -329.220 -2.445 -324.120 ;
-      RECT -2.145 -329.220 -1.935 -324.120 ;
-      RECT -1.635 -329.220 -1.425 -324.120 ;
-      RECT -1.125 -329.220 -0.915 -324.120 ;
-      RECT -0.615 -329.220 -0.405 -324.120 ;
-      RECT -0.105 -329.220 0.105 -324.120 ;
-      RECT 0.405 -329.220 0.615 -324.120 ;
-      RECT 0.915 -329.220 1.125 -324.120 ;
-      RECT 1.425 -329.220 1.635 -324.120 ;
-      RECT 1.935 -329.220 2.145 -324.120 ;
-      RECT 2.445 -329.220 2.655 -324.120 ;
-      RECT 2.955 -329.220 3.165 -324.120 ;
-      RECT 3.465 -329.220 3.675 -324.120 ;
-      RECT 3.975 -329.220 4.185 -324.120 ;
-      RECT 4.485 -329.220 4.695 -324.120 ;
-      RECT 4.995 -329.220 5.205 -324.120 ;
-      RECT 5.505 -329.220 5.715 -324.120 ;
-      RECT 6.015 -329.220 6.225 -324.120 ;
-      RECT 6.525 -329.220 6.735 -323.850 ;
-      RECT -100.600 -327.425 -8.380 -325.915 ;
-      RECT 7.780 -327.425 100.000 -325.915 ;
-      RECT -100.600 -325.915 -100.000 -284.665 ;
-      RECT 7.780 -325.915 8.380 -321.700 ;
-      RECT -5.995 -323.900 5.995 -323.300 ;
-      RECT -6.735 -323.850 -6.245 -323.690 ;
-      RECT 6.245 -323.850 6.735 -323.690 ;
-      RECT -8.380 -322.300 7.780 -321.700 ;
-      RECT -17.100 -313.640 15.500 -313.040 ;
-      RECT 15.500 -313.640 16.100 -284.665 ;
-      RECT -17.100 -313.040 -16.500 -216.290 ;
-      RECT -16.500 -287.760 -13.600 -286.760 ;
-      RECT -13.275 -287.760 -13.065 -286.760 ;
-      RECT -12.000 -286.630 -11.540 -286.330 ;
-      RECT -3.020 -286.630 -2.560 -286.330 ;
-      RECT 2.560 -286.630 3.020 -286.330 ;
-      RECT 4.060 -286.630 4.520 -286.330 ;
-      RECT -0.980 -286.610 -0.520 -286.310 ;
-      RECT 0.520 -286.610 0.980 -286.310 ;
-      RECT -4.520 -286.590 -4.060 -286.290 ;
-      RECT 11.540 -286.590 15.500 -286.290 ;
-      RECT -13.555 -286.440 -13.295 -283.610 ;
-      RECT -11.920 -286.330 -11.620 -284.410 ;
-      RECT -2.940 -286.330 -2.640 -285.310 ;
-      RECT 2.640 -286.330 2.940 -285.310 ;
-      RECT 4.140 -286.330 4.440 -285.310 ;
-      RECT -4.440 -286.290 -4.140 -285.310 ;
-      RECT -100.600 -284.665 -17.100 -282.665 ;
-      RECT 15.500 -284.665 100.000 -282.665 ;
-      RECT -13.295 -283.910 -0.150 -283.610 ;
-      RECT -0.150 -283.910 0.150 -280.650 ;
-      RECT -100.600 -282.665 -100.000 -155.260 ;
-      RECT 15.500 -282.665 16.100 -216.290 ;
-      RECT -1.930 -280.650 1.730 -280.390 ;
-      RECT 1.730 -280.650 1.930 -274.520 ;
-      RECT -1.930 -280.390 -1.730 -274.520 ;
-      RECT -2.680 -280.090 -2.380 -274.180 ;
-      RECT 2.380 -280.090 2.680 -274.180 ;
-      RECT -1.500 -280.045 1.500 -279.835 ;
-      RECT -1.500 -279.535 1.500 -279.325 ;
-      RECT -1.500 -279.025 1.500 -278.815 ;
-      RECT -1.500 -278.515 1.500 -278.305 ;
-      RECT -1.500 -278.005 1.500 -277.795 ;
-      RECT -1.500 -277.495 1.500 -277.285 ;
-      RECT -1.500 -276.985 1.500 -276.775 ;
-      RECT -1.500 -276.475 1.500 -276.265 ;
-      RECT -1.500 -275.965 1.500 -275.755 ;
-      RECT -1.500 -275.455 1.500 -275.245 ;
-      RECT -1.500 -274.945 1.500 -274.735 ;
-      RECT -1.500 -274.435 1.500 -274.225 ;
-      RECT -2.680 -263.630 -2.380 -252.110 ;
-      RECT 2.380 -263.630 2.680 -252.110 ;
-      RECT -1.500 -263.585 1.500 -263.375 ;
-      RECT -1.930 -263.290 -1.730 -251.810 ;
-      RECT 1.730 -263.290 1.930 -251.550 ;
-      RECT -1.500 -263.075 1.500 -262.865 ;
-      RECT -1.500 -262.565 1.500 -262.355 ;
-      RECT -1.500 -262.055 1.500 -261.845 ;
-      RECT -1.500 -261.545 1.500 -261.335 ;
-      RECT -1.500 -261.035 1.500 -260.825 ;
-      RECT -1.500 -260.525 1.500 -260.315 ;
-      RECT -1.500 -260.015 1.500 -259.805 ;
-      RECT -1.500 -259.505 1.500 -259.295 ;
-      RECT -1.500 -258.995 1.500 -258.785 ;
-      RECT -1.500 -258.485 1.500 -258.275 ;
-      RECT -1.500 -257.975 1.500 -257.765 ;
-      RECT -1.500 -257.465 1.500 -257.255 ;
-      RECT -1.500 -256.955 1.500 -256.745 ;
-      RECT -1.500 -256.445 1.500 -256.235 ;
-      RECT -1.500 -255.935 1.500 -255.725 ;
-      RECT -1.500 -255.425 1.500 -255.215 ;
-      RECT -1.500 -254.915 1.500 -254.705 ;
-      RECT -1.500 -254.405 1.500 -254.195 ;
-      RECT -1.500 -253.895 1.500 -253.685 ;
-      RECT -1.500 -253.385 1.500 -253.175 ;
-      RECT -1.500 -252.875 1.500 -252.665 ;
-      RECT -1.500 -252.365 1.500 -252.155 ;
-      RECT -1.930 -251.810 1.730 -251.550 ;
-      RECT -0.150 -251.550 0.150 -245.420 ;
-      RECT -13.555 -245.720 -13.295 -242.890 ;
-      RECT -13.295 -245.720 -0.150 -245.420 ;
-      RECT -11.920 -244.920 -11.620 -243.000 ;
-      RECT -4.440 -244.020 -4.140 -243.040 ;
-      RECT -2.940 -244.020 -2.640 -243.000 ;
-      RECT 2.640 -244.020 2.940 -243.000 ;
-      RECT 4.140 -244.020 4.440 -243.000 ;
-      RECT -4.520 -243.040 -4.060 -242.740 ;
-      RECT 11.540 -243.040 15.500 -242.740 ;
-      RECT -0.980 -243.020 -0.520 -242.720 ;
-      RECT 0.520 -243.020 0.980 -242.720 ;
-      RECT -12.000 -243.000 -11.540 -242.700 ;
-      RECT -3.020 -243.000 -2.560 -242.700 ;
-      RECT 2.560 -243.000 3.020 -242.700 ;
-      RECT 4.060 -243.000 4.520 -242.700 ;
-      RECT -16.500 -242.570 -13.600 -241.570 ;
-      RECT -13.275 -242.570 -13.065 -241.570 ;
-      RECT -17.100 -216.290 16.100 -215.690 ;
+      RECT -17.100 -388.760 15.500 -388.160 ;
+      RECT 15.500 -388.760 16.100 -359.785 ;
+      RECT -17.100 -388.160 -16.500 -291.410 ;
+      RECT -16.500 -362.880 -13.600 -361.880 ;
+      RECT -13.275 -362.880 -13.065 -361.880 ;
+      RECT -12.000 -361.750 -11.540 -361.450 ;
+      RECT -3.020 -361.750 -2.560 -361.450 ;
+      RECT 2.560 -361.750 3.020 -361.450 ;
+      RECT 4.060 -361.750 4.520 -361.450 ;
+      RECT -0.980 -361.730 -0.520 -361.430 ;
+      RECT 0.520 -361.730 0.980 -361.430 ;
+      RECT -4.520 -361.710 -4.060 -361.410 ;
+      RECT 11.540 -361.710 15.500 -361.410 ;
+      RECT -13.555 -361.560 -13.295 -358.730 ;
+      RECT -11.920 -361.450 -11.620 -359.530 ;
+      RECT -2.940 -361.450 -2.640 -360.430 ;
+      RECT 2.640 -361.450 2.940 -360.430 ;
+      RECT 4.140 -361.450 4.440 -360.430 ;
+      RECT -4.440 -361.410 -4.140 -360.430 ;
+      RECT -100.600 -359.785 -17.100 -357.785 ;
+      RECT 15.500 -359.785 100.000 -357.785 ;
+      RECT -13.295 -359.030 -0.150 -358.730 ;
+      RECT -0.150 -359.030 0.150 -355.770 ;
+      RECT -100.600 -357.785 -100.000 -221.415 ;
+      RECT 15.500 -357.785 16.100 -291.410 ;
+      RECT -1.930 -355.770 1.730 -355.510 ;
+      RECT 1.730 -355.770 1.930 -349.640 ;
+      RECT -1.930 -355.510 -1.730 -349.640 ;
+      RECT -2.680 -355.210 -2.380 -349.300 ;
+      RECT 2.380 -355.210 2.680 -349.300 ;
+      RECT -1.500 -355.165 1.500 -354.955 ;
+      RECT -1.500 -354.655 1.500 -354.445 ;
+      RECT -1.500 -354.145 1.500 -353.935 ;
+      RECT -1.500 -353.635 1.500 -353.425 ;
+      RECT -1.500 -353.125 1.500 -352.915 ;
+      RECT -1.500 -352.615 1.500 -352.405 ;
+      RECT -1.500 -352.105 1.500 -351.895 ;
+      RECT -1.500 -351.595 1.500 -351.385 ;
+      RECT -1.500 -351.085 1.500 -350.875 ;
+      RECT -1.500 -350.575 1.500 -350.365 ;
+      RECT -1.500 -350.065 1.500 -349.855 ;
+      RECT -1.500 -349.555 1.500 -349.345 ;
+      RECT -2.680 -338.750 -2.380 -327.230 ;
+      RECT 2.380 -338.750 2.680 -327.230 ;
+      RECT -1.500 -338.705 1.500 -338.495 ;
+      RECT -1.930 -338.410 -1.730 -326.930 ;
+      RECT 1.730 -338.410 1.930 -326.670 ;
+      RECT -1.500 -338.195 1.500 -337.985 ;
+      RECT -1.500 -337.685 1.500 -337.475 ;
+      RECT -1.500 -337.175 1.500 -336.965 ;
+      RECT -1.500 -336.665 1.500 -336.455 ;
+      RECT -1.500 -336.155 1.500 -335.945 ;
+      RECT -1.500 -335.645 1.500 -335.435 ;
+      RECT -1.500 -335.135 1.500 -334.925 ;
+      RECT -1.500 -334.625 1.500 -334.415 ;
+      RECT -1.500 -334.115 1.500 -333.905 ;
+      RECT -1.500 -333.605 1.500 -333.395 ;
+      RECT -1.500 -333.095 1.500 -332.885 ;
+      RECT -1.500 -332.585 1.500 -332.375 ;
+      RECT -1.500 -332.075 1.500 -331.865 ;
+      RECT -1.500 -331.565 1.500 -331.355 ;
+      RECT -1.500 -331.055 1.500 -330.845 ;
+      RECT -1.500 -330.545 1.500 -330.335 ;
+      RECT -1.500 -330.035 1.500 -329.825 ;
+      RECT -1.500 -329.525 1.500 -329.315 ;
+      RECT -1.500 -329.015 1.500 -328.805 ;
+      RECT -1.500 -328.505 1.500 -328.295 ;
+      RECT -1.500 -327.995 1.500 -327.785 ;
+      RECT -1.500 -327.485 1.500 -327.275 ;
+      RECT -1.930 -326.930 1.730 -326.670 ;
+      RECT -0.150 -326.670 0.150 -320.540 ;
+      RECT -13.555 -320.840 -13.295 -318.010 ;
+      RECT -13.295 -320.840 -0.150 -320.540 ;
+      RECT -11.920 -320.040 -11.620 -318.120 ;
+      RECT -4.440 -319.140 -4.140 -318.160 ;
+      RECT -2.940 -319.140 -2.640 -318.120 ;
+      RECT 2.640 -319.140 2.940 -318.120 ;
+      RECT 4.140 -319.140 4.440 -318.120 ;
+      RECT -4.520 -318.160 -4.060 -317.860 ;
+      RECT 11.540 -318.160 15.500 -317.860 ;
+      RECT -0.980 -318.140 -0.520 -317.840 ;
+      RECT 0.520 -318.140 0.980 -317.840 ;
+      RECT -12.000 -318.120 -11.540 -317.820 ;
+      RECT -3.020 -318.120 -2.560 -317.820 ;
+      RECT 2.560 -318.120 3.020 -317.820 ;
+      RECT 4.060 -318.120 4.520 -317.820 ;
+      RECT -16.500 -317.690 -13.600 -316.690 ;
+      RECT -13.275 -317.690 -13.065 -316.690 ;
+      RECT -17.100 -291.410 16.100 -290.810 ;
+      RECT -62.430 -284.200 -61.770 -283.600 ;
+      RECT 61.770 -284.200 62.430 -283.600 ;
+      RECT -62.330 -283.600 -61.870 -282.300 ;
+      RECT 61.870 -283.600 62.330 -282.300 ;
+      RECT -62.330 -274.340 -57.510 -274.040 ;
+      RECT 57.510 -274.340 62.330 -274.040 ;
+      RECT -59.150 -274.040 -57.510 -272.360 ;
+      RECT 57.510 -274.040 59.150 -272.360 ;
+      RECT -22.660 -257.230 22.660 -256.630 ;
+      RECT -22.660 -256.630 -22.060 -247.890 ;
+      RECT 22.060 -256.630 22.660 -247.290 ;
+      RECT -19.255 -255.630 19.255 -255.030 ;
+      RECT -21.015 -254.810 -20.805 -249.440 ;
+      RECT -20.505 -254.810 -20.295 -249.710 ;
+      RECT -19.995 -254.810 -19.785 -249.710 ;
+      RECT -19.485 -254.810 -19.275 -249.710 ;
+      RECT -18.975 -254.810 -18.765 -249.710 ;
+      RECT -18.465 -254.810 -18.255 -249.710 ;
+      RECT -17.955 -254.810 -17.745 -249.710 ;
+      RECT -17.445 -254.810 -17.235 -249.710 ;
+      RECT -16.935 -254.810 -16.725 -249.710 ;
+      RECT -16.425 -254.810 -16.215 -249.710 ;
+      RECT -15.915 -254.810 -15.705 -249.710 ;
+      RECT -15.405 -254.810 -15.195 -249.710 ;
+      RECT -14.895 -254.810 -14.685 -249.710 ;
+      RECT -14.385 -254.810 -14.175 -249.710 ;
+      RECT -13.875 -254.810 -13.665 -249.710 ;
+      RECT -13.365 -254.810 -13.155 -249.710 ;
+      RECT -12.855 -254.810 -12.645 -249.710 ;
+      RECT -12.345 -254.810 -12.135 -249.710 ;
+      RECT -11.835 -254.810 -11.625 -249.710 ;
+      RECT -11.325 -254.810 -11.115 -249.710 ;
+      RECT -10.815 -254.810 -10.605 -249.710 ;
+      RECT -10.305 -254.810 -10.095 -249.710 ;
+      RECT -9.795 -254.810 -9.585 -249.710 ;
+      RECT -9.285 -254.810 -9.075 -249.710 ;
+      RECT -8.775 -254.810 -8.565 -249.710 ;
+      RECT -8.265 -254.810 -8.055 -249.710 ;
+      RECT -7.755 -254.810 -7.545 -249.710 ;
+      RECT -7.245 -254.810 -7.035 -249.710 ;
+      RECT -6.735 -254.810 -6.525 -249.710 ;
+      RECT -6.225 -254.810 -6.015 -249.710 ;
+      RECT -5.715 -254.810 -5.505 -249.710 ;
+      RECT -5.205 -254.810 -4.995 -249.710 ;
+      RECT -4.695 -254.810 -4.485 -249.710 ;
+      RECT -4.185 -254.810 -3.975 -249.710 ;
+      RECT -3.675 -254.810 -3.465 -249.710 ;
+      RECT -3.165 -254.810 -2.955 -249.710 ;
+      RECT -2.655 -254.810 -2.445 -249.710 ;
+      RECT -2.145 -254.810 -1.935 -249.710 ;
+      RECT -1.635 -254.810 -1.425 -249.710 ;
+      RECT -1.125 -254.810 -0.915 -249.710 ;
+      RECT -0.615 -254.810 -0.405 -249.710 ;
+      RECT -0.105 -254.810 0.105 -249.710 ;
+      RECT 0.405 -254.810 0.615 -249.710 ;
+      RECT 0.915 -254.810 1.125 -249.710 ;
+      RECT 1.425 -254.810 1.635 -249.710 ;
+      RECT 1.935 -254.810 2.145 -249.710 ;
+      RECT 2.445 -254.810 2.655 -249.710 ;
+      RECT 2.955 -254.810 3.165 -249.710 ;
+      RECT 3.465 -254.810 3.675 -249.710 ;
+      RECT 3.975 -254.810 4.185 -249.710 ;
+      RECT 4.485 -254.810 4.695 -249.710 ;
+      RECT 4.995 -254.810 5.205 -249.710 ;
+      RECT 5.505 -254.810 5.715 -249.710 ;
+      RECT 6.015 -254.810 6.225 -249.710 ;
+      RECT 6.525 -254.810 6.735 -249.710 ;
+      RECT 7.035 -254.810 7.245 -249.710 ;
+      RECT 7.545 -254.810 7.755 -249.710 ;
+      RECT 8.055 -254.810 8.265 -249.710 ;
+      RECT 8.565 -254.810 8.775 -249.710 ;
+      RECT 9.075 -254.810 9.285 -249.710 ;
+      RECT 9.585 -254.810 9.795 -249.710 ;
+      RECT 10.095 -254.810 10.305 -249.710 ;
+      RECT 10.605 -254.810 10.815 -249.710 ;
+      RECT 11.115 -254.810 11.325 -249.710 ;
+      RECT 11.625 -254.810 11.835 -249.710 ;
+      RECT 12.135 -254.810 12.345 -249.710 ;
+      RECT 12.645 -254.810 12.855 -249.710 ;
+      RECT 13.155 -254.810 13.365 -249.710 ;
+      RECT 13.665 -254.810 13.875 -249.710 ;
+      RECT 14.175 -254.810 14.385 -249.710 ;
+      RECT 14.685 -254.810 14.895 -249.710 ;
+      RECT 15.195 -254.810 15.405 -249.710 ;
+      RECT 15.705 -254.810 15.915 -249.710 ;
+      RECT 16.215 -254.810 16.425 -249.710 ;
+      RECT 16.725 -254.810 16.935 -249.710 ;
+      RECT 17.235 -254.810 17.445 -249.710 ;
+      RECT 17.745 -254.810 17.955 -249.710 ;
+      RECT 18.255 -254.810 18.465 -249.710 ;
+      RECT 18.765 -254.810 18.975 -249.710 ;
+      RECT 19.275 -254.810 19.485 -249.710 ;
+      RECT 19.785 -254.810 19.995 -249.710 ;
+      RECT 20.295 -254.810 20.505 -249.710 ;
+      RECT 20.805 -254.810 21.015 -249.440 ;
+      RECT -20.275 -249.490 20.275 -248.890 ;
+      RECT -21.015 -249.440 -20.525 -249.280 ;
+      RECT 20.525 -249.440 21.015 -249.280 ;
+      RECT -22.660 -247.890 22.060 -247.290 ;
+      RECT -8.380 -225.630 7.780 -225.030 ;
+      RECT 7.780 -225.630 8.380 -221.415 ;
+      RECT -8.380 -225.030 -7.780 -216.290 ;
+      RECT -4.975 -224.030 4.975 -223.430 ;
+      RECT -6.735 -223.210 -6.525 -217.840 ;
+      RECT -6.225 -223.210 -6.015 -218.110 ;
+      RECT -5.715 -223.210 -5.505 -218.110 ;
+      RECT -5.205 -223.210 -4.995 -218.110 ;
+      RECT -4.695 -223.210 -4.485 -218.110 ;
+      RECT -4.185 -223.210 -3.975 -218.110 ;
+      RECT -3.675 -223.210 -3.465 -218.110 ;
+      RECT -3.165 -223.210 -2.955 -218.110 ;
+      RECT -2.655 -223.210 -2.445 -218.110 ;
+      RECT -2.145 -223.210 -1.935 -218.110 ;
+      RECT -1.635 -223.210 -1.425 -218.110 ;
+      RECT -1.125 -223.210 -0.915 -218.110 ;
+      RECT -0.615 -223.210 -0.405 -218.110 ;
+      RECT -0.105 -223.210 0.105 -218.110 ;
+      RECT 0.405 -223.210 0.615 -218.110 ;
+      RECT 0.915 -223.210 1.125 -218.110 ;
+      RECT 1.425 -223.210 1.635 -218.110 ;
+      RECT 1.935 -223.210 2.145 -218.110 ;
+      RECT 2.445 -223.210 2.655 -218.110 ;
+      RECT 2.955 -223.210 3.165 -218.110 ;
+      RECT 3.465 -223.210 3.675 -218.110 ;
+      RECT 3.975 -223.210 4.185 -218.110 ;
+      RECT 4.485 -223.210 4.695 -218.110 ;
+      RECT 4.995 -223.210 5.205 -218.110 ;
+      RECT 5.505 -223.210 5.715 -218.110 ;
+      RECT 6.015 -223.210 6.225 -218.110 ;
+      RECT 6.525 -223.210 6.735 -217.840 ;
+      RECT -100.600 -221.415 -8.380 -219.905 ;
+      RECT 7.780 -221.415 100.000 -219.905 ;
+      RECT -100.600 -219.905 -100.000 -155.260 ;
+      RECT 7.780 -219.905 8.380 -215.690 ;
+      RECT -5.995 -217.890 5.995 -217.290 ;
+      RECT -6.735 -217.840 -6.245 -217.680 ;
+      RECT 6.245 -217.840 6.735 -217.680 ;
+      RECT -8.380 -216.290 7.780 -215.690 ;
       RECT -29.520 -200.830 29.520 -200.230 ;
       RECT -29.520 -200.230 -28.920 -163.890 ;
       RECT 28.920 -200.230 29.520 -163.290 ;
@@ -742,40 +742,40 @@ MACRO vco
       RECT 0.625 -400.420 1.425 -399.420 ;
       RECT 1.715 -400.100 6.635 -399.640 ;
       RECT 51.405 -393.390 52.405 -392.790 ;
-      RECT -62.430 -390.210 -61.770 -389.610 ;
-      RECT 61.770 -390.210 62.430 -389.610 ;
-      RECT -59.150 -380.010 -57.510 -378.370 ;
-      RECT 57.510 -380.010 59.150 -378.370 ;
-      RECT -19.255 -361.640 19.255 -361.040 ;
-      RECT -21.060 -360.800 21.060 -359.265 ;
-      RECT -22.660 -359.025 22.660 -357.515 ;
-      RECT -21.060 -357.275 21.060 -355.740 ;
-      RECT -20.275 -355.500 20.275 -354.900 ;
-      RECT -6.780 -330.040 6.780 -327.665 ;
-      RECT -8.380 -327.425 8.380 -325.915 ;
-      RECT -6.780 -325.675 6.780 -323.300 ;
-      RECT -13.370 -287.760 -12.970 -285.310 ;
-      RECT -0.900 -286.605 -0.600 -280.090 ;
-      RECT 0.600 -286.605 0.900 -280.090 ;
-      RECT -4.490 -285.710 -4.090 -285.310 ;
-      RECT -2.990 -285.710 -2.590 -285.310 ;
-      RECT 2.590 -285.710 2.990 -285.310 ;
-      RECT 4.090 -285.710 4.490 -285.310 ;
-      RECT -11.970 -284.810 -11.570 -284.410 ;
-      RECT -13.505 -283.910 -13.005 -283.610 ;
-      RECT -1.950 -280.090 -0.150 -274.180 ;
-      RECT 0.150 -280.090 1.950 -274.180 ;
-      RECT -1.950 -263.630 -0.150 -252.110 ;
-      RECT 0.150 -263.630 1.950 -252.110 ;
-      RECT -0.900 -252.110 -0.600 -242.725 ;
-      RECT 0.600 -252.110 0.900 -242.725 ;
-      RECT -13.505 -245.720 -13.005 -245.420 ;
-      RECT -11.970 -244.920 -11.570 -244.520 ;
-      RECT -13.370 -244.020 -12.970 -241.570 ;
-      RECT -4.490 -244.020 -4.090 -243.620 ;
-      RECT -2.990 -244.020 -2.590 -243.620 ;
-      RECT 2.590 -244.020 2.990 -243.620 ;
-      RECT 4.090 -244.020 4.490 -243.620 ;
+      RECT -13.370 -362.880 -12.970 -360.430 ;
+      RECT -0.900 -361.725 -0.600 -355.210 ;
+      RECT 0.600 -361.725 0.900 -355.210 ;
+      RECT -4.490 -360.830 -4.090 -360.430 ;
+      RECT -2.990 -360.830 -2.590 -360.430 ;
+      RECT 2.590 -360.830 2.990 -360.430 ;
+      RECT 4.090 -360.830 4.490 -360.430 ;
+      RECT -11.970 -359.930 -11.570 -359.530 ;
+      RECT -13.505 -359.030 -13.005 -358.730 ;
+      RECT -1.950 -355.210 -0.150 -349.300 ;
+      RECT 0.150 -355.210 1.950 -349.300 ;
+      RECT -1.950 -338.750 -0.150 -327.230 ;
+      RECT 0.150 -338.750 1.950 -327.230 ;
+      RECT -0.900 -327.230 -0.600 -317.845 ;
+      RECT 0.600 -327.230 0.900 -317.845 ;
+      RECT -13.505 -320.840 -13.005 -320.540 ;
+      RECT -11.970 -320.040 -11.570 -319.640 ;
+      RECT -13.370 -319.140 -12.970 -316.690 ;
+      RECT -4.490 -319.140 -4.090 -318.740 ;
+      RECT -2.990 -319.140 -2.590 -318.740 ;
+      RECT 2.590 -319.140 2.990 -318.740 ;
+      RECT 4.090 -319.140 4.490 -318.740 ;
+      RECT -62.430 -284.200 -61.770 -283.600 ;
+      RECT 61.770 -284.200 62.430 -283.600 ;
+      RECT -59.150 -274.000 -57.510 -272.360 ;
+      RECT 57.510 -274.000 59.150 -272.360 ;
+      RECT -19.255 -255.630 19.255 -255.030 ;
+      RECT -21.060 -254.790 21.060 -253.255 ;
+      RECT -22.660 -253.015 22.660 -251.505 ;
+      RECT -21.060 -251.265 21.060 -249.730 ;
+      RECT -20.275 -249.490 20.275 -248.890 ;
+      RECT -6.780 -224.030 6.780 -221.655 ;
+      RECT -8.380 -221.415 8.380 -219.905 ;
+      RECT -6.780 -219.665 6.780 -217.290 ;
       RECT -23.150 -199.050 23.150 -195.050 ;
       RECT -34.510 -197.500 -33.910 -196.900 ;
       RECT 33.910 -197.500 34.510 -196.900 ;
@@ -806,32 +806,32 @@ MACRO vco
       RECT 4.995 -402.310 6.635 -400.670 ;
       RECT 0.625 -400.420 111.500 -399.420 ;
       RECT 51.405 -393.390 52.405 -392.790 ;
-      RECT -90.000 -390.210 114.500 -389.610 ;
-      RECT -59.150 -380.010 -57.510 -378.370 ;
-      RECT 57.510 -380.010 59.150 -378.370 ;
-      RECT -57.510 -378.970 -24.400 -378.370 ;
-      RECT 24.400 -378.970 57.510 -378.370 ;
-      RECT -25.400 -361.640 19.255 -361.040 ;
-      RECT -78.500 -360.800 21.060 -359.265 ;
-      RECT -22.160 -359.025 22.160 -357.515 ;
-      RECT -21.060 -357.275 78.500 -355.740 ;
-      RECT -20.275 -355.500 25.400 -354.900 ;
-      RECT -78.500 -330.040 6.780 -327.665 ;
-      RECT -6.780 -325.675 78.500 -323.300 ;
-      RECT -13.370 -285.710 4.490 -285.310 ;
-      RECT -15.500 -284.810 -11.570 -284.410 ;
-      RECT -15.500 -284.410 -15.100 -244.920 ;
-      RECT -114.500 -283.910 -19.630 -283.610 ;
-      RECT -13.505 -283.910 -13.005 -283.610 ;
-      RECT -1.950 -279.580 -1.330 -274.690 ;
-      RECT 1.330 -279.580 1.950 -274.690 ;
-      RECT -108.500 -265.165 -15.500 -264.165 ;
-      RECT -1.950 -263.120 -1.330 -252.620 ;
-      RECT 1.330 -263.120 1.950 -252.620 ;
-      RECT -117.500 -245.720 -19.630 -245.420 ;
-      RECT -13.505 -245.720 -13.005 -245.420 ;
-      RECT -15.500 -244.920 -11.570 -244.520 ;
-      RECT -13.370 -244.020 4.490 -243.620 ;
+      RECT -13.370 -360.830 4.490 -360.430 ;
+      RECT -15.500 -359.930 -11.570 -359.530 ;
+      RECT -15.500 -359.530 -15.100 -320.040 ;
+      RECT -114.500 -359.030 -19.630 -358.730 ;
+      RECT -13.505 -359.030 -13.005 -358.730 ;
+      RECT -1.950 -354.700 -1.330 -349.810 ;
+      RECT 1.330 -354.700 1.950 -349.810 ;
+      RECT -108.500 -340.285 -15.500 -339.285 ;
+      RECT -1.950 -338.240 -1.330 -327.740 ;
+      RECT 1.330 -338.240 1.950 -327.740 ;
+      RECT -117.500 -320.840 -19.630 -320.540 ;
+      RECT -13.505 -320.840 -13.005 -320.540 ;
+      RECT -15.500 -320.040 -11.570 -319.640 ;
+      RECT -13.370 -319.140 4.490 -318.740 ;
+      RECT -90.000 -284.200 114.500 -283.600 ;
+      RECT -59.150 -274.000 -57.510 -272.360 ;
+      RECT 57.510 -274.000 59.150 -272.360 ;
+      RECT -57.510 -272.960 -26.400 -272.360 ;
+      RECT 26.400 -272.960 57.510 -272.360 ;
+      RECT -27.400 -255.630 19.255 -255.030 ;
+      RECT -78.500 -254.790 21.060 -253.255 ;
+      RECT -22.160 -253.015 22.160 -251.505 ;
+      RECT -21.060 -251.265 78.500 -249.730 ;
+      RECT -20.275 -249.490 27.400 -248.890 ;
+      RECT -78.500 -224.030 6.780 -221.655 ;
+      RECT -6.780 -219.665 78.500 -217.290 ;
       RECT -111.500 -208.260 90.000 -207.660 ;
       RECT -108.500 -206.660 90.000 -206.060 ;
       RECT -90.000 -205.060 111.500 -204.460 ;
@@ -854,30 +854,31 @@ MACRO vco
     LAYER Metal4 ;
       RECT -108.500 -443.600 -107.500 -206.060 ;
       RECT 51.405 -443.600 52.405 -392.790 ;
-      RECT -117.500 -442.600 -116.500 -245.420 ;
-      RECT -114.500 -442.600 -113.500 -283.610 ;
+      RECT -117.500 -442.600 -116.500 -320.540 ;
+      RECT -114.500 -442.600 -113.500 -358.730 ;
       RECT -111.500 -442.600 -110.500 -207.660 ;
       RECT 107.500 -442.600 108.500 -202.860 ;
-      RECT 113.500 -442.600 114.500 -389.610 ;
+      RECT 113.500 -442.600 114.500 -283.600 ;
       RECT -107.500 -441.600 4.455 -440.600 ;
-      RECT -24.145 -408.460 -20.145 -357.515 ;
+      RECT -25.145 -408.460 -19.145 -399.420 ;
       RECT 20.435 -405.560 21.435 -404.560 ;
       RECT 4.995 -402.310 6.635 -400.670 ;
       RECT 110.500 -400.420 111.500 -204.460 ;
-      RECT -59.150 -380.010 -57.510 -378.370 ;
-      RECT 57.510 -380.010 59.150 -378.370 ;
-      RECT -25.400 -378.970 -24.400 -361.040 ;
-      RECT 24.400 -378.970 25.400 -354.900 ;
-      RECT -78.000 -360.800 -72.000 -359.265 ;
-      RECT 72.000 -357.275 78.000 -355.740 ;
-      RECT -78.000 -330.040 -72.000 -327.665 ;
-      RECT 72.000 -325.675 78.000 -323.300 ;
-      RECT -20.130 -283.910 -13.005 -283.610 ;
-      RECT -1.950 -279.580 -1.330 -274.690 ;
-      RECT 1.330 -279.580 1.950 -274.690 ;
-      RECT -1.950 -263.120 -1.330 -252.620 ;
-      RECT 1.330 -263.120 1.950 -252.620 ;
-      RECT -20.130 -245.720 -13.005 -245.420 ;
+      RECT -20.130 -359.030 -13.005 -358.730 ;
+      RECT -1.950 -354.700 -1.330 -349.810 ;
+      RECT 1.330 -354.700 1.950 -349.810 ;
+      RECT -1.950 -338.240 -1.330 -327.740 ;
+      RECT 1.330 -338.240 1.950 -327.740 ;
+      RECT -20.130 -320.840 -13.005 -320.540 ;
+      RECT -59.150 -274.000 -57.510 -272.360 ;
+      RECT 57.510 -274.000 59.150 -272.360 ;
+      RECT -27.400 -272.960 -26.400 -255.030 ;
+      RECT 26.400 -272.960 27.400 -248.890 ;
+      RECT -78.000 -254.790 -72.000 -253.255 ;
+      RECT -22.160 -253.015 -19.145 -251.505 ;
+      RECT 72.000 -251.265 78.000 -249.730 ;
+      RECT -78.000 -224.030 -72.000 -221.655 ;
+      RECT 72.000 -219.665 78.000 -217.290 ;
       RECT -1.000 -208.260 1.000 -195.050 ;
       RECT -34.460 -206.660 -33.960 -196.950 ;
       RECT 33.960 -206.660 34.460 -196.950 ;
@@ -892,24 +893,26 @@ MACRO vco
       RECT 89.415 -170.630 91.915 -168.630 ;
     LAYER Metal5 ;
       RECT 7.235 -412.620 20.435 -399.420 ;
+      RECT -25.145 -408.460 -19.145 -399.420 ;
       RECT 20.435 -405.560 21.435 -404.560 ;
       RECT 4.995 -402.310 6.635 -400.670 ;
-      RECT -59.150 -380.010 -57.510 -378.370 ;
-      RECT 57.510 -380.010 59.150 -378.370 ;
-      RECT -66.100 -376.870 -28.900 -339.670 ;
-      RECT 28.900 -376.870 66.100 -339.670 ;
-      RECT -78.500 -363.270 -66.100 -353.270 ;
-      RECT 66.100 -363.270 78.500 -353.270 ;
-      RECT -78.000 -330.040 -72.000 -327.665 ;
-      RECT 72.000 -325.675 78.000 -323.300 ;
-      RECT -14.500 -283.110 -2.550 -246.220 ;
-      RECT 2.550 -283.110 14.500 -246.220 ;
-      RECT -1.950 -279.580 -1.330 -274.690 ;
-      RECT 1.330 -279.580 1.950 -274.690 ;
-      RECT -78.500 -269.665 -14.500 -259.665 ;
-      RECT 14.500 -269.665 78.500 -259.665 ;
-      RECT -1.950 -263.120 -1.330 -252.620 ;
-      RECT 1.330 -263.120 1.950 -252.620 ;
+      RECT -14.500 -358.230 -2.550 -321.340 ;
+      RECT 2.550 -358.230 14.500 -321.340 ;
+      RECT -1.950 -354.700 -1.330 -349.810 ;
+      RECT 1.330 -354.700 1.950 -349.810 ;
+      RECT -78.500 -344.785 -14.500 -334.785 ;
+      RECT 14.500 -344.785 78.500 -334.785 ;
+      RECT -1.950 -338.240 -1.330 -327.740 ;
+      RECT 1.330 -338.240 1.950 -327.740 ;
+      RECT -59.150 -274.000 -57.510 -272.360 ;
+      RECT 57.510 -274.000 59.150 -272.360 ;
+      RECT -66.100 -270.860 -28.900 -233.660 ;
+      RECT 28.900 -270.860 66.100 -233.660 ;
+      RECT -78.500 -257.260 -66.100 -247.260 ;
+      RECT 66.100 -257.260 78.500 -247.260 ;
+      RECT -22.160 -253.015 -19.145 -251.505 ;
+      RECT -78.000 -224.030 -72.000 -221.655 ;
+      RECT 72.000 -219.665 78.000 -217.290 ;
       RECT -14.580 -194.450 -12.940 -192.810 ;
       RECT 12.940 -194.450 14.580 -192.810 ;
       RECT -88.915 -193.460 -61.085 -165.630 ;
@@ -922,23 +925,28 @@ MACRO vco
       RECT 2.500 -165.690 26.520 -155.630 ;
     LAYER TopMetal1 ;
       RECT 8.165 -411.690 19.505 -402.630 ;
+      RECT -25.465 -408.780 -22.480 -399.100 ;
+      RECT -22.480 -408.780 -18.825 -399.100 ;
       RECT 4.675 -402.630 19.505 -400.350 ;
-      RECT -59.470 -380.330 -57.190 -378.050 ;
-      RECT 57.190 -380.330 59.470 -378.050 ;
-      RECT -59.150 -378.050 -57.510 -375.910 ;
-      RECT 57.510 -378.050 59.150 -375.910 ;
-      RECT -65.140 -375.910 -29.860 -340.630 ;
-      RECT 29.860 -375.910 65.140 -340.630 ;
-      RECT -79.000 -363.690 -71.000 -192.775 ;
-      RECT 71.000 -363.690 79.000 -192.775 ;
-      RECT -13.565 -282.175 -3.485 -272.095 ;
-      RECT 3.485 -282.175 13.565 -272.095 ;
-      RECT -3.485 -280.090 -0.820 -274.180 ;
-      RECT 0.820 -280.090 3.485 -274.180 ;
-      RECT -13.565 -268.585 -3.485 -247.155 ;
-      RECT 3.485 -268.585 13.565 -247.155 ;
-      RECT -3.485 -263.630 -0.820 -252.110 ;
-      RECT 0.820 -263.630 3.485 -252.110 ;
+      RECT -25.145 -399.100 -22.480 -251.505 ;
+      RECT -22.480 -399.100 -19.145 -253.335 ;
+      RECT -13.565 -357.295 -3.485 -347.215 ;
+      RECT 3.485 -357.295 13.565 -347.215 ;
+      RECT -3.485 -355.210 -0.820 -349.300 ;
+      RECT 0.820 -355.210 3.485 -349.300 ;
+      RECT -79.000 -345.205 -71.000 -192.775 ;
+      RECT 71.000 -345.205 79.000 -192.775 ;
+      RECT -13.565 -343.705 -3.485 -322.275 ;
+      RECT 3.485 -343.705 13.565 -322.275 ;
+      RECT -3.485 -338.750 -0.820 -327.230 ;
+      RECT 0.820 -338.750 3.485 -327.230 ;
+      RECT -59.470 -274.320 -57.190 -272.040 ;
+      RECT 57.190 -274.320 59.470 -272.040 ;
+      RECT -59.150 -272.040 -57.510 -269.900 ;
+      RECT 57.510 -272.040 59.150 -269.900 ;
+      RECT -65.140 -269.900 -29.860 -234.620 ;
+      RECT 29.860 -269.900 65.140 -234.620 ;
+      RECT -22.480 -253.335 -18.825 -251.185 ;
       RECT -14.900 -194.770 -12.620 -191.420 ;
       RECT 12.620 -194.770 14.900 -191.420 ;
       RECT -88.230 -192.775 -61.770 -166.315 ;
