@@ -644,7 +644,7 @@ test exists and passes.
      - open. The pair primitive now takes the kit's floor of 0.15 um, and
        0.14 um is refused (``tests/test_primitives.py``). The VCO's layout
        places the pairs at the core's sizes, and the patched design builds
-       at 1.25 um with no DRC error. In CI, make signoff's schematic run
+       at 1.25 um with no DRC error (VCO layout datasheet, section 5). In CI, make signoff's schematic run
        catches nmos_quartered_balance on gm_ratio/schematic, while the
        layout run lists it pending, since the rows give no value on the
        layout before the VCO's own extraction exists. The next issue must

@@ -4,29 +4,92 @@
 
 ## 1 Picture
 
-Figure 1.1 shows cell spiral_vco as drawn in `build/gds/spiral_vco.gds`, with the kit's layer properties and with every exclusion layer hidden. `benches/layout_picture.py` drew it in the run that Table 1.1 names.
+Figure 1.1 shows cell vco as drawn in `build/gds/vco.gds`, with the kit's layer properties and with every exclusion layer hidden. `benches/layout_picture.py` drew it in the run that Table 1.1 names.
 
 Table 1.1 Run of the picture
 
 | Run | GDS | SHA-256 of the GDS |
 |---|---|---|
-| layout_picture 2026-12-25 14:05 UTC at commit 192becb | `build/gds/spiral_vco.gds` | `274f2854555799dc063e6d990944a764ffad87046bf15ab3a34b29a494da4e4f` |
+| layout_picture 2026-12-25 14:34 UTC at commit 53b12d7 | `build/gds/vco.gds` | `12c9d78c307c83926add30997e3ea621db879698471e397f0637f5fd560a355a` |
 
-![Figure 1.1 Layout of spiral_vco](vco_layout.png)
+![Figure 1.1 Layout of vco](vco_layout.png)
 
-Figure 1.1 Layout of spiral_vco
+Figure 1.1 Layout of vco
 
 <!-- picture: end -->
 
-## 2 Spiral leads
+## 2 Floorplan
+
+The VCO is one cell, drawn by `src/rakcell/blocks/vco_layout.py` from the design files, with no hand-drawn shape. The spiral's centre is the cell's origin and x = 0 is the differential axis, with OUTP on the left and OUTN on the right. The spiral sits above the core, unmirrored, with its two leads facing down into it. Each lead drops through a TopVia2 array onto a TopMetal1 tank bar 8 um high, and the bars run out to two TopMetal1 side buses, 8 um wide at x = -75 and 75 um.
+
+Under the bars the parts come in rows, all inside one substrate ring 200 um wide. The varactor cell sits on the axis just below the bars. Its output tabs rise on Metal5 to the bars, and the fixed MIMs sit under the side buses at the same height, their top plates part of the buses. Beside the varactor, a hold switch on each side has its own n-well ring at VDD. Four Metal3 rails under the varactor carry VBIAS, RELEASE, VDD and VTUNE across the block. The NMOS pair and then the PMOS pair follow, each in its own ring, so that the active core sits next to the tank. The PMOS pair's coupling MIMs are a mirrored pair beside it, with their rppd gate resistors below their outer corners on a VGATE rail. The bank comes last on the axis, with Metal5 straps from its plates to the side buses. The bias cell sits below the substrate ring, centred, on one VDD connection.
+
+Table 2.1 gives each placed part's box in the top cell, read from `build/gds/vco.gds` of Table 1.1.
+
+Table 2.1 Placed parts, um
+
+| Part | Cell | x from | x to | y from | y to |
+|---|---|---|---|---|---|
+| spiral | spiral_vco | -151.63 | 151.63 | -151.63 | 151.63 |
+| varactor | varactor | -29.55 | 29.55 | -200.86 | -163.26 |
+| fixed MIMs | cmim 26.63 um | -88.92, 61.09 | -61.09, 88.92 | -193.46 | -165.63 |
+| hold switches | vco_hold, the right one mirrored | -36.55, 31.55 | -31.55, 36.55 | -197.74 | -191.76 |
+| NMOS pair | pair_nmos | -8.41 | 8.41 | -225.66 | -215.66 |
+| PMOS pair | pair_pmos | -22.90 | 22.90 | -257.47 | -247.05 |
+| coupling MIMs | cmim 36 um | -66.10, 28.90 | -28.90, 66.10 | -270.86 | -233.66 |
+| gate resistors | rppd 0.5 by 7.7 um | -62.55, 61.65 | -61.65, 62.55 | -282.78 | -273.86 |
+| bank | bank | -17.13 | 16.13 | -388.79 | -290.78 |
+| bias | bias | -52.44 | 52.44 | -437.60 | -399.42 |
+
+The generator refuses a floorplan in which two parts come within 1 um of each other, or in which a core part crosses the substrate ring or the spiral or bias cell lies inside it. It also refuses a design file with a size that is missing, not a number or not positive.
+
+## 3 Wiring
+
+Metal3 carries the horizontal wires and Metal4 the vertical ones. Each drain bus of the two pairs gets a Metal3 strap over its whole length, joined by Via2 rows, which runs out to a stack onto its side bus. The PMOS gates come out on Metal3 straps over the gate bars and drop on Metal4 to stacks that reach the coupling MIMs' top plates on TopMetal1. The tail runs from the bias cell's TAIL pin on a TopMetal1 strip 6 um wide, past the bank, to a Metal3 strap over the PMOS pair's source bus. The supply, tuning, bit and bias nets reach the block's bottom edge on Metal4 trunks outside the substrate ring, VDD, VTUNE, B0 and B1 on the left and VBIAS, RELEASE and VGATE on the right. The bias cell's VDD, VSS, EN and IREF run straight down on Metal3.
+
+Every wire is drawn through one object that keeps its net, and the build stops when two nets' wires on one layer come closer than that layer's spacing. The kit's decks then judge the whole cell.
+
+The outputs' wiring adds loop inductance that no extraction of this project models, because Magic extracts R and C only. Two TopMetal1 buses 8 um wide and about 2 um thick at a 150 um pitch have about 1.7 nH per mm of loop by the formula for two parallel strips, L = (mu0/pi) ln(D / 0.2235 (w + t)), a hand estimate. From the tank bars, the NMOS pair's straps lie about 55 um down the buses, the PMOS pair's about 90 um and the bank's straps about 170 um. The pending row rakcell:layout:bus_inductance keeps this open.
+
+## 4 Ports
+
+Every port of the VCO is labelled on metal in the top cell, with the kit's pin and label purposes. Table 4.1 gives where.
+
+Table 4.1 Ports of the layout
+
+| Port | Metal | Place |
+|---|---|---|
+| OUTP, OUTN | TopMetal1 | outer ends of the tank bars, x = -75 and 75 um |
+| VDD, VSS, EN, IREF | Metal3 | bottom edge, under the bias cell's pins |
+| VTUNE, B0, B1 | Metal4 | bottom edge, left trunks at x = -111, -114 and -117 um |
+| VBIAS, VGATE | Metal4 | bottom edge, right trunks at x = 108 and 114 um |
+
+## 5 Sign-off of the layout
+
+The VCO and the cells it places at its sizes pass signoff's drc, lvs and lef. Table 5.1 gives the outcome of `signoff run signoff/vco.toml --only drc,lvs,lef,rebuilt -j 4`, signoff 1.6c, run at 2026-12-25 14:35 UTC at commit 53b12d7 on the GDS of Table 1.1. signoff extracted vco with the kit's KLayout deck, for its inductor, and bias and the pairs with Magic.
+
+Table 5.1 Layout items of the VCO and its cells
+
+| Cell | drc | lvs | lef | Size (um) | Area (um2) |
+|---|---|---|---|---|---|
+| vco | no violation | 48 devices and 11 ports match | 11 pins | 303.26 by 595.23 | 180,510 |
+| bias | no violation | 9 devices and 6 ports match | 6 pins | 104.87 by 38.18 | 4,003.9 |
+| pair_nmos | no violation | 3 devices and 3 ports match | 3 pins | 16.82 by 10 | 168.2 |
+| pair_pmos | no violation | 3 devices and 5 ports match | 5 pins | 45.8 by 10.42 | 477.24 |
+
+The area row reads vco.area_um2, 1.8051e+05 in signoff's figures. signoff runs no density or antenna rule on these cells. The lvs of the two guard ring cells stays open as a tool item, because signoff's lvs fails a cell whose schematic holds no device.
+
+The patched design of the quartered-NMOS fault, with NMOS fingers 1.25 um wide, also builds. The kit's DRC run (`run_drc.py` without density) on its vco found no violation, run at 2026-12-25 14:30 UTC on the sources of commit c9a8435 with `tests/faults/nmos_quartered.patch` applied.
+
+## 6 Spiral leads
 
 The frequency plan holds each spiral lead to at most 30 um of TopMetal2 outside the IND marker, the lead_length under [tank] in `designs/vco.toml`. `rakcell check leads GDS [CELL]` flattens the cell and takes each merged piece of TopMetal2 outside the marker that shares an edge with it as a lead. Only TopMetal2 counts, so a lead that drops to a lower metal is measured to the drop, and in the VCO the TopMetal2 that continues from the spiral's stubs belongs to the same lead.
 
 A lead's width is the length of its edges on the marker's edge. Its length is the greater of two measures, its bounding box's width plus height less that width, and its area over that width. Both give the extent of a straight lead and the centre line of a lead of one width whose bends all turn one way. The check fails on a lead over the limit, on a cell with no marker or no lead, and on a lead that runs to the cell's edge. It also fails on a lead it cannot measure, one that touches the marker at a point only, on two lines, or on a 45-degree flat.
 
-Table 2.1 gives the check on the built spiral_vco, the GDS of Table 1.1, run at commit 192becb. The verdict is PASS.
+Table 6.1 gives the check on spiral_vco as built at commit 192becb, whose SHA-256 Table 7.1 gives. The verdict is PASS.
 
-Table 2.1 Leads of spiral_vco
+Table 6.1 Leads of spiral_vco
 
 | Lead | Net | Length (um) |
 |---|---|---|
@@ -35,13 +98,22 @@ Table 2.1 Leads of spiral_vco
 
 The spiral's leads stop 1 um past the marker's bottom edge, at the far edge of its IND pin boxes.
 
-## 3 Mirrored spiral in LVS
+In the VCO, each lead runs on from the stub to its TopVia2 drop onto the tank bar. Table 6.2 gives `rakcell check leads build/gds/vco.gds vco` on the GDS of Table 1.1, run at 2026-12-25 14:36 UTC at commit 53b12d7. The verdict is PASS.
+
+Table 6.2 Leads of vco
+
+| Lead | Net | Length (um) |
+|---|---|---|
+| lead1 | LA | 17.630 |
+| lead2 | LB | 17.630 |
+
+## 7 Mirrored spiral in LVS
 
 The kit's LVS deck orders an inductor's two terminals by their position and not by the LA and LB labels. The case in `tests/cases/spiral_mirrored/` places spiral_vco flipped about the y axis in a top cell spiral_mirrored, with the spiral's port pins and labels flipped into the top cell, so LA's lead sits at x = 8.5 um where LB's was. Its schematic is spiral_vco's with the subcircuit renamed. Its configuration `spiral_mirrored.toml` runs signoff's lvs on the case and on spiral_vco unmirrored. The case is not part of CI.
 
-Table 3.1 gives the outcome of `signoff run tests/cases/spiral_mirrored/spiral_mirrored.toml --only lvs`, signoff 1.6c, run at 2026-12-25 14:05 UTC at commit 192becb. signoff extracted both cells with the kit's KLayout deck, for their inductor. The deck's terminal order is read from its netlist `layout.cir` in the run folder `build/signoff/spiral_mirrored/cells/CELL/deck`.
+Table 7.1 gives the outcome of `signoff run tests/cases/spiral_mirrored/spiral_mirrored.toml --only lvs`, signoff 1.6c, run at 2026-12-25 14:05 UTC at commit 192becb. signoff extracted both cells with the kit's KLayout deck, for their inductor. The deck's terminal order is read from its netlist `layout.cir` in the run folder `build/signoff/spiral_mirrored/cells/CELL/deck`.
 
-Table 3.1 LVS of the spiral, unmirrored and mirrored
+Table 7.1 LVS of the spiral, unmirrored and mirrored
 
 | Cell | Placement | SHA-256 of the GDS | Deck's terminals, in order | lvs |
 |---|---|---|---|---|
@@ -51,3 +123,7 @@ Table 3.1 LVS of the spiral, unmirrored and mirrored
 In both cells the deck's first terminal is the lead at x = -8.5 um. The mirrored case thus reaches netgen with LA and LB exchanged against the schematic, and netgen's report still ends in "Circuits match uniquely", as for spiral_vco. signoff's netgen setup declares pins 1 and 2 of the inductor permutable, and netgen's log of both cells shows "Model inductor_class0 pin 1 == 2". LVS therefore does not tell a spiral's LA from its LB.
 
 The spiral model in `models/inductor.lib` joins LA and LB by one series chain with no element from its inner nodes to any other node, a crossing capacitor across the ports, and equal oxide and substrate branches at each port. Read that way, exchanging the ports leaves the model's behaviour unchanged. The VCO places its spiral unmirrored.
+
+## 8 Open items of the layout
+
+The VCO's rows give no value on its layout until the VCO's own extraction, Magic's R and C with the spiral model at the leads, is written. Until then `make signoff` holds the schematic to every row in a first run with the layout left out, and signoff's pex item for the VCO stays pending. The side buses' inductance of section 3 is in no extraction. The project's ring check reads the bias cell's gates as inside no ring, because that cell ties its wells with bands rather than closed rings, so `make checks` runs the ring check on the primitives only. The bias cell's mirror reference sits beside the tail rows and is not common-centroid.
