@@ -60,7 +60,7 @@ pytest: env
 
 # capacitance stands in for signoff's pex on cells that hold a spiral
 checks:
-	@for cell in $(DRAWN); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
+	@for cell in $(DRAWN) vco; do PYTHONPATH=src $(BIN)/python -m rakcell.cli check ring build/gds/$$cell.gds $$cell || exit 1; done
 	@for cell in $(EXTRACTED); do PYTHONPATH=src $(BIN)/python -m rakcell.cli check capacitance $$cell || exit 1; done
 	@PYTHONPATH=src $(BIN)/python -m rakcell.cli check leads build/gds/vco.gds vco
 

@@ -80,10 +80,10 @@ def contact_column(cell, x, y0, y1):
 
 
 def draw_ring(cell, kind="substrate", at=(0.0, 0.0), activ_gap=None, metal_gaps=(), contact_skip=None,
-              widths=(WIDTH,) * 4):
-    """A tie ring with its inner corner at AT; gaps are boxes cut out in um."""
+              widths=(WIDTH,) * 4, inner=INNER):
+    """A tie ring round INNER with its inner corner moved by AT; gaps are boxes cut out in um."""
     dx, dy = at
-    x0, y0, x1, y1 = INNER[0] + dx, INNER[1] + dy, INNER[2] + dx, INNER[3] + dy
+    x0, y0, x1, y1 = inner[0] + dx, inner[1] + dy, inner[2] + dx, inner[3] + dy
     wl, wb, wr, wt = widths
 
     activ = frame(x0, y0, x1, y1, widths)
@@ -173,20 +173,33 @@ def test_narrowest_side_is_the_reported_width(tmp_path, side):
     assert report.rings == [ring.Ring(kind="substrate", box=(-left, -bottom, 10.0 + right, 6.0 + top), width=NARROW)]
 
 
-def test_ring_in_a_subcell_is_found(tmp_path):
+def _nested(tmp_path, outer):
+    """A child with its own ring and gate placed in top, with or without a ring of top's own around it."""
     layout = new_layout()
     top    = layout.create_cell("top")
     child  = layout.create_cell("child")
     draw_ring(child)
     draw_gate(child)
     top.insert(db.CellInstArray(child.cell_index(), db.Trans(5000, 3000)))
+    if outer:
+        draw_ring(top, inner=(2.0, 1.0, 18.0, 11.0))
     path = tmp_path / "nested.gds"
     layout.write(str(path))
+    return path
 
-    report = check_ring(path)
-    assert report.passed
+
+def test_ring_in_a_subcell_is_found_but_guards_only_its_own_cell(tmp_path):
+    report = check_ring(_nested(tmp_path, outer=False))
     assert report.cell == "top"
     assert report.rings[0].box == (4.4, 2.4, 15.6, 9.6)
+    assert report.failures == ["gate at (10.000, 6.000) um lies inside no ring of top itself"]
+
+
+def test_subcell_inside_a_ring_of_the_top_cell_passes(tmp_path):
+    report = check_ring(_nested(tmp_path, outer=True))
+    assert report.failures == []
+    assert report.passed
+    assert len(report.rings) == 2
 
 
 # ------------------------------------------------------------------------------

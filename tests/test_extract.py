@@ -448,3 +448,53 @@ def test_command_unknown_cell(tmp_path):
     assert result.returncode == 2, result.stdout + result.stderr
     assert "unknown cell 'nosuchcell'" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------------------
+# A spiral placed in a larger cell
+# ------------------------------------------------------------------------------
+
+def _parent(case_gds, labels):
+    """Layout with the case placed in a cell outer, whose own TopMetal2 LABELS are (text, x, y)."""
+    layout = db.Layout()
+    layout.read(str(case_gds))
+    outer = layout.create_cell("outer")
+    outer.insert(db.CellInstArray(layout.cell(CELL).cell_index(), db.Trans()))
+    for text, x, y in labels:
+        _add_text(layout, outer, kit.layer("TopMetal2", kit.TEXT), text, x, y)
+    return layout, outer
+
+
+def test_spiral_in_a_parent_takes_the_parents_nets(case_gds):
+    _, outer = _parent(case_gds, [("OUTP", 20, -20), ("OUTN", 60, -20)])
+    assert extract.spirals(outer)[0][1] == {"LA": "OUTP", "LB": "OUTN"}
+
+
+def test_spiral_in_a_parent_without_labels_keeps_its_own(case_gds):
+    _, outer = _parent(case_gds, [])
+    assert extract.spirals(outer)[0][1] == {"LA": "LA", "LB": "LB"}
+
+
+@pytest.mark.parametrize("labels", [
+    [("OUTP", 20, -20), ("OTHER", 20, -30)],
+    [("OTHER", 20, -30), ("OUTP", 20, -20)],
+])
+def test_pin_reaching_two_parent_labels_fails(case_gds, labels):
+    _, outer = _parent(case_gds, labels)
+    with pytest.raises(extract.ExtractError, match="spiral pin LA .* reaches the port labels OTHER OUTP"):
+        extract.spirals(outer)
+
+
+def test_cut_keeps_the_parents_labels_and_renames_the_pins(case_gds, tmp_path):
+    layout, _ = _parent(case_gds, [("OUTP", 20, -20), ("OUTN", 60, -20)])
+    source = tmp_path / "outer.gds"
+    layout.write(str(source))
+    extract.cut(source, tmp_path / "cut.gds", "outer")
+
+    copy = db.Layout()
+    copy.read(str(tmp_path / "cut.gds"))
+    cell  = copy.cell("outer")
+    texts = sorted(shape.text.string for index in copy.layer_indexes()
+                   for shape in cell.shapes(index).each() if shape.is_text())
+    # the case's own BA and BB labels would join any net of the parent that shares their names
+    assert texts == ["OUTN", "OUTN", "OUTP", "OUTP"]

@@ -2,6 +2,7 @@
 # test_vco_layout.py : the VCO's floorplan, wiring and drawn cell
 # ==============================================================================
 
+import re
 import shutil
 
 import klayout.db as db
@@ -181,3 +182,81 @@ def test_part_across_the_core_ring_refused(tmp_path):
     top = _root(tmp_path, {"vco.toml": ("fixed_mim_side     = 26.63", "fixed_mim_side     = 60.0")})
     with pytest.raises(RuntimeError, match="across the core ring"):
         cli.build(["vco"], top, tmp_path / "build")
+
+
+# ------------------------------------------------------------------------------
+# The VCO's own extraction
+# ------------------------------------------------------------------------------
+
+
+def _subcircuits(text):
+    """Element lines of each subcircuit as words, without Magic's '$' comments."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(words)
+    return found
+
+
+def _devices(subcircuits, name):
+    """Kit devices of subcircuit NAME by model, each finger counted."""
+    count = {}
+    for words in subcircuits[name]:
+        if words[0][0] not in "Xx":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        sizes = dict(word.split("=", 1) for word in words if "=" in word)
+        model = plain[-1]
+        if model in subcircuits:
+            for inner, number in _devices(subcircuits, model).items():
+                count[inner] = count.get(inner, 0) + number
+        else:
+            count[model] = count.get(model, 0) + int(sizes.get("ng", "1")) * int(sizes.get("m", "1"))
+    return count
+
+
+@pytest.fixture(scope="module")
+def extracted(built):
+    from rakcell import extract
+    path, _, _ = built
+    out  = extract.extract("vco", path.parent.parent)
+    text = out.read_text()
+    schematic = (path.parent.parent / "spice" / "vco.spice").read_text()
+    for view in sorted((cells.root() / "views" / "spice").glob("*.spice")):
+        if view.stem != "vco":
+            schematic += view.read_text()
+    return text, _subcircuits(schematic)
+
+
+def test_extraction_holds_every_finger(extracted):
+    text, schematic = extracted
+    wanted = _devices(schematic, "vco")
+    found  = _devices(_subcircuits(text), "vco")
+    assert wanted["sg13_lv_nmos"] > 100 and wanted["sg13_lv_pmos"] > 300
+    assert found == wanted
+
+
+def test_extraction_places_the_spiral_once_on_vss(extracted):
+    text, _ = extracted
+    spirals = [line.split() for line in text.splitlines() if " inductor " in line]
+    assert len(spirals) == 1
+    assert spirals[0][1:5] == ["OUTP", "OUTN", "VSS", "inductor"]
+
+
+def test_extraction_names_no_net_after_a_subcell_label(extracted):
+    # the varactor's GP and the PMOS pair's GP are different nets of the VCO
+    text, _ = extracted
+    nodes = set()
+    for words in _subcircuits(text)["vco"]:
+        plain = [word for word in words[1:] if "=" not in word]
+        nodes |= {node.split(".")[0] for node in (plain[:-1] if words[0][0] in "Xx" else plain[:2])}
+    named = {node for node in nodes if not re.fullmatch(r"[a-z]_n?\d+_n?\d+#?", node)}     # Magic's own names
+    assert named <= set(vco.Vco.PORTS), sorted(named - set(vco.Vco.PORTS))

@@ -97,16 +97,66 @@ def _region(cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+
+
+class _Tracer:
+    """Port labels on each net of the metal stack, with the markers cut out."""
+
+    def __init__(self, cell, markers):
+        layout    = cell.layout()
+        self.dbu  = layout.dbu
+        self.l2n  = db.LayoutToNetlist(cell.name, layout.dbu)
+        self.wire = {}
+        previous  = None
+        for name in STACK:
+            region = _region(cell, kit.layer(name)) - markers
+            self.l2n.register(region, name)
+            self.l2n.connect(region)
+            if previous is not None:
+                self.l2n.connect(previous, region)
+            previous = region
+            if "Via" in name:
+                continue
+            self.wire[name] = region
+            index = layout.find_layer(*kit.layer(name, kit.TEXT))
+            texts = db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index))
+            texts = texts.interacting(region)
+            self.l2n.register(texts, f"{name}.text")
+            self.l2n.connect(region, texts)
+        self.l2n.extract_netlist()
+
+    def names(self, metal, point):
+        """Every port label on the net of METAL at POINT, none where no metal lies there."""
+        net = self.l2n.probe_net(self.wire[metal], db.DPoint(point.x * self.dbu, point.y * self.dbu))
+        if net is None or not net.name:
+            return set()
+        return set(net.name.split(","))
+
+
 def spirals(cell):
-    """Each IND marker with the port label net at its LA and LB pins."""
+    """Each IND marker with the net at its LA and LB pins."""
+    return [(marker, nets) for marker, nets, _ in _spirals(cell)]
+
+
+def _spirals(cell):
+    """Each IND marker, the net at its LA and LB pins, and each pin label's place and net.
+
+    A spiral's own pin labels name the pins only in the spiral's cell. Placed
+    in a larger cell, the pin takes the one other port label on its net,
+    traced through the metal stack with the markers cut out.
+    """
     layout  = cell.layout()
     markers = _region(cell, MARKER)
     if markers.is_empty():
         raise ExtractError(f"cell {cell.name} holds no spiral marker (IND layer {MARKER[0]}/{MARKER[1]})")
+    tracer = _Tracer(cell, markers)
 
     pins   = _region(cell, MARKER_PIN)
     names  = _texts(cell, MARKER_TXT)
-    labels = [item for metal in PIN_METALS for item in _texts(cell, kit.layer(metal, kit.TEXT))]
+    labels = [(text, point, metal) for metal in PIN_METALS
+              for text, point in _texts(cell, kit.layer(metal, kit.TEXT))]
     reach  = int(round(REACH / layout.dbu))
 
     found = []
@@ -114,6 +164,7 @@ def spirals(cell):
         edges  = db.Region(marker).edges()
         inside = db.Region(marker)
         nets   = {}
+        places = {}
         for pin in pins.interacting(edges).each():
             box   = pin.bbox()
             roles = {text for text, point in names if box.contains(point)}
@@ -121,18 +172,27 @@ def spirals(cell):
                 continue
             role = roles.pop()
             grown = box.enlarged(reach, reach)
-            outside = [text for text, point in labels if grown.contains(point) and not _inside(inside, point)]
-            if len(set(outside)) != 1:
-                where = f"({box.center().x * layout.dbu:.3f}, {box.center().y * layout.dbu:.3f})"
-                raise ExtractError(f"spiral pin {role} at {where} carries {len(set(outside))} port labels "
-                                   "outside the marker; it needs exactly one, where the lead leaves the marker")
-            nets[role] = outside[0]
+            outside = [(text, point, metal) for text, point, metal in labels
+                       if grown.contains(point) and not _inside(inside, point)]
+            where   = f"({box.center().x * layout.dbu:.3f}, {box.center().y * layout.dbu:.3f})"
+            if len({text for text, _, _ in outside}) != 1:
+                raise ExtractError(f"spiral pin {role} at {where} carries {len({text for text, _, _ in outside})} "
+                                   "port labels outside the marker; it needs exactly one, where the lead leaves "
+                                   "the marker")
+            text, point, metal = outside[0]
+            others = tracer.names(metal, point) - set(PIN_NAMES)
+            if len(others) > 1:
+                raise ExtractError(f"spiral pin {role} at {where} reaches the port labels "
+                                   f"{' '.join(sorted(others))}; its net needs one name")
+            nets[role] = others.pop() if others else text
+            for label, at, _ in outside:
+                places[(label, at.x, at.y)] = nets[role]
         missing = [role for role in PIN_NAMES if role not in nets]
         if missing:
             box = marker.bbox()
             raise ExtractError(f"spiral marker at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) "
                                f"has no {' or '.join(missing)} pin on its edge")
-        found.append((marker, nets))
+        found.append((marker, nets, places))
     return found
 
 
@@ -142,23 +202,45 @@ def _copy(gds_in, gds_out, cell_name, inside):
     cell   = layout.cell(cell_name)
     if cell is None:
         raise ExtractError(f"GDS file {gds_in} has no cell {cell_name!r}")
-    found = spirals(cell)
+    found = _spirals(cell)
+
+    # Magic joins every piece that carries one label name, so a subcell's
+    # label such as the varactor's GP would short its net to the top cell's GP.
+    own = {(index, shape.text.string, shape.text.trans.disp.x, shape.text.trans.disp.y)
+           for index in layout.layer_indexes() for shape in cell.shapes(index).each() if shape.is_text()}
 
     cell.flatten(-1, True)
     markers = db.Region()
-    for marker, _ in found:
+    for marker, _, _ in found:
         markers.insert(marker)
+    renamed = {place: net for _, _, places in found for place, net in places.items()}
     for info in layout.layer_infos():
-        shapes = cell.shapes(layout.layer(info))
+        index  = layout.layer(info)
+        shapes = cell.shapes(index)
         kept   = db.Region(shapes) & markers if inside else db.Region(shapes) - markers
-        texts  = [shape.text for shape in shapes.each() if shape.is_text()
-                  and inside == _inside(markers, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y))]
+        texts  = [_renamed(shape.text, renamed, inside) for shape in shapes.each() if shape.is_text()
+                  and inside == _inside(markers, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y))
+                  and (inside or _owned(shape.text, index, own, renamed))]
         shapes.clear()
         shapes.insert(kept)
         for text in texts:
             shapes.insert(text)
     layout.write(os.fspath(gds_out))
-    return [nets for _, nets in found]
+    return [nets for _, nets, _ in found]
+
+
+def _owned(text, index, own, renamed):
+    """True for a label of the top cell itself or a spiral's pin label."""
+    place = (text.string, text.trans.disp.x, text.trans.disp.y)
+    return (index,) + place in own or place in renamed
+
+
+def _renamed(text, renamed, inside):
+    """TEXT outside the markers, a spiral's own pin label given its net's name."""
+    place = (text.string, text.trans.disp.x, text.trans.disp.y)
+    if inside or place not in renamed:
+        return text
+    return db.Text(renamed[place], text.trans)
 
 
 def cut(gds_in, gds_out, cell_name):

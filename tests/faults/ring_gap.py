@@ -1,9 +1,10 @@
 # ==============================================================================
 # ring_gap.py : deliberate test bug, cuts a gap in a built ring
 # ==============================================================================
-# Deliberate test bug for the ring_broken fault. It removes a 1 um slice of
-# the guard ring's diffusion, contacts, Metal1 and implant at the middle of the
-# bottom side of a built GDS, in place. The own ring check must fail on it.
+# Deliberate test bug for the ring_broken faults. It removes a 1 um slice of
+# the largest guard ring's diffusion, contacts, Metal1 and implant at the
+# middle of its bottom side in a built GDS, in place. The own ring check must
+# fail on it. Only rings drawn in the top cell itself are cut.
 
 import sys
 
@@ -17,13 +18,14 @@ layout = db.Layout()
 layout.read(path)
 top = layout.top_cell()
 
-activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+activ = db.Region(top.shapes(layout.layer(1, 0))).merged()
 rings = [polygon for polygon in activ.each() if polygon.holes() > 0]
 if not rings:
     sys.exit(f"ring_gap: no ring in {path}")
-outer  = rings[0].bbox()
+ring   = max(rings, key=lambda polygon: polygon.bbox().area())
+outer  = ring.bbox()
 inner  = db.Box()
-for point in rings[0].each_point_hole(0):
+for point in ring.each_point_hole(0):
     inner += point
 middle = outer.center().x
 half   = int(GAP / 2 / layout.dbu)

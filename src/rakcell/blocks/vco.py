@@ -29,6 +29,9 @@ class Vco:
 
     PORTS = ("VDD", "VSS", "EN", "VTUNE", "B0", "B1", "OUTP", "OUTN", "IREF", "VBIAS", "VGATE")
 
+    # Magic cannot extract the spiral, so rakcell extract writes the netlist
+    holds_spiral = True
+
     @property
     def ports(self):
         kinds = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "OUTP": ("OUTPUT", "SIGNAL"),

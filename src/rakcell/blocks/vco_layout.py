@@ -37,7 +37,8 @@ TRUNK_X      = 108.0     # first vertical trunk outside the core ring
 TRUNK_PITCH  = 3.0
 TRUNK_WIDTH  = 1.0
 BIAS_GAP     = 6.0       # core ring to the bias cell
-EDGE_GAP     = 6.0       # bias cell to the block's bottom edge
+BIAS_RING    = 2.0       # bias cell to its own ring's inner edge
+EDGE_GAP     = 6.0       # bias ring to the block's bottom edge
 RAIL_PITCH   = 1.6       # Metal3 rails under the varactor
 RAIL_WIDTH   = 0.6
 STRAP        = 10.0      # Metal5 straps from the bank's plates
@@ -271,7 +272,7 @@ class Floorplan:
         a = cells_["bias"].dbbox()
         ring_bottom = self.core_bottom - self.ring_band()
         bias = place("bias", cells_["bias"], -a.width() / 2 - a.left, ring_bottom - BIAS_GAP - a.top)
-        self.bottom = bias.box(self.layout)[1] - EDGE_GAP
+        self.bottom = bias.box(self.layout)[1] - BIAS_RING - self.ring_band() - EDGE_GAP
 
     def ring_band(self):
         return 0.6 + kit.PSD_ENCLOSE_PACTIV
@@ -666,8 +667,16 @@ class Floorplan:
         ring.draw_at(self.canvas, -RING_X, self.core_bottom, label=False)
         self.ring_box = (-RING_X, self.core_bottom, RING_X, inner_top)
 
-        # ring to the bias cell's ground pin, over the bias cell on Metal4
+        # bias cell in a substrate ring of its own, tied where its ground pin crosses
         x0, x1 = self.bias_ports["VSS"]
+        b = self.parts["bias"].box(self.layout)
+        bias_ring = GuardRing(kind="substrate", inner_width=round(b[2] - b[0] + 2 * BIAS_RING, 4),
+                              inner_height=round(b[3] - b[1] + 2 * BIAS_RING, 4), width=0.6, net="VSS")
+        bias_ring.draw_at(self.canvas, b[0] - BIAS_RING, b[1] - BIAS_RING, label=False)
+        y = b[1] - BIAS_RING - 0.6
+        self.wires.stack("VSS", "Metal1", "Metal3", x0, y, x1, y + 0.6)
+
+        # ring to the bias cell's ground pin, over the bias cell on Metal4
         y = self.core_bottom - 0.6
         self.wires.stack("VSS", "Metal1", "Metal4", x0, y, x1, self.core_bottom)
         self.wires.rect("VSS", "Metal4", x0, self.bottom, x1, self.core_bottom)

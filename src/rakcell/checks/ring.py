@@ -12,6 +12,10 @@
 # The band width is the least distance from its outer edge to its inner edge,
 # so a notch counts as well as a narrow side.
 #
+# A gate counts as guarded only inside a ring drawn in the checked cell itself,
+# so that a block's own ring is required even where its parts bring rings of
+# their own. A ring whose band is partly drawn in a subcell is not the cell's.
+#
 # A ring open in Activ is found by closing the open tie diffusion of each kind,
 # grown and then shrunk by half of GAP_LOCATED. Faces of a cut up to GAP_LOCATED
 # apart meet, so the closed diffusion gains a hole, and each added piece whose
@@ -331,8 +335,10 @@ def check_ring(gds_path, cell_name=None):
     if not found and not gaps:
         report.failures.append("no guard ring")
 
+    own       = _strict(db.Region(cell.shapes(layout.layer(*kit.layer("Activ")))))
     ring_area = db.Region()
     openings  = []
+    borrowed  = []
     for number, (polygon, band, kind) in enumerate(found, 1):
         box   = polygon.bbox()
         holes = _holes(polygon)
@@ -340,7 +346,10 @@ def check_ring(gds_path, cell_name=None):
         report.rings.append(Ring(kind=kind, box=_box(box, dbu), width=_band_width(polygon, dbu)))
         report.failures += _ring_failures(label, band, holes, metal1, cont, dbu)
         ring_area += band
-        openings  += holes
+        if (band - own).is_empty():
+            openings += holes
+        else:
+            borrowed += holes
 
     # every gate inside a ring's hole
     gates   = gatpoly & (activ - ring_area)
@@ -348,10 +357,12 @@ def check_ring(gds_path, cell_name=None):
     for gate in gates.each():
         region = db.Region(gate)
         if not any((region - hole).is_empty() for hole in openings):
-            outside.append(gate.bbox())
-    outside.sort(key=lambda box: (box.left, box.bottom))
-    for box in outside[:GATES_LISTED]:
-        report.failures.append(f"gate at {_where(box, dbu)} lies inside no ring")
+            inner = any((region - hole).is_empty() for hole in borrowed)
+            outside.append((gate.bbox(), inner))
+    outside.sort(key=lambda item: (item[0].left, item[0].bottom))
+    for box, inner in outside[:GATES_LISTED]:
+        where = f" of {cell.name} itself" if inner else ""
+        report.failures.append(f"gate at {_where(box, dbu)} lies inside no ring{where}")
     if len(outside) > GATES_LISTED:
         report.failures.append(f"gates inside no ring: {len(outside)} in all, the first {GATES_LISTED} listed")
 
