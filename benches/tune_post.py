@@ -35,13 +35,17 @@ def main():
         print(f"tune: {error}", file=sys.stderr)
         return 2
 
-    # device voltages over every kept window
+    # device voltages over every kept window; an extracted netlist's nodes are not saved
     try:
         worst = tune.largest_pair(folder / "run.sp", files)
+    except tune.Unsaved as error:
+        worst = None
+        print(f"tune: max_pair_v not measured: {error}")
     except tune.TuneError as error:
         print(f"tune: {error}", file=sys.stderr)
         return 2
-    print(f"tune: largest terminal pair {worst.volts:.3f} V on {worst.device} {worst.pair} in {worst.run}")
+    if worst is not None:
+        print(f"tune: largest terminal pair {worst.volts:.3f} V on {worst.device} {worst.pair} in {worst.run}")
     supply, swing = setters["supply_max_ma"], setters["swing_min_v"]
     print(f"tune: coverage least at load {setters['covered_pct']}; most supply at load {supply.load} code "
           f"{supply.code} VTUNE {supply.vtune:g} V; least swing at load {swing.load} code {swing.code} "
@@ -49,7 +53,8 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print(f"max_pair_v = {worst.volts:.6g}")
+    if worst is not None:
+        print(f"max_pair_v = {worst.volts:.6g}")
     return 0
 
 

@@ -349,21 +349,28 @@ def test_second_start_short_of_its_stop_fails(tmp_path):
         startup.figures(deck, raw)
 
 
-def test_second_start_without_its_device_voltage_fails(tmp_path):
+def test_second_start_without_its_device_voltage_gives_no_pair_figure(tmp_path):
     deck, raw = _starts(tmp_path, 1.5, 1.6)
     short = _times(startup.SECOND_STOP)
     write_raw(tmp_path / startup.SECOND, list(short), {"v(en)": list(_enable(short)), "v(vdd)": [VDD] * len(short)})
-    with pytest.raises(StartupError, match="voltage check of the second start"):
-        startup.figures(deck, raw)
+    _no_pair_figure(*startup.figures(deck, raw))
 
 
-def test_first_start_without_its_device_voltage_fails(tmp_path):
+def _no_pair_figure(found, starts):
+    # an unsaved terminal leaves max_pair_v out, so its row fails for want of a value
+    lines = startup.printed(found, starts)
+    assert "has no voltage of" in starts.unsaved
+    assert any(line.startswith("startup: max_pair_v not measured: ") for line in lines)
+    assert not any(line.startswith("max_pair_v =") for line in lines)
+    assert lines[-1].startswith("startup_ns = ")
+
+
+def test_first_start_without_its_device_voltage_gives_no_pair_figure(tmp_path):
     deck, raw = _starts(tmp_path, 1.5, 1.6)
     times = _times()
     vectors = _run(times, _growing())
     write_raw(raw, list(times), {name: list(v) for name, v in vectors.items()})
-    with pytest.raises(StartupError, match="voltage check: "):
-        startup.figures(deck, raw)
+    _no_pair_figure(*startup.figures(deck, raw))
 
 
 def test_second_start_with_enable_high_fails(tmp_path):

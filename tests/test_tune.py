@@ -262,6 +262,18 @@ def test_a_waveform_without_its_window_fails(tmp_path):
         tune.largest_pair(deck, windows[:1])
 
 
+def test_an_unsaved_terminal_is_told_apart_from_a_garbled_waveform(tmp_path):
+    # as on an extracted netlist, whose terminal nodes the deck does not save
+    deck, windows = _voltage_runs(tmp_path, {"tune_0_00_0": 1.3})
+    write_raw(tmp_path / "tune_0_00_0.raw", [0.0, 1e-9], {"v(d)": [0.0, 0.5], "v(g)": [0.0] * 2})
+    with pytest.raises(tune.Unsaved, match="has no voltage of s "):
+        tune.largest_pair(deck, windows)
+    (tmp_path / "tune_0_00_0.raw").write_text("Title: cut short\n")
+    with pytest.raises(TuneError) as caught:
+        tune.largest_pair(deck, windows)
+    assert not isinstance(caught.value, tune.Unsaved)
+
+
 def test_a_garbled_waveform_or_no_run_fails(tmp_path):
     deck, windows = _voltage_runs(tmp_path, {"tune_0_00_0": 1.3})
     (tmp_path / "tune_0_00_0.raw").write_text("Title: cut short\n")

@@ -357,8 +357,41 @@ def assemble(magic_text, cell_name, ports, instances, nets):
     if len(placed) != len(instances):
         raise ExtractError(f"the layout holds {len(placed)} spirals and the schematic {len(instances)}")
 
-    body = lines[start + 1:end]
+    body = floating(lines[start + 1:end], magic_ports)
     return "\n".join([f".subckt {cell_name} {' '.join(ports)}"] + placed + body + [f".ends {cell_name}"]) + "\n"
+
+
+def _nodes(words):
+    """Nodes of an element line: an instance's up to its model, a two-terminal element's first two."""
+    plain = [word for word in words[1:] if "=" not in word and not word.startswith("$")]
+    if words[0][0] in "Xx":
+        return plain[:-1]
+    return plain[:2]
+
+
+def floating(body, ports):
+    """BODY without the capacitors on nodes that no device, resistor or port reaches.
+
+    Magic writes the body of each rppd as a node of its own, held only by
+    capacitors and marked FLOATING, which leaves ngspice's operating point
+    singular. The kit's rppd model carries the body's capacitance to the
+    substrate itself, so these capacitors are dropped.
+    """
+    held = set(ports)
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "XxRr":
+            held |= set(_nodes(words))
+    kept, dropped = [], 0
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "Cc" and not set(_nodes(words)) <= held:
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped:
+        kept.insert(0, f"* {dropped} capacitors on floating resistor bodies dropped")
+    return kept
 
 
 # ------------------------------------------------------------------------------

@@ -63,8 +63,9 @@ class StartupError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Starts:
-    first:  object         # VoltageReport of the bench's start
-    second: object         # VoltageReport of the sweep's worst point
+    first:    object       # VoltageReport of the bench's start
+    second:   object       # VoltageReport of the sweep's worst point
+    unsaved:  str = ""     # why neither was measured, a netlist whose nodes the deck does not save
 
     @property
     def worst(self):
@@ -245,17 +246,22 @@ def figures(deck_path, raw):
         drift = settle.check(first, second, "startup")
     except (tune.TuneError, settle.SettleError) as error:
         raise StartupError(str(error)) from None
+    unsaved = ""
     try:
         report = voltage.check(deck_path, raw)
+    except voltage.MissingVectors as error:
+        report, unsaved = None, str(error)
     except voltage.VoltageError as error:
         raise StartupError(f"voltage check: {error}") from None
     second = pathlib.Path(raw).parent / SECOND
     _second_span(second)
     try:
-        other = voltage.check(deck_path, second)
+        other = None if unsaved else voltage.check(deck_path, second)
+    except voltage.MissingVectors as error:
+        report, other, unsaved = None, None, str(error)
     except voltage.VoltageError as error:
         raise StartupError(f"voltage check of the second start: {error}") from None
-    return dataclasses.replace(found, drift=drift), Starts(report, other)
+    return dataclasses.replace(found, drift=drift), Starts(report, other, unsaved)
 
 
 def _second_span(raw):
@@ -278,15 +284,27 @@ def _second_span(raw):
 
 
 def printed(found, starts):
-    """Lines the post script prints; the last two are the figures."""
+    """Lines the post script prints; the last two are the figures.
+
+    Where the deck saved too few nodes for the voltage check, max_pair_v is
+    left out with its reason, and its row then fails for want of a value.
+    """
     lines = []
-    for name, report, point in (("first", starts.first, FIRST_POINT),
-                                ("second", starts.second, SECOND_POINT)):
-        device, peak = report.worst
-        lines.append(f"startup: largest terminal pair of the {name} start ({point}) {peak.volts:.4f} V on "
-                     f"{device.name} {peak.pair} at {peak.time * 1e9:.4f} ns")
-    start, device, peak = starts.worst
+    if starts.unsaved:
+        lines.append(f"startup: max_pair_v not measured: {starts.unsaved}")
+    else:
+        for name, report, point in (("first", starts.first, FIRST_POINT),
+                                    ("second", starts.second, SECOND_POINT)):
+            device, peak = report.worst
+            lines.append(f"startup: largest terminal pair of the {name} start ({point}) {peak.volts:.4f} V on "
+                         f"{device.name} {peak.pair} at {peak.time * 1e9:.4f} ns")
+        start, device, peak = starts.worst
+        lines.append(f"startup: max_pair_v is the {start} start's, {peak.volts:.4f} V on {device.name} {peak.pair}, "
+                     f"{voltage.LIMIT - peak.volts:+.4f} V inside the {voltage.LIMIT:g} V rating")
     cost = SECOND_STOP * 1e9 * EXTRACTED_COST
+    figures = [f"startup_ns = {found.nanoseconds:.6g}"]
+    if not starts.unsaved:
+        figures.append(f"max_pair_v = {peak.volts:.6g}")
     return [f"startup: EN edge at {found.edge * 1e9:.4f} ns, {SHARE:g} of the final amplitude first at "
             f"{found.reached * 1e9:.4f} ns",
             f"startup: final amplitude {found.final:.4f} V over the last {WINDOW * 1e9:g} ns and "
@@ -294,9 +312,6 @@ def printed(found, starts):
             f"startup: drift between the windows from {(STOP - settle.GAP - settle.WINDOW) * 1e9:g} and "
             f"{(STOP - settle.WINDOW) * 1e9:g} ns {settle.text(found.drift or {})}",
             *lines,
-            f"startup: max_pair_v is the {start} start's, {peak.volts:.4f} V on {device.name} {peak.pair}, "
-            f"{voltage.LIMIT - peak.volts:+.4f} V inside the {voltage.LIMIT:g} V rating",
             f"startup: the second start adds {SECOND_STOP * 1e9:g} ns a corner to the spec step, {cost:.0f} CPU s "
             f"at {EXTRACTED_COST:g} CPU s a ns on the extracted netlist",
-            f"startup_ns = {found.nanoseconds:.6g}",
-            f"max_pair_v = {peak.volts:.6g}"]
+            *figures]

@@ -25,6 +25,10 @@ class TuneError(RuntimeError):
     """A run that cannot give its figures; the message names it."""
 
 
+class Unsaved(TuneError):
+    """A waveform without every device terminal, so max_pair_v cannot be measured."""
+
+
 # ------------------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------------------
@@ -241,6 +245,8 @@ def largest_pair(deck, windows):
             raise TuneError(f"no waveform {raw.name} for {window.name}")
         try:
             report = voltage.check(deck, raw)
+        except voltage.MissingVectors as error:
+            raise Unsaved(f"voltage check of {raw.name}: {error}") from error
         except voltage.VoltageError as error:
             raise TuneError(f"voltage check of {raw.name}: {error}") from error
         if worst is None or report.worst_value > worst.volts:

@@ -71,6 +71,10 @@ class VoltageError(ValueError):
     """A deck or waveform that cannot be read; the message names the cause."""
 
 
+class MissingVectors(VoltageError):
+    """The waveform lacks a device terminal's voltage, as on an extracted netlist whose nodes no bench saves."""
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -629,7 +633,7 @@ def check(deck, raw, limit=LIMIT):
     if missing:
         shown = "; ".join(missing[:MISSING_LISTED])
         more = f" and {len(missing) - MISSING_LISTED} more" if len(missing) > MISSING_LISTED else ""
-        raise VoltageError(f"waveform {raw} has no voltage of {shown}{more}")
+        raise MissingVectors(f"waveform {raw} has no voltage of {shown}{more}")
 
     results = []
     for device in devices:
