@@ -13,7 +13,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK       = ihp-sg13g2
 
-.PHONY: all env views $(VIEWS) commit-views pytest checks tank tank-doc signoff pending test clean
+.PHONY: all env views $(VIEWS) commit-views pytest checks tank tank-doc signoff signoff-full pending test clean
 
 # one timed step of make test
 define step
@@ -76,11 +76,17 @@ tank-doc: env
 # Sign-off
 # ------------------------------------------------------------------------------
 
-# The VCO's rows give no value on its layout until its own extraction exists,
-# so its rows and faults are first held on the schematic (vco_layout empty).
+# Every row on the VCO's own extraction costs hours of CPU time, over CI's
+# budget, so CI holds the schematic to the rows (vco-ci-schematic), runs the
+# rest of the sign-off with the extraction left out (vco-ci), and runs pex on
+# the extraction alone (vco-pex). signoff-full is the sign-off proper.
 signoff:
-	signoff run signoff/vco.toml -D vco_layout= --only spec,faults --out build/signoff/vco-schematic
-	signoff run signoff/vco.toml
+	signoff run signoff/vco.toml -D form=ci-schematic -D vco_layout= --only spec
+	signoff run signoff/vco.toml -D form=pex --only pex
+	signoff run signoff/vco.toml -D form=ci -D vco_extracted=
+
+signoff-full: views
+	signoff run signoff/vco.toml -j $(JOBS)
 
 pending:
 	@echo "signoff/pending: rows not met yet"
