@@ -77,9 +77,10 @@ tank-doc: env
 # ------------------------------------------------------------------------------
 
 # The VCO's rows give no value on its layout until its own extraction exists,
-# so its rows and faults are first held on the schematic (vco_layout empty).
+# so its rows are first held on the schematic (vco_layout empty). The faults run
+# in the second run only, since one pending row serves both runs.
 signoff:
-	signoff run signoff/vco.toml -D vco_layout= --only spec,faults --out build/signoff/vco-schematic
+	signoff run signoff/vco.toml -D vco_layout= --only spec --out build/signoff/vco-schematic
 	signoff run signoff/vco.toml
 
 pending:

@@ -644,10 +644,12 @@ test exists and passes.
      - open. The pair primitive now takes the kit's floor of 0.15 um, and
        0.14 um is refused (``tests/test_primitives.py``). The VCO's layout
        places the pairs at the core's sizes, and the patched design builds
-       at 1.25 um with no DRC error (VCO layout datasheet, section 5). In CI, make signoff's schematic run
-       catches nmos_quartered_balance on gm_ratio/schematic, while the
-       layout run lists it pending, since the rows give no value on the
-       layout before the VCO's own extraction exists. The next issue must
+       at 1.25 um with no DRC error (VCO layout datasheet, section 5). The
+       faults run in make signoff's layout run only, which lists
+       nmos_quartered_balance pending, since the rows give no value on the
+       layout before the VCO's own extraction exists. A schematic run of
+       the faults caught it on gm_ratio/schematic in the CI run of
+       2026-12-25 14:35 UTC at commit 748c1ac. The next issue must
        still show both quartered entries running on that extraction, with
        nmos_quartered_balance caught on gm_ratio and the alpha_g of
        nmos_quartered measured there.

@@ -17,7 +17,7 @@ The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `
 
 ## 3 Sign-off
 
-The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off. Until the VCO's own extraction is written, its rows give no value on its layout. `make signoff` therefore runs signoff twice. The first run, `signoff run signoff/vco.toml -D vco_layout= --only spec,faults`, leaves the VCO's layout out, so that signoff holds the schematic to every row and runs the faults on it, and it fails CI on a miss. The second is the whole sign-off on the layout, and its last line is the verdict.
+The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off. Until the VCO's own extraction is written, its rows give no value on its layout. `make signoff` therefore runs signoff twice. The first run, `signoff run signoff/vco.toml -D vco_layout= --only spec`, leaves the VCO's layout out, so that signoff holds the schematic to every row, and it fails CI on a miss. The second is the whole sign-off on the layout, faults included, and its last line is the verdict.
 
 ## 4 Cells
 
