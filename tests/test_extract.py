@@ -498,3 +498,54 @@ def test_cut_keeps_the_parents_labels_and_renames_the_pins(case_gds, tmp_path):
                    for shape in cell.shapes(index).each() if shape.is_text())
     # the case's own BA and BB labels would join any net of the parent that shares their names
     assert texts == ["OUTN", "OUTN", "OUTP", "OUTP"]
+
+
+# ------------------------------------------------------------------------------
+# Wiring capacitance against a hand figure
+# ------------------------------------------------------------------------------
+
+# SG13G2 Process Specification, section 2.16, nm: STI, ILD0, Metal1 to Metal5
+# with the isolators between them, and the isolator under TopMetal1
+TOPMETAL1_HEIGHT = (400 + 640 + 420 + 4 * 540 + 4 * 490 + 850) / 1000.0      # um over the substrate
+TOPMETAL1_THICK  = 2.0                                                         # um, TTM1
+OXIDE            = 8.854e-3 * 4.1                                              # fF/um, eps0 eps_r
+
+
+def test_topmetal1_strip_capacitance_against_the_hand_figure(tmp_path):
+    """Magic's capacitance of a TopMetal1 strip 8 by 190 um, like a side bus, against Sakurai and Tamaru."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("strip")
+    _box(layout, cell, kit.layer("TopMetal1"), 0, 0, 8, 190)
+    _add_text(layout, cell, kit.layer("TopMetal1", kit.TEXT), "A", 4, 1)
+    gds = tmp_path / "strip.gds"
+    layout.write(str(gds))
+    text = extract.magic(gds, "strip", tmp_path, extract.CAPACITANCE_SCRIPT)
+    magic = sum(float(words[3].rstrip("f")) for words in (line.split() for line in text.splitlines())
+                if words and words[0].startswith("C") and "A" in words[1:3])
+
+    # per unit length: 1.15 w/h + 2.80 (t/h)^0.222, times the oxide's permittivity
+    width, length, height = 8.0, 190.0, TOPMETAL1_HEIGHT
+    hand = OXIDE * length * (1.15 * width / height + 2.80 * (TOPMETAL1_THICK / height) ** 0.222)
+    assert 1 / AGREEMENT < magic / hand < AGREEMENT, (magic, hand)
+
+
+# ------------------------------------------------------------------------------
+# Floating resistor bodies
+# ------------------------------------------------------------------------------
+
+def test_capacitors_of_a_floating_node_are_dropped():
+    body = ["X0 A.t0 G B.t1 VSS sg13_lv_nmos w=1u l=0.13u",
+            "R0 A A.t0 2.5",
+            "C0 a_1_2# VSS 9.4f $ **FLOATING",
+            "C1 a_1_2# A 0.3f",
+            "C2 A VSS 5f",
+            "C3 P VSS 1f"]
+    kept = extract.floating(body, ["A", "VSS", "P"])
+    assert kept[0] == "* 2 capacitors on floating resistor bodies dropped"
+    assert kept[1:] == [body[0], body[1], "C2 A VSS 5f", "C3 P VSS 1f"]
+
+
+def test_no_floating_node_leaves_the_body_as_it_is():
+    body = ["R0 A A.t0 2.5", "C0 A.t0 VSS 1f"]
+    assert extract.floating(body, ["A", "VSS"]) == body

@@ -4,16 +4,16 @@ DIVIDERCHAR "/" ;
 
 MACRO vco
   CLASS BLOCK ;
-  ORIGIN 151.630 443.600 ;
+  ORIGIN 151.630 446.230 ;
   FOREIGN vco 0 0 ;
-  SIZE 303.260 BY 595.230 ;
+  SIZE 303.260 BY 597.860 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT -1.545 -443.600 4.455 -442.600 ;
+        RECT -1.545 -446.230 4.455 -445.230 ;
     END
   END VDD
   PIN VSS
@@ -21,7 +21,7 @@ MACRO vco
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 51.405 -443.600 52.405 -442.600 ;
+        RECT 51.405 -446.230 52.405 -445.230 ;
     END
   END VSS
   PIN EN
@@ -29,7 +29,7 @@ MACRO vco
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.805 -443.600 50.805 -442.600 ;
+        RECT 49.805 -446.230 50.805 -445.230 ;
     END
   END EN
   PIN VTUNE
@@ -37,7 +37,7 @@ MACRO vco
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT -111.500 -443.600 -110.500 -442.600 ;
+        RECT -111.500 -446.230 -110.500 -445.230 ;
     END
   END VTUNE
   PIN B0
@@ -45,7 +45,7 @@ MACRO vco
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT -114.500 -443.600 -113.500 -442.600 ;
+        RECT -114.500 -446.230 -113.500 -445.230 ;
     END
   END B0
   PIN B1
@@ -53,7 +53,7 @@ MACRO vco
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT -117.500 -443.600 -116.500 -442.600 ;
+        RECT -117.500 -446.230 -116.500 -445.230 ;
     END
   END B1
   PIN OUTP
@@ -77,7 +77,7 @@ MACRO vco
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -52.435 -443.600 -51.435 -442.600 ;
+        RECT -52.435 -446.230 -51.435 -445.230 ;
     END
   END IREF
   PIN VBIAS
@@ -85,7 +85,7 @@ MACRO vco
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 107.500 -443.600 108.500 -442.600 ;
+        RECT 107.500 -446.230 108.500 -445.230 ;
     END
   END VBIAS
   PIN VGATE
@@ -93,11 +93,14 @@ MACRO vco
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 113.500 -443.600 114.500 -442.600 ;
+        RECT 113.500 -446.230 114.500 -445.230 ;
     END
   END VGATE
   OBS
     LAYER Metal1 ;
+      RECT -55.035 -440.200 55.035 -439.600 ;
+      RECT -55.035 -439.600 -54.435 -397.420 ;
+      RECT 54.435 -439.600 55.035 -396.820 ;
       RECT -50.635 -437.360 45.605 -436.760 ;
       RECT -50.590 -436.260 -50.380 -426.260 ;
       RECT -49.710 -436.260 -49.500 -425.960 ;
@@ -415,6 +418,7 @@ MACRO vco
       RECT -42.355 -403.460 4.130 -403.160 ;
       RECT 3.875 -402.140 4.175 -401.680 ;
       RECT 3.895 -400.100 4.195 -399.640 ;
+      RECT -55.035 -397.420 54.435 -396.820 ;
       RECT -100.600 -393.390 100.600 -392.790 ;
       RECT -100.600 -392.790 -100.000 -359.785 ;
       RECT 100.000 -392.790 100.600 -155.260 ;
@@ -724,6 +728,7 @@ MACRO vco
       RECT 151.000 -151.000 151.600 151.600 ;
       RECT -151.600 151.000 151.000 151.600 ;
     LAYER Metal2 ;
+      RECT 51.405 -440.200 52.405 -439.600 ;
       RECT 49.805 -437.600 50.805 -408.760 ;
       RECT 51.405 -437.600 52.405 -404.760 ;
       RECT -1.545 -437.410 4.455 -436.710 ;
@@ -797,10 +802,10 @@ MACRO vco
       RECT 89.415 -170.630 91.915 -168.630 ;
       RECT -1.000 -165.190 1.000 -164.890 ;
     LAYER Metal3 ;
-      RECT -52.435 -442.600 -51.435 -425.310 ;
-      RECT -1.545 -442.600 4.455 -426.960 ;
-      RECT 49.805 -442.600 50.805 -435.600 ;
-      RECT 51.405 -442.600 52.405 -435.600 ;
+      RECT -52.435 -445.230 -51.435 -425.310 ;
+      RECT -1.545 -445.230 4.455 -426.960 ;
+      RECT 49.805 -445.230 50.805 -435.600 ;
+      RECT 51.405 -445.230 52.405 -435.600 ;
       RECT -25.145 -408.460 -19.145 -399.420 ;
       RECT 20.435 -405.560 21.435 -404.560 ;
       RECT 4.995 -402.310 6.635 -400.670 ;
@@ -852,14 +857,14 @@ MACRO vco
       RECT -1.000 -165.190 1.000 -161.160 ;
       RECT -40.050 -161.760 -1.000 -161.160 ;
     LAYER Metal4 ;
-      RECT -108.500 -443.600 -107.500 -206.060 ;
-      RECT 51.405 -443.600 52.405 -392.790 ;
-      RECT -117.500 -442.600 -116.500 -320.540 ;
-      RECT -114.500 -442.600 -113.500 -358.730 ;
-      RECT -111.500 -442.600 -110.500 -207.660 ;
-      RECT 107.500 -442.600 108.500 -202.860 ;
-      RECT 113.500 -442.600 114.500 -283.600 ;
-      RECT -107.500 -441.600 4.455 -440.600 ;
+      RECT -108.500 -446.230 -107.500 -206.060 ;
+      RECT 51.405 -446.230 52.405 -392.790 ;
+      RECT -117.500 -445.230 -116.500 -320.540 ;
+      RECT -114.500 -445.230 -113.500 -358.730 ;
+      RECT -111.500 -445.230 -110.500 -207.660 ;
+      RECT 107.500 -445.230 108.500 -202.860 ;
+      RECT 113.500 -445.230 114.500 -283.600 ;
+      RECT -107.500 -444.230 4.455 -443.230 ;
       RECT -25.145 -408.460 -19.145 -399.420 ;
       RECT 20.435 -405.560 21.435 -404.560 ;
       RECT 4.995 -402.310 6.635 -400.670 ;

@@ -17,7 +17,7 @@ The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `
 
 ## 3 Sign-off
 
-The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off. Until the VCO's own extraction is written, its rows give no value on its layout. `make signoff` therefore runs signoff twice. The first run, `signoff run signoff/vco.toml -D vco_layout= --only spec`, leaves the VCO's layout out, so that signoff holds the schematic to every row, and it fails CI on a miss. The second is the whole sign-off on the layout, faults included, and its last line is the verdict.
+The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off. The configuration's name is `vco-$form`, and the sign-off proper is `make signoff-full`, the run named vco-signoff, which judges every VCO row on the VCO's own extraction. One transient of that netlist takes about 29 times as long as on the schematic (`doc/vco_layout.md`, section 10), so the whole run costs hours of CPU time and does not fit CI. `make signoff`, which CI runs, therefore calls signoff three times. The run vco-ci-schematic (`-D vco_layout= --only spec`) holds the schematic to every row and fails CI on a miss. The run vco-pex (`--only pex`) holds the VCO's own extraction to signoff's pex item. The run vco-ci (`-D vco_extracted=`) is the rest of the sign-off, faults included, with the extraction left out, and its last line is CI's verdict. Pending rows keyed `vco-ci*` hold only in CI's runs.
 
 ## 4 Cells
 
@@ -42,6 +42,6 @@ The PMOS pair's n-well and ring are tied to TAIL, its source, so the pair sees n
 
 A spiral cell draws its winding on TopMetal2 with TopMetal1 underpasses, marked with the kit's IND layers so that the kit's LVS deck extracts it as an `inductor` device. Its ports LA and LB sit where the leads leave the marker, because the own extraction, `rakcell extract CELL`, attaches the spiral model there. That command cuts the shapes inside the marker from a copy of the GDS, extracts R and C of the rest with Magic and places `inductor` from `models/inductor.lib`, which `python -m rakcell.spiral_model` writes. `rakcell check capacitance CELL` stands in for signoff's pex item on these cells. It holds the extraction's own capacitors to at least half of Magic's capacitance of the same cut layout, and the model's capacitance to at least half of Magic's capacitance of the spiral metal alone, each on its own. The extraction's header records the path and SHA-256 of the GDS that it read, and the check fails when the current GDS has another hash. KLayout writes the time into a GDS, so a cell built again must be extracted again, which `make views` does.
 
-The VCO is one cell with the spiral above its core, unmirrored, and the bias cell below the core's substrate ring. `doc/vco_layout.md` gives its floorplan and the picture, which `python benches/layout_picture.py` draws from `build/gds/vco.gds`. `rakcell check leads GDS [CELL]` measures each spiral lead outside the IND marker from the GDS and fails one over the 30 um of `designs/vco.toml`, and `make checks` runs it on the VCO.
+The VCO is one cell with the spiral above its core, unmirrored, and the bias cell in a substrate ring of its own below the core's ring. `rakcell extract vco` writes its own extraction. Each spiral pin there takes the one port label of the VCO on its net, and labels of the VCO's subcells are left out, because Magic joins every piece that carries one label name. `make checks` runs the ring check on the VCO too, which asks for a ring drawn in the checked cell itself around every gate. `doc/vco_layout.md` gives its floorplan and the picture, which `python benches/layout_picture.py` draws from `build/gds/vco.gds`. `rakcell check leads GDS [CELL]` measures each spiral lead outside the IND marker from the GDS and fails one over the 30 um of `designs/vco.toml`, and `make checks` runs it on the VCO.
 
 The documents are in `doc/`: the review table `doc/design_review.rst`, the tank parts' datasheet `doc/tank_parts.md`, the VCO's design study `doc/vco_design.md`, its layout `doc/vco_layout.md` and, later, the VCO's datasheet.

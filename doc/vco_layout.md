@@ -22,7 +22,7 @@ Figure 1.1 Layout of vco
 
 The VCO is one cell, drawn by `src/rakcell/blocks/vco_layout.py` from the design files, with no hand-drawn shape. The spiral's centre is the cell's origin and x = 0 is the differential axis, with OUTP on the left and OUTN on the right. The spiral sits above the core, unmirrored, with its two leads facing down into it. Each lead drops through a TopVia2 array onto a TopMetal1 tank bar 8 um high, and the bars run out to two TopMetal1 side buses, 8 um wide at x = -75 and 75 um.
 
-Under the bars the parts come in rows, all inside one substrate ring 200 um wide. The varactor cell sits on the axis just below the bars. Its output tabs rise on Metal5 to the bars, and the fixed MIMs sit under the side buses at the same height, their top plates part of the buses. Beside the varactor, a hold switch on each side has its own n-well ring at VDD. Four Metal3 rails under the varactor carry VBIAS, RELEASE, VDD and VTUNE across the block. The NMOS pair and then the PMOS pair follow, each in its own ring, so that the active core sits next to the tank. The PMOS pair's coupling MIMs are a mirrored pair beside it, with their rppd gate resistors below their outer corners on a VGATE rail. The bank comes last on the axis, with Metal5 straps from its plates to the side buses. The bias cell sits below the substrate ring, centred, on one VDD connection.
+Under the bars the parts come in rows, all inside one substrate ring 200 um wide. The varactor cell sits on the axis just below the bars. Its output tabs rise on Metal5 to the bars, and the fixed MIMs sit under the side buses at the same height, their top plates part of the buses. Beside the varactor, a hold switch on each side has its own n-well ring at VDD. Four Metal3 rails under the varactor carry VBIAS, RELEASE, VDD and VTUNE across the block. The NMOS pair and then the PMOS pair follow, each in its own ring, so that the active core sits next to the tank. The PMOS pair's coupling MIMs are a mirrored pair beside it, with their rppd gate resistors below their outer corners on a VGATE rail. The bank comes last on the axis, with Metal5 straps from its plates to the side buses. The bias cell sits below the substrate ring, centred, on one VDD connection, in a substrate ring of its own 2 um from its edge.
 
 Table 2.1 gives each placed part's box in the top cell, read from `build/gds/vco.gds` of Table 1.1.
 
@@ -41,7 +41,7 @@ Table 2.1 Placed parts, um
 | bank | bank | -17.13 | 16.13 | -388.79 | -290.78 |
 | bias | bias | -52.44 | 52.44 | -437.60 | -399.42 |
 
-The generator refuses a floorplan in which two parts come within 1 um of each other, or in which a core part crosses the substrate ring or the spiral or bias cell lies inside it. It also refuses a design file with a size that is missing, not a number or not positive.
+The generator refuses a floorplan in which two parts come within 1 um of each other, or in which a core part crosses the substrate ring or the spiral or bias cell lies inside it. It also refuses a design file with a size that is missing, not a number or not positive. The project's ring check asks for a ring drawn in the VCO itself around every gate, so the core's parts, which bring rings of their own cells, still need the core ring, and the bias cell needs its own.
 
 ## 3 Wiring
 
@@ -124,6 +124,36 @@ In both cells the deck's first terminal is the lead at x = -8.5 um. The mirrored
 
 The spiral model in `models/inductor.lib` joins LA and LB by one series chain with no element from its inner nodes to any other node, a crossing capacitor across the ports, and equal oxide and substrate branches at each port. Read that way, exchanging the ports leaves the model's behaviour unchanged. The VCO places its spiral unmirrored.
 
-## 8 Open items of the layout
+## 8 Own extraction
 
-The VCO's rows give no value on its layout until the VCO's own extraction, Magic's R and C with the spiral model at the leads, is written. Until then `make signoff` holds the schematic to every row in a first run with the layout left out, and signoff's pex item for the VCO stays pending. The side buses' inductance of section 3 is in no extraction. The project's ring check reads the bias cell's gates as inside no ring, because that cell ties its wells with bands rather than closed rings, so `make checks` runs the ring check on the primitives only. The bias cell's mirror reference sits beside the tail rows and is not common-centroid.
+Magic cannot extract the spiral, so `rakcell extract vco` writes the VCO's netlist for signoff. It cuts the shapes inside the IND marker from a flattened copy of the GDS, extracts R and C of the rest with Magic (`extresist` on every net) and places the spiral's model at the leads. Three points are particular to a spiral placed in a larger cell.
+
+1. Each spiral pin takes the one port label of the VCO on its net, traced through the metal stack with the marker cut out, so the model's LA and LB land on OUTP and OUTN. A pin whose net reaches two port labels is refused.
+2. The labels of the VCO's subcells are left out of the copy. Magic joins every piece that carries one label name, and the varactor's gate port GP would otherwise join the PMOS pair's GP, which is another net of the VCO. The extraction therefore names only the VCO's ports, and Magic names every inner net by position.
+3. Magic writes the body of each rppd as a node held only by capacitors, which leaves ngspice's operating point singular. The kit's rppd model carries the body's capacitance itself, so these capacitors are dropped, 46 on the 13 resistors.
+
+Table 8.1 gives the extraction of the GDS of Table 1.1, written by `rakcell extract vco` at commit 80fc459. Its kit devices match the schematic's fingers one for one, model by model (`tests/test_vco_layout.py`).
+
+Table 8.1 Own extraction of vco
+
+| Item | Count or value |
+|---|---|
+| sg13_lv_nmos fingers | 105 |
+| sg13_lv_pmos fingers | 376, of which 290 in the bias cell |
+| cap_cmim | 13 |
+| rppd | 13 |
+| inductor | 1, XSPIRAL0 OUTP OUTN VSS |
+| resistors | 10,749 |
+| capacitors | 2,607, 2,300 fF in all |
+| OUTP, all capacitance | 213.0 fF, of which 197.3 fF to VSS and 6.7 fF to OUTN |
+| OUTN, all capacitance | 195.8 fF, of which 187.4 fF to VSS |
+
+OUTP carries 17 fF more than OUTN, most of it to VSS, with 5.1 fF to VDD and 2.5 fF to VBIAS that OUTN lacks. The left side holds four Metal4 trunks and the right three. `rakcell check capacitance vco` holds the extraction's capacitors to 158% of Magic's capacitance of the cut layout without `extresist` (2,300 of 1,452 fF), and the spiral model to 104% of Magic's capacitance of the spiral metal. The two Magic runs split the same metal differently between VSS and the n-well and gate nets, so the totals differ.
+
+Magic's wiring capacitance was compared once with a hand figure. For a TopMetal1 strip 8 by 190 um, like a side bus, Magic gives 23.4 fF, and the formula of Sakurai and Tamaru for a line over a plane gives 24.8 fF. The hand figure takes the strip 6.43 um over the substrate, from the layer thicknesses of the Process Specification, section 2.16, and oxide of relative permittivity 4.1 (`tests/test_extract.py`).
+
+RUN_COST
+
+## 11 Open items of the layout
+
+The side buses' inductance of section 3 is in no extraction. The bias cell's mirror reference sits beside the tail rows and is not common-centroid. The sign-off on the extraction costs hours of CPU time and runs outside CI (section 9).
