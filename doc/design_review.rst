@@ -601,8 +601,12 @@ test exists and passes.
        from 48.8 to 9.8 ns at slow, and the CI form lies within 0.009% of
        the frequency settled at 300 ns at every corner. The tuning, start-up
        and osc benches each check the drift between two windows 20 ns apart
-       (``tests/test_settle.py``). The CI budget half stays open until the
-       extracted VCO's benches are timed on 2 cores.
+       (``tests/test_settle.py``). The CI budget half stays open. One
+       osc transient of 70 ns on the VCO's own extraction took 243 CPU s
+       with KLU on a quiet machine, 3.5 CPU s a simulated ns, four to nine
+       times the figure assumed above (VCO layout datasheet, section 9). CI
+       therefore leaves the extraction out of its sign-off run until the CI
+       forms are cut.
    * - V2
      - A temperature-compensated reference fails the tail row at slow and
        fast.

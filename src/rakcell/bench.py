@@ -79,7 +79,27 @@ class SimulationError(RuntimeError):
     """An ngspice run that did not finish cleanly or wrote no result."""
 
 
-TROUBLE = re.compile(r"error|singular|fatal|could not|cannot|undefined|unknown", re.IGNORECASE)
+TROUBLE   = re.compile(r"error|singular|fatal|could not|cannot|undefined|unknown", re.IGNORECASE)
+SINGULAR  = re.compile(r"^Warning: singular matrix")
+RECOVERED = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed")
+
+
+def trouble(log):
+    """Lines of LOG that void a run.
+
+    A singular matrix at the first Newton try of an operating point is
+    excused when gmin or source stepping then completes, as it does on the
+    VCO's own extraction, whose resistor networks start from zero volts.
+    """
+    found, pending = [], []
+    for line in log.splitlines():
+        if SINGULAR.match(line):
+            pending.append(line)
+        elif RECOVERED.match(line):
+            pending = []
+        elif TROUBLE.search(line):
+            found.append(line)
+    return found + pending
 
 
 def run_deck(deck, folder, result=None):
@@ -104,9 +124,9 @@ def run_deck(deck, folder, result=None):
                          capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "ngspice.out").write_text(log)
-    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
-    if run.returncode != 0 or trouble:
-        shown = "\n".join(trouble or log.splitlines()[-20:])
+    voiding = trouble(log)
+    if run.returncode != 0 or voiding:
+        shown = "\n".join(voiding or log.splitlines()[-20:])
         raise SimulationError(f"ngspice failed in {folder} (exit {run.returncode}):\n{shown}")
     if output is None:
         return log.splitlines()

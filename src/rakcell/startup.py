@@ -38,7 +38,7 @@ STEP       = 10e-12        # s, largest transient step and noise-sequence step
 FIRST_POINT  = "code 11, VTUNE 0 V, 100 fF"
 SECOND_POINT = "code 00, VTUNE 0 V, no load"
 SECOND_STOP  = 30e-9       # s
-EXTRACTED_COST = 0.9       # CPU s a simulated ns on the extracted netlist
+EXTRACTED_COST = 3.5       # CPU s a simulated ns on the VCO's own extraction with KLU (doc/vco_layout.md, section 9)
 
 # ------------------------------------------------------------------------------
 # Figure settings

@@ -152,7 +152,26 @@ OUTP carries 17 fF more than OUTN, most of it to VSS, with 5.1 fF to VDD and 2.5
 
 Magic's wiring capacitance was compared once with a hand figure. For a TopMetal1 strip 8 by 190 um, like a side bus, Magic gives 23.4 fF, and the formula of Sakurai and Tamaru for a line over a plane gives 24.8 fF. The hand figure takes the strip 6.43 um over the substrate, from the layer thicknesses of the Process Specification, section 2.16, and oxide of relative permittivity 4.1 (`tests/test_extract.py`).
 
-RUN_COST
+## 9 Simulation cost
+
+The sign-off's benches run many transients of the whole VCO, so one was timed on each netlist. The run is the osc deck as signoff wrote it for tt, mismatch sample 1, 70 ns at a 4 ps step with VTUNE at 0.6 V and code 01, on one ngspice thread pinned to one core. The extraction is that of Table 8.1. Table 9.1 gives the runs, made at 2026-12-25 15:15 to 15:26 UTC at commit c397840 while the other cores ran the sign-off of section 10, so each time includes that load.
+
+Table 9.1 One osc transient on each netlist
+
+| Netlist | Solver | CPU s | Frequency (GHz) | Swing (V) | Supply (mA) |
+|---|---|---|---|---|---|
+| schematic | SPARSE | 10.3 | 2.5810 | 1.035 | 2.391 |
+| schematic | KLU | 10.2 | 2.5810 | 1.035 | 2.391 |
+| extraction | SPARSE | 442.2 | 2.4146 | 0.879 | 2.425 |
+| extraction | KLU | 284.9 | 2.4146 | 0.879 | 2.425 |
+
+KLU reads the same figures as SPARSE to the digits shown, on both netlists, and `signoff/vco.toml` selects it. On a quiet machine an earlier extraction of the same floorplan took 243 s with KLU and the schematic 8.3 s, so a transient of the extraction costs about 29 times the schematic's, 3.5 CPU s a simulated ns. ngspice's rusage over the first 10 ns of that run gives 37.2 s of transient time, of which 26.1 s load the devices and 6.9 s factor the matrix. The extraction holds each of its 481 MOS fingers as a PSP instance of its own, where the schematic holds one instance for each multi-finger device, so device evaluation dominates.
+
+Two cheaper forms were tried once and neither is admitted, because each moves a figure past 0.05% in frequency or 0.5% in swing against the full run. With Magic's `extresist` told to ignore VSS and VDD, which leaves both supplies without resistance, the same transient reads 2.4006 GHz and 0.930 V against 2.4150 GHz and 0.871 V on the earlier extraction, 0.60% and 6.8% away. The supplies' resistance thus costs swing, which the layout must mend. A step of 8 ps on the schematic reads 2.5788 GHz, 0.087% low.
+
+At 3.5 CPU s a ns, the sign-off on the extraction costs hours of CPU time. Its spec step runs 48 tuning transients of 70 ns, 21 osc transients at tt, three start-up benches of 190 ns and the operating points, about 6 CPU hours, and the quartered-NMOS swing fault repeats the tuning at slow. CI's 60 minutes on 2 cores hold 2 CPU hours in all. CI therefore runs the sign-off with the extraction left out, holds the extraction to pex in a run of its own, and the sign-off on the extraction runs outside CI (section 10).
+
+ROWS_EXTRACTED
 
 ## 11 Open items of the layout
 
