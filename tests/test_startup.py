@@ -320,10 +320,10 @@ def test_equal_starts_name_the_first(tmp_path):
 
 
 def test_printed_cost_of_the_second_start(tmp_path):
-    # 30 ns at 0.9 CPU s a ns on the extracted netlist
+    # 30 ns at 3.5 CPU s a ns on the extracted netlist
     found, starts = startup.figures(*_starts(tmp_path, 1.5, 1.6))
     text = "\n".join(startup.printed(found, starts))
-    assert "the second start adds 30 ns a corner to the spec step, 27 CPU s at 0.9 CPU s a ns" in text
+    assert "the second start adds 30 ns a corner to the spec step, 105 CPU s at 3.5 CPU s a ns" in text
 
 
 def test_second_start_missing_fails(tmp_path):
