@@ -27,7 +27,11 @@ def main():
         print(f"tune: {error}", file=sys.stderr)
         return 2
     for run in runs:
-        print(f"tune: load {run.load} code {run.code} VTUNE {run.vtune:g} V: {run.frequency / 1e9:.4f} GHz, "
+        where = f"tune: load {run.load} code {run.code} VTUNE {run.vtune:g} V:"
+        if run.stopped:
+            print(f"{where} no oscillation, swing {run.swing * 1e3:.2f} mV, supply {run.supply * 1e3:.3f} mA")
+            continue
+        print(f"{where} {run.frequency / 1e9:.4f} GHz, "
               f"swing {run.swing:.3f} V, supply {run.supply * 1e3:.3f} mA; drift {settle.text(run.drift)}")
     try:
         values, setters = tune.figures(runs)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import math
 import pathlib
 import subprocess
 import sys
@@ -198,11 +199,54 @@ def test_read_run_of_the_sample():
     assert 2.0e9 < run.frequency < 3.0e9 and 0.3 < run.swing < 1.5 and 1e-3 < run.supply < 3e-3
 
 
-def test_a_run_that_does_not_oscillate_fails(tmp_path):
-    path = tmp_path / "tune_0_00_0.txt"
-    path.write_text("".join(f"{k * 4e-12:.6e} 0.55 0.55 -2e-3\n" for k in range(7501)))
-    with pytest.raises(TuneError, match="rising crossings"):
-        tune.read_run(path)
+def _quiet(path, difference, supply=lambda t: 2e-3):
+    """30 ns at 4 ps of outputs apart by DIFFERENCE(t) around 0.55 V."""
+    rows = []
+    for k in range(7501):
+        t = k * 4e-12
+        rows.append(f"{t:.6e} {0.55 + difference(t) / 2:.9e} {0.55 - difference(t) / 2:.9e} {-supply(t):.9e}\n")
+    path.write_text("".join(rows))
+    return path
+
+
+def test_a_stopped_run_reads_as_stopped_with_its_swing(tmp_path):
+    # a VCO that does not oscillate fails the swing row instead of voiding the bench
+    run = tune.read_run(_quiet(tmp_path / "tune_0_00_0.txt", lambda t: 0.0))
+    assert run.stopped and run.frequency == 0.0 and run.swing == 0.0
+    assert run.supply == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("peak, stops", [(0.0099, True), (0.0101, False)])
+def test_a_run_without_crossings_stops_only_under_the_limit(tmp_path, peak, stops):
+    # a sine offset above zero never crosses it, with PEAK of swing
+    path = _quiet(tmp_path / "tune_0_00_0.txt", lambda t: 0.05 + peak * math.sin(2 * math.pi * 2.5e9 * t))
+    if stops:
+        assert tune.read_run(path).stopped
+    else:
+        with pytest.raises(TuneError, match="mV of swing, over the 10 mV of a stopped run"):
+            tune.read_run(path)
+
+
+@pytest.mark.parametrize("ratio, stops", [(1.0049, True), (1.0051, False)])
+def test_a_stopped_run_must_hold_its_supply(tmp_path, ratio, stops):
+    supply = lambda t: 2e-3 if t < 20e-9 else 2e-3 * ratio           # noqa: E731
+    path = _quiet(tmp_path / "tune_0_00_0.txt", lambda t: 0.0, supply)
+    if stops:
+        assert tune.read_run(path).stopped
+    else:
+        with pytest.raises(TuneError, match="stopped, but not settled"):
+            tune.read_run(path)
+
+
+def test_a_stopped_run_sets_the_least_swing_and_no_sub_band():
+    runs = _runs("0", 2.59) + _runs("100f", 2.59)
+    runs[0] = Run("0", "00", 0.0, 0.0, 0.0, 2.2e-3, stopped=True)
+    for ordered in (runs, runs[::-1]):
+        values, setters = tune.figures(ordered)
+        assert values["swing_min_v"] == 0.0 and setters["swing_min_v"].stopped
+        assert values["supply_max_ma"] == pytest.approx(2.2)
+    # code 00 at no load keeps only its VTUNE 1.2 V end, a point at 2.59 GHz
+    assert tune.sub_bands(runs, "0")[0] == (2.59e9, 2.59e9)
 
 
 @pytest.mark.parametrize("text, cause", [("1e-9 0.5 0.4\n", "columns"), ("1e-9 0.5 x -1e-3\n", "unparsed"),

@@ -15,6 +15,7 @@ from rakcell.checks import voltage
 
 BAND          = (2.44e9, 2.59e9)
 LEAST_CYCLES  = 10             # rising crossings a run must hold to count as oscillating
+STOPPED       = 0.01           # V, peak differential under which a run without crossings has stopped
 LOADS         = ("0", "100f")
 CODES         = ("00", "01", "10", "11")
 ENDS          = (0.0, 1.2)     # V, the VTUNE ends every code runs at
@@ -27,6 +28,10 @@ class TuneError(RuntimeError):
 
 class Unsaved(TuneError):
     """A waveform without every device terminal, so max_pair_v cannot be measured."""
+
+
+class Crossings(TuneError):
+    """A window with too few rising crossings to give a frequency."""
 
 
 # ------------------------------------------------------------------------------
@@ -47,7 +52,7 @@ def frequency(times, values, where="run"):
     """Frequency from the rising zero crossings of VALUES; too few crossings fail."""
     found = crossings(times, values)
     if len(found) < LEAST_CYCLES + 1:
-        raise TuneError(f"{where}: {len(found)} rising crossings, under the {LEAST_CYCLES + 1} "
+        raise Crossings(f"{where}: {len(found)} rising crossings, under the {LEAST_CYCLES + 1} "
                         "of an oscillating run")
     return (len(found) - 1) / (found[-1] - found[0])
 
@@ -79,6 +84,7 @@ class Run:
     swing:     float           # V, peak differential, second window
     supply:    float           # A, mean VDD current, second window
     drift:     dict = dataclasses.field(default_factory=dict)   # {figure: second window's change}
+    stopped:   bool = False    # no oscillation; frequency is then 0 and counts in no sub-band
 
 
 def window(times, difference, supply, start, end, where="window"):
@@ -118,12 +124,47 @@ def read_windows(path):
             window(times, difference, supply, end - settle.WINDOW, end, f"{path.name}, second window"))
 
 
+def stopped(path):
+    """(amplitude, supply) over the last settle.WINDOW of a run that does not oscillate.
+
+    Both windows must lie under STOPPED in peak differential, and the supply
+    must hold within the drift limit between them; otherwise the run fails.
+    """
+    try:
+        rows = bench.table(pathlib.Path(path).read_text().splitlines(), 4, pathlib.Path(path).name)
+    except (OSError, bench.SimulationError) as error:
+        raise TuneError(f"cannot read {path}: {error}") from error
+    times = [row[0] for row in rows]
+    end = times[-1]
+    spans = []
+    for start in (end - settle.GAP - settle.WINDOW, end - settle.WINDOW):
+        kept = [row for row in rows if start - 1e-15 <= row[0] <= start + settle.WINDOW + 1e-15]
+        if len(kept) < 2:
+            raise TuneError(f"{pathlib.Path(path).name} holds under two points in a window")
+        difference = [row[1] - row[2] for row in kept]
+        amplitude = (max(difference) - min(difference)) / 2
+        supply = average([row[0] for row in kept], [-row[3] for row in kept])
+        spans.append((amplitude, supply))
+    if max(amplitude for amplitude, _ in spans) >= STOPPED:
+        raise TuneError(f"{pathlib.Path(path).name}: no frequency, yet {max(a for a, _ in spans) * 1e3:.1f} mV "
+                        f"of swing, over the {STOPPED * 1e3:g} mV of a stopped run")
+    (_, first), (amplitude, supply) = spans
+    found = settle.misses({"supply": (supply - first) / supply})
+    if found:
+        raise TuneError(f"{pathlib.Path(path).name}: stopped, but not settled: " + "; ".join(found))
+    return amplitude, supply
+
+
 def read_run(path):
     path = pathlib.Path(path)
     match = RUN.match(path.name)
     if not match:
         raise TuneError(f"{path.name} is not a tuning run's file")
-    first, second = read_windows(path)
+    try:
+        first, second = read_windows(path)
+    except Crossings:
+        amplitude, supply = stopped(path)
+        return Run(match.group(1), match.group(2), float(match.group(3)), 0.0, amplitude, supply, stopped=True)
     try:
         drift = settle.drift(first, second)
     except settle.SettleError as error:
@@ -174,10 +215,12 @@ def sub_bands(runs, load):
     """(low, high) of each code at LOAD from its runs at the VTUNE ends."""
     bands = []
     for code in sorted({run.code for run in runs if run.load == load}):
-        frequencies = [run.frequency for run in runs if run.load == load and run.code == code]
-        if len(frequencies) < 2:
-            raise TuneError(f"code {code} at load {load} has {len(frequencies)} runs, not both VTUNE ends")
-        bands.append((min(frequencies), max(frequencies)))
+        ends = [run for run in runs if run.load == load and run.code == code]
+        if len(ends) < 2:
+            raise TuneError(f"code {code} at load {load} has {len(ends)} runs, not both VTUNE ends")
+        frequencies = [run.frequency for run in ends if not run.stopped]
+        if frequencies:
+            bands.append((min(frequencies), max(frequencies)))
     return bands
 
 
