@@ -10,7 +10,7 @@ Table 1.1 Run of the picture
 
 | Run | GDS | SHA-256 of the GDS |
 |---|---|---|
-| layout_picture 2026-12-25 14:34 UTC at commit 53b12d7 | `build/gds/vco.gds` | `12c9d78c307c83926add30997e3ea621db879698471e397f0637f5fd560a355a` |
+| layout_picture 2026-12-25 15:36 UTC at commit e0fb54c | `build/gds/vco.gds` | `9e512cf0b8bc1c40eb4f7cb8c3154c4ed818b84cf9ef696e7a8a21b172596034` |
 
 ![Figure 1.1 Layout of vco](vco_layout.png)
 
