@@ -40,6 +40,7 @@ Table 2.1 Placed parts, um
 | gate resistors | rppd 0.5 by 7.7 um | -62.55, 61.65 | -61.65, 62.55 | -282.78 | -273.86 |
 | bank | bank | -17.13 | 16.13 | -388.79 | -290.78 |
 | bias | bias | -52.44 | 52.44 | -437.60 | -399.42 |
+| bias ring | substrate ring in the top cell, outer edge | -55.04 | 55.04 | -440.20 | -396.82 |
 
 The generator refuses a floorplan in which two parts come within 1 um of each other, or in which a core part crosses the substrate ring or the spiral or bias cell lies inside it. It also refuses a design file with a size that is missing, not a number or not positive. The project's ring check asks for a ring drawn in the VCO itself around every gate, so the core's parts, which bring rings of their own cells, still need the core ring, and the bias cell needs its own.
 
@@ -66,20 +67,20 @@ Table 4.1 Ports of the layout
 
 ## 5 Sign-off of the layout
 
-The VCO and the cells it places at its sizes pass signoff's drc, lvs and lef. Table 5.1 gives the outcome of `signoff run signoff/vco.toml --only drc,lvs,lef,rebuilt -j 4`, signoff 1.6c, run at 2026-12-25 14:35 UTC at commit 53b12d7 on the GDS of Table 1.1. signoff extracted vco with the kit's KLayout deck, for its inductor, and bias and the pairs with Magic.
+The VCO and the cells it places at its sizes pass signoff's drc, lvs and lef. Table 5.1 gives the outcome of `signoff run signoff/vco.toml -D form=layout --only drc,lvs,lef,rebuilt`, signoff 1.6c, run at 2026-12-25 15:37 UTC at commit da0e12e on the GDS of Table 1.1. signoff extracted vco with the kit's KLayout deck, for its inductor, and bias and the pairs with Magic.
 
 Table 5.1 Layout items of the VCO and its cells
 
 | Cell | drc | lvs | lef | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
-| vco | no violation | 48 devices and 11 ports match | 11 pins | 303.26 by 595.23 | 180,510 |
+| vco | no violation | 48 devices and 11 ports match | 11 pins | 303.26 by 597.86 | 181,310 |
 | bias | no violation | 9 devices and 6 ports match | 6 pins | 104.87 by 38.18 | 4,003.9 |
 | pair_nmos | no violation | 3 devices and 3 ports match | 3 pins | 16.82 by 10 | 168.2 |
 | pair_pmos | no violation | 3 devices and 5 ports match | 5 pins | 45.8 by 10.42 | 477.24 |
 
-The area row reads vco.area_um2, 1.8051e+05 in signoff's figures. signoff runs no density or antenna rule on these cells. The lvs of the two guard ring cells stays open as a tool item, because signoff's lvs fails a cell whose schematic holds no device.
+The area row reads vco.area_um2, 1.8131e+05 in signoff's figures. signoff runs no density or antenna rule on these cells. The lvs of the two guard ring cells stays open as a tool item, because signoff's lvs fails a cell whose schematic holds no device.
 
-The patched design of the quartered-NMOS fault, with NMOS fingers 1.25 um wide, also builds. The kit's DRC run (`run_drc.py` without density) on its vco found no violation, run at 2026-12-25 14:30 UTC on the sources of commit c9a8435 with `tests/faults/nmos_quartered.patch` applied.
+The patched design of the quartered-NMOS fault, with NMOS fingers 1.25 um wide, also builds. The kit's DRC run (`run_drc.py` without density) on its vco found no violation, run at 2026-12-25 15:37 UTC on the sources of commit e8d369b with `tests/faults/nmos_quartered.patch` applied.
 
 ## 6 Spiral leads
 
@@ -98,7 +99,7 @@ Table 6.1 Leads of spiral_vco
 
 The spiral's leads stop 1 um past the marker's bottom edge, at the far edge of its IND pin boxes.
 
-In the VCO, each lead runs on from the stub to its TopVia2 drop onto the tank bar. Table 6.2 gives `rakcell check leads build/gds/vco.gds vco` on the GDS of Table 1.1, run at 2026-12-25 14:36 UTC at commit 53b12d7. The verdict is PASS.
+In the VCO, each lead runs on from the stub to its TopVia2 drop onto the tank bar. Table 6.2 gives `rakcell check leads build/gds/vco.gds vco` on the GDS of Table 1.1, run at 2026-12-25 15:38 UTC at commit da0e12e. The verdict is PASS.
 
 Table 6.2 Leads of vco
 
