@@ -217,14 +217,20 @@ def test_case_extracts_with_model_and_lead_resistance(case_gds, tmp_path):
 # Markers and pins
 # ------------------------------------------------------------------------------
 
-def test_no_marker_fails(tmp_path):
+def _one_box(tmp_path, name, metal, box, label, at):
+    """GDS of a cell NAME holding one box of METAL and one LABEL at AT on it."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("plain")
-    _box(layout, cell, kit.layer("TopMetal2"), 0, 0, 20, 20)
-    _add_text(layout, cell, kit.layer("TopMetal2", kit.TEXT), "LA", 10, 10)
-    gds = tmp_path / "plain.gds"
+    cell = layout.create_cell(name)
+    _box(layout, cell, kit.layer(metal), *box)
+    _add_text(layout, cell, kit.layer(metal, kit.TEXT), label, *at)
+    gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
+    return gds
+
+
+def test_no_marker_fails(tmp_path):
+    gds = _one_box(tmp_path, "plain", "TopMetal2", (0, 0, 20, 20), "LA", (10, 10))
     _place(tmp_path, gds, SPICE.replace(CELL, "plain"), cell="plain")
     with pytest.raises(extract.ExtractError, match=r"holds no spiral marker \(IND layer 27/0\)"):
         extract.extract("plain", tmp_path)
@@ -513,13 +519,7 @@ OXIDE            = 8.854e-3 * 4.1                                              #
 
 def test_topmetal1_strip_capacitance_against_the_hand_figure(tmp_path):
     """Magic's capacitance of a TopMetal1 strip 8 by 190 um, like a side bus, against Sakurai and Tamaru."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("strip")
-    _box(layout, cell, kit.layer("TopMetal1"), 0, 0, 8, 190)
-    _add_text(layout, cell, kit.layer("TopMetal1", kit.TEXT), "A", 4, 1)
-    gds = tmp_path / "strip.gds"
-    layout.write(str(gds))
+    gds = _one_box(tmp_path, "strip", "TopMetal1", (0, 0, 8, 190), "A", (4, 1))
     text = extract.magic(gds, "strip", tmp_path, extract.CAPACITANCE_SCRIPT)
     magic = sum(float(words[3].rstrip("f")) for words in (line.split() for line in text.splitlines())
                 if words and words[0].startswith("C") and "A" in words[1:3])
