@@ -77,11 +77,12 @@ tank-doc: env
 # ------------------------------------------------------------------------------
 
 # Every row on the VCO's own extraction costs hours of CPU time, over CI's
-# budget, so CI holds the schematic to the rows (vco-ci-schematic), runs the
-# rest of the sign-off with the extraction left out (vco-ci), and runs pex on
-# the extraction alone (vco-pex). signoff-full is the sign-off proper.
+# budget, so CI holds the schematic to the rows and faults (vco-ci-schematic),
+# runs the rest of the sign-off with the extraction left out (vco-ci), and
+# runs pex on the extraction alone (vco-pex). signoff-full is the sign-off
+# proper.
 signoff:
-	signoff run signoff/vco.toml -D form=ci-schematic -D vco_layout= --only spec
+	signoff run signoff/vco.toml -D form=ci-schematic -D vco_layout= --only spec,faults
 	signoff run signoff/vco.toml -D form=pex --only pex
 	signoff run signoff/vco.toml -D form=ci -D vco_extracted=
 

@@ -17,7 +17,7 @@ The project needs these tools of the chip machine on PATH: `klayout`, `magic`, `
 
 ## 3 Sign-off
 
-The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off. The configuration's name is `vco-$form`, and the sign-off proper is `make signoff-full`, the run named vco-signoff, which judges every VCO row on the VCO's own extraction. One transient of that netlist takes about 29 times as long as on the schematic (`doc/vco_layout.md`, section 10), so the whole run costs hours of CPU time and does not fit CI. `make signoff`, which CI runs, therefore calls signoff three times. The run vco-ci-schematic (`-D vco_layout= --only spec`) holds the schematic to every row and fails CI on a miss. The run vco-pex (`--only pex`) holds the VCO's own extraction to signoff's pex item. The run vco-ci (`-D vco_extracted=`) is the rest of the sign-off, faults included, with the extraction left out, and its last line is CI's verdict. Pending rows keyed `vco-ci*` hold only in CI's runs.
+The sign-off is the installed `signoff` command, configured in `signoff/vco.toml`. That file includes `signoff/vco.limits.toml`, an exact copy of the locked specification, which is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, with its reason, and is not signed off. The configuration's name is `vco-$form`, and the sign-off proper is `make signoff-full`, the run named vco-signoff, which judges every VCO row on the VCO's own extraction. One transient of that netlist takes about 29 times as long as on the schematic (`doc/vco_layout.md`, section 10), so the whole run costs hours of CPU time and does not fit CI. `make signoff`, which CI runs, therefore calls signoff three times. The run vco-ci-schematic (`-D vco_layout= --only spec,faults`) holds the schematic to every row and runs the faults on it, and fails CI on a miss. The run vco-pex (`--only pex`) holds the VCO's own extraction to signoff's pex item. The run vco-ci (`-D vco_extracted=`) is the rest of the sign-off, faults included, with the extraction left out, and its last line is CI's verdict. Pending rows keyed `vco-ci*` hold only in CI's runs.
 
 ## 4 Cells
 
