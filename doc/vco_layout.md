@@ -172,7 +172,22 @@ Two cheaper forms were tried once and neither is admitted, because each moves a 
 
 At 3.5 CPU s a ns, the sign-off on the extraction costs hours of CPU time. Its spec step runs 48 tuning transients of 70 ns, 21 osc transients at tt, three start-up benches of 190 ns and the operating points, about 6 CPU hours, and the quartered-NMOS swing fault repeats the tuning at slow. CI's 60 minutes on 2 cores hold 2 CPU hours in all. CI therefore runs the sign-off with the extraction left out, holds the extraction to pex in a run of its own, and the sign-off on the extraction runs outside CI (section 10).
 
-ROWS_EXTRACTED
+## 10 Rows on the extraction
+
+`make signoff-full` judges every VCO row on the extraction of Table 8.1. Its benches ran once outside CI, in two runs on the same extraction with KLU. The tuning bench ran as `signoff sim signoff/vco.toml tune` at commit fe8dd1d, from 15:50 UTC, since the first run stopped it at signoff's 30 minutes a run. The operating point, start-up and osc benches ran in `signoff run signoff/vco.toml --only lock,drc,lvs,pex,lef,rebuilt,spec -j 4` at commit c397840 with `src/rakcell/bench.py` of commit 23339ab, from 15:11 UTC, whose spec step took 3,206 s on 4 cores. Table 10.1 gives each row beside its value on the schematic from CI's schematic run of 14:54 UTC at commit 0ad9b1e.
+
+Table 10.1 VCO rows on the schematic and on the extraction
+
+TABLE_10_1
+
+ROWS_PROSE
+
+The faults were run on the extraction in `signoff run signoff/vco.toml --only faults -j 5` at commit fe8dd1d, from 15:50 UTC. Table 10.2 gives the outcome of each fault that runs a row.
+
+Table 10.2 Faults on the extraction
+
+TABLE_10_2
+
 
 ## 11 Open items of the layout
 
