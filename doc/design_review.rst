@@ -649,14 +649,19 @@ test exists and passes.
        0.14 um is refused (``tests/test_primitives.py``). The VCO's layout
        places the pairs at the core's sizes, and the patched design builds
        at 1.25 um with no DRC error (VCO layout datasheet, section 5). The
-       faults run in make signoff's layout run only, which lists
-       nmos_quartered_balance pending, since the rows give no value on the
-       layout before the VCO's own extraction exists. A schematic run of
-       the faults caught it on gm_ratio/schematic in the CI run of
-       2026-12-25 14:35 UTC at commit 748c1ac. The next issue must
-       still show both quartered entries running on that extraction, with
-       nmos_quartered_balance caught on gm_ratio and the alpha_g of
-       nmos_quartered measured there.
+       quartered entries ran on the VCO's own extraction in the faults run
+       of 2026-12-25 15:50 UTC at commit fe8dd1d, but the unchanged
+       design's tuning at slow took longer than signoff's 60 minutes a
+       fault, so they ended with no verdict. Measured on the extraction,
+       the patch leaves alpha_g at 2.13 at slow, over 2, and gm_ratio at
+       1.14, inside its range, while the device ratio reaches 1.41 and the
+       VCO stops oscillating at slow (VCO layout datasheet, Table 10.2).
+       The entry nmos_quartered_device_ratio therefore joins the three. In
+       CI's schematic run of 2026-12-25 16:08 UTC on branch wt-pex at
+       commit a36b084, balance and device_ratio were caught, and the swing
+       entry was not, since the patched schematic's amplitude at slow had
+       not settled. It closes when a faults run on the extraction gives
+       each entry its verdict.
    * - V4
      - The VCO never runs at the crossings with its own bias.
      - serious

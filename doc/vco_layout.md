@@ -133,7 +133,7 @@ Magic cannot extract the spiral, so `rakcell extract vco` writes the VCO's netli
 2. The labels of the VCO's subcells are left out of the copy. Magic joins every piece that carries one label name, and the varactor's gate port GP would otherwise join the PMOS pair's GP, which is another net of the VCO. The extraction therefore names only the VCO's ports, and Magic names every inner net by position.
 3. Magic writes the body of each rppd as a node held only by capacitors, which leaves ngspice's operating point singular. The kit's rppd model carries the body's capacitance itself, so these capacitors are dropped, 46 on the 13 resistors.
 
-Table 8.1 gives the extraction of the GDS of Table 1.1, written by `rakcell extract vco` at commit 80fc459. Its kit devices match the schematic's fingers one for one, model by model (`tests/test_vco_layout.py`).
+Table 8.1 gives the extraction of the GDS of Table 1.1, written by `rakcell extract vco` with the code of commit 8998aa0. Its kit devices match the schematic's fingers one for one, model by model (`tests/test_vco_layout.py`).
 
 Table 8.1 Own extraction of vco
 
@@ -155,7 +155,7 @@ Magic's wiring capacitance was compared once with a hand figure. For a TopMetal1
 
 ## 9 Simulation cost
 
-The sign-off's benches run many transients of the whole VCO, so one was timed on each netlist. The run is the osc deck as signoff wrote it for tt, mismatch sample 1, 70 ns at a 4 ps step with VTUNE at 0.6 V and code 01, on one ngspice thread pinned to one core. The extraction is that of Table 8.1. Table 9.1 gives the runs, made at 2026-12-25 15:15 to 15:26 UTC at commit c397840 while the other cores ran the sign-off of section 10, so each time includes that load.
+The sign-off's benches run many transients of the whole VCO, so one was timed on each netlist. The run is the osc deck as signoff wrote it for tt, mismatch sample 1, 70 ns at a 4 ps step with VTUNE at 0.6 V and code 01, on one ngspice thread pinned to one core, with `.option klu` added for the KLU runs. Table 9.1 gives the runs, made from 15:15 to 15:26 UTC on the extraction of Table 8.1 and the schematic views of commit 8998aa0, while the other cores ran the sign-off of section 10, so each time includes that load.
 
 Table 9.1 One osc transient on each netlist
 
@@ -170,25 +170,48 @@ KLU reads the same figures as SPARSE to the digits shown, on both netlists, and 
 
 Two cheaper forms were tried once and neither is admitted, because each moves a figure past 0.05% in frequency or 0.5% in swing against the full run. With Magic's `extresist` told to ignore VSS and VDD, which leaves both supplies without resistance, the same transient reads 2.4006 GHz and 0.930 V against 2.4150 GHz and 0.871 V on the earlier extraction, 0.60% and 6.8% away. The supplies' resistance thus costs swing, which the layout must mend. A step of 8 ps on the schematic reads 2.5788 GHz, 0.087% low.
 
-At 3.5 CPU s a ns, the sign-off on the extraction costs hours of CPU time. Its spec step runs 48 tuning transients of 70 ns, 21 osc transients at tt, three start-up benches of 190 ns and the operating points, about 6 CPU hours, and the quartered-NMOS swing fault repeats the tuning at slow. CI's 60 minutes on 2 cores hold 2 CPU hours in all. CI therefore runs the sign-off with the extraction left out, holds the extraction to pex in a run of its own, and the sign-off on the extraction runs outside CI (section 10).
+At 3.5 CPU s a ns, the sign-off on the extraction costs hours of CPU time. Its spec step runs 48 tuning transients of 70 ns, 21 osc transients at tt, three start-up benches of 190 ns and the operating points, about 5.5 CPU hours, and the quartered-NMOS swing fault runs the tuning at slow twice more. CI's 60 minutes on 2 cores hold 2 CPU hours in all. CI therefore runs the sign-off with the extraction left out, holds the extraction to pex in a run of its own, and the sign-off on the extraction runs outside CI (section 10).
 
 ## 10 Rows on the extraction
 
-`make signoff-full` judges every VCO row on the extraction of Table 8.1. Its benches ran once outside CI, in two runs on the same extraction with KLU. The tuning bench ran as `signoff sim signoff/vco.toml tune` at commit fe8dd1d, from 15:50 UTC, since the first run stopped it at signoff's 30 minutes a run. The operating point, start-up and osc benches ran in `signoff run signoff/vco.toml --only lock,drc,lvs,pex,lef,rebuilt,spec -j 4` at commit c397840 with `src/rakcell/bench.py` of commit 23339ab, from 15:11 UTC, whose spec step took 3,206 s on 4 cores. Table 10.1 gives each row beside its value on the schematic from CI's schematic run of 14:54 UTC at commit 0ad9b1e.
+`make signoff-full` judges every VCO row on the extraction of Table 8.1. Its benches ran once outside CI, in two runs on the same extraction with KLU. The tuning bench ran as `signoff sim signoff/vco.toml tune` at commit fe8dd1d, from 15:50 UTC, since the first run stopped it at signoff's 30 minutes a run. The operating point, start-up and osc benches ran in `signoff run signoff/vco.toml --only lock,drc,lvs,pex,lef,rebuilt,spec -j 4` at commit 8998aa0 with `src/rakcell/bench.py` of commit 23339ab, from 15:11 UTC, whose spec step took 3,206 s on 4 cores. Table 10.1 gives each row beside its value on the schematic from CI's schematic run of 14:54 UTC at commit 0ad9b1e.
 
 Table 10.1 VCO rows on the schematic and on the extraction
 
-TABLE_10_1
+| Row | Limit | tt schematic | tt extraction | slow schematic | slow extraction | fast schematic | fast extraction |
+|---|---|---|---|---|---|---|---|
+| coverage (%) | at least 100 | 100 | 34.5 | 100 | 17.4 | 100 | 41.3 |
+| core_current (mA) | at most 3.0 | 2.412 | 2.435 | 2.382 | 2.394 | 2.432 | 2.466 |
+| alpha_g | at least 2 | 6.25 | 5.25 | 4.02 | 3.40 | 10.80 | 9.02 |
+| swing (V) | at least 0.6 | 1.001 | 0.848 | 0.894 | 0.722 | 1.093 | 0.947 |
+| gm_ratio | 0.8 to 1.25 | 0.950 | 0.891 | 0.951 | 0.897 | 0.966 | 0.901 |
+| startup (ns) | at most 100 | 5.25 | 6.95 | 9.98 | 14.99 | 3.17 | 4.48 |
+| device_ratio | 0.8 to 1.25 | 1.113 | 1.104 | 1.092 | 1.083 | 1.162 | 1.152 |
+| tail_headroom (mV) | at least 50 | 190 | 178 | 71 | 60 | 305 | 293 |
+| device_voltage (V) | at most 1.65 | 1.506 | no value | 1.481 | no value | 1.534 | no value |
+| startup_device_voltage (V) | at most 1.65 | 1.496 | no value | 1.378 | no value | 1.585 | no value |
 
-ROWS_PROSE
+The mismatch rows run at tt. gm_ratio_mc's least sample is 0.890 on the extraction against 0.933 on the schematic, inside 0.8 to 1.25, and freq_spread_mc's sigma over mean is 0.024% against 0.084%, under the stretch row's 0.5%. The area row reads 181,307 um2.
 
-The faults were run on the extraction in `signoff run signoff/vco.toml --only faults -j 5` at commit fe8dd1d, from 15:50 UTC. Table 10.2 gives the outcome of each fault that runs a row.
+Coverage is missed at every corner. At tt the extraction's band runs from 2.2319 GHz (code 11, VTUNE 0 V, 100 fF) to 2.5424 GHz (code 00, VTUNE 1.2 V, no load), where the plan needs 2.44 to 2.59 GHz. One tuning point, code 01 at VTUNE 0.6 V, falls by 6.4% from the schematic (Table 9.1), which takes about 14% more capacitance in the tank. The outputs' own wiring, 213 and 196 fF (Table 8.1), is one part of it. How the rest divides among the PMOS gate nets, the varactor gates, the bank's plates and the PMOS pair's n-well was not measured. The frequency plan does not yet take the extraction's capacitance.
 
-Table 10.2 Faults on the extraction
+Every other binding row with a value holds, though with less margin than on the schematic. The swing falls by 13 to 19%, in part from the supplies' resistance (section 9). The tail headroom at slow falls from 71 to 60 mV against the row's 50 mV, and start-up at slow takes 15.0 ns against 100 ns. The two device-voltage rows give no value on the extraction. The voltage check needs the waveform at every device terminal, and on the extraction these are 748 nodes that the tuning and start-up decks do not save. The benches then leave max_pair_v out and say why, so the rows fail for want of a value.
 
-TABLE_10_2
+One tuning transient of 70 ns took about 4.4 minutes of one core in this run, with other runs on the remaining cores, and one corner's 16 took about 70 minutes. signoff's default of 30 minutes a run stopped the first attempt, so the tuning bench is allowed 120 minutes.
 
+The faults were run on the extraction in `signoff run signoff/vco.toml --only faults -j 5` at commit fe8dd1d, from 15:50 UTC. It caught ring_spacing_cut, pair_ring_removed, pair_ring_broken, ring_removed, ring_broken and tail_open. Each fault that runs a row also runs that row on the unchanged design, and that run of the tuning at slow took longer than signoff's 60 minutes a fault, so the four quartered-NMOS entries ended in a time-out with no verdict. `signoff/vco.toml` now sets patience to 3, which triples every time-out. Table 10.2 gives the patched design's figures as they were measured, beside CI's schematic run.
+
+Table 10.2 Quartered-NMOS figures on the extraction
+
+| Entry | Row | tt | slow | fast | Outside its row on the extraction | CI's schematic run |
+|---|---|---|---|---|---|---|
+| nmos_quartered | alpha_g, at least 2 | 3.41 | 2.13 | 5.98 | no | not caught, 2.65 at slow |
+| nmos_quartered_balance | gm_ratio, 0.8 to 1.25 | 1.083 | 1.138 | 1.094 | no | caught |
+| nmos_quartered_device_ratio | device_ratio, 0.8 to 1.25 | 1.381 | 1.410 | 1.444 | yes | caught |
+| nmos_quartered_swing | swing, at least 0.6 V | not run | 0 V, no oscillation | not run | yes | not caught, swing unsettled |
+
+The slow and fast figures of the first three entries come from the first faults run on the extraction, at commit 8998aa0 from 15:11 UTC, and the tt figures from `signoff sim signoff/vco.toml op --corner tt` on the patched design at commit e8d369b. At tt that first run gave no value, because its bench voided an operating point that ngspice reached by gmin stepping after a singular first try, which the bench now accepts. The swing entry's figure is the patched design's 16 tuning runs at slow from the faults run at commit fe8dd1d, read by `rakcell.tune`. None of them oscillates, and each reads as stopped. On the schematic the patched design still oscillates at slow, with a least swing of 0.445 V, but its amplitude grows by about 2% between the windows at every point, so the bench gives no value and signoff counts no catch.
 
 ## 11 Open items of the layout
 
-The side buses' inductance of section 3 is in no extraction. The bias cell's mirror reference sits beside the tail rows and is not common-centroid. The sign-off on the extraction costs hours of CPU time and runs outside CI (section 9).
+The side buses' inductance of section 3 is in no extraction. The bias cell's mirror reference sits beside the tail rows and is not common-centroid. The sign-off on the extraction costs hours of CPU time and runs outside CI (section 9). On the extraction, coverage is missed at every corner, the device-voltage rows give no value, and the supplies' resistance costs swing (section 10). The quartered-NMOS entries have no verdict on the extraction yet.
