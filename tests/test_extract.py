@@ -217,14 +217,20 @@ def test_case_extracts_with_model_and_lead_resistance(case_gds, tmp_path):
 # Markers and pins
 # ------------------------------------------------------------------------------
 
-def test_no_marker_fails(tmp_path):
+def _one_box(tmp_path, name, metal, box, label, at):
+    """GDS of a cell NAME holding one box of METAL and one LABEL at AT on it."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("plain")
-    _box(layout, cell, kit.layer("TopMetal2"), 0, 0, 20, 20)
-    _add_text(layout, cell, kit.layer("TopMetal2", kit.TEXT), "LA", 10, 10)
-    gds = tmp_path / "plain.gds"
+    cell = layout.create_cell(name)
+    _box(layout, cell, kit.layer(metal), *box)
+    _add_text(layout, cell, kit.layer(metal, kit.TEXT), label, *at)
+    gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
+    return gds
+
+
+def test_no_marker_fails(tmp_path):
+    gds = _one_box(tmp_path, "plain", "TopMetal2", (0, 0, 20, 20), "LA", (10, 10))
     _place(tmp_path, gds, SPICE.replace(CELL, "plain"), cell="plain")
     with pytest.raises(extract.ExtractError, match=r"holds no spiral marker \(IND layer 27/0\)"):
         extract.extract("plain", tmp_path)
@@ -448,3 +454,98 @@ def test_command_unknown_cell(tmp_path):
     assert result.returncode == 2, result.stdout + result.stderr
     assert "unknown cell 'nosuchcell'" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------------------
+# A spiral placed in a larger cell
+# ------------------------------------------------------------------------------
+
+def _parent(case_gds, labels):
+    """Layout with the case placed in a cell outer, whose own TopMetal2 LABELS are (text, x, y)."""
+    layout = db.Layout()
+    layout.read(str(case_gds))
+    outer = layout.create_cell("outer")
+    outer.insert(db.CellInstArray(layout.cell(CELL).cell_index(), db.Trans()))
+    for text, x, y in labels:
+        _add_text(layout, outer, kit.layer("TopMetal2", kit.TEXT), text, x, y)
+    return layout, outer
+
+
+def test_spiral_in_a_parent_takes_the_parents_nets(case_gds):
+    _, outer = _parent(case_gds, [("OUTP", 20, -20), ("OUTN", 60, -20)])
+    assert extract.spirals(outer)[0][1] == {"LA": "OUTP", "LB": "OUTN"}
+
+
+def test_spiral_in_a_parent_without_labels_keeps_its_own(case_gds):
+    _, outer = _parent(case_gds, [])
+    assert extract.spirals(outer)[0][1] == {"LA": "LA", "LB": "LB"}
+
+
+@pytest.mark.parametrize("labels", [
+    [("OUTP", 20, -20), ("OTHER", 20, -30)],
+    [("OTHER", 20, -30), ("OUTP", 20, -20)],
+])
+def test_pin_reaching_two_parent_labels_fails(case_gds, labels):
+    _, outer = _parent(case_gds, labels)
+    with pytest.raises(extract.ExtractError, match="spiral pin LA .* reaches the port labels OTHER OUTP"):
+        extract.spirals(outer)
+
+
+def test_cut_keeps_the_parents_labels_and_renames_the_pins(case_gds, tmp_path):
+    layout, _ = _parent(case_gds, [("OUTP", 20, -20), ("OUTN", 60, -20)])
+    source = tmp_path / "outer.gds"
+    layout.write(str(source))
+    extract.cut(source, tmp_path / "cut.gds", "outer")
+
+    copy = db.Layout()
+    copy.read(str(tmp_path / "cut.gds"))
+    cell  = copy.cell("outer")
+    texts = sorted(shape.text.string for index in copy.layer_indexes()
+                   for shape in cell.shapes(index).each() if shape.is_text())
+    # the case's own BA and BB labels would join any net of the parent that shares their names
+    assert texts == ["OUTN", "OUTN", "OUTP", "OUTP"]
+
+
+# ------------------------------------------------------------------------------
+# Wiring capacitance against a hand figure
+# ------------------------------------------------------------------------------
+
+# SG13G2 Process Specification, section 2.16, nm: STI, ILD0, Metal1 to Metal5
+# with the isolators between them, and the isolator under TopMetal1
+TOPMETAL1_HEIGHT = (400 + 640 + 420 + 4 * 540 + 4 * 490 + 850) / 1000.0      # um over the substrate
+TOPMETAL1_THICK  = 2.0                                                         # um, TTM1
+OXIDE            = 8.854e-3 * 4.1                                              # fF/um, eps0 eps_r
+
+
+def test_topmetal1_strip_capacitance_against_the_hand_figure(tmp_path):
+    """Magic's capacitance of a TopMetal1 strip 8 by 190 um, like a side bus, against Sakurai and Tamaru."""
+    gds = _one_box(tmp_path, "strip", "TopMetal1", (0, 0, 8, 190), "A", (4, 1))
+    text = extract.magic(gds, "strip", tmp_path, extract.CAPACITANCE_SCRIPT)
+    magic = sum(float(words[3].rstrip("f")) for words in (line.split() for line in text.splitlines())
+                if words and words[0].startswith("C") and "A" in words[1:3])
+
+    # per unit length: 1.15 w/h + 2.80 (t/h)^0.222, times the oxide's permittivity
+    width, length, height = 8.0, 190.0, TOPMETAL1_HEIGHT
+    hand = OXIDE * length * (1.15 * width / height + 2.80 * (TOPMETAL1_THICK / height) ** 0.222)
+    assert 1 / AGREEMENT < magic / hand < AGREEMENT, (magic, hand)
+
+
+# ------------------------------------------------------------------------------
+# Floating resistor bodies
+# ------------------------------------------------------------------------------
+
+def test_capacitors_of_a_floating_node_are_dropped():
+    body = ["X0 A.t0 G B.t1 VSS sg13_lv_nmos w=1u l=0.13u",
+            "R0 A A.t0 2.5",
+            "C0 a_1_2# VSS 9.4f $ **FLOATING",
+            "C1 a_1_2# A 0.3f",
+            "C2 A VSS 5f",
+            "C3 P VSS 1f"]
+    kept = extract.floating(body, ["A", "VSS", "P"])
+    assert kept[0] == "* 2 capacitors on floating resistor bodies dropped"
+    assert kept[1:] == [body[0], body[1], "C2 A VSS 5f", "C3 P VSS 1f"]
+
+
+def test_no_floating_node_leaves_the_body_as_it_is():
+    body = ["R0 A A.t0 2.5", "C0 A.t0 VSS 1f"]
+    assert extract.floating(body, ["A", "VSS"]) == body

@@ -10,7 +10,7 @@ Table 1.1 Run of the picture
 
 | Run | GDS | SHA-256 of the GDS |
 |---|---|---|
-| layout_picture 2026-12-25 14:34 UTC at commit 53b12d7 | `build/gds/vco.gds` | `12c9d78c307c83926add30997e3ea621db879698471e397f0637f5fd560a355a` |
+| layout_picture 2026-12-25 15:36 UTC at commit e0fb54c | `build/gds/vco.gds` | `9e512cf0b8bc1c40eb4f7cb8c3154c4ed818b84cf9ef696e7a8a21b172596034` |
 
 ![Figure 1.1 Layout of vco](vco_layout.png)
 
@@ -22,7 +22,7 @@ Figure 1.1 Layout of vco
 
 The VCO is one cell, drawn by `src/rakcell/blocks/vco_layout.py` from the design files, with no hand-drawn shape. The spiral's centre is the cell's origin and x = 0 is the differential axis, with OUTP on the left and OUTN on the right. The spiral sits above the core, unmirrored, with its two leads facing down into it. Each lead drops through a TopVia2 array onto a TopMetal1 tank bar 8 um high, and the bars run out to two TopMetal1 side buses, 8 um wide at x = -75 and 75 um.
 
-Under the bars the parts come in rows, all inside one substrate ring 200 um wide. The varactor cell sits on the axis just below the bars. Its output tabs rise on Metal5 to the bars, and the fixed MIMs sit under the side buses at the same height, their top plates part of the buses. Beside the varactor, a hold switch on each side has its own n-well ring at VDD. Four Metal3 rails under the varactor carry VBIAS, RELEASE, VDD and VTUNE across the block. The NMOS pair and then the PMOS pair follow, each in its own ring, so that the active core sits next to the tank. The PMOS pair's coupling MIMs are a mirrored pair beside it, with their rppd gate resistors below their outer corners on a VGATE rail. The bank comes last on the axis, with Metal5 straps from its plates to the side buses. The bias cell sits below the substrate ring, centred, on one VDD connection.
+Under the bars the parts come in rows, all inside one substrate ring 200 um wide. The varactor cell sits on the axis just below the bars. Its output tabs rise on Metal5 to the bars, and the fixed MIMs sit under the side buses at the same height, their top plates part of the buses. Beside the varactor, a hold switch on each side has its own n-well ring at VDD. Four Metal3 rails under the varactor carry VBIAS, RELEASE, VDD and VTUNE across the block. The NMOS pair and then the PMOS pair follow, each in its own ring, so that the active core sits next to the tank. The PMOS pair's coupling MIMs are a mirrored pair beside it, with their rppd gate resistors below their outer corners on a VGATE rail. The bank comes last on the axis, with Metal5 straps from its plates to the side buses. The bias cell sits below the substrate ring, centred, on one VDD connection, in a substrate ring of its own 2 um from its edge.
 
 Table 2.1 gives each placed part's box in the top cell, read from `build/gds/vco.gds` of Table 1.1.
 
@@ -40,8 +40,9 @@ Table 2.1 Placed parts, um
 | gate resistors | rppd 0.5 by 7.7 um | -62.55, 61.65 | -61.65, 62.55 | -282.78 | -273.86 |
 | bank | bank | -17.13 | 16.13 | -388.79 | -290.78 |
 | bias | bias | -52.44 | 52.44 | -437.60 | -399.42 |
+| bias ring | substrate ring in the top cell, outer edge | -55.04 | 55.04 | -440.20 | -396.82 |
 
-The generator refuses a floorplan in which two parts come within 1 um of each other, or in which a core part crosses the substrate ring or the spiral or bias cell lies inside it. It also refuses a design file with a size that is missing, not a number or not positive.
+The generator refuses a floorplan in which two parts come within 1 um of each other, or in which a core part crosses the substrate ring or the spiral or bias cell lies inside it. It also refuses a design file with a size that is missing, not a number or not positive. The project's ring check asks for a ring drawn in the VCO itself around every gate, so the core's parts, which bring rings of their own cells, still need the core ring, and the bias cell needs its own.
 
 ## 3 Wiring
 
@@ -66,20 +67,20 @@ Table 4.1 Ports of the layout
 
 ## 5 Sign-off of the layout
 
-The VCO and the cells it places at its sizes pass signoff's drc, lvs and lef. Table 5.1 gives the outcome of `signoff run signoff/vco.toml --only drc,lvs,lef,rebuilt -j 4`, signoff 1.6c, run at 2026-12-25 14:35 UTC at commit 53b12d7 on the GDS of Table 1.1. signoff extracted vco with the kit's KLayout deck, for its inductor, and bias and the pairs with Magic.
+The VCO and the cells it places at its sizes pass signoff's drc, lvs and lef. Table 5.1 gives the outcome of `signoff run signoff/vco.toml -D form=layout --only drc,lvs,lef,rebuilt`, signoff 1.6c, run at 2026-12-25 15:37 UTC at commit da0e12e on the GDS of Table 1.1. signoff extracted vco with the kit's KLayout deck, for its inductor, and bias and the pairs with Magic.
 
 Table 5.1 Layout items of the VCO and its cells
 
 | Cell | drc | lvs | lef | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
-| vco | no violation | 48 devices and 11 ports match | 11 pins | 303.26 by 595.23 | 180,510 |
+| vco | no violation | 48 devices and 11 ports match | 11 pins | 303.26 by 597.86 | 181,310 |
 | bias | no violation | 9 devices and 6 ports match | 6 pins | 104.87 by 38.18 | 4,003.9 |
 | pair_nmos | no violation | 3 devices and 3 ports match | 3 pins | 16.82 by 10 | 168.2 |
 | pair_pmos | no violation | 3 devices and 5 ports match | 5 pins | 45.8 by 10.42 | 477.24 |
 
-The area row reads vco.area_um2, 1.8051e+05 in signoff's figures. signoff runs no density or antenna rule on these cells. The lvs of the two guard ring cells stays open as a tool item, because signoff's lvs fails a cell whose schematic holds no device.
+The area row reads vco.area_um2, 1.8131e+05 in signoff's figures. signoff runs no density or antenna rule on these cells. The lvs of the two guard ring cells stays open as a tool item, because signoff's lvs fails a cell whose schematic holds no device.
 
-The patched design of the quartered-NMOS fault, with NMOS fingers 1.25 um wide, also builds. The kit's DRC run (`run_drc.py` without density) on its vco found no violation, run at 2026-12-25 14:30 UTC on the sources of commit c9a8435 with `tests/faults/nmos_quartered.patch` applied.
+The patched design of the quartered-NMOS fault, with NMOS fingers 1.25 um wide, also builds. The kit's DRC run (`run_drc.py` without density) on its vco found no violation, run at 2026-12-25 15:37 UTC on the sources of commit e8d369b with `tests/faults/nmos_quartered.patch` applied.
 
 ## 6 Spiral leads
 
@@ -98,7 +99,7 @@ Table 6.1 Leads of spiral_vco
 
 The spiral's leads stop 1 um past the marker's bottom edge, at the far edge of its IND pin boxes.
 
-In the VCO, each lead runs on from the stub to its TopVia2 drop onto the tank bar. Table 6.2 gives `rakcell check leads build/gds/vco.gds vco` on the GDS of Table 1.1, run at 2026-12-25 14:36 UTC at commit 53b12d7. The verdict is PASS.
+In the VCO, each lead runs on from the stub to its TopVia2 drop onto the tank bar. Table 6.2 gives `rakcell check leads build/gds/vco.gds vco` on the GDS of Table 1.1, run at 2026-12-25 15:38 UTC at commit da0e12e. The verdict is PASS.
 
 Table 6.2 Leads of vco
 
@@ -124,6 +125,93 @@ In both cells the deck's first terminal is the lead at x = -8.5 um. The mirrored
 
 The spiral model in `models/inductor.lib` joins LA and LB by one series chain with no element from its inner nodes to any other node, a crossing capacitor across the ports, and equal oxide and substrate branches at each port. Read that way, exchanging the ports leaves the model's behaviour unchanged. The VCO places its spiral unmirrored.
 
-## 8 Open items of the layout
+## 8 Own extraction
 
-The VCO's rows give no value on its layout until the VCO's own extraction, Magic's R and C with the spiral model at the leads, is written. Until then `make signoff` holds the schematic to every row in a first run with the layout left out, and signoff's pex item for the VCO stays pending. The side buses' inductance of section 3 is in no extraction. The project's ring check reads the bias cell's gates as inside no ring, because that cell ties its wells with bands rather than closed rings, so `make checks` runs the ring check on the primitives only. The bias cell's mirror reference sits beside the tail rows and is not common-centroid.
+Magic cannot extract the spiral, so `rakcell extract vco` writes the VCO's netlist for signoff. It cuts the shapes inside the IND marker from a flattened copy of the GDS, extracts R and C of the rest with Magic (`extresist` on every net) and places the spiral's model at the leads. Three points are particular to a spiral placed in a larger cell.
+
+1. Each spiral pin takes the one port label of the VCO on its net, traced through the metal stack with the marker cut out, so the model's LA and LB land on OUTP and OUTN. A pin whose net reaches two port labels is refused.
+2. The labels of the VCO's subcells are left out of the copy. Magic joins every piece that carries one label name, and the varactor's gate port GP would otherwise join the PMOS pair's GP, which is another net of the VCO. The extraction therefore names only the VCO's ports, and Magic names every inner net by position.
+3. Magic writes the body of each rppd as a node held only by capacitors, which leaves ngspice's operating point singular. The kit's rppd model carries the body's capacitance itself, so these capacitors are dropped, 46 on the 13 resistors.
+
+Table 8.1 gives the extraction of the GDS of Table 1.1, written by `rakcell extract vco` with the code of commit 8998aa0. Its kit devices match the schematic's fingers one for one, model by model (`tests/test_vco_layout.py`).
+
+Table 8.1 Own extraction of vco
+
+| Item | Count or value |
+|---|---|
+| sg13_lv_nmos fingers | 105 |
+| sg13_lv_pmos fingers | 376, of which 290 in the bias cell |
+| cap_cmim | 13 |
+| rppd | 13 |
+| inductor | 1, XSPIRAL0 OUTP OUTN VSS |
+| resistors | 10,749 |
+| capacitors | 2,607, 2,300 fF in all |
+| OUTP, all capacitance | 213.0 fF, of which 197.3 fF to VSS and 6.7 fF to OUTN |
+| OUTN, all capacitance | 195.8 fF, of which 187.4 fF to VSS |
+
+OUTP carries 17 fF more than OUTN, most of it to VSS, with 5.1 fF to VDD and 2.5 fF to VBIAS that OUTN lacks. The left side holds four Metal4 trunks and the right three. `rakcell check capacitance vco` holds the extraction's capacitors to 158% of Magic's capacitance of the cut layout without `extresist` (2,300 of 1,452 fF), and the spiral model to 104% of Magic's capacitance of the spiral metal. The two Magic runs split the same metal differently between VSS and the n-well and gate nets, so the totals differ.
+
+Magic's wiring capacitance was compared once with a hand figure. For a TopMetal1 strip 8 by 190 um, like a side bus, Magic gives 23.4 fF, and the formula of Sakurai and Tamaru for a line over a plane gives 24.8 fF. The hand figure takes the strip 6.43 um over the substrate, from the layer thicknesses of the Process Specification, section 2.16, and oxide of relative permittivity 4.1 (`tests/test_extract.py`).
+
+## 9 Simulation cost
+
+The sign-off's benches run many transients of the whole VCO, so one was timed on each netlist. The run is the osc deck as signoff wrote it for tt, mismatch sample 1, 70 ns at a 4 ps step with VTUNE at 0.6 V and code 01, on one ngspice thread pinned to one core, with `.option klu` added for the KLU runs. Table 9.1 gives the runs, made from 15:15 to 15:26 UTC on the extraction of Table 8.1 and the schematic views of commit 8998aa0, while the other cores ran the sign-off of section 10, so each time includes that load.
+
+Table 9.1 One osc transient on each netlist
+
+| Netlist | Solver | CPU s | Frequency (GHz) | Swing (V) | Supply (mA) |
+|---|---|---|---|---|---|
+| schematic | SPARSE | 10.3 | 2.5810 | 1.035 | 2.391 |
+| schematic | KLU | 10.2 | 2.5810 | 1.035 | 2.391 |
+| extraction | SPARSE | 442.2 | 2.4146 | 0.879 | 2.425 |
+| extraction | KLU | 284.9 | 2.4146 | 0.879 | 2.425 |
+
+KLU reads the same figures as SPARSE to the digits shown, on both netlists, and `signoff/vco.toml` selects it. On a quiet machine an earlier extraction of the same floorplan took 243 s with KLU and the schematic 8.3 s, so a transient of the extraction costs about 29 times the schematic's, 3.5 CPU s a simulated ns. ngspice's rusage over the first 10 ns of that run gives 37.2 s of transient time, of which 26.1 s load the devices and 6.9 s factor the matrix. The extraction holds each of its 481 MOS fingers as a PSP instance of its own, where the schematic holds one instance for each multi-finger device, so device evaluation dominates.
+
+Two cheaper forms were tried once and neither is admitted, because each moves a figure past 0.05% in frequency or 0.5% in swing against the full run. With Magic's `extresist` told to ignore VSS and VDD, which leaves both supplies without resistance, the same transient reads 2.4006 GHz and 0.930 V against 2.4150 GHz and 0.871 V on the earlier extraction, 0.60% and 6.8% away. The supplies' resistance thus costs swing, which the layout must mend. A step of 8 ps on the schematic reads 2.5788 GHz, 0.087% low.
+
+At 3.5 CPU s a ns, the sign-off on the extraction costs hours of CPU time. Its spec step runs 48 tuning transients of 70 ns, 21 osc transients at tt, three start-up benches of 190 ns and the operating points, about 5.5 CPU hours, and the quartered-NMOS swing fault runs the tuning at slow twice more. CI's 60 minutes on 2 cores hold 2 CPU hours in all. CI therefore runs the sign-off with the extraction left out, holds the extraction to pex in a run of its own, and the sign-off on the extraction runs outside CI (section 10).
+
+## 10 Rows on the extraction
+
+`make signoff-full` judges every VCO row on the extraction of Table 8.1. Its benches ran once outside CI, in two runs on the same extraction with KLU. The tuning bench ran as `signoff sim signoff/vco.toml tune` at commit fe8dd1d, from 15:50 UTC, since the first run stopped it at signoff's 30 minutes a run. The operating point, start-up and osc benches ran in `signoff run signoff/vco.toml --only lock,drc,lvs,pex,lef,rebuilt,spec -j 4` at commit 8998aa0 with `src/rakcell/bench.py` of commit 23339ab, from 15:11 UTC, whose spec step took 3,206 s on 4 cores. Table 10.1 gives each row beside its value on the schematic from CI's schematic run of 14:54 UTC at commit 0ad9b1e.
+
+Table 10.1 VCO rows on the schematic and on the extraction
+
+| Row | Limit | tt schematic | tt extraction | slow schematic | slow extraction | fast schematic | fast extraction |
+|---|---|---|---|---|---|---|---|
+| coverage (%) | at least 100 | 100 | 34.5 | 100 | 17.4 | 100 | 41.3 |
+| core_current (mA) | at most 3.0 | 2.412 | 2.435 | 2.382 | 2.394 | 2.432 | 2.466 |
+| alpha_g | at least 2 | 6.25 | 5.25 | 4.02 | 3.40 | 10.80 | 9.02 |
+| swing (V) | at least 0.6 | 1.001 | 0.848 | 0.894 | 0.722 | 1.093 | 0.947 |
+| gm_ratio | 0.8 to 1.25 | 0.950 | 0.891 | 0.951 | 0.897 | 0.966 | 0.901 |
+| startup (ns) | at most 100 | 5.25 | 6.95 | 9.98 | 14.99 | 3.17 | 4.48 |
+| device_ratio | 0.8 to 1.25 | 1.113 | 1.104 | 1.092 | 1.083 | 1.162 | 1.152 |
+| tail_headroom (mV) | at least 50 | 190 | 178 | 71 | 60 | 305 | 293 |
+| device_voltage (V) | at most 1.65 | 1.506 | no value | 1.481 | no value | 1.534 | no value |
+| startup_device_voltage (V) | at most 1.65 | 1.496 | no value | 1.378 | no value | 1.585 | no value |
+
+The mismatch rows run at tt. gm_ratio_mc's least sample is 0.890 on the extraction against 0.933 on the schematic, inside 0.8 to 1.25, and freq_spread_mc's sigma over mean is 0.024% against 0.084%, under the stretch row's 0.5%. The area row reads 181,307 um2.
+
+Coverage is missed at every corner. At tt the extraction's band runs from 2.2319 GHz (code 11, VTUNE 0 V, 100 fF) to 2.5424 GHz (code 00, VTUNE 1.2 V, no load), where the plan needs 2.44 to 2.59 GHz. One tuning point, code 01 at VTUNE 0.6 V, falls by 6.4% from the schematic (Table 9.1), which takes about 14% more capacitance in the tank. The outputs' own wiring, 213 and 196 fF (Table 8.1), is one part of it. How the rest divides among the PMOS gate nets, the varactor gates, the bank's plates and the PMOS pair's n-well was not measured. The frequency plan does not yet take the extraction's capacitance.
+
+Every other binding row with a value holds, though with less margin than on the schematic. The swing falls by 13 to 19%, in part from the supplies' resistance (section 9). The tail headroom at slow falls from 71 to 60 mV against the row's 50 mV, and start-up at slow takes 15.0 ns against 100 ns. The two device-voltage rows give no value on the extraction. The voltage check needs the waveform at every device terminal, and on the extraction these are 748 nodes that the tuning and start-up decks do not save. The benches then leave max_pair_v out and say why, so the rows fail for want of a value.
+
+One tuning transient of 70 ns took about 4.4 minutes of one core in this run, with other runs on the remaining cores, and one corner's 16 took about 70 minutes. signoff's default of 30 minutes a run stopped the first attempt, so the tuning bench is allowed 120 minutes.
+
+The faults were run on the extraction in `signoff run signoff/vco.toml --only faults -j 5` at commit fe8dd1d, from 15:50 UTC. It caught ring_spacing_cut, pair_ring_removed, pair_ring_broken, ring_removed, ring_broken and tail_open. Each fault that runs a row also runs that row on the unchanged design, and that run of the tuning at slow took longer than signoff's 60 minutes a fault, so the four quartered-NMOS entries ended in a time-out with no verdict. `signoff/vco.toml` now sets patience to 3, which triples every time-out. Table 10.2 gives the patched design's figures as they were measured, beside CI's schematic run.
+
+Table 10.2 Quartered-NMOS figures on the extraction
+
+| Entry | Row | tt | slow | fast | Outside its row on the extraction | CI's schematic run |
+|---|---|---|---|---|---|---|
+| nmos_quartered | alpha_g, at least 2 | 3.41 | 2.13 | 5.98 | no | not caught, 2.65 at slow |
+| nmos_quartered_balance | gm_ratio, 0.8 to 1.25 | 1.083 | 1.138 | 1.094 | no | caught |
+| nmos_quartered_device_ratio | device_ratio, 0.8 to 1.25 | 1.381 | 1.410 | 1.444 | yes | caught |
+| nmos_quartered_swing | swing, at least 0.6 V | not run | 0 V, no oscillation | not run | yes | not caught, swing unsettled |
+
+The slow and fast figures of the first three entries come from the first faults run on the extraction, at commit 8998aa0 from 15:11 UTC, and the tt figures from `signoff sim signoff/vco.toml op --corner tt` on the patched design at commit e8d369b. At tt that first run gave no value, because its bench voided an operating point that ngspice reached by gmin stepping after a singular first try, which the bench now accepts. The swing entry's figure is the patched design's 16 tuning runs at slow from the faults run at commit fe8dd1d, read by `rakcell.tune`. None of them oscillates, and each reads as stopped. On the schematic the patched design still oscillates at slow, with a least swing of 0.445 V, but its amplitude grows by about 2% between the windows at every point, so the bench gives no value and signoff counts no catch.
+
+## 11 Open items of the layout
+
+The side buses' inductance of section 3 is in no extraction. The bias cell's mirror reference sits beside the tail rows and is not common-centroid. The sign-off on the extraction costs hours of CPU time and runs outside CI (section 9). On the extraction, coverage is missed at every corner, the device-voltage rows give no value, and the supplies' resistance costs swing (section 10). The quartered-NMOS entries have no verdict on the extraction yet.
