@@ -1,5 +1,5 @@
 # ==============================================================================
-# gdsfile.py : reading a built GDS with a clear error
+# gdsfile.py : reading a built GDS, and its geometry in um
 # ==============================================================================
 
 import os
@@ -57,3 +57,24 @@ def drawing(cell, name, purpose=kit.DRAWING):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+# ------------------------------------------------------------------------------
+# Geometry in um
+# ------------------------------------------------------------------------------
+
+def um(value, dbu):
+    """VALUE in database units as um, rounded to 0.1 nm."""
+    return round(value * dbu, 4)
+
+
+def box_um(box, dbu):
+    """BOX as (x0, y0, x1, y1) in um."""
+    return (um(box.left, dbu), um(box.bottom, dbu), um(box.right, dbu), um(box.top, dbu))
+
+
+def where(box, dbu):
+    """Centre of BOX as text in um."""
+    x = um((box.left + box.right) / 2, dbu)
+    y = um((box.bottom + box.top) / 2, dbu)
+    return f"({x:.3f}, {y:.3f}) um"

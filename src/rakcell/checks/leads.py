@@ -136,20 +136,6 @@ def _texts(cell, name):
 # Geometry in um
 # ------------------------------------------------------------------------------
 
-def _um(value, dbu):
-    return round(value * dbu, 4)
-
-
-def _box(box, dbu):
-    return (_um(box.left, dbu), _um(box.bottom, dbu), _um(box.right, dbu), _um(box.top, dbu))
-
-
-def _where(box, dbu):
-    x = _um((box.left + box.right) / 2, dbu)
-    y = _um((box.bottom + box.top) / 2, dbu)
-    return f"({x:.3f}, {y:.3f}) um"
-
-
 def _contact(piece, marker_edges):
     """Edges of PIECE on the marker's edge, merged."""
     return (db.Region(piece).edges() & marker_edges).merged()
@@ -226,21 +212,21 @@ def check_leads(gds_path, cell_name=None, limit=None):
         name    = f"lead{number}"
         net     = _net(piece, metal_texts, ind_texts, ind_pins)
         contact = _contact(piece, edges)
-        label   = f"{name} {net} at {_where(box, dbu)}"
+        label   = f"{name} {net} at {gdsfile.where(box, dbu)}"
 
         if contact.is_empty():
-            report.leads.append(Lead(name, net, None, None, _box(box, dbu)))
+            report.leads.append(Lead(name, net, None, None, gdsfile.box_um(box, dbu)))
             report.failures.append(f"{label} touches the marker at a point only and is not measured")
             continue
         if not _one_line(contact):
-            report.leads.append(Lead(name, net, None, None, _box(box, dbu)))
+            report.leads.append(Lead(name, net, None, None, gdsfile.box_um(box, dbu)))
             report.failures.append(f"{label} leaves the marker on more than one line or on a 45-degree flat "
                                    f"and is not measured")
             continue
 
         width  = contact.length()
         length = _length(piece, width)
-        lead   = Lead(name, net, _um(length, dbu), _um(width, dbu), _box(box, dbu))
+        lead   = Lead(name, net, gdsfile.um(length, dbu), gdsfile.um(width, dbu), gdsfile.box_um(box, dbu))
         report.leads.append(lead)
 
         if _at_edge(box, frame):

@@ -107,20 +107,6 @@ def _cell(layout, gds_path, cell_name):
 # Geometry in um
 # ------------------------------------------------------------------------------
 
-def _um(value, dbu):
-    return round(value * dbu, 4)
-
-
-def _box(box, dbu):
-    return (_um(box.left, dbu), _um(box.bottom, dbu), _um(box.right, dbu), _um(box.top, dbu))
-
-
-def _where(box, dbu):
-    x = _um((box.left + box.right) / 2, dbu)
-    y = _um((box.bottom + box.top) / 2, dbu)
-    return f"({x:.3f}, {y:.3f}) um"
-
-
 def _largest(region):
     """Largest merged piece of REGION, ties broken by position."""
     pieces = list(_strict(region).each())
@@ -129,7 +115,7 @@ def _largest(region):
 
 def _describe(piece, dbu):
     box = piece.bbox()
-    return f"{_um(box.width(), dbu):.3f} x {_um(box.height(), dbu):.3f} um at {_where(box, dbu)}"
+    return f"{gdsfile.um(box.width(), dbu):.3f} x {gdsfile.um(box.height(), dbu):.3f} um at {gdsfile.where(box, dbu)}"
 
 
 def _holes(polygon):
@@ -156,7 +142,7 @@ def _band_width(polygon, dbu):
         return None
     outer = list(db.Polygon(list(polygon.each_point_hull())).each_edge())
     inner = list(db.Polygon(list(polygon.each_point_hole(0))).each_edge())
-    return _um(min(_edge_distance(a, b) for a in outer for b in inner), dbu)
+    return gdsfile.um(min(_edge_distance(a, b) for a in outer for b in inner), dbu)
 
 
 def _kind(band, psd, nwell):
@@ -328,9 +314,9 @@ def check_ring(gds_path, cell_name=None):
     gaps = [(kind, box) for kind in KINDS for box in _gaps(loose[kind], dbu)]
     gaps.sort(key=lambda item: (item[1].left, item[1].bottom, item[1].right, item[1].top))
     for kind, box in gaps:
-        report.gaps.append(Gap(kind=kind, box=_box(box, dbu)))
-        report.failures.append(f"{kind} ring open in Activ at {_where(box, dbu)}, "
-                               f"gap {_um(box.width(), dbu):.3f} x {_um(box.height(), dbu):.3f} um")
+        report.gaps.append(Gap(kind=kind, box=gdsfile.box_um(box, dbu)))
+        report.failures.append(f"{kind} ring open in Activ at {gdsfile.where(box, dbu)}, "
+                               f"gap {gdsfile.um(box.width(), dbu):.3f} x {gdsfile.um(box.height(), dbu):.3f} um")
 
     if not found and not gaps:
         report.failures.append("no guard ring")
@@ -342,8 +328,8 @@ def check_ring(gds_path, cell_name=None):
     for number, (polygon, band, kind) in enumerate(found, 1):
         box   = polygon.bbox()
         holes = _holes(polygon)
-        label = f"ring {number} ({kind}, {_where(box, dbu)})"
-        report.rings.append(Ring(kind=kind, box=_box(box, dbu), width=_band_width(polygon, dbu)))
+        label = f"ring {number} ({kind}, {gdsfile.where(box, dbu)})"
+        report.rings.append(Ring(kind=kind, box=gdsfile.box_um(box, dbu), width=_band_width(polygon, dbu)))
         report.failures += _ring_failures(label, band, holes, metal1, cont, dbu)
         ring_area += band
         if (band - own).is_empty():
@@ -362,7 +348,7 @@ def check_ring(gds_path, cell_name=None):
     outside.sort(key=lambda item: (item[0].left, item[0].bottom))
     for box, inner in outside[:GATES_LISTED]:
         where = f" of {cell.name} itself" if inner else ""
-        report.failures.append(f"gate at {_where(box, dbu)} lies inside no ring{where}")
+        report.failures.append(f"gate at {gdsfile.where(box, dbu)} lies inside no ring{where}")
     if len(outside) > GATES_LISTED:
         report.failures.append(f"gates inside no ring: {len(outside)} in all, the first {GATES_LISTED} listed")
 
