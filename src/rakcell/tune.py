@@ -104,10 +104,7 @@ def read_windows(path):
     settle.GAP before it; a file too short to hold both fails.
     """
     path = pathlib.Path(path)
-    try:
-        rows = bench.table(path.read_text().splitlines(), 4, path.name)
-    except (OSError, bench.SimulationError) as error:
-        raise TuneError(f"cannot read {path}: {error}") from error
+    rows = _rows(path)
     times = [row[0] for row in rows]
     end = times[-1]
     start = end - settle.GAP - settle.WINDOW
@@ -124,34 +121,40 @@ def read_windows(path):
             window(times, difference, supply, end - settle.WINDOW, end, f"{path.name}, second window"))
 
 
+def _rows(path):
+    """Rows of time, v(outp), v(outn), i(vdd) of a run's file; TuneError when unreadable."""
+    try:
+        return bench.table(path.read_text().splitlines(), 4, path.name)
+    except (OSError, bench.SimulationError) as error:
+        raise TuneError(f"cannot read {path}: {error}") from error
+
+
 def stopped(path):
     """(amplitude, supply) over the last settle.WINDOW of a run that does not oscillate.
 
     Both windows must lie under STOPPED in peak differential, and the supply
     must hold within the drift limit between them; otherwise the run fails.
     """
-    try:
-        rows = bench.table(pathlib.Path(path).read_text().splitlines(), 4, pathlib.Path(path).name)
-    except (OSError, bench.SimulationError) as error:
-        raise TuneError(f"cannot read {path}: {error}") from error
-    times = [row[0] for row in rows]
-    end = times[-1]
+    path = pathlib.Path(path)
+    rows = _rows(path)
+    end = rows[-1][0]
     spans = []
     for start in (end - settle.GAP - settle.WINDOW, end - settle.WINDOW):
         kept = [row for row in rows if start - 1e-15 <= row[0] <= start + settle.WINDOW + 1e-15]
         if len(kept) < 2:
-            raise TuneError(f"{pathlib.Path(path).name} holds under two points in a window")
+            raise TuneError(f"{path.name} holds under two points in a window")
         difference = [row[1] - row[2] for row in kept]
         amplitude = (max(difference) - min(difference)) / 2
         supply = average([row[0] for row in kept], [-row[3] for row in kept])
         spans.append((amplitude, supply))
-    if max(amplitude for amplitude, _ in spans) >= STOPPED:
-        raise TuneError(f"{pathlib.Path(path).name}: no frequency, yet {max(a for a, _ in spans) * 1e3:.1f} mV "
+    largest = max(amplitude for amplitude, _ in spans)
+    if largest >= STOPPED:
+        raise TuneError(f"{path.name}: no frequency, yet {largest * 1e3:.1f} mV "
                         f"of swing, over the {STOPPED * 1e3:g} mV of a stopped run")
     (_, first), (amplitude, supply) = spans
     found = settle.misses({"supply": (supply - first) / supply})
     if found:
-        raise TuneError(f"{pathlib.Path(path).name}: stopped, but not settled: " + "; ".join(found))
+        raise TuneError(f"{path.name}: stopped, but not settled: " + "; ".join(found))
     return amplitude, supply
 
 
