@@ -8,7 +8,9 @@
 import klayout.db as db
 import pytest
 
-from rakcell import cells, cli, kit
+import primitive_case
+
+from rakcell import kit
 from rakcell.checks.ring import check_ring
 from rakcell.primitives import pair
 
@@ -27,21 +29,8 @@ CASES = {
 
 @pytest.fixture(scope="module", params=list(CASES))
 def built(request, tmp_path_factory):
-    name   = request.param
-    folder = tmp_path_factory.mktemp(name)
-    top    = cells.root()
-    if CASES[name] is not None:
-        top = folder / "root"
-        (top / "designs").mkdir(parents=True)
-        (top / "src").symlink_to(cells.root() / "src")
-        lines = ['primitive = "CrossCoupledPair"', "[parameters]"]
-        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in CASES[name].items()]
-        (top / "designs" / f"{name}.toml").write_text("\n".join(lines) + "\n")
-    cli.build([name], top, folder / "build")
-    path   = folder / "build" / "gds" / f"{name}.gds"
-    layout = db.Layout()
-    layout.read(str(path))
-    return cells.load(name, top), path, layout, layout.cell(name)
+    name = request.param
+    return primitive_case.build(name, "CrossCoupledPair", CASES[name], tmp_path_factory.mktemp(name))
 
 
 def _region(layout, cell, name, purpose=kit.DRAWING):

@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 import bounds
-from rakcell import cells, cli, kit
+import primitive_case
+from rakcell import cells, kit
 from rakcell.checks.ring import check_ring
 from rakcell.primitives.varactor import MosVaractor
 from rakcell.units import RangeError
@@ -147,21 +148,8 @@ CASES = {
 
 @pytest.fixture(scope="module", params=list(CASES))
 def built(request, tmp_path_factory):
-    name   = request.param
-    folder = tmp_path_factory.mktemp(name)
-    top    = cells.root()
-    if CASES[name] is not None:
-        top = folder / "root"
-        (top / "designs").mkdir(parents=True)
-        (top / "src").symlink_to(cells.root() / "src")
-        lines = ['primitive = "MosVaractor"', "[parameters]"]
-        lines += [f"{key} = {value!r}" for key, value in CASES[name].items()]
-        (top / "designs" / f"{name}.toml").write_text("\n".join(lines) + "\n")
-    cli.build([name], top, folder / "build")
-    path   = folder / "build" / "gds" / f"{name}.gds"
-    layout = db.Layout()
-    layout.read(str(path))
-    return cells.load(name, top), path, layout, layout.cell(name)
+    name = request.param
+    return primitive_case.build(name, "MosVaractor", CASES[name], tmp_path_factory.mktemp(name))
 
 
 def _region(layout, cell, name, purpose):
